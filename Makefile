@@ -1,0 +1,40 @@
+# Tristeq build, tests, benches and plots
+BUILD  := build/cmake
+BIN    := $(BUILD)/tools
+CORNER ?= tt_27C_1v80
+JOBS   ?= 4
+
+.PHONY: all build test channels arrays lane signoff plots review clean
+
+all: build
+
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD) -j$(JOBS)
+
+test: build
+	ctest --test-dir $(BUILD) --output-on-failure -j$(JOBS)
+
+# generated sources, committed
+channels: build
+	$(BIN)/channel/chgen channel/board_trace.txt benches/channel
+
+arrays: build
+	$(BIN)/eqdesign/eqdesign --stage eq/ctle_stage.txt --channels benches/channel --spice spice --summary eq/design_summary.txt
+
+# one bench at one corner while designing
+lane:
+	signoff sim signoff/rx.toml lane --corner $(CORNER)
+
+signoff:
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+plots: build
+	sh plots/channel_loss.sh
+	sh plots/lane_eye.sh
+
+clean:
+	rm -rf build

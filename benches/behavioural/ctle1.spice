@@ -1,0 +1,10 @@
+* Behavioural stand-in of ctle1 (bench only)
+.subckt ctle1 in_p in_n out_p out_n code0 code1 code2 code3 mute vcm ibias vdd vss
+bin vin vss v = (v(in_p)-v(in_n))*u(v(vdd,vss)/2-v(mute,vss))
+xshelf vin vdiff vss code0 code1 code2 code3 vdd behave_shelf
+xout vdiff out_p out_n vss behave_outputs
+cin_p in_p vss 50f
+cin_n in_n vss 50f
+rbias ibias vss 10k
+isupply vdd vss 4m
+.ends ctle1

@@ -1,0 +1,267 @@
+#!/bin/bash
+# Lane bench: PRBS7 over the 14 dB channel through the whole lane, bits compared with those sent
+#
+# usage: bash benches/lane.sh [--behavioural]
+# Run from the project root. Under signoff the SIGNOFF_* variables are set; without them the
+# behavioural lane runs at 1.8 V and 27 C in build/lane/behavioural. LANE_STANDINS="ctle1 vga"
+# swaps single blocks for their stand-ins while debugging; such runs print lane_standin.* figures,
+# which no row reads.
+set -euo pipefail
+
+root=$(pwd)
+mode=transistor
+if [ "${1:-}" = "--behavioural" ]; then
+    mode=behavioural
+    shift
+fi
+if [ $# -ne 0 ]; then
+    echo "usage: bash benches/lane.sh [--behavioural]" >&2
+    exit 2
+fi
+
+fail() {
+    echo "lane: $*" >&2
+    exit 1
+}
+
+# Inputs
+tools=${LANE_TOOLS:-$root/build/cmake/tools/lanemeas}
+parts=${LANE_PARTS:-$root/benches/parts}
+channel=${LANE_CHANNEL:-$root/benches/channel/chan_14db.spice}
+top=$root/spice/rx_lane.spice
+if [ "$mode" = behavioural ]; then
+    codes=${LANE_CODES:-$root/codes/lane_codes_behavioural.txt}
+else
+    codes=${LANE_CODES:-$root/codes/lane_codes.txt}
+fi
+
+for file in "$tools/prbsgen" "$tools/lanemeas"; do
+    [ -x "$file" ] || fail "missing $file (build the tools first)"
+done
+for file in "$top" "$channel" "$codes" "$parts/far_end.spice" "$parts/ac_couple.spice" \
+    "$parts/package.spice" "$parts/clocks.spice"; do
+    [ -f "$file" ] || fail "missing $file"
+done
+command -v ngspice > /dev/null || fail "ngspice is not on the path"
+tools=$(realpath "$tools")
+parts=$(realpath "$parts")
+channel=$(realpath "$channel")
+codes=$(realpath "$codes")
+
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    run_dir=$SIGNOFF_DIR
+    vdd=${SIGNOFF_VDD:?}
+    header=${SIGNOFF_HEADER:?}
+    [ -f "$header" ] || fail "missing $header"
+elif [ "$mode" = behavioural ]; then
+    run_dir=$root/build/lane/behavioural
+    mkdir -p "$run_dir"
+    vdd=1.8
+    header=$run_dir/header.spice
+    printf '* nominal corner for a run outside signoff\n.temp 27\n.param vdd=1.8\n' > "$header"
+else
+    fail "the transistor lane runs under signoff (SIGNOFF_DIR is not set)"
+fi
+
+blocks="rx_term ctle1 ctle2 vga slicer thr_dac clkin pi clkbuf divider demux bias decap"
+if [ "$mode" = behavioural ]; then
+    standins=$blocks
+else
+    standins=${LANE_STANDINS:-}
+    netlist=${SIGNOFF_NETLIST:?}
+    [ -f "$netlist" ] || fail "missing $netlist"
+fi
+for block in $standins; do
+    [[ " $blocks " == *" $block "* ]] || fail "LANE_STANDINS: no block named '$block'"
+done
+
+# Stimulus
+preamble=48
+tail_bits=40
+ui_ps=500
+total_bits=$((preamble + 127 + tail_bits))
+stop_ns=$(awk -v n=$total_bits -v ui=$ui_ps 'BEGIN { printf "%.3f", n * ui / 1000 }')
+
+cd "$run_dir"
+
+# Cells, with any stand-in replacing its block's subcircuit
+cells=()
+if [ "$mode" = transistor ]; then
+    awk -v names="$standins" '
+        BEGIN { count = split(names, list, " "); for (i = 1; i <= count; i++) drop[list[i]] = 1 }
+        tolower($1) == ".subckt" && (tolower($2) in drop) { skip = 1 }
+        !skip { print }
+        skip && tolower($1) == ".ends" { skip = 0 }
+    ' "$netlist" > lane_cells.spice
+    cells+=("$run_dir/lane_cells.spice")
+fi
+if [ -n "$standins" ]; then
+    cells+=("$root/benches/behavioural/common.spice")
+    for block in $standins; do
+        cells+=("$root/benches/behavioural/$block.spice")
+    done
+fi
+
+printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
+"$tools/prbsgen" --out . --preamble $preamble --tail $tail_bits --ui-ps $ui_ps
+
+# Codes: register fields as unsigned integers, bit 0 the LSB
+declare -A width=(
+    [ctle_code]=4 [vga_gain]=3 [mute]=1 [thr_a]=7 [thr_b]=7
+    [trim_d0]=6 [trim_d1]=6 [trim_e0]=6 [trim_e1]=6 [pi_code_d]=7 [pi_code_m]=7
+)
+declare -A code
+line_number=0
+while IFS= read -r line || [ -n "$line" ]; do
+    line_number=$((line_number + 1))
+    line=${line%%#*}
+    read -r -a fields <<< "$line" || true
+    [ ${#fields[@]} -eq 0 ] && continue
+    [ ${#fields[@]} -eq 2 ] || fail "$codes:$line_number: expected 'name value'"
+    name=${fields[0]}
+    value=${fields[1]}
+    [ -n "${width[$name]:-}" ] || fail "$codes:$line_number: unknown code '$name'"
+    [ -z "${code[$name]:-}" ] || fail "$codes:$line_number: '$name' given twice"
+    [[ $value =~ ^[0-9]+$ ]] || fail "$codes:$line_number: '$value' is not an unsigned integer"
+    [ "$value" -lt $((1 << ${width[$name]})) ] || fail "$codes:$line_number: '$value' does not fit ${width[$name]} bits"
+    code[$name]=$value
+done < "$codes"
+for name in "${!width[@]}"; do
+    [ -n "${code[$name]:-}" ] || fail "$codes: '$name' is missing"
+done
+
+level() {
+    if [ "$1" -ne 0 ]; then echo "{vdd}"; else echo 0; fi
+}
+
+code_sources() {
+    local prefix=$1 value=$2 bits=$3 i
+    for ((i = 0; i < bits; i++)); do
+        echo "v$prefix$i $prefix$i vss_die $(level $(((value >> i) & 1)))"
+    done
+}
+
+# A PI code c moves the edge by c/128 of the period. Quadrant 0 mixes I and Q with the
+# weight rising, 1 mixes Ib and Q with it falling, 2 Ib and Qb rising, 3 I and Qb falling,
+# so a quadrant select only changes where its phase carries no weight.
+pi_sources() {
+    local prefix=$1 quad=$2 value=$3 i weight en_i en_q
+    local quadrant=$((value / 32)) step=$((value % 32))
+    case $quadrant in
+        0) en_i=1 en_q=1 weight=$step ;;
+        1) en_i=0 en_q=1 weight=$((32 - step)) ;;
+        2) en_i=0 en_q=0 weight=$step ;;
+        3) en_i=1 en_q=0 weight=$((32 - step)) ;;
+    esac
+    for ((i = 0; i < 32; i++)); do
+        echo "v$prefix$i $prefix$i vss_die $(level $((i < weight)))"
+    done
+    echo "v${quad}_i ${quad}_i vss_die $(level $en_i)"
+    echo "v${quad}_ib ${quad}_ib vss_die $(level $((1 - en_i)))"
+    echo "v${quad}_q ${quad}_q vss_die $(level $en_q)"
+    echo "v${quad}_qb ${quad}_qb vss_die $(level $((1 - en_q)))"
+}
+
+lane_pins() {
+    local bus i
+    echo "+ pad_p pad_n ck_i ck_q ck_ib ck_qb ibias_in"
+    echo "+ ctle0 ctle1 ctle2 ctle3 mute gain0 gain1 gain2"
+    echo "+ $(echo tha{0..6} thb{0..6})"
+    for bus in trd0_ trd1_ tre0_ tre1_; do
+        echo "+ $(for i in {0..5}; do printf '%s%d ' $bus $i; done)"
+    done
+    echo "+ $(echo wd{0..31}) qd_i qd_q qd_ib qd_qb"
+    echo "+ $(echo wm{0..31}) qm_i qm_q qm_ib qm_qb"
+    echo "+ $(echo data{0..7} err{0..7}) ck250 ck62 vdd_lane vss_die rx_lane"
+}
+
+# Deck
+{
+    echo "* Tristeq lane bench ($mode blocks), written by benches/lane.sh"
+    echo ".include $header"
+    for file in "${cells[@]}"; do
+        echo ".include $file"
+    done
+    echo ".include $top"
+    echo ".include $channel"
+    for part in far_end ac_couple package clocks; do
+        echo ".include $parts/$part.spice"
+    done
+    echo ".include far_end_pwl.spice"
+    echo ".include aggressor_pwl.spice"
+    echo
+    echo "* supply through the package, with the lane's current sensed at its pin"
+    echo "vboard vdd_board 0 {vdd}"
+    echo "xpackage vdd_board 0 vdd_die vss_die package"
+    echo "xneighbour vdd_die vss_die neighbour"
+    echo "vsense vdd_die vdd_lane 0"
+    echo
+    echo "* far end, aggressor and channel"
+    echo "xfar far_src_p far_src_n far_p far_n far_end"
+    echo "xaggressor agg_src_p agg_src_n agg_p agg_n far_end"
+    echo "xchannel far_p far_n agg_p agg_n rx_p rx_n agg_rx_p agg_rx_n 0 chan_14db"
+    echo "ragg_rx_p agg_rx_p 0 50"
+    echo "ragg_rx_n agg_rx_n 0 50"
+    echo "xcouple rx_p rx_n pad_p pad_n ac_couple"
+    echo
+    echo "* clocks and bias"
+    echo "xclocks ck_i ck_q ck_ib ck_qb clock_source"
+    echo "xbias ibias_in bias_source"
+    echo
+    echo "* codes from $codes"
+    code_sources ctle $((code[ctle_code])) 4
+    echo "vmute mute vss_die $(level $((code[mute])))"
+    code_sources gain $((code[vga_gain])) 3
+    code_sources tha $((code[thr_a])) 7
+    code_sources thb $((code[thr_b])) 7
+    code_sources trd0_ $((code[trim_d0])) 6
+    code_sources trd1_ $((code[trim_d1])) 6
+    code_sources tre0_ $((code[trim_e0])) 6
+    code_sources tre1_ $((code[trim_e1])) 6
+    pi_sources wd qd $((code[pi_code_d]))
+    pi_sources wm qm $((code[pi_code_m]))
+    echo
+    echo "xlane"
+    lane_pins
+    echo
+    echo "* logic inputs on the word outputs"
+    for net in data{0..7} err{0..7} ck250 ck62; do
+        echo "cload_$net $net vss_die 10f"
+    done
+    echo
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "save v(xlane.sp) v(xlane.sn) v(xlane.ck_d) v(xlane.ck_d_b) v(ck250) $(echo v\(data{0..7}\)) i(vsense)"
+    echo "tran 5p ${stop_ns}n 0 5p"
+    echo "let vdiff = v(xlane.sp) - v(xlane.sn)"
+    echo "let ck_d = v(xlane.ck_d)"
+    echo "let ck_d_b = v(xlane.ck_d_b)"
+    echo "let isupply = i(vsense)"
+    echo "wrdata lane_record.txt vdiff ck_d ck_d_b v(ck250) $(echo v\(data{0..7}\)) isupply"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+} > lane.sp
+
+# Simulation
+ngspice -b lane.sp > ngspice.log 2>&1 || fail "ngspice exited with status $? (see $run_dir/ngspice.log)"
+if grep -E -i -q "^(error|.*\berror:)|timestep too small|singular matrix|no such vector|cannot (find|open)" ngspice.log; then
+    grep -E -i "error|timestep too small|singular matrix|no such vector|cannot (find|open)" ngspice.log | head -5 >&2
+    fail "ngspice reported a problem (see $run_dir/ngspice.log)"
+fi
+[ -s lane_record.txt ] || fail "ngspice wrote no lane_record.txt"
+last_ns=$(awk 'END { printf "%.3f", $1 * 1e9 }' lane_record.txt)
+awk -v last="$last_ns" -v stop="$stop_ns" 'BEGIN { exit !(last >= stop - 0.01) }' ||
+    fail "the transient stopped at $last_ns ns of $stop_ns ns"
+
+# Measurement
+"$tools/lanemeas" --record lane_record.txt --sent sent_bits.txt --vdd "$vdd" --eye lane_eye.txt > figures.txt ||
+    fail "lanemeas failed"
+if [ -n "$standins" ]; then
+    echo "lane: stand-ins for $standins" >&2
+    sed 's/^lane\./lane_standin./' figures.txt
+else
+    cat figures.txt
+fi

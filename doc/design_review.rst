@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading and arithmetic, and fixed where a
+finding held. A second reading of the plan added three cases (10 to 12). The table keeps every
+finding with its failing case, its severity, the fix and the run or test that covers it. Status
+says what exists in this tree now: *covered* means the covering run is built and is run as named,
+*to build* means the part it needs does not exist yet and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Offset trim while the far end keeps sending. A slicer gives only a sign, so every trim code
+       inside the residual eye reads balanced, and a pad short still passes about 50 mVppd on the
+       4 dB channel.
+     - blocker
+     - CTLE1 steers its tail to a calibration pair with gates on vcm (mute), so data is removed
+       inside the lane at the same operating point.
+     - ``benches/mute_residual.sp``: front end muted with PRBS over the 4 dB channel, residual at
+       the slicer inputs against half a trim LSB. Logic-bench case with planted offsets.
+     - transistor run covered; logic case to build
+   * - 2
+     - The trim runs at the reset code, and the step search then changes the CTLE's DC gain, so
+       about 3 mV of trimmed offset returns.
+     - serious
+     - The trim runs again at the chosen code, before CDR lock.
+     - Logic-bench case of item 1, judged at the chosen code.
+     - to build
+   * - 3
+     - The step search and the phase detector shared the error slicers, so every code read alike and
+       the least boost won.
+     - blocker
+     - Error slicer 1 stays on the data PI at +dLev (threshold channel A); error slicer 0 is a
+       monitor on its own PI and channel B. The search takes the largest inner eye, ties to the
+       middle of the run.
+     - Logic-bench cases over 4 and 14 dB at 200 ppm.
+     - lane wiring built; logic to build
+   * - 4
+     - The eye scan moved the only error slicers, so the CDR lost its detector for the whole scan.
+     - blocker
+     - The scan uses the monitor alone.
+     - Logic-bench case: a whole scan during PRBS31 at 200 ppm with 0.3 UIpp of 10 MHz jitter.
+     - to build
+   * - 5
+     - Lock on a code window always timed out at 200 ppm, dither at 0 ppm was twice the budget, and
+       the PI slew was below the integral range.
+     - blocker
+     - Lock on vote balance with a steady integral word, two fractional phase bits, quarter-code
+       proportional step, latency of at most 2 words, integral range of 400 ppm.
+     - Logic-bench cases at -200, 0, +200 and 600 ppm.
+     - to build
+   * - 6
+     - Two CTLE stages at 7 dB sum to exactly the 14 dB limit, and ss at 105 C with extracted wiring
+       reads 12.8 to 13.9 dB.
+     - serious
+     - Each stage is budgeted at 7.5 dB at ss at both temperature ends (8 dB for the stretch), and
+       the equaliser tool sizes the top code from the slow corner's gm.
+     - ``ctle_ac`` at ss_105C_1v71 at -40 and 105 C, printing each stage's boost.
+     - schematic covered; extracted to build
+   * - 7
+     - A four-phase CMOS PI needs slow edges, so the clock path at ss is 650 to 800 ps and moves
+       14 to 18 ps for 50 mV.
+     - serious
+     - Starved edge shaping from a supply-independent bias, path held to 600 ps, a local regulated
+       rail as fall-back.
+     - ``pi_supply`` at ss on the first PI schematic, insertion delay printed.
+     - covered
+   * - 8
+     - A 7-bit binary PI code changes every bit from 63 to 64, and skewed bits pass codes half a
+       period away, so a runt slips the divider.
+     - serious
+     - Registered thermometer weights and quadrant enables from the logic, one wire per step.
+     - ``benches/pi_step.sp``: all 128 codes both ways with up to 200 ps of line skew at ss and ff,
+       minimum pulse width and divider count.
+     - covered
+   * - 9
+     - The whole eye map in registers is about 133,000 flops.
+     - serious
+     - The scan steps a register-set grid and holds one point's count until it is read.
+     - Logic-bench case reading a small map; the flow prints its cell count.
+     - to build
+   * - 10
+     - One-hot quadrant selects. At a quadrant boundary the phase that keeps all the weight changes
+       its select line, and if the old line falls before the new one rises that phase is briefly
+       deselected, so ck_d loses or splits an edge and the divider slips.
+     - serious
+     - Four phase enables with exactly two high (one of I/Ib, one of Q/Qb). A boundary swaps only
+       the pair that carries zero weight, so the phase that carries the weight never changes its
+       enable.
+     - ``benches/pi_step.sp`` crosses all four boundaries in both directions with wire skew.
+     - covered
+   * - 11
+     - On short channels with a low-boost code, Mueller-Muller locks near the late edge of the eye
+       (about 100 ps from the crossing on the 4 dB channel), and a search that scores the eye at the
+       lock phase alone can prefer such a code.
+     - serious
+     - The step search scores each code by the smaller inner eye at monitor offsets of +-16 codes
+       around the lock phase, and jitter tolerance is run at 4, 9 and 14 dB with the worst
+       reported.
+     - Model jitter tolerance at three lengths; logic-bench step-search case on the 4 dB channel.
+     - to build
+   * - 12
+     - The demux-to-logic transfer had no agreed launch edge, so a hand-written input delay could
+       show hold margin that does not exist.
+     - serious
+     - The demux launches data8 and err8 on falling ck250 and the logic captures on rising ck250.
+       The flow's minimum and maximum input delays come from the demux bench at ss and ff,
+       relative to the ck250 pin.
+     - ``benches/demux.sp`` prints the launch delay range at ss and ff; the flow's SDC takes it.
+     - demux covered; SDC to build

@@ -1,0 +1,58 @@
+// Whole equaliser design: fits, rounding, realisation check and summary
+#pragma once
+
+#include "fit.hpp"
+#include "rounding.hpp"
+
+#include <string>
+#include <vector>
+
+namespace eqdesign {
+
+struct DesignSettings {
+    double lossLowDb = 4;
+    double lossHighDb = 16;
+    double realiseTolerance = 0.05;
+    double maxLegs = 400;
+    double maxSideCap = 6e-12;
+    int halfLegUnits = 0;
+    double topCodeLegs = 10;
+    PulseSettings pulse;
+    FitSettings fit;
+    RoundingSettings rounding;
+};
+
+struct RealisationError {
+    double worst = 0;
+    int code = 0;
+    int stage = 0;
+    const char* element = "";
+};
+
+struct DesignOutcome {
+    StageFile stages;
+    std::vector<double> targetLossDb;
+    FitResult freeFit;
+    std::array<int, stageCount> capDirection{};
+    FitResult arrayFit;
+    StagePair fittedArrays;
+    RoundingResult rounding;
+    std::vector<CodeFigures> roundedFigures;
+    std::vector<std::string> channelNames;
+    std::vector<double> channelLossDb;
+    std::vector<std::vector<double>> isiByChannel;
+    RealisationError realisation;
+    double worstDelayStep = 0;
+    double worstGainStepDb = 0;
+};
+
+std::vector<double> freeSeed(const StageFile& file, const std::vector<double>& lossDb);
+SizeLimits sizeLimits(const StageFile& file, const DesignSettings& settings);
+StagePair projectToArrays(const StageFile& file, const std::vector<double>& freeValues,
+                          const std::array<int, stageCount>& capDirection, const SizeLimits& limits);
+DesignOutcome designEqualiser(const StageFile& file, const std::vector<ChannelTable>& channels,
+                              const DesignSettings& settings, bool verbose);
+int chooseHalfLegUnits(const ArrayParams& array, const std::vector<double>& freeValues, double topCodeLegs);
+std::string summaryText(const DesignOutcome& outcome, const DesignSettings& settings, const std::string& commandLine);
+
+}
