@@ -4,7 +4,7 @@ BIN    := $(BUILD)/tools
 CORNER ?= tt_27C_1v80
 JOBS   ?= 4
 
-.PHONY: all build test channels arrays lane signoff plots review clean
+.PHONY: all build test channels arrays eq-cases lane signoff plots review clean
 
 all: build
 
@@ -20,7 +20,14 @@ channels: build
 	$(BIN)/channel/chgen channel/board_trace.txt benches/channel
 
 arrays: build
-	$(BIN)/eqdesign/eqdesign --stage eq/ctle_stage.txt --channels benches/channel --spice spice --summary eq/design_summary.txt
+	$(BIN)/eqdesign/eqdesign --stage eq/ctle_stage.txt \
+	  $(foreach loss,04 09 14 16,--channel benches/channel/chan_$(loss)db_s21.txt) \
+	  --output-dir spice --summary eq/design_summary.txt
+
+eq-cases: build
+	for loss in 4 9 14 16; do \
+	  $(BIN)/eqdesign/eqdesign_line_case $$loss tests/cases/eqdesign/line_$${loss}db_s21.txt; \
+	done
 
 # one bench at one corner while designing
 lane:

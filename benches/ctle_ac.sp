@@ -36,7 +36,7 @@ set num_threads=1
 * in the current plot.
 setplot const
 let supply = 0
-let twopi = 2*3.141592653589793
+let twopi = 2 * pi
 let gain_dc = vector(16)
 let gain_hf = vector(16)
 let gain1_dc = vector(16)
@@ -45,6 +45,8 @@ let delay = vector(16)
 let code = 0
 let delay_step = 0
 let k = 1
+let muted_cm = 0
+let muted_current = 0
 op
 let supply[0] = v(vdd)
 
@@ -74,7 +76,12 @@ while code < 16
   let code[0] = code + 1
 end
 
-* operating point at the top code
+* operating point at the top code, muted and then in mission mode
+alter vmute dc = $&supply
+op
+let muted_cm[0] = (v(mid_p) + v(mid_n)) / 2
+let muted_current[0] = i(vmeter1) * 1000
+alter vmute dc = 0
 op
 let out1_cm = (v(mid_p) + v(mid_n)) / 2
 let out2_cm = (v(out_p) + v(out_n)) / 2
@@ -117,6 +124,8 @@ if valid > 0
   echo "group_delay_step_ps = $&delay_step_ps"
   echo "out1_cm_v = $&out1_cm"
   echo "out2_cm_v = $&out2_cm"
+  echo "out1_cm_muted_v = $&muted_cm"
+  echo "current1_muted_ma = $&muted_current"
   echo "current1_ma = $&current1_ma"
   echo "current2_ma = $&current2_ma"
 else

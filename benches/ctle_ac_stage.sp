@@ -27,7 +27,7 @@ cwire_vga_n out_n 0 15f      $ est. wire
 iprobe1 mid_p mid_n dc 0 ac 0
 iprobe2 out_p out_n dc 0 ac 0
 
-* array units alone
+* array units alone, as the arrays use them
 vunit unit_top 0 0.1
 xunit_res unit_top 0 0 sky130_fd_pr__res_high_po w=2 l=1
 vunit_ac unit_ac 0 dc 0 ac 0
@@ -60,10 +60,20 @@ let side2 = @m.xctle2.xswitch_p.msky130_fd_pr__nfet_01v8[id]
 let load1 = (v(vdd) - v(mid_n)) / side1
 let load2 = (v(vdd) - v(out_n)) / side2
 
-* Source node of each stage without its arrays: the input device's source
-* side, the tail's drain side and the 5 fF of wire in the stage.
-let source1 = @m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[css] + @m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[capbs] + @m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[cgso] + @m.xctle1.xtail_p.msky130_fd_pr__nfet_01v8[cdd] + @m.xctle1.xtail_p.msky130_fd_pr__nfet_01v8[capbd] + @m.xctle1.xtail_p.msky130_fd_pr__nfet_01v8[cgdo] + 5e-15
-let source2 = @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[css] + @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[capbs] + @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[cgso] + @m.xctle2.xtail_p.msky130_fd_pr__nfet_01v8[cdd] + @m.xctle2.xtail_p.msky130_fd_pr__nfet_01v8[capbd] + @m.xctle2.xtail_p.msky130_fd_pr__nfet_01v8[cgdo] + 5e-15
+* Source node of each stage without its arrays. The capacitance to ground
+* takes the input device's junction and body terms, the tail's drain side
+* and the 5 fF of wire in the stage. The input device's gate-to-source part
+* is printed on its own, because the gate carries the signal.
+let source1 = @m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[capbs] - @m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[csb] + @m.xctle1.xtail_p.msky130_fd_pr__nfet_01v8[cdd] + @m.xctle1.xtail_p.msky130_fd_pr__nfet_01v8[capbd] + @m.xctle1.xtail_p.msky130_fd_pr__nfet_01v8[cgdo] + 5e-15
+let gate_source1 = -@m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[csg] + @m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[cgso]
+let gmb1 = @m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[gmbs]
+let gds1 = @m.xctle1.xinput_p.msky130_fd_pr__nfet_01v8[gds]
+let tail1 = @m.xctle1.xtail_p.msky130_fd_pr__nfet_01v8[gds]
+let source2 = @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[capbs] - @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[csb] + @m.xctle2.xtail_p.msky130_fd_pr__nfet_01v8[cdd] + @m.xctle2.xtail_p.msky130_fd_pr__nfet_01v8[capbd] + @m.xctle2.xtail_p.msky130_fd_pr__nfet_01v8[cgdo] + 5e-15
+let gate_source2 = -@m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[csg] + @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[cgso]
+let gmb2 = @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[gmbs]
+let gds2 = @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[gds]
+let tail2 = @m.xctle2.xtail_p.msky130_fd_pr__nfet_01v8[gds]
 let unit_res = 0.1 / -i(vunit)
 let leg_ron_um = 0.01 / -i(vleg_drain) * 4
 let cap_ron_um = 0.01 / -i(vcap_drain) * 8
@@ -76,6 +86,14 @@ echo "load1_ohm = $&load1"
 echo "load2_ohm = $&load2"
 echo "source1_f = $&source1"
 echo "source2_f = $&source2"
+echo "gate_source1_f = $&gate_source1"
+echo "gate_source2_f = $&gate_source2"
+echo "gmb1_s = $&gmb1"
+echo "gmb2_s = $&gmb2"
+echo "gds1_s = $&gds1"
+echo "gds2_s = $&gds2"
+echo "tail1_s = $&tail1"
+echo "tail2_s = $&tail2"
 echo "unit_res_ohm = $&unit_res"
 echo "leg_ron_ohm_um = $&leg_ron_um"
 echo "cap_ron_ohm_um = $&cap_ron_um"

@@ -19,8 +19,9 @@ crtl2 ck62 0 20f
 cw2 ck62 0 20f $ est. wire
 
 * Slicer outputs. Each PWL is the inverted latch node, and the inverter puts q 200 ps after
-* the slicer clock. Stream 0 is data slicer 0 on ck_d, stream 1 data slicer 1 on ck_d_b.
-* The monitor copies carry stream 0 at +250 ps and -250 ps, the ends of the +-32-code scan.
+* the slicer clock. Stream 0 (data slicer 0 on ck_d) holds the even bits and stream 1 (data
+* slicer 1 on ck_d_b) the odd bits of PRBS7 (x^7 + x^6 + 1 from the all-ones state). The
+* monitor copies carry stream 0 at +250 ps and -250 ps, the ends of the +-32-code scan.
 vs0 src0 0 pwl(
 + 0 {vdd} 2.970n {vdd} 3.030n 0 3.970n 0 4.030n {vdd} 5.970n {vdd} 6.030n 0
 + 6.970n 0 7.030n {vdd} 8.970n {vdd} 9.030n 0 10.970n 0 11.030n {vdd} 11.970n {vdd} 12.030n 0
@@ -69,7 +70,7 @@ xp y g vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94
 cw y vss 10f $ est. wire
 .ends slicer_output
 
-* the four demuxes; the monitor's copies take ck_d as their clock
+* four demuxes as in the lane, with ck_d on the monitor's copies
 xdm0 d0 ck_d ck250 o0_0 o0_1 o0_2 o0_3 vdd_dm 0 demux
 xdm1 d1 ck_d_b ck250 o1_0 o1_1 o1_2 o1_3 vdd_dm 0 demux
 xdmp dp ck_d ck250 op_0 op_1 op_2 op_3 vdd_dm 0 demux
@@ -104,6 +105,7 @@ set num_threads=1
 run
 let vh = v(vdd)[0] / 2
 let errors = 0
+let slips = 0
 let bits = 0
 let setup = 1
 let hold = 1
@@ -111,106 +113,113 @@ let sample_setup = 1
 let sample_hold = 1
 let launch_min = 1
 let launch_max = 0
-let failed = 0
 
-* launches on falling ck250 from 10 ns, captured by the RTL 2 ns later
-let nlaunch = 0
-let tfall = 0
+* eight launches on falling ck250 from 10 ns, each captured by the RTL 2 ns later
+let n = 0
 repeat 8
-  let nlaunch = nlaunch + 1
-  let tfall = -1
-  meas tran tfall when v(ck250)=$&vh fall=$&nlaunch td=10n
-  if tfall lt 0
-    echo "ERROR: ck250 launch $&nlaunch not found"
-    let failed = 1
-    break
-  end
-  let tcap = tfall + 2n
+  let n = n + 1
+  meas tran tfall when v(ck250)=$&vh fall=$&n td=10n
+  let tcapture = tfall + 2n
+  let twindow = tfall + 1n
 
-* bits expected from the last ck_d rising edge before the launch
-  let cycle = floor((tfall - 0.525n) / 1n)
-
-* launch clock inside each demux
+* Margins of the launch flops. A node is searched for an edge only where its swing shows
+* one, because a measure that finds nothing voids the run.
   foreach dm 0 1 p m
-    let tlaunch = -1
     meas tran tlaunch when v(xdm{$dm}.ckp_o)=$&vh rise=1 td=$&tfall
-    if tlaunch lt 0
-      echo "ERROR: demux $dm has no launch clock"
-      let failed = 1
-    end
-    let tsetup = tlaunch - 1n
+    let tstart = tlaunch - 1n
+    let tstop = tlaunch + 1n
     foreach s s0 s1 s2 s3
-      let tbefore = -1
-      let tafter = -1
-      meas tran tbefore when v(xdm{$dm}.{$s})=$&vh cross=1 td=$&tsetup
-      meas tran tafter when v(xdm{$dm}.{$s})=$&vh cross=1 td=$&tlaunch
-      if tbefore gt 0 and tbefore lt tlaunch
-        let setup = min(setup, tlaunch - tbefore)
+      meas tran low min v(xdm{$dm}.{$s}) from=$&tstart to=$&tlaunch
+      meas tran high max v(xdm{$dm}.{$s}) from=$&tstart to=$&tlaunch
+      if high - low gt vh
+        meas tran tedge when v(xdm{$dm}.{$s})=$&vh cross=1 td=$&tstart
+        let setup = min(setup, tlaunch - tedge)
       end
-      if tafter gt 0
-        let hold = min(hold, tafter - tlaunch)
+      meas tran low min v(xdm{$dm}.{$s}) from=$&tlaunch to=$&tstop
+      meas tran high max v(xdm{$dm}.{$s}) from=$&tlaunch to=$&tstop
+      if high - low gt vh
+        meas tran tedge when v(xdm{$dm}.{$s})=$&vh cross=1 td=$&tlaunch
+        let hold = min(hold, tedge - tlaunch)
       end
     end
+
+* settling of the outputs after the launch
     foreach i 0 1 2 3
-      let tout = -1
-      meas tran tout when v(o{$dm}_{$i})=$&vh cross=1 td=$&tfall
-      if tout gt 0 and tout lt tcap
-        let launch_min = min(launch_min, tout - tfall)
-        let launch_max = max(launch_max, tout - tfall)
+      meas tran low min v(o{$dm}_{$i}) from=$&tfall to=$&twindow
+      meas tran high max v(o{$dm}_{$i}) from=$&tfall to=$&twindow
+      if high - low gt vh
+        meas tran tedge when v(o{$dm}_{$i})=$&vh cross=1 td=$&tfall
+        let launch_min = min(launch_min, tedge - tfall)
+        let launch_max = max(launch_max, tedge - tfall)
       end
     end
   end
 
-* compare each output at capture with the source stream
+* Compare each captured bit with its source. The word launched in the cycle after ck_d
+* rising edge c holds the bits decided at edges c-4 to c-1 by both data slicers. The same
+* words are also compared one bit late, which must give many errors, to show that the check
+* can see a slip.
+  let cycle = floor((tfall - 0.525n) / 1n)
   foreach i 0 1 2 3
     let k = cycle - 4 + $i
     let tbit0 = 0.525n + k * 1n + 0.7n
     let tbit1 = 1.025n + k * 1n + 0.7n
     meas tran level0 find v(src0) at=$&tbit0
     meas tran level1 find v(src1) at=$&tbit1
-    meas tran out0 find v(o0_$i) at=$&tcap
-    meas tran out1 find v(o1_$i) at=$&tcap
-    meas tran outp find v(op_$i) at=$&tcap
-    meas tran outm find v(om_$i) at=$&tcap
+    meas tran out0 find v(o0_{$i}) at=$&tcapture
+    meas tran out1 find v(o1_{$i}) at=$&tcapture
+    meas tran outp find v(op_{$i}) at=$&tcapture
+    meas tran outm find v(om_{$i}) at=$&tcapture
     let want0 = level0 lt vh
     let want1 = level1 lt vh
     let errors = errors + ((out0 gt vh) ne want0) + ((out1 gt vh) ne want1)
     let errors = errors + ((outp gt vh) ne want0) + ((outm gt vh) ne want0)
     let bits = bits + 4
+
+    let tlate0 = tbit0 - 1n
+    let tlate1 = tbit1 - 1n
+    meas tran late0 find v(src0) at=$&tlate0
+    meas tran late1 find v(src1) at=$&tlate1
+    let slips = slips + ((out0 gt vh) ne (late0 lt vh)) + ((out1 gt vh) ne (late1 lt vh))
   end
 end
 
-* sample points against the data edges at every demux input
+* sample edges against the data edges at every demux input
 foreach dm 0 1 p m
-  let nsample = 0
-  repeat 30
-    let nsample = nsample + 1
-    let tsample = -1
-    meas tran tsample when v(xdm{$dm}.ckp_s)=$&vh rise=$&nsample td=10n
-    if tsample gt 0 and tsample lt 44n
-      let tstart = tsample - 1n
-      let tbefore = -1
-      let tafter = -1
-      meas tran tbefore when v(d{$dm})=$&vh cross=1 td=$&tstart
-      meas tran tafter when v(d{$dm})=$&vh cross=1 td=$&tsample
-      if tbefore gt 0 and tbefore lt tsample
-        let sample_setup = min(sample_setup, tsample - tbefore)
-      end
-      if tafter gt 0
-        let sample_hold = min(sample_hold, tafter - tsample)
-      end
+  let n = 0
+  repeat 28
+    let n = n + 1
+    meas tran tsample when v(xdm{$dm}.ckp_s)=$&vh rise=$&n td=10n
+    let tstart = tsample - 1n
+    let tstop = tsample + 1n
+    meas tran low min v(d{$dm}) from=$&tstart to=$&tsample
+    meas tran high max v(d{$dm}) from=$&tstart to=$&tsample
+    if high - low gt vh
+      meas tran tedge when v(d{$dm})=$&vh cross=1 td=$&tstart
+      let sample_setup = min(sample_setup, tsample - tedge)
+    end
+    meas tran low min v(d{$dm}) from=$&tsample to=$&tstop
+    meas tran high max v(d{$dm}) from=$&tsample to=$&tstop
+    if high - low gt vh
+      meas tran tedge when v(d{$dm})=$&vh cross=1 td=$&tsample
+      let sample_hold = min(sample_hold, tedge - tsample)
     end
   end
 end
 
 * currents over eight ck250 periods
-meas tran idm avg i(vdm) from=12n to=44n
-meas tran idv avg i(vdv) from=12n to=44n
-let demux_ua = -idm / 4 * 1e6
-let divider_ua = -idv * 1e6
+meas tran idemux avg i(vdm) from=12n to=44n
+meas tran idivider avg i(vdv) from=12n to=44n
+let demux_ua = -idemux / 4 * 1e6
+let divider_ua = -idivider * 1e6
 
-if failed gt 0 or bits lt 128
-  echo "ERROR: demux bench incomplete"
+* the check must see a slip, and every margin must have seen at least one edge
+if slips lt bits / 8
+  echo "ERROR: a one-bit slip goes unseen, $&slips errors"
+  quit 1
+end
+if bits lt 128 or setup ge 1 or hold ge 1 or sample_setup ge 1 or sample_hold ge 1 or launch_max le 0
+  echo "ERROR: demux bench saw too few edges"
   quit 1
 end
 let setup_ps = setup * 1e12
@@ -221,6 +230,7 @@ let launch_min_ps = launch_min * 1e12
 let launch_max_ps = launch_max * 1e12
 echo "demux.errors = $&errors"
 echo "demux.bits = $&bits"
+echo "demux.slip_errors = $&slips"
 echo "demux.setup_ps = $&setup_ps"
 echo "demux.hold_ps = $&hold_ps"
 echo "demux.sample_setup_ps = $&sample_setup_ps"

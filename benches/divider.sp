@@ -42,7 +42,7 @@ run
 let vh = v(vdd)[0] / 2
 let failed = 0
 
-* every copy: periods after 20 ns of settling, then the high time of ck250 and ck62
+* every copy: periods after 20 ns of settling, high times, and the lag of ck62 behind ck250
 foreach k 0 1 2 3
   let t250a = -1
   let t250b = -1
@@ -56,7 +56,10 @@ foreach k 0 1 2 3
   meas tran t62a when v(ck62_$k)=$&vh rise=1 td=20n
   meas tran t62b when v(ck62_$k)=$&vh rise=4 td=20n
   meas tran t62f when v(ck62_$k)=$&vh fall=1 td=$&t62a
-  if t250a lt 0 or t250b lt 0 or t250f lt 0 or t62a lt 0 or t62b lt 0 or t62f lt 0
+  let tsearch = t62a - 1n
+  let t250r = -1
+  meas tran t250r when v(ck250_$k)=$&vh rise=1 td=$&tsearch
+  if t250a lt 0 or t250b lt 0 or t250f lt 0 or t62a lt 0 or t62b lt 0 or t62f lt 0 or t250r lt 0
     echo "ERROR: divider copy $k does not toggle"
     let failed = 1
   else
@@ -64,10 +67,12 @@ foreach k 0 1 2 3
     let p62 = (t62b - t62a) / 3 * 1e12
     let d250 = (t250f - t250a) * 1e12 / p250 * 100
     let d62 = (t62f - t62a) * 1e12 / p62 * 100
+    let lag = (t62a - t250r) * 1e12
     echo "divider.ck250_period_ps = $&p250"
     echo "divider.ck62_period_ps = $&p62"
     echo "divider.duty250_pct = $&d250"
     echo "divider.duty62_pct = $&d62"
+    echo "divider.ck62_lag_ps = $&lag"
   end
 end
 

@@ -4,8 +4,8 @@
 # usage: bash benches/lane.sh [--behavioural]
 # Run from the project root. Under signoff the SIGNOFF_* variables are set; without them the
 # behavioural lane runs at 1.8 V and 27 C in build/lane/behavioural. LANE_STANDINS="ctle1 vga"
-# swaps single blocks for their stand-ins while debugging; such runs print lane_standin.* figures,
-# which no row reads.
+# swaps single blocks for their stand-ins while debugging; such runs print standin_* figures,
+# which no row reads. signoff judges a printed 'name = value' as lane.name.
 set -euo pipefail
 
 root=$(pwd)
@@ -76,8 +76,8 @@ for block in $standins; do
 done
 
 # Stimulus
-preamble=48
-tail_bits=40
+preamble=24
+tail_bits=36
 ui_ps=500
 total_bits=$((preamble + 127 + tail_bits))
 stop_ns=$(awk -v n=$total_bits -v ui=$ui_ps 'BEGIN { printf "%.3f", n * ui / 1000 }')
@@ -102,7 +102,7 @@ if [ -n "$standins" ]; then
     done
 fi
 
-printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
+printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n' > .spiceinit
 "$tools/prbsgen" --out . --preamble $preamble --tail $tail_bits --ui-ps $ui_ps
 
 # Codes: register fields as unsigned integers, bit 0 the LSB
@@ -123,6 +123,7 @@ while IFS= read -r line || [ -n "$line" ]; do
     [ -n "${width[$name]:-}" ] || fail "$codes:$line_number: unknown code '$name'"
     [ -z "${code[$name]:-}" ] || fail "$codes:$line_number: '$name' given twice"
     [[ $value =~ ^[0-9]+$ ]] || fail "$codes:$line_number: '$value' is not an unsigned integer"
+    value=$((10#$value))
     [ "$value" -lt $((1 << ${width[$name]})) ] || fail "$codes:$line_number: '$value' does not fit ${width[$name]} bits"
     code[$name]=$value
 done < "$codes"
@@ -200,8 +201,7 @@ lane_pins() {
     echo "xfar far_src_p far_src_n far_p far_n far_end"
     echo "xaggressor agg_src_p agg_src_n agg_p agg_n far_end"
     echo "xchannel far_p far_n agg_p agg_n rx_p rx_n agg_rx_p agg_rx_n 0 chan_14db"
-    echo "ragg_rx_p agg_rx_p 0 50"
-    echo "ragg_rx_n agg_rx_n 0 50"
+    echo "xaggressor_load agg_rx_p agg_rx_n aggressor_load"
     echo "xcouple rx_p rx_n pad_p pad_n ac_couple"
     echo
     echo "* clocks and bias"
@@ -228,6 +228,9 @@ lane_pins() {
     for net in data{0..7} err{0..7} ck250 ck62; do
         echo "cload_$net $net vss_die 10f"
     done
+    echo
+    echo "* KLU runs the transistor lane about three times faster than the default solver"
+    echo ".options klu"
     echo
     echo ".control"
     echo "set num_threads=1"
@@ -261,7 +264,7 @@ awk -v last="$last_ns" -v stop="$stop_ns" 'BEGIN { exit !(last >= stop - 0.01) }
     fail "lanemeas failed"
 if [ -n "$standins" ]; then
     echo "lane: stand-ins for $standins" >&2
-    sed 's/^lane\./lane_standin./' figures.txt
+    sed 's/^lane\./standin_/' figures.txt
 else
-    cat figures.txt
+    sed 's/^lane\.//' figures.txt
 fi

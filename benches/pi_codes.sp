@@ -75,11 +75,11 @@ cmonitor_buffer_true ck_m 0 30f    $ est. monitor clock buffer input
 cmonitor_buffer_comp ckb_m 0 30f   $ est. monitor clock buffer input
 
 * data path clock pin loads
-cslicer_d0 clk_d 0 20f        $ est. slicer clock pin
+cslicer_d0 clk_d 0 30f        $ est. slicer clock pin, 18 um of clocked gates
 cdemux_d0 clk_d 0 10f         $ est. demux clock pin
 cdivider clk_d 0 10f          $ est. divider clock pin
-cslicer_d1 clk_d_b 0 20f      $ est. slicer clock pin
-cslicer_e1 clk_d_b 0 20f      $ est. slicer clock pin
+cslicer_d1 clk_d_b 0 30f      $ est. slicer clock pin, 18 um of clocked gates
+cslicer_e1 clk_d_b 0 30f      $ est. slicer clock pin, 18 um of clocked gates
 cdemux_d1 clk_d_b 0 10f       $ est. demux clock pin
 cdemux_e1 clk_d_b 0 10f       $ est. demux clock pin
 
@@ -144,12 +144,12 @@ let duty_max = vecmax(abs(duty))*1e12
 let turn = (unwrapped[codes-1] - unwrapped[0])/lsb + steps[codes-1]
 let insertion = unwrapped[0]*1e12
 let smallest_step = vecmin(steps)
-echo "pi_codes.dnl_lsb = $&dnl_max"
-echo "pi_codes.inl_pp_lsb = $&inl_max"
-echo "pi_codes.duty_error_ps = $&duty_max"
-echo "pi_codes.smallest_step_lsb = $&smallest_step"
-echo "pi_codes.turn_lsb = $&turn"
-echo "pi_codes.code0_delay_ps = $&insertion"
+echo "dnl_lsb = $&dnl_max"
+echo "inl_pp_lsb = $&inl_max"
+echo "duty_error_ps = $&duty_max"
+echo "smallest_step_lsb = $&smallest_step"
+echo "turn_lsb = $&turn"
+echo "code0_delay_ps = $&insertion"
 let c = 0
 while c < codes
   let p = phase[c]*1e12

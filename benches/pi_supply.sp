@@ -38,16 +38,16 @@ xbuffer_monitor ck_m ckb_m ibias_cb_m clk_m clk_m_b vdd 0 clkbuf
 
 * Clock pin loads of the data path: slicer 0, demux 0 and divider on
 * clk_d, slicer 1, error slicer 1 and their demuxes on clk_d_b.
-cslicer_d0 clk_d 0 20f        $ est. slicer clock pin
+cslicer_d0 clk_d 0 30f        $ est. slicer clock pin, 18 um of clocked gates
 cdemux_d0 clk_d 0 10f         $ est. demux clock pin
 cdivider clk_d 0 10f          $ est. divider clock pin
-cslicer_d1 clk_d_b 0 20f      $ est. slicer clock pin
-cslicer_e1 clk_d_b 0 20f      $ est. slicer clock pin
+cslicer_d1 clk_d_b 0 30f      $ est. slicer clock pin, 18 um of clocked gates
+cslicer_e1 clk_d_b 0 30f      $ est. slicer clock pin, 18 um of clocked gates
 cdemux_d1 clk_d_b 0 10f       $ est. demux clock pin
 cdemux_e1 clk_d_b 0 10f       $ est. demux clock pin
 
 * monitor path: one slicer and one demux
-cslicer_m clk_m 0 20f         $ est. slicer clock pin
+cslicer_m clk_m 0 30f         $ est. slicer clock pin, 18 um of clocked gates
 cdemux_m clk_m 0 10f          $ est. demux clock pin
 
 .option klu

@@ -17,6 +17,6 @@ cwire_comp clk_b vss 40f    $ est. wire
 .ends clkbuf
 
 .subckt clkbuf_driver in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 150 fF in about 40 ps at ss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ half the pfet
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ 150 fF in about 40 ps at ss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ half the pfet
 .ends clkbuf_driver

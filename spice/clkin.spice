@@ -18,6 +18,6 @@ cwire_qb ph_qb vss 30f    $ est. wire
 .ends clkin
 
 .subckt clkin_inverter in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 110 fF of two interpolators and wire
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ half the pfet for equal edges
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58    $ 120 fF of two interpolators and wire in 40 ps at ss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ half the pfet for equal edges
 .ends clkin_inverter

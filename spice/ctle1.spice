@@ -2,12 +2,13 @@
 
 .subckt ctle1 in_p in_n out_p out_n code0 code1 code2 code3 mute vcm ibias vdd vss
 
-* Source-degenerated NMOS pair with res_high_po loads. Each pair drives its
-* loads through a drain switch, so mute steers the current from the input
-* pair to a calibration pair with its gates on vcm. The idle pair keeps its
+* Source-degenerated NMOS pair with res_high_po loads. Each pair drives the
+* loads through drain switches, and mute steers the current from the input
+* pair to a calibration pair whose gates sit on vcm. The idle pair keeps its
 * tails, which pull its sources to vss, and its drain switches are held off
-* to keep the far end's data off the loads. Every load, tail and output common mode
-* is the same in both modes, so the trim sees the mission-mode offsets.
+* so the far end's data never reaches the loads. Loads, tails and the output
+* common mode are the same in both modes, so the trim sees the mission-mode
+* offsets of everything behind this stage.
 
 * loads
 xload_p vdd out_p vss sky130_fd_pr__res_high_po w=6 l=3.5      $ 259 ohm, 1.9 mA drops 0.27*vdd
@@ -16,12 +17,12 @@ cwire_out_p out_p vss 10f      $ est. wire
 cwire_out_n out_n vss 10f      $ est. wire
 
 * input pair
-xswitch_p out_n mute_b mid_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ 2 mA as a cascode, stays saturated at the lowest output
-xswitch_n out_p mute_b mid_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ 2 mA as a cascode, stays saturated at the lowest output
-xinput_p mid_p in_p sa vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 2 mA with 0.3 V left for the tail at ss, -40 C
-xinput_n mid_n in_n sb vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 2 mA with 0.3 V left for the tail at ss, -40 C
-xtail_p sa tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 2 mA at Vds 0.25 V, 40 replicas
-xtail_n sb tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 2 mA at Vds 0.25 V, 40 replicas
+xswitch_p out_n mute_b mid_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ cascode, saturated down to the lowest output at ss and -40 C
+xswitch_n out_p mute_b mid_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ cascode, saturated down to the lowest output at ss and -40 C
+xinput_p mid_p in_p sa vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 1.9 mA with 0.25 V left for the tail at ss and -40 C
+xinput_n mid_n in_n sb vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 1.9 mA with 0.25 V left for the tail at ss and -40 C
+xtail_p sa tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 1.9 mA, saturated down to 0.25 V
+xtail_n sb tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 1.9 mA, saturated down to 0.25 V
 cwire_sa sa vss 5f      $ est. wire
 cwire_sb sb vss 5f      $ est. wire
 
@@ -91,8 +92,8 @@ xdivider21 divider20 divider21 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ d
 xdivider22 divider21 vss vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
 
 * load replica
-xreplica replica_drain tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ one fortieth of a tail, 50 uA
-xrdiode replica_drain replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16      $ 50 uA at Vov 0.2 V
+xreplica replica_drain tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ one fortieth of a tail, 48 uA
+xrdiode replica_drain replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16      $ 48 uA at Vov 0.2 V
 xrmirror replica_top replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16      $ copy of the diode
 xrload_top replica_top replica vss sky130_fd_pr__res_high_po w=1 l=13.8      $ half of 40 loads less 6 %, the tails run short of the replica at their low Vds
 xrload_bottom replica vss vss sky130_fd_pr__res_high_po w=1 l=13.8      $ the other half
@@ -100,9 +101,9 @@ xrload_bottom replica vss vss sky130_fd_pr__res_high_po w=1 l=13.8      $ the ot
 * Error amplifier. Both inputs are taken at half the replica drop, so the
 * PMOS pair keeps its tail out of triode at ss and -40 C. The replica goes
 * to the side that drives the output, for negative feedback.
-xamp_ref amp_mirror reference amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 12 uA, matched pair
-xamp_replica tail_gate replica amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 12 uA, matched pair
-xamp_diode amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 12 uA, Vgs close to the tail gate
+xamp_ref amp_mirror reference amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 11 uA, matched pair
+xamp_replica tail_gate replica amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 11 uA, matched pair
+xamp_diode amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 11 uA, Vgs close to the tail gate
 xamp_load tail_gate amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ copy of the diode
 cwire_reference reference vss 5f      $ est. wire
 cwire_replica replica vss 5f      $ est. wire

@@ -9,12 +9,12 @@ cwire_out_p out_p vss 10f      $ est. wire
 cwire_out_n out_n vss 10f      $ est. wire
 
 * input pair
-xswitch_p out_n vdd mid_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ cascode kept so both stages share one design
-xswitch_n out_p vdd mid_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ cascode kept so both stages share one design
-xinput_p mid_p in_p sa vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 2 mA with 0.3 V left for the tail at ss, -40 C
-xinput_n mid_n in_n sb vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 2 mA with 0.3 V left for the tail at ss, -40 C
-xtail_p sa tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 2 mA at Vds 0.25 V, 40 replicas
-xtail_n sb tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 2 mA at Vds 0.25 V, 40 replicas
+xswitch_p out_n vdd mid_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ cascode kept so both stages share one design and one model
+xswitch_n out_p vdd mid_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ cascode kept so both stages share one design and one model
+xinput_p mid_p in_p sa vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 1.9 mA with 0.25 V left for the tail, small enough to keep the first stage pole above 3 GHz
+xinput_n mid_n in_n sb vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 1.9 mA with 0.25 V left for the tail, small enough to keep the first stage pole above 3 GHz
+xtail_p sa tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 1.9 mA, saturated down to 0.25 V
+xtail_n sb tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 1.9 mA, saturated down to 0.25 V
 cwire_sa sa vss 5f      $ est. wire
 cwire_sb sb vss 5f      $ est. wire
 
@@ -67,8 +67,8 @@ xdivider21 divider20 divider21 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ d
 xdivider22 divider21 vss vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
 
 * load replica
-xreplica replica_drain tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ one fortieth of a tail, 50 uA
-xrdiode replica_drain replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16      $ 50 uA at Vov 0.2 V
+xreplica replica_drain tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ one fortieth of a tail, 48 uA
+xrdiode replica_drain replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16      $ 48 uA at Vov 0.2 V
 xrmirror replica_top replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16      $ copy of the diode
 xrload_top replica_top replica vss sky130_fd_pr__res_high_po w=1 l=13.8      $ half of 40 loads less 6 %, the tails run short of the replica at their low Vds
 xrload_bottom replica vss vss sky130_fd_pr__res_high_po w=1 l=13.8      $ the other half
@@ -76,9 +76,9 @@ xrload_bottom replica vss vss sky130_fd_pr__res_high_po w=1 l=13.8      $ the ot
 * Error amplifier. Both inputs are taken at half the replica drop, so the
 * PMOS pair keeps its tail out of triode at ss and -40 C. The replica goes
 * to the side that drives the output, for negative feedback.
-xamp_ref amp_mirror reference amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 12 uA, matched pair
-xamp_replica tail_gate replica amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 12 uA, matched pair
-xamp_diode amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 12 uA, Vgs close to the tail gate
+xamp_ref amp_mirror reference amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 11 uA, matched pair
+xamp_replica tail_gate replica amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 11 uA, matched pair
+xamp_diode amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 11 uA, Vgs close to the tail gate
 xamp_load tail_gate amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ copy of the diode
 cwire_reference reference vss 5f      $ est. wire
 cwire_replica replica vss 5f      $ est. wire

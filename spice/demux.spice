@@ -1,4 +1,10 @@
-* 1:4 demux: mid-window sampling on the slicer clock, parallel launch on falling ck250
+* 1:4 demux of one slicer
+
+* The first flop samples d a few gate delays after the falling edge of clk, which is the
+* middle of the slicer's output window. Four flops shift on that sample clock, and four launch
+* flops take the word on the falling edge of ck250, with out0 holding the earliest bit. The
+* divider places that edge between the shift edges of the copies on ck_d and on ck_d_b, so one
+* ck250 serves both data slicers.
 
 * Static master-slave flop, rising edge of ckp. The output inverter width is a
 * parameter because the launch flops drive the RTL wire.
@@ -34,9 +40,11 @@ cs s vss 0.5f $ est. wire
 
 .subckt demux d clk ck250 out0 out1 out2 out3 vdd vss
 
-* Sample clock. It rises three gate delays after the falling edge of clk, which is
-* mid-window for a slicer whose q settles about 200 ps after its rising edge, and the gate
-* delays track the slicer's own clk-to-q over the corners.
+* Sample clock, rising three gate delays after the falling edge of clk. That is mid-window for
+* a slicer whose q settles about 200 ps after its clock, and the gate delays track the slicer's
+* clk-to-q over the corners. The monitor's copy must get ck_d here while its d comes from the
+* slicer on ck_m, so its bits enter the data clock domain at this flop with about a quarter
+* period to spare at either end of the +-32-code offset.
 xn10 sd1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on the slicer clock wire
 xp10 sd1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
 xn11 ckn_s sd1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives 4 flops
@@ -66,10 +74,10 @@ xo3 s0 out3 ckp_o ckn_o vdd vss demux_flop wn=0.84 wp=1.68
 cw1 sd1 vss 1f $ est. wire
 cw2 ckn_s vss 4f $ est. wire
 cw3 ckp_s vss 4f $ est. wire
-cw7 ckn_o vss 4f $ est. wire
-cw8 ckp_o vss 4f $ est. wire
-cw9 s0 vss 2f $ est. wire
-cw10 s1 vss 2f $ est. wire
-cw11 s2 vss 2f $ est. wire
-cw12 s3 vss 2f $ est. wire
+cw4 ckn_o vss 4f $ est. wire
+cw5 ckp_o vss 4f $ est. wire
+cw6 s0 vss 2f $ est. wire
+cw7 s1 vss 2f $ est. wire
+cw8 s2 vss 2f $ est. wire
+cw9 s3 vss 2f $ est. wire
 .ends demux

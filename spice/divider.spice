@@ -37,13 +37,15 @@ cs s vss 0.5f $ est. wire
 * Both counters are 2-bit Johnson rings, whose four states are all legal, so they run from any
 * power-up state without a reset.
 
-* fast clock, ck itself is the rising phase
-xn1 ckn_a ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives 2 flops
+* fast clock
+xn1 ckn_a ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives 2 flops and the ckp_a stage
 xp1 ckn_a ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ twice n
+xn2 ckp_a ckn_a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives 2 flops
+xp2 ckp_a ckn_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ twice n
 
 * ring of 4 on ck
-xa nb qa ck ckn_a vdd vss divider_flop
-xb qa qb ck ckn_a vdd vss divider_flop
+xa nb qa ckp_a ckn_a vdd vss divider_flop
+xb qa qb ckp_a ckn_a vdd vss divider_flop
 xn3 nb qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one flop input
 xp3 nb qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
 
@@ -72,6 +74,7 @@ xn10 ck62 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 p
 xp10 ck62 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ twice n
 
 * wiring
+cw1 ckp_a vss 2f $ est. wire
 cw2 ckn_a vss 2f $ est. wire
 cw3 ckp_c vss 2f $ est. wire
 cw4 ckn_c vss 2f $ est. wire

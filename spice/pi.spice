@@ -8,13 +8,13 @@
 * stage of the clock buffer turns it back into a rising edge.
 .subckt pi ph_i ph_q ph_ib ph_qb w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 en_i en_q en_ib en_qb ibias ck ckb vdd vss
 
-xbias ibias pbias vdd vss pi_bias
+xbias ibias vss pi_bias
 
 * phase select and edge shaping
-xshape_i ph_i ph_ib en_i en_ib slow_i ibias pbias vdd vss pi_shape
-xshape_q ph_q ph_qb en_q en_qb slow_q ibias pbias vdd vss pi_shape
-xshape_ib ph_ib ph_i en_i en_ib slow_ib ibias pbias vdd vss pi_shape
-xshape_qb ph_qb ph_q en_q en_qb slow_qb ibias pbias vdd vss pi_shape
+xshape_i ph_i ph_ib en_i en_ib slow_i ibias vdd vss pi_shape
+xshape_q ph_q ph_qb en_q en_qb slow_q ibias vdd vss pi_shape
+xshape_ib ph_ib ph_i en_i en_ib slow_ib ibias vdd vss pi_shape
+xshape_qb ph_qb ph_q en_q en_qb slow_qb ibias vdd vss pi_shape
 
 * weight complements
 xweight0 w0 wb0 vdd vss pi_weight_inverter
@@ -60,29 +60,28 @@ xout_comp mix_comp ckb vdd vss pi_output
 
 .ends pi
 
-.subckt pi_bias nbias pbias vdd vss
-xdiode_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 50 uA at Vov 0.2 V
-xmirror_n pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ copies 50 uA to the pfet diode
-xdiode_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 50 uA at Vov 0.3 V
+.subckt pi_bias nbias vss
+xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 50 uA at Vov 0.2 V
 .ends pi_bias
 
-* Starved AOI22: slow is the inverse of (ph and en) or (ph_opposite and
-* en_opposite). With both enables high it only holds slow low, and with
-* neither it holds slow high, so a skewed quadrant swap at zero weight never
-* reaches the mix node or loads the phase lines against each other.
-* The ramp current comes from the bias mirrors alone. Its delay to mid-rail
-* grows with the supply and partly cancels the push of the CMOS stages.
-.subckt pi_shape ph ph_opposite en en_opposite slow nbias pbias vdd vss
-xsource_p top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ 800 uA, so the slower pfet ramp still ends within half a period at ss
-xpa middle ph top vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ two-high stack, 0.15 V drop at 800 uA
-xpa_en middle en top vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58             $ same as its partner
-xpb slow ph_opposite middle vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ same as its partner
-xpb_en slow en_opposite middle vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ same as its partner
-xna_en slow en stack_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ static, 0.1 V drop at 600 uA
-xna stack_a ph bottom vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ 0.1 V drop at 600 uA
-xnb_en slow en_opposite stack_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ same as its partner
-xnb stack_b ph_opposite bottom vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ same as its partner
-xsource_n bottom nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 600 uA, 300 ps ramp on 90 fF
+* AOI22: slow is the inverse of (ph and en) or (ph_opposite and en_opposite).
+* With both enables high it only holds slow low, and with neither it holds
+* slow high, so a skewed quadrant swap at zero weight never reaches the mix
+* node or loads the phase lines against each other.
+* Only the falling ramp, which makes the sampling edge, is starved, with its
+* current from the bias mirror alone. The rising ramp is plain so that it
+* settles at the rail before the next falling ramp starts, because a ramp
+* that starts from a supply-dependent level adds its own push.
+.subckt pi_shape ph ph_opposite en en_opposite slow nbias vdd vss
+xpa middle ph vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ rising ramp of about 250 ps on 150 fF
+xpa_en middle en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58            $ static gate, wide to keep the stack drop low
+xpb slow ph_opposite middle vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ same as its partner
+xpb_en slow en_opposite middle vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same as its partner
+xna_en slow en stack_a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ static gate, 0.15 V drop at 1.1 mA
+xna stack_a ph bottom vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58              $ 0.2 V drop at 1.1 mA
+xnb_en slow en_opposite stack_b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as its partner
+xnb stack_b ph_opposite bottom vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ same as its partner
+xsource bottom nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=22 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 1.1 mA, 22 times the bias diode, 250 ps ramp on 150 fF
 cwire slow vss 20f      $ est. wire
 .ends pi_shape
 
@@ -94,12 +93,12 @@ xn wb w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 * The enable devices sit next to the mix node, so a disabled side switching
 * its input only moves an inner node.
 .subckt pi_unit slow_i slow_q w wb mix vdd vss
-xpi top_i slow_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26     $ twice the nfet, light load on the ramp
-xpi_en mix w top_i vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26      $ same as its stack partner
+xpi top_i slow_i vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94     $ four times the nfet for a short mixer delay at ss
+xpi_en mix w top_i vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94      $ same as its stack partner
 xni_en mix wb bottom_i vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ smallest, sets the unit current
 xni bottom_i slow_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ smallest, sets the unit current
-xpq top_q slow_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26     $ same as the I side
-xpq_en mix wb top_q vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26     $ same as the I side
+xpq top_q slow_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94     $ same as the I side
+xpq_en mix wb top_q vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94     $ same as the I side
 xnq_en mix w bottom_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ same as the I side
 xnq bottom_q slow_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ same as the I side
 .ends pi_unit
@@ -141,7 +140,7 @@ cwire mix vss 15f      $ est. wire
 .ends pi_mixer
 
 .subckt pi_output mix ck vdd vss
-xp ck mix vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ fan-out 6 into the clock buffer
-xn ck mix vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ half the pfet
+xp ck mix vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ fan-out 4 into the clock buffer
+xn ck mix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ half the pfet
 cwire ck vss 20f      $ est. wire
 .ends pi_output

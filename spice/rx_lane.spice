@@ -37,7 +37,7 @@ xdiv ck_d ck250 ck62 vdd vss divider
 * demux, data8 and err8 interleaved with bit 0 earliest
 xdmd0 qd0 ck_d ck250 data0 data2 data4 data6 vdd vss demux
 xdmd1 qd1 ck_d_b ck250 data1 data3 data5 data7 vdd vss demux
-xdme0 qe0 ck_d_b ck250 err0 err2 err4 err6 vdd vss demux
+xdme0 qe0 ck_d ck250 err0 err2 err4 err6 vdd vss demux
 xdme1 qe1 ck_d_b ck250 err1 err3 err5 err7 vdd vss demux
 
 * bias and supply

@@ -6,8 +6,8 @@
 .model behave_flop d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0 rise_delay=1p fall_delay=1p)
 .model behave_inverter d_inverter(rise_delay=1p fall_delay=1p)
 
-* Linear equaliser stage: gain hf at high frequency, boost_db lower at DC,
-* the shelf's pole at 2 GHz and an output pole at 4 GHz.
+* Linear equaliser stage: gain hf at high frequency and step_db less at DC for
+* each code step, with the shelf's pole at 2 GHz and an output pole at 4 GHz.
 .subckt behave_shelf vin vout vss code0 code1 code2 code3 vdd step_db=0.6 hf=2
 bcode code vss v = u(v(code0,vss)-v(vdd,vss)/2) + 2*u(v(code1,vss)-v(vdd,vss)/2)
 + + 4*u(v(code2,vss)-v(vdd,vss)/2) + 8*u(v(code3,vss)-v(vdd,vss)/2)

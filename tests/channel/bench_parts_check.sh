@@ -1,5 +1,5 @@
 #!/bin/bash
-# Bench parts against known answers: swing into a matched load, clock phases, bias compliance,
+# Bench parts against known answers: swing into a matched load, clock phases, bias leak path,
 # package IR drop and the coupling capacitors' passband.
 set -u
 ngspice=$1
@@ -38,7 +38,7 @@ check ck_q_rise_s 374e-12 376e-12
 check ck_ib_rise_s 624e-12 626e-12
 check ck_qb_rise_s 874e-12 876e-12
 check bias_load_v 0.499 0.501
-check bias_open_v 1.8 2.6
+check bias_open_v 4950 5050
 check package_rail_v 1.7945 1.7955
 check couple_1ghz_db -0.1 0.01
 check couple_1khz_db -60 -20

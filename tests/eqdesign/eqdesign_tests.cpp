@@ -101,13 +101,12 @@ void boostKnownAnswer()
 
 // The channel is the inverse of a known two-stage setting times a raised
 // cosine, so that setting gives zero ISI and the fit must find it again.
-void knownOptimum()
+void knownOptimum(double beta, double tolerance)
 {
     const StageFile file = goodStages();
     PulseSettings settings;
     settings.edge = 0;
     const double t = settings.unitInterval;
-    const double beta = 1.0;
 
     FreeElements p(file, 1, false, {0, 0});
     std::vector<double> truth(p.size());
@@ -154,8 +153,8 @@ void knownOptimum()
     for (int s = 0; s < stageCount; ++s) {
         const auto expected = roots(truth, s);
         const auto found = roots(result.values, s);
-        near(found.first / expected.first, 1.0, 0.01, "stage " + std::to_string(s + 1) + " zero found");
-        near(found.second / expected.second, 1.0, 0.01, "stage " + std::to_string(s + 1) + " pole found");
+        near(found.first / expected.first, 1.0, tolerance, "stage " + std::to_string(s + 1) + " zero found");
+        near(found.second / expected.second, 1.0, tolerance, "stage " + std::to_string(s + 1) + " pole found");
     }
 }
 
@@ -238,11 +237,17 @@ void arrayMonotonic()
         const auto a = d.at(code, file.stage[0], file.array);
         const auto b = d.at(code + 1, file.stage[0], file.array);
         rsRises = rsRises && b.conductance <= a.conductance;
-        csFalls = csFalls && b.effectiveCap() <= a.effectiveCap();
+        csFalls = csFalls && d.arrayCs(code + 1, file.array) <= d.arrayCs(code, file.array);
     }
     check(rsRises, "Rs never falls as the code rises");
+    near(d.arrayCs(0, file.array), 0.5 * (2 + 1 + 2 + 3 + 7) * file.array.unitCap, 1e-20, "code 0 has every cap on");
+    const double openLegs = d.at(15, file.stage[0], file.array).nodeCap;
+    const double closedLegs = d.at(0, file.stage[0], file.array).nodeCap;
+    near(openLegs - closedLegs,
+         (2 + 3 + 6 + 12) * (0.5 * file.array.unitResSubstrateCap + file.array.resSwitchWidthUm * file.array.switchOffCapPerUm),
+         1e-20, "open legs load the source nodes with their chain and junction");
     check(csFalls, "Cs never rises as the code rises with gates on cb");
-    near(1 / d.at(15, file.stage[0], file.array).conductance, 1 / (3 * file.array.baseLegConductance()), 1e-9,
+    near(1 / d.at(15, file.stage[0], file.array).conductance, 1 / (3 * file.array.baseLegConductance(1)), 1e-9,
          "top code keeps the base legs alone");
 
     ArrayDesign broken = d;
@@ -263,8 +268,8 @@ void netlistPorts()
     d.capBase = 2;
     d.capBit = {1, 2, 3, 7};
     d.capOnWhenSet = true;
-    ArrayParams array = file.array;
-    array.halfLegUnits = 2;
+    const ArrayParams& array = file.array;
+    d.halfLegUnits = 2;
 
     const std::string r = resistorArrayNetlist("ctle1_rdeg", d, array, "test");
     const std::string c = capacitorArrayNetlist("ctle1_cdeg", d, array, "test");
@@ -336,7 +341,8 @@ int main(int argc, char** argv)
         {"pulse_known_answer", pulseKnownAnswer},
         {"delay_known_answer", delayKnownAnswer},
         {"boost_known_answer", boostKnownAnswer},
-        {"known_optimum", knownOptimum},
+        {"known_optimum", [] { knownOptimum(1.0, 0.01); }},
+        {"known_optimum_narrow_band", [] { knownOptimum(0.5, 0.03); }},
         {"rounding_order", roundingOrder},
         {"zmapped_weight", zMappedWeight},
         {"array_monotonic", arrayMonotonic},

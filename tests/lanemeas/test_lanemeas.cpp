@@ -235,24 +235,27 @@ void test_prbs()
 void test_pwl()
 {
     std::vector<int> bits = {1, 1, 0, 1};
-    std::vector<PwlPoint> points = nrz_pwl(bits, ui, 60e-12, 0.4, 0);
-    check(points.size() == 6, "pwl has a start, two points an edge and an end");
-    check_near(points[0].value, 0.4, 1e-12, "pwl starts at the first bit's level");
-    check_near(points[1].time, 1e-9 - 30e-12, 1e-18, "falling edge starts 30 ps before its boundary");
-    check_near(points[2].time, 1e-9 + 30e-12, 1e-18, "falling edge ends 30 ps after its boundary");
-    check_near(points[2].value, -0.4, 1e-12, "zero level is negative");
-    check_near(points[4].value, 0.4, 1e-12, "rising edge returns to the one level");
-    check_near(points[5].time, 2e-9, 1e-18, "pwl ends after the last bit");
+    std::vector<PwlPoint> points = nrz_pwl(bits, ui, 60e-12, 0.4, 100e-12);
+    check(points.size() == 8, "pwl has a rest, a first edge, two points an edge and an end");
+    check_near(points[0].value, 0, 1e-12, "pwl rests at mid-level");
+    check_near(points[1].time, 70e-12, 1e-18, "first edge starts half an edge before the first bit");
+    check_near(points[2].value, 0.4, 1e-12, "first bit's level follows");
+    check_near(points[3].time, 1.1e-9 - 30e-12, 1e-18, "falling edge starts 30 ps before its boundary");
+    check_near(points[4].time, 1.1e-9 + 30e-12, 1e-18, "falling edge ends 30 ps after its boundary");
+    check_near(points[4].value, -0.4, 1e-12, "zero level is negative");
+    check_near(points[6].value, 0.4, 1e-12, "rising edge returns to the one level");
+    check_near(points[7].time, 2.1e-9, 1e-18, "pwl ends after the last bit");
     bool increasing = true;
     for (std::size_t i = 1; i < points.size(); ++i)
         increasing = increasing && points[i].time > points[i - 1].time;
     check(increasing, "pwl times increase");
+    check_throws([&] { nrz_pwl(bits, ui, 60e-12, 0.4, 20e-12); }, "half an edge", "first edge before time zero fails");
 
     std::ostringstream text;
     write_pwl_pair(text, "far", "a", "b", points);
     check(text.str().find("vfar_p a 0 pwl(") != std::string::npos, "pwl source on the p side");
-    check(text.str().find("+ 0 0.2\n") != std::string::npos, "p side carries half the differential level");
-    check(text.str().find("+ 0 -0.2\n") != std::string::npos, "n side carries the opposite half");
+    check(text.str().find("+ 1.07e-09 0.2\n") != std::string::npos, "p side carries half the differential level");
+    check(text.str().find("+ 1.07e-09 -0.2\n") != std::string::npos, "n side carries the opposite half");
 }
 
 void test_sent_bits()

@@ -1,3 +1,8 @@
+// We split the trace into a lossless backbone and a small lossy remainder. The backbone is a
+// homogeneous coupled line at the fastest mode's velocity, built from ngspice T elements, and it
+// carries almost all of the delay. Between its blocks sit lumped sections with the conductor loss
+// (R_dc and R-L skin branches), the dielectric branches, and whatever inductance and capacitance
+// the backbone leaves over, including the coupling that makes far-end crosstalk.
 #include "ladder.hpp"
 
 #include <array>
@@ -166,6 +171,7 @@ void write_ladder(std::ostream& out, const BoardTrace& trace, const LadderPlan& 
             from[c] = block == 0 ? input_ports[c] : node(c, block, "o");
             to[c] = block == plan.sections ? output_ports[c] : node(c, block + 1, "i");
         }
+        // The end blocks hold half a block's delay, so each section sits at the middle of its share of the line.
         const bool end_block = block == 0 || block == plan.sections;
 
         out << "\n* delay block " << block << '\n';

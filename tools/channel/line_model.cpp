@@ -1,3 +1,7 @@
+// The line is solved per frequency from its 4x4 Z and Y. A segment short enough for a few terms of
+// the telegrapher's series gives the chain matrix, which we turn into admittance parameters and
+// double up to the full length. Admittance parameters stay bounded on a long lossy line, where the
+// chain matrix grows as exp(alpha l) and loses the small far-end terms to rounding.
 #include "line_model.hpp"
 
 #include <cmath>

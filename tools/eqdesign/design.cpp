@@ -9,6 +9,18 @@
 
 namespace eqdesign {
 
+// The fits work a little inside the limits that the rounded arrays must keep,
+// because one unit moves a zero by several percent and the rounding needs room.
+FitSettings tightened(const DesignSettings& settings)
+{
+    FitSettings fit = settings.fit;
+    fit.delayStepLimit = std::max(0.0, fit.delayStepLimit - settings.marginDelay);
+    fit.gainStepLimitDb = std::max(0.0, fit.gainStepLimitDb - settings.marginGainDb);
+    if (fit.topStageBoostDb > 0)
+        fit.topStageBoostDb += settings.marginBoostDb;
+    return fit;
+}
+
 std::vector<double> freeSeed(const StageFile& file, const std::vector<double>& lossDb)
 {
     std::vector<double> v(lossDb.size() * 2 * stageCount);
@@ -96,7 +108,7 @@ SizeLimits sizeLimits(const StageFile& file, const DesignSettings& settings)
 }
 
 StagePair projectToArrays(const StageFile& file, const std::vector<double>& freeValues,
-                          const std::array<int, stageCount>& capDirection, const SizeLimits& limits)
+                          const StagePairShape& shape, const SizeLimits& limits)
 {
     StagePair designs;
     for (int s = 0; s < stageCount; ++s) {
@@ -106,9 +118,10 @@ StagePair projectToArrays(const StageFile& file, const std::vector<double>& free
             sideCap.push_back(std::max(2.0 * freeValues[FreeElements::capIndex(code, s)] * 1e-12,
                                        0.5 * file.array.unitCap));
         }
-        const bool onWhenSet = capDirection[s] > 0;
-        const auto res = projectGroup(conductance, file.array.baseLegConductance(),
-                                      file.array.legConductance(), false, 1.0, limits.maxLegs);
+        const bool onWhenSet = shape[s].capOnWhenSet;
+        const int chain = shape[s].halfLegUnits;
+        const auto res = projectGroup(conductance, file.array.baseLegConductance(chain),
+                                      file.array.legConductance(chain), false, 1.0, limits.maxLegs);
         const auto cap = projectGroup(sideCap, file.array.unitCap, file.array.unitCap, onWhenSet, 0.0,
                                       limits.maxSideCapUnits);
         ArrayDesign& d = designs[s];
@@ -119,6 +132,7 @@ StagePair projectToArrays(const StageFile& file, const std::vector<double>& free
             d.capBit[b] = cap[b + 1];
         }
         d.capOnWhenSet = onWhenSet;
+        d.halfLegUnits = chain;
     }
     return designs;
 }
@@ -127,29 +141,25 @@ DesignOutcome designArrays(DesignOutcome outcome, const std::vector<ChannelTable
                            const std::vector<PulseSpectrum>& spectra, const DesignSettings& settings,
                            bool verbose);
 
-namespace {
 
-double differentialCs(const ArrayDesign& design, int code, const ArrayParams& array)
-{
-    double side = design.capBase;
-    for (int b = 0; b < codeBits; ++b)
-        if (design.capOn(code, b))
-            side += design.capBit[b];
-    return 0.5 * side * array.unitCap;
-}
-
-}
 
 // The largest fitted Rs must come out of enough legs that one leg is a
 // small step, so short units are chained in series in each half-leg.
-int chooseHalfLegUnits(const ArrayParams& array, const std::vector<double>& freeValues, double topCodeLegs)
+int chooseHalfLegUnits(const ArrayParams& array, double largestRs, double topCodeLegs)
 {
-    double smallest = 1e9;
-    for (std::size_t i = 0; i < freeValues.size(); i += 2)
-        smallest = std::min(smallest, freeValues[i] * 1e-3);
-    const double switchOhm = array.resSwitchRonOhmUm / array.resSwitchWidthUm;
-    const double legOhm = topCodeLegs / smallest;
-    return std::max(1, static_cast<int>(std::ceil((legOhm - switchOhm) / (2 * array.unitResOhm))));
+    const double legOhm = topCodeLegs * largestRs;
+    return std::max(1, static_cast<int>(std::ceil(legOhm / (2 * array.unitResOhm))));
+}
+
+// Same conductances from legs of another chain length
+ArrayDesign withChain(const ArrayDesign& design, const ArrayParams& array, int chain)
+{
+    ArrayDesign out = design;
+    out.halfLegUnits = chain;
+    out.resBase *= array.baseLegConductance(design.halfLegUnits) / array.baseLegConductance(chain);
+    for (auto& legs : out.resBit)
+        legs *= array.legConductance(design.halfLegUnits) / array.legConductance(chain);
+    return out;
 }
 
 DesignOutcome designEqualiser(const StageFile& original, const std::vector<ChannelTable>& channels,
@@ -168,7 +178,7 @@ DesignOutcome designEqualiser(const StageFile& original, const std::vector<Chann
     const SizeLimits limits = sizeLimits(file, settings);
 
     // Each code on its own first
-    FitSettings single = settings.fit;
+    FitSettings single = tightened(settings);
     single.coupled = false;
     single.verbose = false;
     FreeElements independent(file, codeCount, false, {0, 0}, limits);
@@ -183,7 +193,7 @@ DesignOutcome designEqualiser(const StageFile& original, const std::vector<Chann
 
     // All codes together, monotonic and compressed
     FreeElements joint(file, codeCount, true, outcome.capDirection, limits);
-    FitSettings coupled = settings.fit;
+    FitSettings coupled = tightened(settings);
     coupled.verbose = false;
     outcome.freeFit = fitElements(model, joint, alone.values, coupled);
     if (verbose)
@@ -192,9 +202,10 @@ DesignOutcome designEqualiser(const StageFile& original, const std::vector<Chann
 
     // Array unit counts, continuous
     outcome.stages = original;
-    outcome.stages.array.halfLegUnits = settings.halfLegUnits > 0
-        ? settings.halfLegUnits
-        : chooseHalfLegUnits(original.array, outcome.freeFit.values, settings.topCodeLegs);
+    for (int s = 0; s < stageCount; ++s) {
+        outcome.shape[s].capOnWhenSet = outcome.capDirection[s] > 0;
+        outcome.shape[s].halfLegUnits = std::max(1, settings.halfLegUnits);
+    }
     return designArrays(outcome, channels, spectra, settings, verbose);
 }
 
@@ -212,12 +223,28 @@ DesignOutcome designArrays(DesignOutcome outcome, const std::vector<ChannelTable
     rounding.topStageBoostDb = settings.fit.topStageBoostDb;
     rounding.unitInterval = settings.pulse.unitInterval;
 
-    const StagePair projected = projectToArrays(file, outcome.freeFit.values, outcome.capDirection, limits);
-    ArrayElements arrays(file, {projected[0].capOnWhenSet, projected[1].capOnWhenSet}, limits);
-    FitSettings arraySettings = settings.fit;
+    const StagePair projected = projectToArrays(file, outcome.freeFit.values, outcome.shape, limits);
+    ArrayElements arrays(file, outcome.shape, limits);
+    FitSettings arraySettings = tightened(settings);
     arraySettings.verbose = verbose;
     outcome.arrayFit = fitElements(model, arrays, ArrayElements::pack(projected), arraySettings);
     outcome.fittedArrays = {arrays.design(outcome.arrayFit.values, 0), arrays.design(outcome.arrayFit.values, 1)};
+
+    // Chain length from the fitted top-code Rs, then a shorter refit with it
+    if (settings.halfLegUnits == 0) {
+        StagePair chained;
+        for (int s = 0; s < stageCount; ++s) {
+            const double largestRs
+                = 1.0 / outcome.fittedArrays[s].at(codeCount - 1, file.stage[s], file.array).conductance;
+            const int chain = chooseHalfLegUnits(file.array, largestRs, settings.topCodeLegs);
+            chained[s] = withChain(outcome.fittedArrays[s], file.array, chain);
+            outcome.shape[s].halfLegUnits = chain;
+        }
+        ArrayElements rechained(file, outcome.shape, limits);
+        outcome.arrayFit = fitElements(model, rechained, ArrayElements::pack(chained), arraySettings);
+        outcome.fittedArrays = {rechained.design(outcome.arrayFit.values, 0),
+                                rechained.design(outcome.arrayFit.values, 1)};
+    }
     if (verbose)
         std::fprintf(stderr, "array fit: ISI total %.4f, violation %.4g\n", outcome.arrayFit.isiTotal,
                      outcome.arrayFit.violation);
@@ -253,15 +280,17 @@ DesignOutcome designArrays(DesignOutcome outcome, const std::vector<ChannelTable
         outcome.isiByChannel.push_back(row);
     }
 
-    // Rounded elements against the fitted ones
+    // Rounded elements against the fitted ones. A Cs error counts against
+    // the whole capacitance between the sources, because Cs alone can be
+    // close to zero at the top codes while the parasitics set the zero.
     for (int code = 0; code < codeCount; ++code)
         for (int s = 0; s < stageCount; ++s) {
             const Degeneration fitted = outcome.fittedArrays[s].at(code, file.stage[s], file.array);
             const Degeneration real = rounded[s].at(code, file.stage[s], file.array);
             const double resError = std::abs(fitted.conductance / real.conductance - 1.0);
-            const double capError = std::abs(differentialCs(rounded[s], code, file.array)
-                                                 / differentialCs(outcome.fittedArrays[s], code, file.array)
-                                             - 1.0);
+            const double capError = std::abs(rounded[s].arrayCs(code, file.array)
+                                             - outcome.fittedArrays[s].arrayCs(code, file.array))
+                / fitted.effectiveCap();
             if (resError > outcome.realisation.worst)
                 outcome.realisation = {resError, code, s, "Rs"};
             if (capError > outcome.realisation.worst)
@@ -282,13 +311,14 @@ std::string summaryText(const DesignOutcome& outcome, const DesignSettings& sett
     out << "# ISI is the sum of |cursor| from -2 to +5 UI over the main cursor at 2 Gb/s.\n";
     out << "\n";
 
-    std::snprintf(line, sizeof line, "resistor leg: %d + %d units of %.1f ohm with the switch between, "
-                  "%.1f ohm on, %.1f ohm for a base leg\n",
-                  file.array.halfLegUnits, file.array.halfLegUnits, file.array.unitResOhm,
-                  1.0 / file.array.legConductance(), 1.0 / file.array.baseLegConductance());
-    out << line;
     for (int s = 0; s < stageCount; ++s) {
         const ArrayDesign& d = outcome.rounding.best.designs[s];
+        std::snprintf(line, sizeof line, "stage %d resistor leg: %d + %d units of %.1f ohm with the switch between, "
+                      "%.1f ohm on, %.1f ohm for a base leg\n",
+                      s + 1, d.halfLegUnits, d.halfLegUnits, file.array.unitResOhm,
+                      1.0 / file.array.legConductance(d.halfLegUnits),
+                      1.0 / file.array.baseLegConductance(d.halfLegUnits));
+        out << line;
         std::snprintf(line, sizeof line,
                       "stage %d resistor legs: base %.0f, bits %.0f %.0f %.0f %.0f (off when the bit is set)\n",
                       s + 1, d.resBase, d.resBit[0], d.resBit[1], d.resBit[2], d.resBit[3]);
@@ -317,12 +347,8 @@ std::string summaryText(const DesignOutcome& outcome, const DesignSettings& sett
         for (int s = 0; s < stageCount; ++s) {
             const ArrayDesign& design = outcome.rounding.best.designs[s];
             const Degeneration d = design.at(code, file.stage[s], file.array);
-            double side = design.capBase;
-            for (int b = 0; b < codeBits; ++b)
-                if (design.capOn(code, b))
-                    side += design.capBit[b];
             std::snprintf(line, sizeof line, "  %7.1f  %6.3f  %8.1f  %8.1f", 1.0 / d.conductance,
-                          0.5 * side * file.array.unitCap * 1e12, zeroHz(d) * 1e-6,
+                          design.arrayCs(code, file.array) * 1e12, zeroHz(d) * 1e-6,
                           poleHz(file.stage[s], d) * 1e-6);
             out << line;
         }
@@ -362,7 +388,8 @@ std::string summaryText(const DesignOutcome& outcome, const DesignSettings& sett
                   outcome.rounding.passes);
     out << line;
     const auto& r = outcome.realisation;
-    std::snprintf(line, sizeof line, "realisation: worst %s error %.2f %% at code %d, stage %d (tolerance %.1f %%)%s\n",
+    std::snprintf(line, sizeof line, "realisation: worst %s error against the fit %.2f %% at code %d, stage %d "
+                  "(tolerance %.1f %%)%s\n",
                   r.element, 100 * r.worst, r.code, r.stage + 1, 100 * settings.realiseTolerance,
                   r.worst > settings.realiseTolerance ? ", NOT MET" : "");
     out << line;

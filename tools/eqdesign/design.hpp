@@ -16,6 +16,9 @@ struct DesignSettings {
     double maxLegs = 400;
     double maxSideCap = 6e-12;
     int halfLegUnits = 0;
+    double marginDelay = 2e-12;
+    double marginGainDb = 0.2;
+    double marginBoostDb = 0.25;
     double topCodeLegs = 10;
     PulseSettings pulse;
     FitSettings fit;
@@ -34,6 +37,7 @@ struct DesignOutcome {
     std::vector<double> targetLossDb;
     FitResult freeFit;
     std::array<int, stageCount> capDirection{};
+    StagePairShape shape;
     FitResult arrayFit;
     StagePair fittedArrays;
     RoundingResult rounding;
@@ -46,13 +50,15 @@ struct DesignOutcome {
     double worstGainStepDb = 0;
 };
 
+FitSettings tightened(const DesignSettings& settings);
 std::vector<double> freeSeed(const StageFile& file, const std::vector<double>& lossDb);
 SizeLimits sizeLimits(const StageFile& file, const DesignSettings& settings);
 StagePair projectToArrays(const StageFile& file, const std::vector<double>& freeValues,
-                          const std::array<int, stageCount>& capDirection, const SizeLimits& limits);
+                          const StagePairShape& shape, const SizeLimits& limits);
 DesignOutcome designEqualiser(const StageFile& file, const std::vector<ChannelTable>& channels,
                               const DesignSettings& settings, bool verbose);
-int chooseHalfLegUnits(const ArrayParams& array, const std::vector<double>& freeValues, double topCodeLegs);
+int chooseHalfLegUnits(const ArrayParams& array, double largestRs, double topCodeLegs);
+ArrayDesign withChain(const ArrayDesign& design, const ArrayParams& array, int chain);
 std::string summaryText(const DesignOutcome& outcome, const DesignSettings& settings, const std::string& commandLine);
 
 }

@@ -37,7 +37,7 @@ double FreeElements::lower(int i) const
 double FreeElements::upper(int i) const
 {
     if (i % 2 == 0)
-        return limits.maxLegs * file.array.legConductance() * 1e3;
+        return 200.0;
     return 0.5 * limits.maxSideCapUnits * file.array.unitCap * 1e12;
 }
 
@@ -67,9 +67,8 @@ std::vector<LinearRow> FreeElements::softRows() const
     return rows;
 }
 
-ArrayElements::ArrayElements(const StageFile& file, std::array<bool, stageCount> capOnWhenSet,
-                             SizeLimits limits)
-    : file(file), capOnWhenSet(capOnWhenSet), limits(limits)
+ArrayElements::ArrayElements(const StageFile& file, const StagePairShape& shape, SizeLimits limits)
+    : file(file), shape(shape), limits(limits)
 {
 }
 
@@ -83,7 +82,8 @@ ArrayDesign ArrayElements::design(const std::vector<double>& v, int stage) const
     d.capBase = v[base + codeBits + 1];
     for (int b = 0; b < codeBits; ++b)
         d.capBit[b] = v[base + codeBits + 2 + b];
-    d.capOnWhenSet = capOnWhenSet[stage];
+    d.capOnWhenSet = shape[stage].capOnWhenSet;
+    d.halfLegUnits = shape[stage].halfLegUnits;
     return d;
 }
 

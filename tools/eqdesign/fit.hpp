@@ -56,10 +56,17 @@ private:
     SizeLimits limits;
 };
 
+// What the unit counts leave fixed: cap switch polarity and leg chain length
+struct StageShape {
+    bool capOnWhenSet = false;
+    int halfLegUnits = 1;
+};
+using StagePairShape = std::array<StageShape, stageCount>;
+
 // Unit counts of the four arrays: per stage resBase, resBit[4], capBase, capBit[4].
 class ArrayElements : public Parametrization {
 public:
-    ArrayElements(const StageFile& file, std::array<bool, stageCount> capOnWhenSet, SizeLimits limits);
+    ArrayElements(const StageFile& file, const StagePairShape& shape, SizeLimits limits);
     int size() const override { return stageCount * perStage; }
     int codes() const override { return codeCount; }
     Degeneration degeneration(const std::vector<double>& v, int code, int stage) const override;
@@ -76,7 +83,7 @@ public:
 
 private:
     const StageFile& file;
-    std::array<bool, stageCount> capOnWhenSet;
+    StagePairShape shape;
     SizeLimits limits;
 };
 

@@ -36,7 +36,7 @@ options:
   --max-legs N              resistor legs in one array, base included (400)
   --max-side-cap-pf X       capacitance of one array on sa or on sb, pF (6)
   --half-leg-units N        units in series on each side of a leg switch (0: chosen
-                            so that the largest fitted Rs takes --top-legs legs)
+                            per stage so that the top-code Rs takes --top-legs legs)
   --top-legs X              legs wanted at the largest fitted Rs (10)
   --iterations N            most LP iterations in each fit (300)
   --verbose                 print the iterations
@@ -173,9 +173,9 @@ int main(int argc, char** argv)
                 const std::string prefix = "ctle" + std::to_string(s + 1);
                 const ArrayDesign& design = outcome.rounding.best.designs[s];
                 writeFile(dir / (prefix + "_rdeg.spice"),
-                          resistorArrayNetlist(prefix + "_rdeg", design, outcome.stages.array, origin));
+                          resistorArrayNetlist(prefix + "_rdeg", design, stages.array, origin));
                 writeFile(dir / (prefix + "_cdeg.spice"),
-                          capacitorArrayNetlist(prefix + "_cdeg", design, outcome.stages.array, origin));
+                          capacitorArrayNetlist(prefix + "_cdeg", design, stages.array, origin));
             }
         }
 

@@ -82,14 +82,14 @@ double seriesCap(double a, double b)
 
 }
 
-double ArrayParams::legConductance() const
+double ArrayParams::legConductance(int chain) const
 {
-    return 1.0 / (2.0 * halfLegUnits * unitResOhm + resSwitchRonOhmUm / resSwitchWidthUm);
+    return 1.0 / (2.0 * chain * unitResOhm + resSwitchRonOhmUm / resSwitchWidthUm);
 }
 
-double ArrayParams::baseLegConductance() const
+double ArrayParams::baseLegConductance(int chain) const
 {
-    return 1.0 / (2.0 * halfLegUnits * unitResOhm);
+    return 1.0 / (2.0 * chain * unitResOhm);
 }
 
 double ArrayParams::offBranchCapPerUnit() const
@@ -240,6 +240,15 @@ bool ArrayDesign::capOn(int code, int bit) const
     return capOnWhenSet ? set : !set;
 }
 
+double ArrayDesign::arrayCs(int code, const ArrayParams& array) const
+{
+    double side = capBase;
+    for (int b = 0; b < codeBits; ++b)
+        if (capOn(code, b))
+            side += capBit[b];
+    return 0.5 * side * array.unitCap;
+}
+
 double ArrayDesign::totalLegs() const
 {
     double legs = resBase;
@@ -248,13 +257,23 @@ double ArrayDesign::totalLegs() const
     return legs;
 }
 
+// The poly of every leg loads sa and sb. An open leg hangs its whole
+// half-chain and the switch junction on each node, while a conducting leg
+// swings down to a differential ground at its switch and adds about half.
 Degeneration ArrayDesign::at(int code, const StageParams& stage, const ArrayParams& array) const
 {
     Degeneration d;
-    d.conductance = resBase * array.baseLegConductance();
+    const double chainCap = halfLegUnits * array.unitResSubstrateCap;
+    const double junctionCap = array.resSwitchWidthUm * array.switchOffCapPerUm;
+    d.conductance = resBase * array.baseLegConductance(halfLegUnits);
+    double legCap = resBase * 0.5 * chainCap;
     for (int bit = 0; bit < codeBits; ++bit)
-        if (!((code >> bit) & 1))
-            d.conductance += resBit[bit] * array.legConductance();
+        if (!((code >> bit) & 1)) {
+            d.conductance += resBit[bit] * array.legConductance(halfLegUnits);
+            legCap += resBit[bit] * 0.5 * chainCap;
+        } else {
+            legCap += resBit[bit] * (chainCap + junctionCap);
+        }
 
     d.fixedSideCap = capBase * array.unitCap;
     for (int bit = 0; bit < codeBits; ++bit) {
@@ -267,8 +286,7 @@ Degeneration ArrayDesign::at(int code, const StageParams& stage, const ArrayPara
             d.fixedSideCap += capBit[bit] * array.offBranchCapPerUnit();
     }
 
-    d.nodeCap = stage.sourceCap + 2.0 * array.wireCap
-        + 0.5 * totalLegs() * array.unitResSubstrateCap;
+    d.nodeCap = stage.sourceCap + 2.0 * array.wireCap + legCap;
     return d;
 }
 

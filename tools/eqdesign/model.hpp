@@ -42,10 +42,9 @@ struct ArrayParams {
     double switchOffCapPerUm = 0;
     double switchDiffusionUm = 0;
     double wireCap = 0;
-    int halfLegUnits = 1;
 
-    double legConductance() const;
-    double baseLegConductance() const;
+    double legConductance(int chain) const;
+    double baseLegConductance(int chain) const;
     double offBranchCapPerUnit() const;
     double capSwitchOhmPerUnit() const;
 };
@@ -88,9 +87,11 @@ struct ArrayDesign {
     double capBase = 0;
     std::array<double, codeBits> capBit{};
     bool capOnWhenSet = false;
+    int halfLegUnits = 1;
 
     bool capOn(int code, int bit) const;
     Degeneration at(int code, const StageParams& stage, const ArrayParams& array) const;
+    double arrayCs(int code, const ArrayParams& array) const;
     double totalLegs() const;
 };
 

@@ -65,7 +65,7 @@ std::string resistorArrayNetlist(const std::string& name, const ArrayDesign& des
 {
     std::ostringstream out;
     out << header(name, origin);
-    const int chain = array.halfLegUnits;
+    const int chain = design.halfLegUnits;
     const double legOhm = 2 * chain * array.unitResOhm;
     const double switchOhm = array.resSwitchRonOhmUm / array.resSwitchWidthUm;
 

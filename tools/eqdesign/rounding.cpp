@@ -78,15 +78,22 @@ std::vector<double> orderKey(const StagePair& designs)
 
 }
 
-// Ties are broken on the unit counts, so the choice never depends on the
-// order in which candidates are offered.
+// Candidates inside every limit are ranked by pole-zero deviation alone.
+// Only when none is, the excess is added to the score. Ties are broken on
+// the unit counts, so the choice never depends on the order of the offer.
 bool better(const Candidate& a, const Candidate& b)
 {
     if (a.valid != b.valid)
         return a.valid;
-    const double tie = 1e-12 * std::max(1.0, std::abs(a.cost) + std::abs(b.cost));
-    if (std::abs(a.cost - b.cost) > tie)
-        return a.cost < b.cost;
+    const bool aInside = a.excess <= 1e-12;
+    const bool bInside = b.excess <= 1e-12;
+    if (aInside != bInside)
+        return aInside;
+    const double aKey = aInside ? a.score : a.cost;
+    const double bKey = bInside ? b.score : b.cost;
+    const double tie = 1e-12 * std::max(1.0, std::abs(aKey) + std::abs(bKey));
+    if (std::abs(aKey - bKey) > tie)
+        return aKey < bKey;
     return orderKey(a.designs) < orderKey(b.designs);
 }
 

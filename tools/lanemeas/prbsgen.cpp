@@ -28,8 +28,9 @@ void run(const Options& options)
     int tail = options.count("tail", 40);
     double ui = options.number("ui-ps", 500) * 1e-12;
     double edge = options.number("edge-ps", 60) * 1e-12;
-    double swing = options.number("swing", 0.8);
-    double start = options.number("start-ps", 0) * 1e-12;
+    // Open-circuit swing behind 50 ohm a side, so a matched 100 ohm load sees 800 mVppd
+    double swing = options.number("swing", 1.6);
+    double start = options.number("start-ps", 100) * 1e-12;
 
     // The lane run is paid for bit by bit, so the settling preamble is capped
     if (preamble > 64)

@@ -17,13 +17,17 @@ std::vector<PwlPoint> nrz_pwl(const std::vector<int>& bits, double ui, double ed
         throw std::invalid_argument("no bits to write");
     if (!(ui > 0) || !(edge > 0) || edge >= ui)
         throw std::invalid_argument("edge must be positive and shorter than the unit interval");
-    if (start < 0)
-        throw std::invalid_argument("the first bit cannot start before time zero");
+    if (start < edge / 2)
+        throw std::invalid_argument("the first bit must start at least half an edge after time zero");
 
     auto level = [amplitude](int bit) { return bit ? amplitude : -amplitude; };
 
+    // The source rests at mid-level until the first bit, so the board's coupling
+    // capacitors start charged to the pattern's mean rather than to its first bit.
     std::vector<PwlPoint> points;
-    points.push_back({0.0, level(bits.front())});
+    points.push_back({0.0, 0.0});
+    points.push_back({start - edge / 2, 0.0});
+    points.push_back({start + edge / 2, level(bits.front())});
     for (std::size_t k = 1; k < bits.size(); ++k) {
         if (bits[k] == bits[k - 1])
             continue;

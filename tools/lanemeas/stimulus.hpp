@@ -11,7 +11,7 @@ struct PwlPoint {
     double value;
 };
 
-// Differential NRZ levels of +-amplitude, each edge a linear ramp centred on its bit boundary
+// Differential NRZ levels of +-amplitude from 0 V, each edge a linear ramp centred on its bit boundary
 std::vector<PwlPoint> nrz_pwl(const std::vector<int>& bits, double ui, double edge, double amplitude,
                               double start);
 

@@ -1,0 +1,212 @@
+Design failures
+===============
+
+Each entry is a design or bench failure met while building the first lane, with its cause, the
+fix and the run that showed it. Figures are from transistor (schematic) runs unless said otherwise.
+
+Lane and bench
+--------------
+
+Kit diode models stop the lane transient
+   Cause: the ESD clamps in ``rx_term`` used the kit's pd2nw and pw2nd diode models. With them,
+   every lane transient and the muted front end stopped with "timestep too small" within the
+   first nanoseconds, at nodes all over the deck. A deck of ``rx_term``, the board coupling and a
+   pulse source showed it alone, and only with the pd2nw diode in it.
+   Fix: both clamps are gated-off MOS devices whose drain junctions are the same n+/pwell and
+   p+/nwell diodes. Pad capacitance is 164 to 199 fF over the corners (``signoff sim
+   signoff/rx.toml term``).
+
+Clamp diode in the bias source
+   Cause: an ideal clamp diode on the bench's 50 uA source stopped the lane at 6.07 ns.
+   Fix: the source has only a 100 Mohm leak as its DC path.
+
+All four clock phases equal at the operating point
+   Cause: the bench's Ib and Qb clocks started low like I and Q, so the operating point saw four
+   equal phases, both PI outputs equal and all four slicers evaluating with balanced inputs.
+   Fix: Ib and Qb start high, as the complements of I and Q.
+
+Coupling capacitors charged to the first bit
+   Cause: the far-end PWL held the first bit's level at t = 0, so the operating point charged the
+   100 nF coupling capacitors to it and the slicer input stayed offset (63 of 127 bits wrong on
+   the behavioural lane). Fix: the source rests at 0 V until the first bit.
+
+Bit alignment rule too strict
+   Cause: a lane with 20 errors stopped with "no alignment" instead of reporting its count.
+   Fix: an alignment is accepted when its error count is at most a quarter of the bits and beats
+   the next latency by an eighth.
+
+Figures printed with the bench prefix
+   Cause: signoff reads ``name = value`` and judges it as ``BENCH.name``; lines printed as
+   ``bench.name = value`` were not read, so rows had no value. Fix: benches print plain names.
+
+Channel
+-------
+
+Echo between ladder sections
+   Cause: each lumped section reflects a little and the echoes add at twice the block delay; with
+   a lumped fraction of 0.03 the 16 dB ladder's pulse misfit was 0.95 and it was 1.1 dB too lossy
+   at 2 GHz. Fix: lumped fraction 0.01 with 12 sections (misfit 0.715). Run: ``chgen --sections N
+   --lumped-fraction S`` and the ladder test.
+
+Skin and dielectric fits over their limit
+   Cause: 6 skin and 5 dielectric poles from 3 MHz to 60 GHz gave worst errors of 4.3 % and 8.5 %,
+   so the generator stopped. Fix: 7 skin poles from 2 MHz to 60 GHz and 5 dielectric poles from
+   5 MHz to 10 GHz (2.6 % worst).
+
+Far-end swing doubled
+   Cause: the first far-end part doubled the source difference, which gave 1.6 Vppd.
+   Fix: the part is a plain 50 ohm per side with 200 fF, and the PWL is the open-circuit voltage.
+
+Equaliser tool
+--------------
+
+Unbounded capacitor
+   Cause: with no size limit the fit put 841 units (about 197 pF per side) into stage 1.
+   Fix: ``--max-side-cap-pf`` (default 6) and ``--max-legs`` (default 400).
+
+Rounding broke the step limits
+   Cause: scoring only the pole-zero deviation gave a 14.8 ps delay step against the fit's 10 ps,
+   and bits that were no longer super-increasing. Fix: each bit is raised to the sum of the bits
+   below it, candidates inside every limit are ranked by deviation, and the fit works 2 ps and
+   0.2 dB inside the limits.
+
+Greedy rounding order
+   Cause: ranking candidates by excess first let the deviation rise from 0.35 to 3.09 and the Rs
+   error reach 226 %. Fix: excess enters the score only when no candidate is inside the limits.
+
+Coarse resistor unit
+   Cause: a 420 ohm unit gives one or two legs at the top code and Rs errors of 35 to 48 %.
+   Fix: units are chained in each half-leg, with the chain length taken from the continuous
+   array fit, followed by a refit.
+
+Missing poly capacitance
+   Cause: the stage model left out the poly-to-substrate capacitance of the resistor chains. The
+   transistors gave 12.9 dB of stage-2 boost against 8.3 dB in the model and a 21.1 ps delay step
+   (``signoff sim ... ctle_ac --corner ss_105C_1v71``). Fix: an open leg adds its half-chain and
+   switch junction to each source node. Transistors then gave 16.1 dB and 7.6 ps.
+
+CTLE
+----
+
+Output common mode out of its window with a fixed tail
+   Cause: the load resistor spreads +18 % to -18 % over the corners, and with the 5 % supply no
+   single drop fits the 1.10 to 1.45 V window. Fix: a replica loop sets the tail so that a 1/40
+   replica of a load drops 3/11 of vdd.
+
+Replica reads high
+   Cause: the tails run at 0.25 to 0.45 V Vds against the replica's 0.45 to 0.86 V, so the replica
+   carries more current per width and the output CM was 30 to 45 mV high. Fix: the replica
+   resistor is 6 % below 40 loads (out1_cm 1.3105 V at tt against 1.309 V targeted).
+
+Stage 1 output pole at 2.4 GHz at ss
+   Cause: a 120 um input pair and 80 um cascodes put 236 fF on the output. Fix: 90 um and 40 um,
+   148 fF and 3.5 GHz (``ctle_ac_stage`` at ss).
+
+Error amplifier starved at ss and -40 C
+   Cause: with its PMOS inputs at 0.47 V the tail went into triode and gave 3.9 uA a side
+   instead of 12 uA. Fix: the amplifier compares at half the replica drop.
+
+Second transient after alter
+   Cause: a second transient after ``alter`` crashes ngspice once the channel's T-lines hold
+   history. Fix: ``alterparam`` and ``reset``.
+
+VGA, bias and termination
+-------------------------
+
+Termination spread
+   Cause: the high-resistance poly moves about 14 % at the resistor corners and its temperature
+   coefficient adds about 3.5 %, so the termination is 116.8 ohm at ss and 84.2 ohm at ff against
+   the plan's 100 ohm and 10 %. No fix inside the block's ports; a trim input is needed and is not
+   built.
+
+Bias mirror accuracy
+   Cause: pfet_01v8 at L = 1 um needs 1.1 to 1.28 V of Vsg, so the output sinks sat 0.4 V lower
+   than the input diode and the outputs ran 1.8 to 4 % low. Fix: 4 um sinks, 1.2 to 2.5 % low.
+   A self-biased NMOS cascode gained nothing, because its bottom devices sat in triode.
+
+VGA common mode with a fixed tail
+   Cause: the load drop would have to be at most 0.517 V at ss and at least 0.537 V at ff.
+   Fix: a replica tail that makes the drop 0.28 vdd.
+
+VGA swing ceiling overshoot
+   Cause: a 256 um, L = 1 um tail raised the swing to 485 to 498 mVppd at 3.2 Vppd input, because
+   the larger source node pumps current. Fix: a 128 um, L = 0.5 um tail.
+
+Miller-cancelling dummies
+   Cause: dummies raised the VGA input capacitance from 242 to 249 fF, because Cgs dominates.
+   Fix: dummies removed and the pair cut from 160 to 120 um, at 0.55 dB of gain.
+
+Slicer and threshold DAC
+------------------------
+
+Capacitive trim step too fine
+   Cause: the internal nodes move the offset about 27 mV per fF, so a 2 mV step needs about
+   0.07 fF. Fix: trim by conductance.
+
+Long-channel trim devices as capacitors
+   Cause: a 0.42/8 um device with its gate at vdd loads the drain node, giving about 40 mV of
+   offset whatever its length. Fix: dropped.
+
+Trim device charging the shared tail
+   Cause: a trim device with its gate at vdd charged the shared tail node during precharge, giving
+   90 mV or more of offset. Fix: a separate source path.
+
+Hysteresis from the SR latch
+   Cause: the q pull-ups were gated straight from the latch nodes, so the held state fed back and
+   gave a history-dependent offset and non-monotonic trim steps. Fix: isolation inverters.
+
+Untrimmed offset of 30 mV, then 13 mV sigma
+   Cause: the latch NMOS mismatch reaches the input almost 1 to 1, because the threshold and trim
+   paths add current that carries no signal. Fix: latch NMOS 3/0.3 um, input pair 8/0.3 um and
+   the other sizes from a threshold-sensitivity scan.
+
+Trim range collapse at ff and 1.45 V
+   Cause: with the clocked switch below the trim device, the trim leg started late.
+   Fix: the switch is on top, so the array starts each evaluation at vss.
+
+Threshold gain of 0.10 at ff
+   Cause: slow 9/0.3 um threshold tails. Fix: 7/0.15 um tails.
+
+Clock path
+----------
+
+Clock path too slow
+   Cause: a NAND-NAND select (116 ps) and two output stages gave 780 ps at tt at code 16.
+   Fix: the select is merged into a starved AOI22, with one inverter each in the PI output and
+   the clock buffer.
+
+Starved ramps too slow at ss
+   Cause: the slow nodes swung only 0.12 to 1.40 V, with about 130 fF at 400 uA.
+   Fix: more ramp current and lighter unit loading.
+
+Falling ramp from a supply-dependent level
+   Cause: the pfet-starved rising ramp lost headroom behind two series switches and stopped near
+   1.55 V, which also gave a false push figure of -1.8 ps. Fix: the rising ramp is a plain pfet
+   network and only the sampling (falling) ramp is starved.
+
+Supply push over the limit at ss
+   Cause: CMOS stages moved about 5 % of their delay per 50 mV at ss against the plan's 2.2 %,
+   and the starved ramp compensated less than expected. The path pushed 17.4 ps. Slowing the ramp
+   made it worse (15.8 ps). Fix: larger clkin and clkbuf, a 1.68 um unit pfet and a faster ramp,
+   418 ps and 14.1 ps (``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71``).
+
+Divider and demux
+-----------------
+
+Sample clock delay too long
+   Cause: three inverters with 0.5 um channels delayed the demux's sample clock by 716 ps
+   instead of about 200 ps. Fix: one minimum inverter and two clock drivers, 194 ps at tt.
+
+Launch edge at the edge of its window
+   Cause: the divider toggled on falling ck and the demux had a five-stage launch clock, so the
+   launch edge came 733 ps after ck_d rose and left 39 ps of hold at tt. Fix: the divider runs on
+   rising ck with a stronger ck250 driver and one launch inverter, resized to centre the edge over
+   ss and ff (219 ps setup, 238 ps hold at tt).
+
+Measure names hiding nodes
+   Cause: a measure result named like a node (``src0``) hid ``v(src0)``, so later reads failed.
+   Fix: renamed results.
+
+A measure that finds no edge voids the run
+   Cause: a ``when`` measure on an output holding its value found nothing, and signoff dropped the
+   run at ss and ff. Fix: look for an edge only where the window shows a swing.
