@@ -4,7 +4,7 @@ BIN    := $(BUILD)/tools
 CORNER ?= tt_27C_1v80
 JOBS   ?= 4
 
-.PHONY: all build test channels arrays eq-cases lane signoff plots review clean
+.PHONY: all build test channels arrays eq-cases lane signoff plots review pi-codes clean
 
 all: build
 
@@ -30,8 +30,21 @@ eq-cases: build
 	done
 
 # one bench at one corner while designing
-lane:
+lane: build
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
+
+# design-review runs, one bench at one corner each
+SIM := signoff sim signoff/rx.toml
+review:
+	for corner in tt_27C_1v80 ss_105C_1v71 ff_n40C_1v89; do $(SIM) mute_residual --corner $$corner; done
+	$(SIM) ctle_ac --corner ss_105C_1v71 --at temp=-40
+	$(SIM) ctle_ac --corner ss_105C_1v71 --at temp=105
+	$(SIM) pi_supply --corner ss_105C_1v71
+	for corner in ss_105C_1v71 ff_n40C_1v89; do $(SIM) pi_step --corner $$corner; done
+	for corner in ss_105C_1v71 ff_n40C_1v89; do $(SIM) demux --corner $$corner; done
+
+pi-codes:
+	$(SIM) pi_codes --corner tt_27C_1v80
 
 signoff:
 	for config in signoff/*.toml; do \

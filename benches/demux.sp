@@ -228,16 +228,16 @@ let sample_setup_ps = sample_setup * 1e12
 let sample_hold_ps = sample_hold * 1e12
 let launch_min_ps = launch_min * 1e12
 let launch_max_ps = launch_max * 1e12
-echo "demux.errors = $&errors"
-echo "demux.bits = $&bits"
-echo "demux.slip_errors = $&slips"
-echo "demux.setup_ps = $&setup_ps"
-echo "demux.hold_ps = $&hold_ps"
-echo "demux.sample_setup_ps = $&sample_setup_ps"
-echo "demux.sample_hold_ps = $&sample_hold_ps"
-echo "demux.launch_min_ps = $&launch_min_ps"
-echo "demux.launch_max_ps = $&launch_max_ps"
-echo "demux.current_ua = $&demux_ua"
-echo "demux.divider_current_ua = $&divider_ua"
+echo "errors = $&errors"
+echo "bits = $&bits"
+echo "slip_errors = $&slips"
+echo "setup_ps = $&setup_ps"
+echo "hold_ps = $&hold_ps"
+echo "sample_setup_ps = $&sample_setup_ps"
+echo "sample_hold_ps = $&sample_hold_ps"
+echo "launch_min_ps = $&launch_min_ps"
+echo "launch_max_ps = $&launch_max_ps"
+echo "current_ua = $&demux_ua"
+echo "divider_current_ua = $&divider_ua"
 .endc
 .end

@@ -68,18 +68,18 @@ foreach k 0 1 2 3
     let d250 = (t250f - t250a) * 1e12 / p250 * 100
     let d62 = (t62f - t62a) * 1e12 / p62 * 100
     let lag = (t62a - t250r) * 1e12
-    echo "divider.ck250_period_ps = $&p250"
-    echo "divider.ck62_period_ps = $&p62"
-    echo "divider.duty250_pct = $&d250"
-    echo "divider.duty62_pct = $&d62"
-    echo "divider.ck62_lag_ps = $&lag"
+    echo "ck250_period_ps = $&p250"
+    echo "ck62_period_ps = $&p62"
+    echo "duty250_pct = $&d250"
+    echo "duty62_pct = $&d62"
+    echo "ck62_lag_ps = $&lag"
   end
 end
 
 * supply current of one copy, over four ck62 periods
 meas tran isupply avg i(vdd) from=20n to=84n
 let current = -isupply / 4 * 1e6
-echo "divider.current_ua = $&current"
+echo "current_ua = $&current"
 
 if failed gt 0
   quit 1

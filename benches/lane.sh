@@ -229,8 +229,9 @@ lane_pins() {
         echo "cload_$net $net vss_die 10f"
     done
     echo
-    echo "* KLU runs the transistor lane about three times faster than the default solver"
-    echo ".options klu"
+    echo "* KLU runs the transistor lane about three times faster than the default solver. Gear"
+    echo "* integration, because the trapezoidal rule stopped at a breakpoint with a time step too small."
+    echo ".options klu method=gear"
     echo
     echo ".control"
     echo "set num_threads=1"

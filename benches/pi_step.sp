@@ -81,10 +81,16 @@ foreach k 5 6 7
   end
   let delay = delay + (t - ($k*1e-9 + 25e-12))/3
 end
-if failed > 0 | delay le 0 | delay ge period
+let code0_fall = -1
+let code0_rise = -1
+meas tran code0_fall when v(ck_d)=$&half fall=1 from=$&t > /dev/null
+meas tran code0_rise when v(ck_d)=$&half rise=1 from=$&code0_fall > /dev/null
+if failed > 0 | delay le 0 | delay ge period | code0_fall < 0 | code0_rise < 0
   echo "pi_step: no steady ck_d edge at code 0"
   quit 1
 end
+let code0_high = (code0_fall - t)*1e12
+let code0_low = (code0_rise - code0_fall)*1e12
 
 * windows
 * Both ends lie a quarter period after a ck_d rise at code 0, away from every edge of both
@@ -179,8 +185,6 @@ foreach node ck_d ck_d_b
   let count_$node = rise_count
   let high_$node = vecmin(highs)*1e12
   let low_$node = vecmin(lows)*1e12
-  let high_start_$node = highs[0]*1e12
-  let low_start_$node = lows[0]*1e12
   let shortest = vecmin(highs)
   let shortest_time = rises[0]
   let k = 0
@@ -341,8 +345,8 @@ echo "min_pulse_ps = $&min_pulse"
 echo "min_high_ps = $&high_ck_d"
 echo "min_low_ps = $&low_ck_d"
 echo "min_pulse_time_ns = $&shortest_ck_d"
-echo "code0_high_ps = $&high_start_ck_d"
-echo "code0_low_ps = $&low_start_ck_d"
+echo "code0_high_ps = $&code0_high"
+echo "code0_low_ps = $&code0_low"
 echo "pulse_dip_ps = $&dip_ck_d"
 echo "min_pulse_comp_ps = $&min_pulse_comp"
 echo "min_pulse_comp_time_ns = $&shortest_ck_d_b"

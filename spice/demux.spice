@@ -58,9 +58,22 @@ xs1 s0 s1 ckp_s ckn_s vdd vss demux_flop
 xs2 s1 s2 ckp_s ckn_s vdd vss demux_flop
 xs3 s2 s3 ckp_s ckn_s vdd vss demux_flop
 
-* launch clock, rising at the falling edge of ck250
-xn20 ckp_o ck250 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives 4 flops, one stage to keep the launch early
-xp20 ckp_o ck250 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ twice n
+* launch delay
+* The data slicer 1 copy shifts and the divider toggles on the same rising edge of ck_d, so in
+* the lane the launch came only 60 to 90 ps after that copy's shift at tt. Four inverters move
+* the launch about 150 ps later, near the middle between the two copies' shifts.
+xn16 ld1 ck250 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about 35 ps a stage
+xp16 ld1 ck250 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
+xn17 ld2 ld1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage
+xp17 ld2 ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
+xn18 ld3 ld2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage
+xp18 ld3 ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
+xn19 ld4 ld3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the launch clock stage
+xp19 ld4 ld3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ twice n
+
+* launch clock, rising at the falling edge of ck250 plus the delay
+xn20 ckp_o ld4 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives 4 flops
+xp20 ckp_o ld4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ twice n
 xn21 ckn_o ckp_o vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives 4 flops
 xp21 ckn_o ckp_o vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ twice n
 
@@ -73,6 +86,8 @@ xo3 s0 out3 ckp_o ckn_o vdd vss demux_flop wn=0.84 wp=1.68
 * wiring
 cw1 sd1 vss 1f $ est. wire
 cw2 ckn_s vss 4f $ est. wire
+cw_ld2 ld2 vss 1f $ est. wire
+cw_ld4 ld4 vss 1f $ est. wire
 cw3 ckp_s vss 4f $ est. wire
 cw4 ckn_o vss 4f $ est. wire
 cw5 ckp_o vss 4f $ est. wire

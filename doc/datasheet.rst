@@ -1,0 +1,157 @@
+Tristeq receiver lane datasheet
+===============================
+
+Tristeq receives a 2 Gb/s NRZ lane on SKY130 at 1.8 V ±5 % from −40 to 105 °C. The lane is
+terminated on chip, equalised by two source-degenerated CTLE stages and a flat VGA, sampled at
+half rate by two data slicers and two error slicers, and handed to the logic as 8 data and 8
+error bits at 250 MHz. All figures here are from transistor (schematic) simulation with junction
+areas and marked wire estimates, each with the command that made it. Nothing is extracted from
+layout yet, and no figure comes from the model.
+
+Lane ports
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - pad_p, pad_n
+     - in
+     - AC-coupled line from the board, terminated 2×50 Ω to vcm (1.25 V at 1.8 V)
+   * - ck_i, ck_q, ck_ib, ck_qb
+     - in
+     - quadrature 1 GHz clocks, CMOS levels
+   * - ibias_in
+     - in
+     - 50 µA reference current
+   * - ctle0..ctle3
+     - in
+     - CTLE code, both stages and all four arrays; 15 gives the most boost
+   * - mute
+     - in
+     - steers CTLE1's tail to the calibration pair for the offset trim
+   * - gain0..gain2
+     - in
+     - VGA gain, 0 to 6 in 0.5 dB steps
+   * - tha0..tha6, thb0..thb6
+     - in
+     - threshold DAC channels A (error slicer 1) and B (monitor), two's complement
+   * - trd0_*, trd1_*, tre0_*, tre1_*
+     - in
+     - 6-bit offset trims of data slicers 0 and 1, the monitor and error slicer 1, two's
+       complement, bit 5 the sign
+   * - wd0..wd31, qd_i, qd_q, qd_ib, qd_qb
+     - in
+     - data PI: thermometer weights and the four phase enables (one of I/Ib and one of Q/Qb high)
+   * - wm0..wm31, qm_i, qm_q, qm_ib, qm_qb
+     - in
+     - monitor PI, the same encoding
+   * - data0..data7
+     - out
+     - data bits, launched on falling ck250, data0 the earliest
+   * - err0..err7
+     - out
+     - monitor bits on even positions, error slicer 1 on odd positions
+   * - ck250, ck62
+     - out
+     - word clocks, ck_d divided by 4 and by 16
+   * - vdd, vss
+     - supply
+     - 1.8 V ±5 %
+
+PI codes
+--------
+
+A code c from 0 to 127 moves the sampling edge by c/128 of the 1 GHz period. Its quadrant is c/32
+and its step c mod 32. Quadrant 0 mixes I and Q with weight equal to the step, quadrant 1 Ib and Q
+with weight 32 minus the step, quadrant 2 Ib and Qb with the step, and quadrant 3 I and Qb with 32
+minus the step. The weight is the number of thermometer lines high, and unit k takes the Q-side
+phase when line k is high. An enable only changes where its phase carries no weight, so a code step
+changes one wire and no skew between wires can split an edge.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget
+     - Result
+     - Run
+   * - rx_term
+     - 100 Ω ±10 %, ≤ 250 fF per pad
+     - 99.8 Ω (tt), 116.8 Ω (ss), 84.2 Ω (ff), missed at ss and ff; 164 to 199 fF
+     - ``signoff sim signoff/rx.toml term --corner C``
+   * - ctle1 + ctle2
+     - ≥ 7.5 dB each at ss, −40 and 105 °C; output pole ≥ 3 GHz; 4 mA each
+     - cascade 16.54 / 15.91 dB (stage 1 9.48 / 8.72 dB, stage 2 7.06 / 7.19 dB, below the
+       per-stage budget); stage 1 pole 3.5 GHz at ss; 3.2 to 5.0 mA
+     - ``signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=T``,
+       ``ctle_ac_stage --schematic``
+   * - vga
+     - 0 to 3 dB in 0.5 dB steps, flat within 1 dB to 1.5 GHz, ≤ 450 mVppd, 4 mA
+     - steps 0.41 to 0.59 dB, flatness ≤ 0.34 dB, 413 to 430 mVppd, 1.7 to 2.6 mA; code-0
+       gain −2.2 to +1.2 dB over the corners; 172 to 191 fF input per side
+     - ``signoff sim signoff/rx.toml vga_ac --corner C``
+   * - slicer
+     - ≤ 0.4 mW, trim ±50 mV with LSB ≤ 4 mV, trimmed offset ≤ 12 mV
+     - 376 µW (tt); range ≥ ±51 mV; step 1.7 to 4.0 mV near zero and 4.3 mV near ±50 mV at ss
+       with 1.45 V input common mode; clock to q 245 ps (tt)
+     - ``signoff sim signoff/rx.toml slicer_timing``, ``slicer --samples 30``
+   * - thr_dac
+     - ±240 mV at the slicer input, ≤ 0.5 mA
+     - ±505 / ±345 / ±256 mV (tt / ss / ff), 0.23 mA, DNL ≤ 0.99 LSB
+     - ``signoff sim signoff/rx.toml thr_dac --corner C``
+   * - clkin, pi, clkbuf
+     - clkin to slicer clock ≤ 600 ps at ss, push ≤ 15 ps, DNL ≤ 1 LSB, duty error ≤ 10 ps
+     - 418.5 ps, 14.08 ps, duty error 8.5 ps at ss; DNL 1.29 LSB at tt (missed); 6.2 to
+       7.4 mA for clkin, both PIs and both buffers
+     - ``signoff sim signoff/rx.toml pi_supply --corner C``, ``make pi-codes``
+   * - divider
+     - runs from any state
+     - 4.000 and 16.000 ns from four forced start states; duty 49.2 to 50.3 %
+     - ``signoff sim signoff/rx.toml divider --corner C``
+   * - demux
+     - 1:4, launch on falling ck250
+     - 0 of 128 bits wrong at every corner; launch 255 to 541 ps after falling ck250; monitor
+       retimed on ck_d with 177 ps or more of margin at ±250 ps of offset
+     - ``signoff sim signoff/rx.toml demux --corner C``
+   * - bias
+     - ≤ 0.5 mA overhead
+     - 173 to 224 µA; outputs 48.8 to 49.9 µA; vcm 0.69 vdd
+     - ``signoff sim signoff/rx.toml bias_dc --corner C``
+   * - decap
+     - ≥ 100 pF MIM
+     - 103 to 131 pF
+     - ``signoff sim signoff/rx.toml decap_ac --corner C``
+
+Equaliser design
+----------------
+
+``eqdesign`` designs the sixteen steps of the two stages together, following "Design Techniques
+for Switched-Capacitor Adaptive Line Equalizer" (Sections III, IV and VI). Step k is fitted to a
+channel whose loss at 1 GHz is 4 + 12k/15 dB. For each step it minimises the summed absolute ISI
+cursors from −2 to +5 UI, normalised to the main cursor, by iterated linear programming in GLPK,
+with the elements monotonic in code and the gain and group-delay jumps between steps bounded. It
+then rounds to integer resistor and capacitor units, searches ±3 units on each, and scores the
+candidates by their pole-zero deviation weighted by 1/|1−x| after matched z-mapping at the baud
+rate. Its model, at the slow corner's stage values, gives 16.50 dB of boost at the top step, a
+largest delay step of 8.9 ps and a worst capacitor error of 3.9 % (``make arrays``, model). On
+transistors the cascade gives 16.54 dB and 10.0 ps at ss and −40 °C.
+
+Channel
+-------
+
+The board trace is a coupled pair of differential striplines given per metre in
+``channel/board_trace.txt``. ``chgen`` solves the four-conductor line per frequency, finds the
+lengths for 4, 9, 14 and 16 dB at 1 GHz (0.353, 0.791, 1.227 and 1.401 m) and writes each as a
+12-section RLGC ladder with skin and dielectric branches behind lossless delay lines. The ladders
+agree with the analytic S21 within 0.04 dB at 1 GHz, and their pulse responses agree with an
+inverse FFT of it within the test's tolerances (ctest, ngspice). Above about 2 GHz the ladder is
+lossier than the line (3 dB at 5 GHz on the 14 dB length). Far-end crosstalk from the aggressor
+pair is 2.5 to 3.2 % of the pulse peak.
+
+.. image:: plots/channel_loss.png

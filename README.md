@@ -1,0 +1,104 @@
+# Tristeq
+
+Tristeq is the receiver of a 2 Gb/s NRZ lane between accelerator chips on one board, on SKY130
+(sky130A) at 1.8 V ±5 % from −40 to 105 °C. It takes the signal from the pads through a
+termination, two source-degenerated CTLE stages whose arrays are designed by our own tool, a flat
+VGA and four StrongARM slicers, clocked at half rate by two CMOS phase interpolators, and hands
+8 bits at 250 MHz from a flop demux to the logic. This tree holds the analog lane as hand-written
+SPICE on transistors, its benches, the board channel generator, the equaliser design tool and the
+lane's measurement code. The training logic, the bit-by-bit model, the logic's flow and the drawn
+first CTLE stage are not built yet (see [Status](#status)).
+
+```
+pad_p/n ─ rx_term ─ ctle1 ─ ctle2 ─ vga ─┬─ data slicer 0 (ck_d)    ─ demux ─┐ data8
+   2×50 Ω to vcm   mute ┘ └ ctle_code ┘  ├─ data slicer 1 (ck_d_b)  ─ demux ─┘ @ 250 MHz
+                                         ├─ error slicer 1 (ck_d_b) ─ demux ─┐ err8
+            thr_dac A ───────────────────┤                                   │ @ 250 MHz
+            thr_dac B ───────────────────┴─ monitor slicer (ck_m)   ─ demux ─┘
+ck_i/q/ib/qb ─ clkin ─┬─ data PI ─ clkbuf ─ ck_d, ck_d_b ─ divider ─ ck250, ck62
+                      └─ monitor PI ─ clkbuf ─ ck_m
+bias (50 µA in) ─ mirrors to every block, vcm        decap ≥ 100 pF on vdd
+```
+
+## Results
+
+Every figure below comes from transistors (the schematic netlists in `spice/`, with junction
+areas and marked wire estimates) and names the command that made it. No figure comes from the
+model or from extracted layout yet. `signoff run signoff/rx.toml` holds them to the
+specification's limits.
+
+| Figure | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| PRBS7 errors over the 14 dB channel | 0 | LANE_TT_ERRORS of LANE_TT_BITS bits | tt_27C_1v80 | `signoff sim signoff/rx.toml lane --corner tt_27C_1v80` |
+| Eye height at the slicer inputs | ≥ 80 mVppd (ss) | LANE_TT_EYE mV | tt_27C_1v80 | same run |
+| Sampling margin | | LANE_TT_MARGIN ps | tt_27C_1v80 | same run |
+| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit | LANE_TT_ENERGY pJ/bit | tt_27C_1v80 | same run |
+| CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.54 dB at −40 °C, 15.91 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
+| CTLE group-delay step at 1 GHz | ≤ 15 ps | 10.0 ps at −40 °C, 9.3 ps at 105 °C | ss_105C_1v71 | same runs |
+| Slicer offset after trim, 30 samples | ≤ 12 mV | SLICER_TT mV | tt_27C_1v80 | `signoff sim signoff/rx.toml slicer --corner tt_27C_1v80 --samples 30` |
+| Sampling-edge push for 50 mV of supply | ≤ 15 ps | 14.08 ps (insertion delay 418.5 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
+| Muted front end, residual at the slicer inputs | < half a trim LSB | 0.029 mV (tt), 0.096 mV (ss), 0.007 mV (ff) | all three | `signoff sim signoff/rx.toml mute_residual --corner C` |
+
+The lane compares exactly 127 bits of PRBS7 after a 24-bit preamble, through the far end, the
+14 dB coupled channel with its aggressor, the board coupling capacitors and the package, with the
+neighbouring lanes' current on. A transient of that length proves no low error rate: the devices
+are noiseless in ngspice, so an error-rate estimate will come from the model.
+
+## Using it
+
+`signoff` is a tool this project needs: it is the sign-off command installed on the project's
+machines (`signoff help`), and it runs the benches at the specification's corners and judges
+every row. Only a run whose last line reads SIGNOFF PASS is signed off. Until the whole
+specification is built its verdict is SIGNOFF OPEN, with every open item listed in
+`signoff/pending`.
+
+On a fresh machine of the project's kind (ngspice, signoff and the SKY130 kit under
+`$PDK_ROOT`), these two commands install what the build needs and pass the tests, then run the
+lane at the typical corner:
+
+```
+apt-get install -y build-essential cmake libglpk-dev && make test
+make lane
+```
+
+`make test` builds the C++ tools and runs every test with ctest. `make lane` runs the
+transistor lane at tt_27C_1v80 (about 45 CPU minutes). `.ci/run` installs, builds, tests and runs
+`signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make channels` | regenerates the channel ladders and S21 tables from `channel/board_trace.txt` |
+| `make arrays` | reruns the equaliser tool and rewrites the four CTLE arrays and `eq/design_summary.txt` (about 4 CPU minutes) |
+| `make review` | the design-review runs at their corners |
+| `make plots` | the channel-loss and lane-eye plots |
+| `make signoff` | `signoff run` on every configuration |
+
+## Layout of the tree
+
+| Path | Contents |
+|---|---|
+| `spice/` | one block a file; `rx_lane.spice` is the lane top; the four `ctle*_rdeg`/`_cdeg` arrays are written by `eqdesign` |
+| `benches/` | ngspice decks and the lane's command bench; `parts/` far end, coupling, package, clocks; `channel/` generated ladders; `behavioural/` stand-ins used only to prove the bench |
+| `tools/channel` | `chgen`, the coupled RLGC board trace and its ladder |
+| `tools/eqdesign` | `eqdesign`, the step-variable equaliser design by iterated LP (GLPK) |
+| `tools/lanemeas` | `prbsgen` and `lanemeas`, the lane's stimulus and measurement code |
+| `codes/lane_codes.txt` | the codes the transistor lane runs with, each with the run that chose it |
+| `signoff/` | `rx.limits.toml` (the specification's rows, locked), `rx.toml`, `pending` |
+| `doc/` | datasheet, design review, design failures, plots |
+
+## Status
+
+This is the first lane: every block of the data path is a first-cut transistor design, and the
+lane carries PRBS7 at the typical corner. What is not built or not met stands in
+`signoff/pending` with its reason. In short, the training logic (offset trim, step search, CDR,
+PRBS checkers, eye scan, registers), the bit-by-bit model, the flow and the drawn first CTLE
+stage come next, and until the logic trains the model the lane's codes come from
+`codes/lane_codes.txt`.
+
+Known misses among our own tests, kept in and not failing the build:
+
+| Test | What misses |
+|---|---|
+| `eqdesign.known_optimum_narrow_band` | on a raised-cosine channel with roll-off 0.5 the fit finds the stage-2 zero and pole 3.0 % and 4.0 % away from the known optimum, against a 3 % tolerance |
