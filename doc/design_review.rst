@@ -26,7 +26,8 @@ says what exists in this tree now: *covered* means the covering run is built and
        inside the lane at the same operating point.
      - ``benches/mute_residual.sp``: front end muted with PRBS over the 4 dB channel, residual at
        the slicer inputs against half a trim LSB. Logic-bench case with planted offsets.
-     - transistor run covered; logic case to build
+     - transistor run covered: 0.029 mV at tt, 0.096 mV at ss, 0.007 mV at ff against about
+       1 mV; logic case to build
    * - 2
      - The trim runs at the reset code, and the step search then changes the CTLE's DC gain, so
        about 3 mV of trimmed offset returns.
@@ -64,7 +65,8 @@ says what exists in this tree now: *covered* means the covering run is built and
      - Each stage is budgeted at 7.5 dB at ss at both temperature ends (8 dB for the stretch), and
        the equaliser tool sizes the top code from the slow corner's gm.
      - ``ctle_ac`` at ss_105C_1v71 at -40 and 105 C, printing each stage's boost.
-     - schematic covered; extracted to build
+     - schematic covered: cascade 16.54 dB at -40 C and 15.91 dB at 105 C, but stage 2 alone
+       gives 7.06 and 7.19 dB, under its 7.5 dB budget; extracted to build
    * - 7
      - A four-phase CMOS PI needs slow edges, so the clock path at ss is 650 to 800 ps and moves
        14 to 18 ps for 50 mV.
@@ -72,7 +74,7 @@ says what exists in this tree now: *covered* means the covering run is built and
      - Starved edge shaping from a supply-independent bias, path held to 600 ps, a local regulated
        rail as fall-back.
      - ``pi_supply`` at ss on the first PI schematic, insertion delay printed.
-     - covered
+     - covered: 14.08 ps with 418.5 ps of insertion delay
    * - 8
      - A 7-bit binary PI code changes every bit from 63 to 64, and skewed bits pass codes half a
        period away, so a runt slips the divider.
@@ -80,7 +82,8 @@ says what exists in this tree now: *covered* means the covering run is built and
      - Registered thermometer weights and quadrant enables from the logic, one wire per step.
      - ``benches/pi_step.sp``: all 128 codes both ways with up to 200 ps of line skew at ss and ff,
        minimum pulse width and divider count.
-     - covered
+     - covered: no edge lost or added and no divider slip at ss, tt and ff; shortest ck_d pulse
+       278 ps (low phase at ss), set by the duty cycle, not by the steps
    * - 9
      - The whole eye map in registers is about 133,000 flops.
      - serious
@@ -95,8 +98,9 @@ says what exists in this tree now: *covered* means the covering run is built and
      - Four phase enables with exactly two high (one of I/Ib, one of Q/Qb). A boundary swaps only
        the pair that carries zero weight, so the phase that carries the weight never changes its
        enable.
-     - ``benches/pi_step.sp`` crosses all four boundaries in both directions with wire skew.
-     - covered
+     - ``benches/pi_step.sp`` crosses all four boundaries in both directions with the two enables
+       about 194 ps apart.
+     - covered: no edge lost or split at ss, tt and ff
    * - 11
      - On short channels with a low-boost code, Mueller-Muller locks near the late edge of the eye
        (about 100 ps from the crossing on the 4 dB channel), and a search that scores the eye at the
@@ -115,4 +119,5 @@ says what exists in this tree now: *covered* means the covering run is built and
        The flow's minimum and maximum input delays come from the demux bench at ss and ff,
        relative to the ck250 pin.
      - ``benches/demux.sp`` prints the launch delay range at ss and ff; the flow's SDC takes it.
-     - demux covered; SDC to build
+     - demux covered (launch 255 to 541 ps after falling ck250 in the first cut, before the
+       launch delay was added); SDC to build

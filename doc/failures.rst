@@ -39,6 +39,29 @@ Figures printed with the bench prefix
    Cause: signoff reads ``name = value`` and judges it as ``BENCH.name``; lines printed as
    ``bench.name = value`` were not read, so rows had no value. Fix: benches print plain names.
 
+Bit errors from the demux of data slicer 1
+   Cause: the first transistor lane at tt opened a 243 mV eye with the sampling edge 3.5 ps from
+   its centre, and the slicer inputs gave every bit right at the clock edges, yet 16 of 127 bits
+   were wrong, all in the odd positions of data8. Data slicer 1's demux shifts and the divider
+   toggles on the same rising edge of ck_d, and in the lane the launch flops clocked only 60 to
+   90 ps after that demux's shift register had moved. The demux bench had shown 219 ps, because
+   its clocks were not the lane's. Fix: four inverters delay the launch clock by about 150 ps at
+   tt (``benches/demux.sp`` at tt now shows 333 ps of setup and 123 ps of hold on its own clocks).
+   Run: ``signoff sim`` of the lane at tt with PI code 32, and a 40 ns rerun that recorded the
+   demux's internal clocks.
+
+Trapezoidal integration stopped at a breakpoint
+   Cause: the lane at PI code 0 stopped at exactly 1.5 ns with a time step too small and no cause
+   recorded, at a clock breakpoint. The same deck with Gear integration ran on.
+   Fix: the lane deck uses ``method=gear``.
+
+Lane CPU time
+   Cause: the transistor lane costs about 28 CPU seconds per nanosecond (about 45 CPU minutes at
+   a corner for 187 bits), against the plan's 12 CPU minutes. Most of the time is device
+   evaluation in the two PIs, the four demuxes and the resistor chains of the CTLE arrays (the
+   deck has 16,294 equations). Not fixed: the preamble was cut to 24 bits, and the lane bench is
+   allowed 90 minutes.
+
 Channel
 -------
 
