@@ -116,8 +116,9 @@ Blocks
      - ``signoff sim signoff/rx.toml divider --corner C``
    * - demux
      - 1:4, launch on falling ck250
-     - 0 of 128 bits wrong at every corner; launch 255 to 541 ps after falling ck250; monitor
-       retimed on ck_d with 177 ps or more of margin at ±250 ps of offset
+     - 0 of 128 bits wrong at tt, ss and ff; launch 350 to 692 ps after falling ck250 with the
+       launch delay; on the bench's own clocks the launch flops see 13 ps of hold at ss;
+       monitor retimed on ck_d with 177 ps or more of margin at ±250 ps of offset
      - ``signoff sim signoff/rx.toml demux --corner C``
    * - bias
      - ≤ 0.5 mA overhead

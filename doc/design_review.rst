@@ -119,5 +119,5 @@ says what exists in this tree now: *covered* means the covering run is built and
        The flow's minimum and maximum input delays come from the demux bench at ss and ff,
        relative to the ck250 pin.
      - ``benches/demux.sp`` prints the launch delay range at ss and ff; the flow's SDC takes it.
-     - demux covered (launch 255 to 541 ps after falling ck250 in the first cut, before the
-       launch delay was added); SDC to build
+     - demux covered: launch 350 to 692 ps after falling ck250 over ss, tt and ff; SDC to
+       build
