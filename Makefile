@@ -52,9 +52,11 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
+# the eye plot reads the run that make lane leaves
 plots: build
 	sh plots/channel_loss.sh
-	sh plots/lane_eye.sh
+	sh plots/lane_eye.sh build/signoff/rx.sim.lane/spec/lane/$(CORNER) \
+	  "transistors, $(CORNER): signoff sim signoff/rx.toml lane --corner $(CORNER)"
 
 clean:
 	rm -rf build

@@ -71,6 +71,44 @@ minus the step. The weight is the number of thermometer lines high, and unit k t
 phase when line k is high. An enable only changes where its phase carries no weight, so a code step
 changes one wire and no skew between wires can split an edge.
 
+Lane
+----
+
+The transistor lane carries PRBS7 from the far end through the 14 dB channel with its aggressor,
+the board coupling and the package, with the neighbouring lanes' current on, to data8. Figures
+are from ``signoff run signoff/rx.toml`` (bench ``lane``, 127 bits compared after a 24-bit
+preamble, codes from ``codes/lane_codes.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Eye height
+     - Sampling margin
+     - Supply current
+     - Energy
+   * - tt_27C_1v80
+     - 0 of 127
+     - 243.1 mV
+     - 205.1 ps
+     - 18.4 mA
+     - 16.59 pJ/bit
+   * - ss_105C_1v71
+     - 0 of 127
+     - 220.7 mV
+     - 164.7 ps
+     - 16.2 mA
+     - 13.86 pJ/bit
+   * - ff_n40C_1v89
+     - 0 of 127
+     - 253.5 mV
+     - 183.6 ps
+     - 21.2 mA
+     - 20.01 pJ/bit
+
+.. image:: plots/lane_eye.png
+
 Blocks
 ------
 
@@ -98,8 +136,9 @@ Blocks
      - ``signoff sim signoff/rx.toml vga_ac --corner C``
    * - slicer
      - ≤ 0.4 mW, trim ±50 mV with LSB ≤ 4 mV, trimmed offset ≤ 12 mV
-     - 376 µW (tt); range ≥ ±51 mV; step 1.7 to 4.0 mV near zero and 4.3 mV near ±50 mV at ss
-       with 1.45 V input common mode; clock to q 245 ps (tt)
+     - trimmed offset 2.93 mV worst over 30 samples at each corner; before the precharge devices
+       were enlarged: 376 µW and clock to q 245 ps (tt), range ≥ ±51 mV, step 1.7 to 4.0 mV
+       near zero and 4.3 mV near ±50 mV at ss with 1.45 V input common mode
      - ``signoff sim signoff/rx.toml slicer_timing``, ``slicer --samples 30``
    * - thr_dac
      - ±240 mV at the slicer input, ≤ 0.5 mA

@@ -50,6 +50,17 @@ Bit errors from the demux of data slicer 1
    Run: ``signoff sim`` of the lane at tt with PI code 32, and a 40 ns rerun that recorded the
    demux's internal clocks.
 
+Slicers stuck at ss in the lane
+   Cause: at ss_105C_1v71 every data8 bit read 0 after the first word, while the slicer inputs
+   held a 222 mV eye and gave every bit right at the clock edges. The PI's falling edges are not
+   controlled, so ck_d is low for only about 310 ps at ss, and 1 um precharge devices brought the
+   latch nodes only to about 0.99 V in that time. Each evaluation then started unbalanced and gave
+   the same answer. The slicer bench had not shown it, because its clock is low for half the
+   period. Fix: precharge devices of 3 um on the drain nodes and 2 um on the latch nodes; a 14 ns
+   rerun of the ss lane showed both latch nodes at 1.75 V before every edge and q following the
+   input. The trimmed offset stays under 3 mV at tt and ss over 30 samples (``signoff sim
+   signoff/rx.toml slicer --corner C``).
+
 Trapezoidal integration stopped at a breakpoint
    Cause: the lane at PI code 0 stopped at exactly 1.5 ns with a time step too small and no cause
    recorded, at a clock breakpoint. The same deck with Gear integration ran on.

@@ -9,7 +9,7 @@ if (!exists("label")) label = ""
 
 set terminal png size 640,420 font ",9"
 set output output
-set title "Slicer input at the sampling instants".(label eq "" ? "" : "\n".label)
+set title "Slicer input at the sampling instants".(label eq "" ? "" : "\n".label) noenhanced
 set xlabel "time from the sampling instant (ps)"
 set ylabel "v(sp) - v(sn) (mV)"
 set xrange [-500:500]

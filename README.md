@@ -29,20 +29,25 @@ specification's limits.
 
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel | 0 | LANE_TT_ERRORS of LANE_TT_BITS bits | tt_27C_1v80 | `signoff sim signoff/rx.toml lane --corner tt_27C_1v80` |
-| Eye height at the slicer inputs | ≥ 80 mVppd (ss) | LANE_TT_EYE mV | tt_27C_1v80 | same run |
-| Sampling margin | | LANE_TT_MARGIN ps | tt_27C_1v80 | same run |
-| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit | LANE_TT_ENERGY pJ/bit | tt_27C_1v80 | same run |
+| PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at each of tt, ss and ff | all three | `signoff sim signoff/rx.toml lane --corner C` |
+| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 220.7 mV (ss), 243.1 mV (tt), 253.5 mV (ff) | all three | same runs |
+| Sampling margin (smaller side) | | 164.7 ps (ss), 205.1 ps (tt), 183.6 ps (ff) | all three | same runs |
+| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 16.59 pJ/bit (18.4 mA) at tt; 13.86 at ss, 20.01 at ff | all three | same runs |
 | CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.54 dB at −40 °C, 15.91 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
-| CTLE group-delay step at 1 GHz | ≤ 15 ps | 10.0 ps at −40 °C, 9.3 ps at 105 °C | ss_105C_1v71 | same runs |
-| Slicer offset after trim, 30 samples | ≤ 12 mV | SLICER_TT mV | tt_27C_1v80 | `signoff sim signoff/rx.toml slicer --corner tt_27C_1v80 --samples 30` |
+| CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.82 ps worst of tt, ss and ff (at ff); 10.0 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
+| Slicer offset after trim, 30 samples a corner | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
 | Sampling-edge push for 50 mV of supply | ≤ 15 ps | 14.08 ps (insertion delay 418.5 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
 | Muted front end, residual at the slicer inputs | < half a trim LSB | 0.029 mV (tt), 0.096 mV (ss), 0.007 mV (ff) | all three | `signoff sim signoff/rx.toml mute_residual --corner C` |
 
+The lane figures come from the runs of `signoff run signoff/rx.toml` in `.ci/run` on this tree.
 The lane compares exactly 127 bits of PRBS7 after a 24-bit preamble, through the far end, the
 14 dB coupled channel with its aggressor, the board coupling capacitors and the package, with the
 neighbouring lanes' current on. A transient of that length proves no low error rate: the devices
 are noiseless in ngspice, so an error-rate estimate will come from the model.
+
+![Eye at the slicer inputs, transistors, tt_27C_1v80](doc/plots/lane_eye.png)
+
+![Channel loss, analytic and ladder](doc/plots/channel_loss.png)
 
 ## Using it
 
@@ -62,7 +67,7 @@ make lane
 ```
 
 `make test` builds the C++ tools and runs every test with ctest. `make lane` runs the
-transistor lane at tt_27C_1v80 (about 45 CPU minutes). `.ci/run` installs, builds, tests and runs
+transistor lane at tt_27C_1v80 (about 20 to 45 CPU minutes, depending on the machine's load). `.ci/run` installs, builds, tests and runs
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 
 Other targets:
