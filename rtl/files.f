@@ -1,0 +1,2 @@
+rtl/rx_pkg.sv
+rtl/rx_logic.sv
