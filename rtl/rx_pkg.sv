@@ -89,20 +89,21 @@ package rx_pkg;
   endfunction
 
   // PI code to thermometer weight and phase enables {qb, ib, q, i}
-  function automatic logic [31:0] pi_weight(input logic [6:0] code);
+  // Odd quadrants count down, so the weight takes code[5:0] alone.
+  function automatic logic [31:0] pi_weight(input logic [5:0] code_low);
     logic [5:0] weight;
     logic [31:0] lines;
-    weight = code[5] ? (6'd32 - {1'b0, code[4:0]}) : {1'b0, code[4:0]};
+    weight = code_low[5] ? (6'd32 - {1'b0, code_low[4:0]}) : {1'b0, code_low[4:0]};
     for (int k = 0; k < 32; k++) begin
       lines[k] = (6'(k) < weight);
     end
     return lines;
   endfunction
 
-  function automatic logic [3:0] pi_quad(input logic [6:0] code);
+  function automatic logic [3:0] pi_quad(input logic [1:0] quadrant);
     logic enable_i, enable_q;
-    enable_i = (code[6:5] == 2'd0) || (code[6:5] == 2'd3);
-    enable_q = !code[6];
+    enable_i = (quadrant == 2'd0) || (quadrant == 2'd3);
+    enable_q = !quadrant[1];
     return {!enable_q, !enable_i, enable_q, enable_i};
   endfunction
 
