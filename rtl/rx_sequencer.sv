@@ -309,7 +309,7 @@ module rx_sequencer
             ctle_d  = '0;
             state_d = SeqSettle;
           end else begin
-            thr_b_d        = {2'b0, eye_now[5:1]};
+            thr_b_d        = {1'b0, eye_now} >> 1;
             lock_restart_o = 1'b1;
             state_d        = SeqLock;
           end
