@@ -4,7 +4,8 @@ BIN    := $(BUILD)/tools
 CORNER ?= tt_27C_1v80
 JOBS   ?= 4
 
-.PHONY: all build test channels arrays eq-cases lane signoff plots review pi-codes clean
+.PHONY: all build test channels arrays eq-cases lane signoff plots review pi-codes clean \
+        logic-tests logic-reset logic-lint logic-unit logic-standin
 
 all: build
 
@@ -57,6 +58,23 @@ plots: build
 	sh plots/channel_loss.sh
 	sh plots/lane_eye.sh build/signoff/rx.sim.lane/spec/lane/$(CORNER) \
 	  "transistors, $(CORNER): signoff sim signoff/rx.toml lane --corner $(CORNER)"
+
+# training logic: reset test, lint and synthesis, unit benches, stand-in lane
+logic-tests: logic-reset logic-lint logic-unit logic-standin
+
+logic-reset:
+	sh tests/logic/reset_test.sh
+	sh tests/logic/reset_test_planted.sh
+
+logic-lint:
+	sh tests/logic/lint.sh
+	sh tests/logic/lint_planted.sh
+
+logic-unit:
+	sh tests/logic/unit.sh
+
+logic-standin:
+	sh tests/logic/standin.sh
 
 clean:
 	rm -rf build

@@ -82,7 +82,7 @@ module rx_regs
   logic [31:0] ovr_codes_q, ovr_trim_q, ovr_pi_q;
   logic [31:0] scan_offset_q, scan_thr_q, scan_words_q;
   logic [47:0] bits_shadow_q;
-  logic        train_start_q, scan_start_q, scan_abort_q, scan_ack_q, check_clear_q;
+  logic        train_start_q, scan_start_q, scan_abort_q, check_clear_q;
   logic [31:0] rdata_q;
 
   // Writable bits of each register; the pulse bits of the control register are not stored.
@@ -135,13 +135,11 @@ module rx_regs
       scan_start_q  <= 1'b0;
       scan_abort_q  <= 1'b0;
       check_clear_q <= 1'b0;
-      scan_ack_q    <= 1'b0;
     end else begin
       train_start_q <= write_control && reg_wdata_i[0];
       scan_start_q  <= write_control && reg_wdata_i[1];
       scan_abort_q  <= write_control && reg_wdata_i[2];
       check_clear_q <= write_control && reg_wdata_i[3];
-      scan_ack_q    <= reg_re_i && (reg_addr_i == RegScanCount) && scan_ready_i;
     end
   end
 
@@ -217,7 +215,9 @@ module rx_regs
   assign train_start_o       = train_start_q;
   assign scan_start_o        = scan_start_q;
   assign scan_abort_o        = scan_abort_q;
-  assign scan_ack_o          = scan_ack_q;
+  // The acknowledge leaves the point on the same edge that captures its count, so a read of
+  // the point register right after it never shows the old ready flag.
+  assign scan_ack_o          = reg_re_i && (reg_addr_i == RegScanCount) && scan_ready_i;
   assign check_clear_o       = check_clear_q;
   assign check_enable_o      = control_q[4];
   assign prbs31_o            = control_q[5];
