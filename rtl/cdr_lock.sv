@@ -4,7 +4,8 @@
 // is locked when the sum is within a tenth of the count, at least MinVotes votes were cast, the
 // integral word moved by at most FreqSteady across the window, and neither the integral clamp nor
 // the phase lead limit was hit. The PI code itself is not judged, because at 200 ppm it never
-// stands still. The verdict is renewed at the end of every window.
+// stands still. The verdict is renewed at the end of every window. The inputs are registered
+// first, because the vote arrives late in the word.
 module cdr_lock #(
   parameter int unsigned WindowWords = 1024,
   parameter int unsigned MinVotes    = 256,
@@ -24,6 +25,9 @@ module cdr_lock #(
   localparam int CountWidth = $clog2(WindowWords);
   localparam int SumWidth   = CountWidth + 2;
 
+  logic signed [1:0]           vote_q;
+  logic signed [FreqWidth-1:0] freq_q;
+  logic                        sat_q;
   logic [CountWidth-1:0]       count_q;
   logic signed [SumWidth-1:0]  sum_q, sum_d;
   logic [SumWidth-1:0]         votes_q, votes_d;
@@ -38,15 +42,27 @@ module cdr_lock #(
   logic [FreqWidth:0]          freq_magnitude;
   logic                        balanced, enough, steady;
 
-  assign sum_d       = sum_q + SumWidth'(vote_i);
-  assign votes_d     = votes_q + SumWidth'(vote_i != 2'sd0);
-  assign saturated_d = saturated_q || freq_sat_i || lead_sat_i;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      vote_q <= '0;
+      freq_q <= '0;
+      sat_q  <= 1'b0;
+    end else begin
+      vote_q <= vote_i;
+      freq_q <= freq_i;
+      sat_q  <= freq_sat_i || lead_sat_i;
+    end
+  end
+
+  assign sum_d       = sum_q + SumWidth'(vote_q);
+  assign votes_d     = votes_q + SumWidth'(vote_q != 2'sd0);
+  assign saturated_d = saturated_q || sat_q;
   assign window_end  = (count_q == CountWidth'(WindowWords - 1));
 
   // verdict of the window
   assign sum_magnitude  = sum_d[SumWidth-1] ? SumWidth'(-sum_d) : SumWidth'(sum_d);
   assign sum_times_ten  = ((SumWidth+4)'(sum_magnitude) << 3) + ((SumWidth+4)'(sum_magnitude) << 1);
-  assign freq_change    = (FreqWidth+1)'(freq_i) - (FreqWidth+1)'(freq_start_q);
+  assign freq_change    = (FreqWidth+1)'(freq_q) - (FreqWidth+1)'(freq_start_q);
   assign freq_magnitude = freq_change[FreqWidth] ? (FreqWidth+1)'(-freq_change) :
                                                    (FreqWidth+1)'(freq_change);
   assign balanced = sum_times_ten <= (SumWidth+4)'(votes_d);
@@ -65,14 +81,14 @@ module cdr_lock #(
       count_q      <= '0;
       sum_q        <= '0;
       votes_q      <= '0;
-      freq_start_q <= freq_i;
+      freq_start_q <= freq_q;
       saturated_q  <= 1'b0;
       locked_q     <= 1'b0;
     end else if (window_end) begin
       count_q      <= '0;
       sum_q        <= '0;
       votes_q      <= '0;
-      freq_start_q <= freq_i;
+      freq_start_q <= freq_q;
       saturated_q  <= 1'b0;
       locked_q     <= balanced && enough && steady && !saturated_d;
     end else begin

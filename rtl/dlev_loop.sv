@@ -3,7 +3,9 @@
 // Error slicer 1 runs at +dLev on the odd bits. For every odd bit whose data is 1, an error bit
 // of 1 (sample above dLev) counts up and 0 counts down. The count moves the threshold by one code
 // when it reaches +-Decimation and then restarts, so the threshold steps at most once a word.
-module dlev_loop #(
+module dlev_loop
+  import rx_pkg::*;
+#(
   parameter int unsigned Decimation = 32,
   parameter logic [6:0]  ThrMin     = 7'd1,
   parameter logic [6:0]  ThrMax     = 7'd63,
@@ -21,18 +23,18 @@ module dlev_loop #(
 
   logic [6:0]                   thr_q;
   logic signed [CountWidth-1:0] count_q;
-  logic signed [5:0]            word_sum;
+  logic signed [6:0]            word_sum;
   logic signed [CountWidth-1:0] count_sum;
 
   // ones minus zeros of error slicer 1 over the odd data-1 bits of the word
-  always_comb begin
-    word_sum = '0;
-    for (int j = 0; j < 16; j++) begin
-      if (word_data_i[2*j+1]) begin
-        word_sum = word_err_i[2*j+1] ? word_sum + 6'sd1 : word_sum - 6'sd1;
-      end
-    end
-  end
+  logic [15:0] data_odd, err_odd;
+  logic [4:0]  above, used;
+
+  assign data_odd = odd_bits(word_data_i);
+  assign err_odd  = odd_bits(word_err_i);
+  assign above    = popcount16(data_odd & err_odd);
+  assign used     = popcount16(data_odd);
+  assign word_sum = $signed({1'b0, above, 1'b0}) - $signed({2'b0, used});
 
   assign count_sum = count_q + CountWidth'(word_sum);
 

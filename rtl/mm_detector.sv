@@ -5,7 +5,9 @@
 // which is sign(e[k]) * (d[k-1] - d[k+1]) / 2 with d in +-1; its mean follows h(+1) - h(-1). The
 // word votes the sign of the sum, and +1 means we sample early. Bit 31 is left out because its
 // later neighbour is in the next word.
-module mm_detector (
+module mm_detector
+  import rx_pkg::*;
+(
   input  logic [31:0]       word_data_i,
   input  logic [31:0]       word_err_i,
   output logic signed [1:0] vote_o
@@ -21,16 +23,10 @@ module mm_detector (
     end
   end
 
-  logic [3:0] early_count, late_count;
+  logic [4:0] early_count, late_count;
 
-  always_comb begin
-    early_count = '0;
-    late_count  = '0;
-    for (int j = 0; j < 15; j++) begin
-      early_count = early_count + {3'b0, early[j]};
-      late_count  = late_count + {3'b0, late[j]};
-    end
-  end
+  assign early_count = popcount16({1'b0, early});
+  assign late_count  = popcount16({1'b0, late});
 
   always_comb begin
     if (early_count > late_count) begin

@@ -166,7 +166,9 @@ module rx_logic
   );
 
   logic signed [1:0]           vote;
-  logic [6:0]                  cdr_target, code_d, code_d_next, code_m;
+  logic [2:0][6:0]             cdr_targets;
+  logic [1:0]                  cdr_pick, step_d;
+  logic [6:0]                  code_d, code_m;
   logic [22:0]                 cdr_phase;
   logic signed [FreqWidth-1:0] cdr_freq;
   logic                        freq_sat, lead_sat;
@@ -189,7 +191,8 @@ module rx_logic
     .manual_i      (ovr_pi_d),
     .manual_code_i (ovr_pi_code),
     .code_i        (code_d),
-    .target_o      (cdr_target),
+    .targets_o     (cdr_targets),
+    .pick_o        (cdr_pick),
     .phase_o       (cdr_phase),
     .freq_o        (cdr_freq),
     .freq_sat_o    (freq_sat),
@@ -220,27 +223,33 @@ module rx_logic
   assign monitor_offset = ovr_pi_m ? ovr_offset : scan_active ? scan_offset : seq_offset;
 
   pi_encoder u_pi_data (
-    .clk_i       (clk62_i),
-    .rst_ni      (rst62_n),
-    .target_i    (cdr_target),
-    .code_o      (code_d),
-    .code_next_o (code_d_next),
-    .weight_o    (weight_d_o),
-    .quad_o      (quad_d_o)
+    .clk_i     (clk62_i),
+    .rst_ni    (rst62_n),
+    .targets_i (cdr_targets),
+    .select_i  (cdr_pick),
+    .code_o    (code_d),
+    .step_o    (step_d),
+    .weight_o  (weight_d_o),
+    .quad_o    (quad_d_o)
   );
 
-  // The monitor follows the data PI's next code, so both move on the same edge and the offset
-  // holds while the CDR tracks.
-  logic [6:0] code_m_next_unused;
+  // The monitor aims at the data PI's new code plus the offset, so both move on the same edge
+  // and the offset holds while the CDR tracks.
+  logic [2:0][6:0] monitor_targets;
+  logic [1:0]      step_m_unused;
+
+  assign monitor_targets = {code_d + 7'd1 + monitor_offset, code_d + monitor_offset,
+                            code_d - 7'd1 + monitor_offset};
 
   pi_encoder u_pi_monitor (
-    .clk_i       (clk62_i),
-    .rst_ni      (rst62_n),
-    .target_i    (code_d_next + monitor_offset),
-    .code_o      (code_m),
-    .code_next_o (code_m_next_unused),
-    .weight_o    (weight_m_o),
-    .quad_o      (quad_m_o)
+    .clk_i     (clk62_i),
+    .rst_ni    (rst62_n),
+    .targets_i (monitor_targets),
+    .select_i  (step_d),
+    .code_o    (code_m),
+    .step_o    (step_m_unused),
+    .weight_o  (weight_m_o),
+    .quad_o    (quad_m_o)
   );
 
   assign offset_reached = ((code_m - code_d) == monitor_offset);

@@ -44,31 +44,32 @@ package rx_pkg;
 
   // Next 32 bits of the sequence after a 31-bit history whose bit 30 is the latest bit. Bit 0 of
   // the result comes first. PRBS7 is x^7+x^6+1 and PRBS31 is x^31+x^28+1, both in Fibonacci form.
+  // Both are worked out and the select comes last, so it stays out of the XOR chains.
   function automatic logic [31:0] prbs_word(input logic [30:0] history, input logic prbs31);
-    logic [62:0] bits;
-    bits = {32'b0, history};
+    logic [62:0] bits7, bits31;
+    bits7  = {32'b0, history};
+    bits31 = {32'b0, history};
     for (int m = 31; m < 63; m++) begin
-      bits[m] = prbs31 ? (bits[m-28] ^ bits[m-31]) : (bits[m-6] ^ bits[m-7]);
+      bits7[m]  = bits7[m-6] ^ bits7[m-7];
+      bits31[m] = bits31[m-28] ^ bits31[m-31];
     end
-    return bits[62:31];
+    return prbs31 ? bits31[62:31] : bits7[62:31];
   endfunction
 
-  function automatic logic [5:0] popcount32(input logic [31:0] bits);
-    logic [5:0] count;
-    count = '0;
-    for (int i = 0; i < 32; i++) begin
-      count = count + {5'b0, bits[i]};
-    end
-    return count;
+  // population counts as balanced trees, so a count costs a few adder levels, not a chain
+  function automatic logic [2:0] popcount4(input logic [3:0] bits);
+    return ({2'b0, bits[0]} + {2'b0, bits[1]}) + ({2'b0, bits[2]} + {2'b0, bits[3]});
   endfunction
 
   function automatic logic [4:0] popcount16(input logic [15:0] bits);
-    logic [4:0] count;
-    count = '0;
-    for (int i = 0; i < 16; i++) begin
-      count = count + {4'b0, bits[i]};
-    end
-    return count;
+    logic [3:0] low, high;
+    low  = {1'b0, popcount4(bits[3:0])} + {1'b0, popcount4(bits[7:4])};
+    high = {1'b0, popcount4(bits[11:8])} + {1'b0, popcount4(bits[15:12])};
+    return {1'b0, low} + {1'b0, high};
+  endfunction
+
+  function automatic logic [5:0] popcount32(input logic [31:0] bits);
+    return {1'b0, popcount16(bits[15:0])} + {1'b0, popcount16(bits[31:16])};
   endfunction
 
   // even and odd bit positions of a word (data slicer 0 and monitor, data slicer 1 and error 1)

@@ -56,7 +56,8 @@ module rx_sequencer
   output logic [16*6-1:0] eyes_o
 );
 
-  localparam int CountWidth = 20;
+  localparam int MaxWords   = (TrimWords > MeasWords) ? TrimWords : MeasWords;
+  localparam int CountWidth = $clog2(16 * MaxWords + 1);
   localparam int MeasWidth  = 16;
   localparam int StepWidth  = 20;
 
@@ -173,17 +174,20 @@ module rx_sequencer
   // One round's verdict for every slicer, applied when a trim measurement ends.
   logic [3:0][5:0]            walk_trim, walk_toward;
   logic [3:0]                 walk_done, walk_first, walk_high, walk_fail;
-  logic [3:0][CountWidth-1:0] walk_prev, walk_distance, walk_distance_prev;
-  logic [3:0]                 trim_high, trim_at_limit;
+  logic [3:0][CountWidth-1:0] walk_prev;
+  logic [3:0][CountWidth:0]   pair_sum;
+  logic [3:0]                 trim_high, trim_at_limit, step_back;
 
+  // After a crossing the two counts lie on either side of one half, so the previous code was the
+  // nearer one when the two counts sum past twice the half on the current side.
   always_comb begin
     for (int s = 0; s < 4; s++) begin
-      trim_high[s]          = ones_q[s] > TrimHalf;
-      walk_distance[s]      = trim_high[s] ? ones_q[s] - TrimHalf : TrimHalf - ones_q[s];
-      walk_distance_prev[s] = (trim_prev_q[s] > TrimHalf) ? trim_prev_q[s] - TrimHalf :
-                                                            TrimHalf - trim_prev_q[s];
-      trim_at_limit[s]      = trim_high[s] ? (trim_q[s] == TrimMin) : (trim_q[s] == TrimMax);
-      walk_toward[s]        = trim_high[s] ? trim_q[s] - 6'd1 : trim_q[s] + 6'd1;
+      trim_high[s]     = ones_q[s] > TrimHalf;
+      pair_sum[s]      = {1'b0, ones_q[s]} + {1'b0, trim_prev_q[s]};
+      step_back[s]     = trim_high[s] ? (pair_sum[s] > {TrimHalf, 1'b0}) :
+                                        (pair_sum[s] < {TrimHalf, 1'b0});
+      trim_at_limit[s] = trim_high[s] ? (trim_q[s] == TrimMin) : (trim_q[s] == TrimMax);
+      walk_toward[s]   = trim_high[s] ? trim_q[s] - 6'd1 : trim_q[s] + 6'd1;
     end
   end
 
@@ -202,7 +206,7 @@ module rx_sequencer
         end else if (!trim_first_q[s] && (trim_high[s] != trim_high_q[s])) begin
           // crossed: keep the nearer of the last two codes
           walk_done[s] = 1'b1;
-          if (walk_distance[s] > walk_distance_prev[s]) begin
+          if (step_back[s]) begin
             walk_trim[s] = trim_high_q[s] ? trim_q[s] + 6'd1 : trim_q[s] - 6'd1;
           end
         end else if (trim_at_limit[s]) begin

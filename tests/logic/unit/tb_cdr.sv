@@ -19,7 +19,9 @@ module tb_cdr;
 
   logic signed [1:0]  vote;
   logic               freeze, track, manual;
-  logic [6:0]         manual_code, target, code, code_next;
+  logic [6:0]         manual_code, code;
+  logic [2:0][6:0]    targets;
+  logic [1:0]         pick, step;
   logic [22:0]        phase;
   logic signed [17:0] freq;
   logic               freq_sat, lead_sat;
@@ -35,7 +37,8 @@ module tb_cdr;
     .manual_i      (manual),
     .manual_code_i (manual_code),
     .code_i        (code),
-    .target_o      (target),
+    .targets_o     (targets),
+    .pick_o        (pick),
     .phase_o       (phase),
     .freq_o        (freq),
     .freq_sat_o    (freq_sat),
@@ -43,13 +46,14 @@ module tb_cdr;
   );
 
   pi_encoder u_encoder (
-    .clk_i       (clk),
-    .rst_ni      (rst_n),
-    .target_i    (target),
-    .code_o      (code),
-    .code_next_o (code_next),
-    .weight_o    (weight),
-    .quad_o      (quad)
+    .clk_i     (clk),
+    .rst_ni    (rst_n),
+    .targets_i (targets),
+    .select_i  (pick),
+    .code_o    (code),
+    .step_o    (step),
+    .weight_o  (weight),
+    .quad_o    (quad)
   );
 
   // lock detector on its own inputs
@@ -116,7 +120,8 @@ module tb_cdr;
     #20 rst_n = 1'b1;
     @(posedge clk); #1;
 
-    // tracking gain: a quarter code and 2^4 of frequency a vote
+    // Tracking gain: a quarter code and 2^4 of frequency a vote. The frequency reaches the phase
+    // one word after it changes.
     vote = 2'sd1;
     word();
     expect_true(phase == 23'd16384 && freq == 16,

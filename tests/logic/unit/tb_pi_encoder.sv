@@ -15,18 +15,25 @@ module tb_pi_encoder;
     end
   endtask
 
-  logic [6:0]  target, code, code_next;
-  logic [31:0] weight;
-  logic [3:0]  quad;
+  logic [6:0]      target, code;
+  logic [2:0][6:0] targets;
+  logic [1:0]      select, step;
+  logic [31:0]     weight;
+  logic [3:0]      quad;
+  logic            candidates;
+
+  // one target in every candidate, unless a test sets them apart
+  assign targets = candidates ? {target + 7'd5, target, target - 7'd5} : {3{target}};
 
   pi_encoder #(.ResetCode(7'd0)) dut (
-    .clk_i       (clk),
-    .rst_ni      (rst_n),
-    .target_i    (target),
-    .code_o      (code),
-    .code_next_o (code_next),
-    .weight_o    (weight),
-    .quad_o      (quad)
+    .clk_i     (clk),
+    .rst_ni    (rst_n),
+    .targets_i (targets),
+    .select_i  (select),
+    .code_o    (code),
+    .step_o    (step),
+    .weight_o  (weight),
+    .quad_o    (quad)
   );
 
   // the interface's table, written out on its own
@@ -93,8 +100,10 @@ module tb_pi_encoder;
   int swaps_i, swaps_q;
 
   initial begin
-    rst_n  = 1'b0;
-    target = 7'd0;
+    rst_n      = 1'b0;
+    target     = 7'd0;
+    select     = 2'd1;
+    candidates = 1'b0;
     steps  = 0;
     #1;
     expect_true(code == 0 && weight == 0 && quad == 4'b0011,
@@ -128,6 +137,25 @@ module tb_pi_encoder;
     expect_true(code == target, "38 codes down not reached in 38 clocks");
     @(posedge clk); #1;
     expect_true(code == target, "code left its target");
+
+    // the select picks a candidate: five codes either side of the present code
+    target     = code;
+    candidates = 1'b1;
+    select     = 2'd0;
+    #1;
+    expect_true(step == 2'd0, $sformatf("select 0 gives step %0d", step));
+    step_and_check(-1);
+    target = code;
+    select = 2'd2;
+    #1;
+    expect_true(step == 2'd2, $sformatf("select 2 gives step %0d", step));
+    step_and_check(1);
+    target = code;
+    select = 2'd1;
+    #1;
+    expect_true(step == 2'd1, $sformatf("select 1 gives step %0d", step));
+    @(posedge clk); #1;
+    expect_true(code == target, "select 1 moved the code");
 
     $display("steps checked = %0d", steps);
     $display("tb_pi_encoder failures = %0d", failures);

@@ -154,7 +154,8 @@ module tb_prbs;
     check_clear = 1'b1;
     send('0);
     check_clear = 1'b0;
-    for (int w = 0; w < 8; w++) send('0);
+    // the counts trail the words by two clocks
+    for (int w = 0; w < 10; w++) send('0);
     expect_true(aligned && errors == 0 && bits == 48'd32 * 5,
                 $sformatf("%s: %0d errors in %0d bits after the clear", name, errors, bits));
     planted = 0;
@@ -166,6 +167,7 @@ module tb_prbs;
       for (int i = 0; i < 32; i++) planted += flips[i];
       send(flips);
     end
+    send('0);
     send('0);
     expect_true(errors == planted, $sformatf("%s: counted %0d errors, planted %0d", name, errors,
                                              planted));
