@@ -244,3 +244,38 @@ Measure names hiding nodes
 A measure that finds no edge voids the run
    Cause: a ``when`` measure on an output holding its value found nothing, and signoff dropped the
    run at ss and ff. Fix: look for an edge only where the window shows a swing.
+
+Lane logic
+----------
+
+Word-to-weights path too long for the word clock
+   Cause: the first logic computed the vote, added it and the integral word to the phase, and
+   decoded the new code in one chain. Mapped to sky130_fd_sc_hd at ss_100C_1v60 and timed with
+   ideal clocks and no wires, the path from the word register to the monitor PI's weights took
+   32 ns against 16 ns. Fix: the CDR forms the next phase and target for each of the three votes
+   from registers, the encoders decode the codes one step either side ahead, and the vote only
+   picks among them; the popcounts are balanced trees and the checker counts a registered
+   mismatch. The same estimate, with ABC's buffering and sizing, then gave 2.55 ns of slack.
+   Run: Yosys and OpenSTA by hand before placement, not a sign-off figure.
+
+Scan points counted twice
+   Cause: the read of SCAN_COUNT acknowledged the point one clock later, so a read of SCAN_POINT
+   right after it still showed the old ready flag, and the stand-in's scan read 250 points of a
+   125-point grid. Fix: the acknowledge leaves the point on the edge that captures the count.
+   Run: ``sh tests/logic/standin.sh scan``.
+
+dLev count wrapped at a full word
+   Cause: rewriting the dLev loop's count as twice the ones less the data-1 bits put a count of
+   16 into a 6-bit signed sum, where 32 reads as -32, so a word of sixteen errors above dLev moved
+   the threshold down. Fix: a 7-bit sum. Run: ``sh tests/logic/unit.sh tb_mm_dlev``.
+
+A latch that synthesis did not report
+   Cause: Yosys with read_slang turns a latch in always_comb into a combinational loop, not a
+   latch cell, so counting latch cells alone passed a planted latch. Fix: the lint also runs
+   Yosys's check and counts its logic loops as latches. Run: ``sh tests/logic/lint_planted.sh``.
+
+Phase wander on the stand-in lane
+   Cause: the stand-in's first pulse was cos² one UI wide each side, whose neighbouring cursors
+   have no slope at the sampling point, so the Mueller-Muller votes carried no phase near lock
+   and the PI code wandered 13 codes peak to peak about its ramp. Fix: a Gaussian pulse in the
+   stand-in, 5 to 7 codes. Run: ``sh tests/logic/standin.sh``.

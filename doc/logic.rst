@@ -1,0 +1,642 @@
+Lane logic
+==========
+
+The lane logic takes the demux's 8 data and 8 error bits at 250 MHz, turns them into 32-bit
+words at 62.5 MHz, and trains and tracks the lane from them. It trims the four slicers, picks the
+CTLE code, runs the data-level (dLev) loop and the clock recovery, checks PRBS7 and PRBS31, scans
+the eye on the monitor slicer and holds the registers. It is synthesisable SystemVerilog in
+``rtl/``, one module a file, with ``rtl/rx_logic.sv`` as the top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - rx_logic
+     - top: overrides and eye scan in front of the sequencer's codes, registered analog codes
+   * - rx_reset_sync
+     - releases the asynchronous reset two clock edges after rst_ni rises, one for each clock
+   * - rx_deser
+     - 1:4 stage from clk250 to clk62
+   * - rx_sequencer
+     - offset trim, CTLE step search, trim at the chosen code, CDR lock
+   * - mm_detector
+     - sign-sign Mueller-Muller phase vote on error slicer 1
+   * - dlev_loop
+     - threshold channel A at the data level
+   * - cdr_loop, cdr_lock
+     - second-order loop and its lock detector
+   * - pi_encoder
+     - PI code to thermometer weights and phase enables, one for each PI
+   * - prbs_gen, prbs_check
+     - PRBS7 and PRBS31 generator and self-aligning checker
+   * - eye_scan
+     - monitor offset and threshold B over a grid, one held count a point
+   * - rx_regs
+     - register block on clk62
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk250_i, clk62_i
+     - in
+     - 1 each
+     - ck250 and ck62 from the divider; every ck62 rise coincides with a ck250 rise
+   * - rst_ni
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - data8_i, err8_i
+     - in
+     - 8 each
+     - demux bits launched on falling ck250, bit 0 the earliest; err8 holds the monitor on even
+       and error slicer 1 on odd positions
+   * - reg_addr_i, reg_wdata_i, reg_we_i, reg_re_i
+     - in
+     - 8, 32, 1, 1
+     - register word address, write data and one-clock strobes on clk62
+   * - reg_rdata_o
+     - out
+     - 32
+     - read data, registered, valid on the clock after reg_re_i
+   * - word_data_o, word_err_o
+     - out
+     - 32 each
+     - words at 62.5 MHz, bit 0 the earliest
+   * - ctle_code_o, vga_gain_o, mute_o
+     - out
+     - 4, 3, 1
+     - front-end codes
+   * - thr_a_o, thr_b_o
+     - out
+     - 7 each
+     - threshold DAC channels, two's complement
+   * - trim_d0_o, trim_d1_o, trim_e0_o, trim_e1_o
+     - out
+     - 6 each
+     - slicer trims, two's complement (e0 is the monitor, e1 error slicer 1)
+   * - weight_d_o, quad_d_o, weight_m_o, quad_m_o
+     - out
+     - 32, 4 each PI
+     - thermometer weights and phase enables (i, q, ib, qb from bit 0)
+
+Every output comes from a flop with an asynchronous reset, so it holds its reset value before any
+clock runs. After rst_ni rises, the internal reset of each clock domain is released on that
+clock's second edge. The reset
+values are CTLE code 8, VGA gain 0, mute off, thr_a 8, thr_b 0, all trims 0, and both PIs at
+code 0 (weights all low, i and q enabled).
+
+Words
+-----
+
+Each rising clk250 edge shifts the demux's byte into the top of a 32-bit register, and each clk62
+edge copies that register into the word register, so bit 0 of a word is its earliest bit. The two
+clocks come from one divider and the crossing is timed as a synchronous path of one clk250 period.
+Even positions of word_data_o are data slicer 0, odd positions data slicer 1. In word_err_o the
+even positions are the monitor, retimed onto data slicer 0's bits, and the odd positions are
+error slicer 1 beside data slicer 1. The words leave through word_data_o and word_err_o whatever
+the sequencer is doing.
+
+Training sequence
+-----------------
+
+Training starts when TRAIN_START is written and always ends in mission mode. Each step counts
+the slicer outputs over whole words, after a settling time that covers the path from a code
+change through the analog lane and the demux back to the word register. A step that runs past
+its time-out sets STEP_TIMEOUT and records its state, and the sequence carries on.
+
+1. Offset trim. Mute is asserted, the CDR and dLev loop are frozen, both thresholds are 0 and the
+   monitor sits at the data phase. All four slicers are trimmed at once. For each slicer we count
+   its ones over TrimWords words (16 samples a word), step the trim toward balance (down when
+   there are more ones than half), and stop when the count crosses one half; the nearer of the
+   last two codes is kept. A slicer that reaches -32 or +31 without crossing sets TRIM_FAIL and
+   TRIM_SLICER (0 d0, 1 d1, 2 e0, 3 e1).
+2. Step search. Mute is released and the CDR runs at acquisition gain with the dLev loop. For each
+   CTLE code from 0 to 15 the loops settle (FirstSettleWords at code 0, CodeSettleWords after),
+   then:
+
+   * threshold B is raised from 0, one code per measurement of MeasWords words, until more than
+     HeightLimit of data slicer 0's data-1 samples read 0 on the monitor. That threshold is the
+     code's inner eye (SEARCH_EYE);
+   * threshold B is set to half the inner eye and the monitor offset is walked from +1 outward
+     until the monitor disagrees with data slicer 0 in more than WidthLimit samples, then from -1
+     outward the same way, each side to 32 codes at most. The last offset that passed is that
+     side's width, and the narrower side is the code's score (SEARCH_SCORE).
+
+   The code with the highest score wins. Where equal best scores lie next to each other, the
+   longest such run wins (the first of equal runs) and its middle code is taken, the lower one
+   for an even run. A best score of 0 sets SEARCH_FAIL and still picks the middle of the run.
+3. Trim at the chosen code. The CTLE code changes the DC gain, so the trim of step 1 runs again
+   from its present codes, with the CDR frozen.
+4. Lock. Mute is released, threshold B goes to half the chosen code's inner eye with the monitor
+   at offset 0, and the CDR runs at tracking gain until the lock detector declares lock, or
+   LockTimeoutWords pass, which sets LOCK_TIMEOUT.
+
+In mission mode the CDR stays at tracking gain, the dLev loop runs, and LOCKED follows the lock
+detector window by window.
+
+.. list-table:: Sequencer parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - TrimWords
+     - 64
+     - words counted for each trim step (1024 samples a slicer)
+   * - TrimSettleWords
+     - 4
+     - words left out after a trim step
+   * - TrimTimeoutWords
+     - 8192
+     - time-out of one trim pass
+   * - FirstSettleWords
+     - 8192
+     - CDR and dLev acquisition at CTLE code 0, from the frozen state of the trim
+   * - CodeSettleWords
+     - 1024
+     - settling after each later CTLE code
+   * - MeasWords, MeasSettleWords
+     - 32, 4
+     - words counted and left out for each threshold or offset step of the search
+   * - HeightLimit, WidthLimit
+     - 2, 2
+     - counts a step may reach and still pass (of 256 data-1 samples, or 512 samples)
+   * - CodeTimeoutWords
+     - 32768
+     - time-out of one CTLE code in the search; the code then scores 0
+   * - LockTimeoutWords
+     - 65536
+     - time-out of step 4
+   * - CtleResetCode
+     - 8
+     - CTLE code from reset until the search
+
+TrimWords, FirstSettleWords, CodeSettleWords, MeasWords, LockTimeoutWords and the lock window
+are also parameters of rx_logic. Where it locked, the whole sequence took 53,000 to 61,000 words
+(1.7 to 2.0 million bits) on the behavioural stand-in lane of the logic's own tests. A monitor offset moves
+one code a word, and a measurement does not start until the monitor has reached its offset.
+
+Clock recovery
+--------------
+
+The phase detector is sign-sign Mueller-Muller on error slicer 1, which samples the odd bits at
++dLev beside data slicer 1. Only odd bits k with data 1 and unequal neighbours vote, each with
+sign(e[k]) times (d[k-1] - d[k+1])/2, taking d as ±1. Its mean follows h(+1) - h(-1), so a positive
+vote means we sample early and the PI code goes up. The word's 15 odd bits from 1 to 29 are
+summed and the sign of the sum is the word's one vote (bit 31 is left out, because its later
+neighbour is in the next word).
+
+.. list-table:: CDR figures
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - phase word
+     - 23 bits over the 128-code circle, wrapping; 1 LSB is 2\ :sup:`-16` code
+   * - proportional step
+     - 1/4 code a vote tracking, 1/2 code a vote acquiring
+   * - integral word
+     - 18 bits signed, in 2\ :sup:`-16` code a word; 134.2 LSB is 1 ppm (a word is 16 ns, a
+       code 1000/128 ps)
+   * - integral step
+     - 16 LSB (0.12 ppm) a vote tracking, 128 LSB (0.95 ppm) acquiring
+   * - integral limit
+     - ±53,687 LSB, 400 ppm (200 ppm is 0.41 codes a word)
+   * - PI code slew
+     - one code a word at most (488 ppm), the short way round the circle
+   * - phase lead limit
+     - the phase is held within 2 codes of the PI code
+   * - latency
+     - the weights change on the first clk62 edge after the word is in word_data_o, 20 ns
+       after the word's last byte is captured
+   * - lock window
+     - 1024 words
+   * - lock rule
+     - \|sum of votes\| × 10 ≤ non-zero votes, at least 256 non-zero votes, integral word moved
+       by at most 2048 LSB (15 ppm), and neither limit hit within the window
+
+The integral word reaches the phase one word after it changes. Lock is judged on the votes and
+the integral word rather than the PI code, because at 200 ppm the code never stands still. A
+loop that is out of range sits at its integral limit or its lead limit, so it is never declared
+locked even though its votes may balance while it slips. The freeze input (the trim steps)
+holds the phase and integral word, and the data PI override loads the phase with the override
+code and holds the integral word.
+
+The dLev loop counts, over the odd data-1 bits, error 1 (sample above dLev) up and error 0 down.
+At +32 or -32 it moves thr_a by one code and restarts, so thr_a moves at most once a word, and it
+stays within 1 to 63. It is held while muted and while thr_a is overridden, and it starts from 8
+after reset.
+
+PI encoding
+-----------
+
+A code c from 0 to 127 has quadrant c/32 and step c mod 32. The weight is the number of
+thermometer lines high, lines 0 up to weight - 1, and a line high gives its unit to the Q-side
+phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quadrant
+     - Codes
+     - Weight
+     - Enables high
+     - quad (qb ib q i)
+   * - 0
+     - 0 to 31
+     - step
+     - i, q
+     - 0011
+   * - 1
+     - 32 to 63
+     - 32 - step
+     - ib, q
+     - 0110
+   * - 2
+     - 64 to 95
+     - step
+     - ib, qb
+     - 1100
+   * - 3
+     - 96 to 127
+     - 32 - step
+     - i, qb
+     - 1001
+
+The encoder moves its code by at most one a clock toward its target and registers the weights
+and enables straight from the new code. One step changes one weight line, and an enable pair only
+swaps on a step into or out of the code where its phase has no weight (31 to 32 and 95 to 96
+for i/ib at weight 32, 63 to 64 and 127 to 0 for q/qb at weight 0). The monitor PI aims at the
+data PI's new code plus the signed monitor offset, modulo 128, and follows it the same way.
+
+PRBS checker
+------------
+
+The checker takes word_data_o. It seeds its own generator with the last 31 bits of a word and
+accepts the seed when the next two words match it exactly. From then on the generator runs free,
+so each bit error is counted once. Four words in a row with more than 8 errors each count a loss
+and send the checker back to seeding. A history of all zeros is never taken as a seed, so a dead
+line never aligns. The error count (32 bits) and bit count (48 bits) saturate, and both trail the
+words by two clocks. PRBS7 is x\ :sup:`7` + x\ :sup:`6` + 1 and PRBS31 is x\ :sup:`31` +
+x\ :sup:`28` + 1, with bit 0 of a word first. From a state of all ones PRBS7 begins
+0000001000001100..., the same sequence as the lane's stimulus generator.
+
+Eye scan
+--------
+
+The scan runs only while the sequencer is idle or in mission mode, and the CDR and dLev loop keep
+running throughout. It latches the grid when started. Offsets are held to ±32 codes and a step
+of 0 counts as 1. For each threshold from its start to its stop, and within it each offset from
+its start to its stop, the scan sets threshold B and the monitor offset, waits for the monitor PI
+to reach the offset and 4 more words, and counts the monitor's disagreements with data slicer 0
+over the set number of words (16 samples a word). The count is then held with its ready flag
+until SCAN_COUNT is read, which acknowledges the point and starts the next. When the grid is done
+SCAN_DONE is set, and threshold B and the monitor offset return to their trained values. Writing
+TRAIN_START or SCAN_ABORT stops a scan.
+
+A test program reads a map like this: start the scan, then for each point poll SCAN_POINT until
+SCAN_READY is set, note the offset and threshold, and read SCAN_COUNT.
+
+Registers
+---------
+
+Addresses are word addresses on reg_addr_i. Unlisted addresses and unlisted bits read 0, and
+writes to read-only registers are ignored. Codes are two's complement where the port is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 20 8 8 10 30
+
+   * - Address
+     - Register
+     - Field
+     - Bits
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00
+     - ID
+     - ID
+     - 31:0
+     - RO
+     - 0x54510001
+     - logic identity and version
+   * - 0x01
+     - CONTROL
+     - TRAIN_START
+     - 0
+     - W1P
+     - 0
+     - start (or restart) training
+   * -
+     -
+     - SCAN_START
+     - 1
+     - W1P
+     - 0
+     - start an eye scan; refused while training
+   * -
+     -
+     - SCAN_ABORT
+     - 2
+     - W1P
+     - 0
+     - stop the eye scan
+   * -
+     -
+     - CHECK_CLEAR
+     - 3
+     - W1P
+     - 0
+     - clear the checker's counts and make it seed again
+   * -
+     -
+     - CHECK_ENABLE
+     - 4
+     - RW
+     - 1
+     - checker on
+   * -
+     -
+     - PRBS31
+     - 5
+     - RW
+     - 0
+     - 0 checks PRBS7, 1 PRBS31
+   * -
+     -
+     - VGA_GAIN
+     - 10:8
+     - RW
+     - 0
+     - VGA gain code, 7 is taken as 6
+   * -
+     -
+     - OVR_CTLE, OVR_THR_A, OVR_THR_B, OVR_TRIM
+     - 16, 17, 18, 19
+     - RW
+     - 0
+     - drive the code from OVR_CODES or OVR_TRIM instead of the sequencer (thr_a also holds the
+       dLev loop)
+   * -
+     -
+     - OVR_PI_D, OVR_PI_M
+     - 20, 21
+     - RW
+     - 0
+     - data PI code from OVR_PI (the loop holds), monitor offset from OVR_CODES
+   * - 0x02
+     - STATUS
+     - STATE
+     - 3:0
+     - RO
+     - 0
+     - 0 idle, 1 trim, 2 settle, 3 inner eye, 4 right width, 5 left width, 6 next code, 7 pick,
+       8 trim at the chosen code, 9 lock, 10 mission
+   * -
+     -
+     - BUSY, DONE, LOCKED
+     - 4, 5, 6
+     - RO
+     - 0
+     - training under way, training finished, lock detector's verdict
+   * -
+     -
+     - FAILED
+     - 7
+     - RO
+     - 0
+     - any of the causes below
+   * -
+     -
+     - TRIM_FAIL, TRIM_SLICER
+     - 8, 10:9
+     - RO
+     - 0
+     - a trim saturated, and the first such slicer (0 d0, 1 d1, 2 e0, 3 e1)
+   * -
+     -
+     - SEARCH_FAIL
+     - 11
+     - RO
+     - 0
+     - no CTLE code scored above 0
+   * -
+     -
+     - LOCK_TIMEOUT
+     - 12
+     - RO
+     - 0
+     - no lock within LockTimeoutWords
+   * -
+     -
+     - STEP_TIMEOUT, TIMEOUT_STATE
+     - 13, 19:16
+     - RO
+     - 0
+     - a trim pass or search code ran out of time, and the state it was in
+   * -
+     -
+     - CHECK_ALIGNED, SCAN_BUSY
+     - 20, 21
+     - RO
+     - 0
+     - checker aligned, eye scan running
+   * - 0x03
+     - OVR_CODES
+     - CTLE, THR_A, THR_B, OFFSET
+     - 3:0, 14:8, 22:16, 30:24
+     - RW
+     - 0
+     - override values; OFFSET is the monitor PI offset in codes
+   * - 0x04
+     - OVR_TRIM
+     - D0, D1, E0, E1
+     - 5:0, 13:8, 21:16, 29:24
+     - RW
+     - 0
+     - override trims
+   * - 0x05
+     - OVR_PI
+     - CODE_D
+     - 6:0
+     - RW
+     - 0
+     - override data PI code, reached one code a word
+   * - 0x08
+     - CODES
+     - CTLE, VGA, MUTE, THR_A, THR_B
+     - 3:0, 6:4, 7, 14:8, 22:16
+     - RO
+     - 0x00000808
+     - codes at the ports (trained values in mission mode)
+   * - 0x09
+     - TRIMS
+     - D0, D1, E0, E1
+     - 5:0, 13:8, 21:16, 29:24
+     - RO
+     - 0
+     - trims at the ports
+   * - 0x0A
+     - PI
+     - CODE_D, CODE_M
+     - 6:0, 14:8
+     - RO
+     - 0
+     - data and monitor PI codes
+   * - 0x0B
+     - CDR_FREQ
+     - FREQ
+     - 31:0
+     - RO
+     - 0
+     - integral word, sign-extended, 134.2 LSB a ppm
+   * - 0x0C
+     - CDR_PHASE
+     - PHASE
+     - 22:0
+     - RO
+     - 0
+     - phase word, code in 22:16
+   * - 0x10
+     - CHECK_ERRORS
+     - ERRORS
+     - 31:0
+     - RO
+     - 0
+     - bit errors; reading it copies the bit count into CHECK_BITS
+   * - 0x11
+     - CHECK_BITS_LO
+     - BITS
+     - 31:0
+     - RO
+     - 0
+     - bits checked, low word, as of the last CHECK_ERRORS read
+   * - 0x12
+     - CHECK_BITS_HI
+     - BITS
+     - 15:0
+     - RO
+     - 0
+     - bits checked, high word, as of the last CHECK_ERRORS read
+   * - 0x13
+     - CHECK_STATUS
+     - ALIGNED, LOSSES
+     - 0, 15:8
+     - RO
+     - 0
+     - aligned now, alignment losses (saturating)
+   * - 0x18
+     - SCAN_OFFSET
+     - START, STOP, STEP
+     - 6:0, 14:8, 21:16
+     - RW
+     - 0x00042060
+     - monitor offsets, signed start and stop (-32 and +32), step 4
+   * - 0x19
+     - SCAN_THR
+     - START, STOP, STEP
+     - 6:0, 14:8, 22:16
+     - RW
+     - 0x00083F40
+     - threshold B, signed start and stop (-64 and +63), step 8
+   * - 0x1A
+     - SCAN_WORDS
+     - WORDS
+     - 15:0
+     - RW
+     - 256
+     - words counted at each point (0 counts as 1)
+   * - 0x1B
+     - SCAN_POINT
+     - OFFSET, THR
+     - 6:0, 14:8
+     - RO
+     - 0
+     - the point being measured or held
+   * -
+     -
+     - SCAN_READY, SCAN_BUSY, SCAN_DONE, SCAN_REFUSED
+     - 16, 17, 18, 19
+     - RO
+     - 0
+     - count held, scan running, grid finished, last start refused
+   * - 0x1C
+     - SCAN_COUNT
+     - COUNT, READY
+     - 23:0, 31
+     - RC
+     - 0
+     - disagreements at the point; a read with READY set acknowledges the point
+   * - 0x20 to 0x23
+     - SEARCH_SCORE
+     - one byte a code
+     - 5:0 of each byte
+     - RO
+     - 0
+     - narrower side of each CTLE code in the last search, in PI codes; code 4n+b in byte b of
+       word 0x20+n
+   * - 0x24 to 0x27
+     - SEARCH_EYE
+     - one byte a code
+     - 5:0 of each byte
+     - RO
+     - 0
+     - inner eye of each CTLE code in the last search, in threshold codes, same layout
+
+W1P bits start their action when written with 1 and read 0. RC is read-only with an action on
+read.
+
+Verification
+------------
+
+These runs are RTL only, in Icarus Verilog 13, Verilator 5.046 and Yosys 0.69 with read_slang.
+``make logic-tests`` runs them all, and ctest runs them as logic_*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it checks
+     - Result
+   * - ``tests/logic/reset_test.sh``
+     - rst_ni low from time 0 with the clocks held and every other input unknown, in Icarus
+     - reset_unknown_outputs = 0 of 16 outputs
+   * - ``tests/logic/reset_test_planted.sh``
+     - the same on a copy with the mute flop's reset removed
+     - 1 unknown output, caught
+   * - ``tests/logic/lint.sh``
+     - ``verilator --lint-only -Wall`` on the top; Yosys ``check`` for latches and loops and
+       ``synth -top rx_logic``
+     - no warning, no latch, 9,716 generic cells with 1,314 flops; 7,760 cells and
+       73,877 µm² mapped to sky130_fd_sc_hd at tt before placement
+   * - ``tests/logic/lint_planted.sh``
+     - a copy with a latch planted in the PI encoder
+     - caught by both Verilator and Yosys
+   * - ``tests/logic/unit.sh``
+     - known answers of the small modules in Icarus: PRBS7 and PRBS31 words against a serial
+       LFSR and fixed words, exact counts of planted errors, losses and re-alignment, no
+       alignment on a dead or random line; every PI code up and down against the table above
+       with one line a step; 1:4 byte order; votes of constructed words; dLev steps and limits;
+       exact CDR gains, integral limit, one code a word, freeze and override; lock at 10 % and
+       not at 10.2 %; scan grid order, held counts and limits; register access and latency
+     - no failures
+   * - ``tests/logic/standin.sh``
+     - the top in Verilator on a behavioural stand-in lane (Gaussian pulse, ISI that grows away
+       from a known best code, ±15 to ±40 mV slicer offsets, 2 mV noise): training at +200 ppm
+       (best code 10) and -200 ppm (best 4, PRBS7), 600 ppm, an 80 mV offset, and a scan after
+       training
+     - codes 10 and 3 chosen, residual offsets within 0.8 mV, locked, 0 errors in 639,808
+       bits each; 600 ppm ends with LOCK_TIMEOUT; the 80 mV offset gives TRIM_FAIL on slicer 2;
+       the scan's open region centred 1 code from the data phase with 0 PRBS errors during it
+
+The stand-in lane is a test fixture of the logic, not the lane's model, so its figures say how
+the logic behaves and nothing about the lane's margins.

@@ -6,8 +6,9 @@ termination, two source-degenerated CTLE stages whose arrays are designed by our
 VGA and four StrongARM slicers, clocked at half rate by two CMOS phase interpolators, and hands
 8 bits at 250 MHz from a flop demux to the logic. This tree holds the analog lane as hand-written
 SPICE on transistors, its benches, the board channel generator, the equaliser design tool and the
-lane's measurement code. The training logic, the bit-by-bit model, the logic's flow and the drawn
-first CTLE stage are not built yet (see [Status](#status)).
+lane's measurement code, and the training logic in SystemVerilog (`rtl/`, described in
+`doc/logic.rst`). The bit-by-bit model, the logic's flow and the drawn first CTLE stage are not
+built yet (see [Status](#status)).
 
 ```
 pad_p/n ─ rx_term ─ ctle1 ─ ctle2 ─ vga ─┬─ data slicer 0 (ck_d)    ─ demux ─┐ data8
@@ -66,7 +67,8 @@ apt-get install -y build-essential cmake libglpk-dev && make test
 make lane
 ```
 
-`make test` builds the C++ tools and runs every test with ctest. `make lane` runs the
+`make test` builds the C++ tools and runs every test with ctest; the logic's tests use Icarus
+Verilog, Verilator and Yosys from the machine image. `make lane` runs the
 transistor lane at tt_27C_1v80 (about 20 to 45 CPU minutes, depending on the machine's load). `.ci/run` installs, builds, tests and runs
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 
@@ -79,6 +81,7 @@ Other targets:
 | `make review` | the design-review runs at their corners |
 | `make plots` | the channel-loss and lane-eye plots |
 | `make signoff` | `signoff run` on every configuration |
+| `make logic-tests` | the logic's reset test, lint and synthesis, unit testbenches and stand-in training cases (also in ctest as `logic_*`) |
 
 ## Layout of the tree
 
@@ -89,6 +92,8 @@ Other targets:
 | `tools/channel` | `chgen`, the coupled RLGC board trace and its ladder |
 | `tools/eqdesign` | `eqdesign`, the step-variable equaliser design by iterated LP (GLPK) |
 | `tools/lanemeas` | `prbsgen` and `lanemeas`, the lane's stimulus and measurement code |
+| `rtl/` | the training logic, one module a file; `rx_logic.sv` is the top and `files.f` the compile order |
+| `tests/logic/` | the logic's reset test, lint, unit testbenches, stand-in lane and planted bugs |
 | `codes/lane_codes.txt` | the codes the transistor lane runs with, each with the run that chose it |
 | `signoff/` | `rx.limits.toml` (the specification's rows, locked), `rx.toml`, `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
@@ -97,10 +102,10 @@ Other targets:
 
 This is the first lane: every block of the data path is a first-cut transistor design, and the
 lane carries PRBS7 at the typical corner. What is not built or not met stands in
-`signoff/pending` with its reason. In short, the training logic (offset trim, step search, CDR,
-PRBS checkers, eye scan, registers), the bit-by-bit model, the flow and the drawn first CTLE
-stage come next, and until the logic trains the model the lane's codes come from
-`codes/lane_codes.txt`.
+`signoff/pending` with its reason. The training logic (offset trim, step search, CDR, PRBS
+checkers, eye scan, registers) is written and passes its own RTL tests, but it has not yet
+trained the bit-by-bit model, which comes next with the flow and the drawn first CTLE stage.
+Until the logic trains the model the lane's codes come from `codes/lane_codes.txt`.
 
 Known misses among our own tests, kept in and not failing the build:
 
