@@ -6,8 +6,8 @@ termination, two source-degenerated CTLE stages whose arrays are designed by our
 VGA and four StrongARM slicers, clocked at half rate by two CMOS phase interpolators, and hands
 8 bits at 250 MHz from a flop demux to the logic. This tree holds the analog lane as hand-written
 SPICE on transistors, its benches, the board channel generator, the equaliser design tool and the
-lane's measurement code, and the training logic in SystemVerilog (`rtl/`, described in
-`doc/logic.rst`). The bit-by-bit model, the logic's flow and the drawn first CTLE stage are not
+lane's measurement code, and the training logic in SystemVerilog (`rtl/`, described in the
+document Lane logic). The bit-by-bit model, the logic's flow and the drawn first CTLE stage are not
 built yet (see [Status](#status)).
 
 ```
