@@ -627,7 +627,10 @@ These runs are RTL only, in Icarus Verilog 13, Verilator 5.046 and Yosys 0.69 wi
        alignment on a dead or random line; every PI code up and down against the table above
        with one line a step; 1:4 byte order; votes of constructed words; dLev steps and limits;
        exact CDR gains, integral limit, one code a word, freeze and override; lock at 10 % and
-       not at 10.2 %; scan grid order, held counts and limits; register access and latency
+       not at 10.2 %; scan grid order, held counts and limits; register access and latency; the
+       sequencer on a lane with set trims, inner eyes and widths (the pick rule on runs of four
+       and three, the 32-code and 63-code limits, a saturated trim, a closed eye, no lock, and
+       every step timed out)
      - no failures
    * - ``tests/logic/standin.sh``
      - the top in Verilator on a behavioural stand-in lane (Gaussian pulse, ISI that grows away
