@@ -1,0 +1,57 @@
+// Eye height and sampling margin at fixed codes, measured as the lane bench measures transistors
+#pragma once
+
+#include <vector>
+
+#include "lane.hpp"
+
+namespace tristeq {
+
+// The lane bench's stimulus: PRBS7 from seed 0x7f after a preamble, the aggressor PRBS15, the
+// far end silent before the first bit
+struct EyeStimulus {
+    int preamble = 24;
+    int compared = 127;
+    int tail = 36;
+};
+
+struct EyeMeasurement {
+    int bits = 0;
+    int sign_disagreements = 0;
+    double eye_height_mv = 0.0;
+    double lowest_one_mv = 0.0;
+    double highest_zero_mv = 0.0;
+    double margin_left_ps = 0.0;
+    double margin_right_ps = 0.0;
+    double sampling_margin_ps = 0.0;
+    double centre_offset_ps = 0.0;
+    double ck_d_phase_ps = 0.0;       // ck_d edge against PI code 0 with no clock delay
+};
+
+// Slicer-input waveform of the lane bench's bits on a 1 ps grid, random terms off
+class EyeRecord {
+public:
+    EyeRecord(const ModelParams& params, const LinkPulses& pulses, const FrontEnd& front_end, const LaneCodes& codes,
+              const LinkConditions& conditions, const EyeStimulus& stimulus);
+
+    // ck_d at phase_ps after each cycle's code-0 edge, ck_d_b half_rate_spacing_ps later
+    EyeMeasurement measure(double ck_d_phase_ps) const;
+
+    // at the ck_d phase whose centre offset, (right - left) / 2 as the lane bench prints it, is the one given
+    EyeMeasurement measure_at_centre_offset(double centre_offset_ps) const;
+
+    double v_mv(double t_ps) const;
+
+private:
+    const ModelParams& params_;
+    EyeStimulus stimulus_;
+    std::vector<int> bits_;
+    double t_first_ps_ = 0.0;
+    double reference_peak_ps_ = 0.0;
+    double peak_ps_ = 0.0;
+    bool supply_ripple_ = true;
+    std::vector<double> v_mv_;
+    std::vector<double> crossings_ps_;
+};
+
+}  // namespace tristeq

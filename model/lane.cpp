@@ -1,0 +1,173 @@
+#include "lane.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+namespace tristeq {
+
+namespace {
+
+// Sum of symbol times cursor over the table row at data time u; slope from the next row
+double cursor_sum(const PulseResponse& pulse, SymbolStream& symbols, double u_ps, double ui_ps,
+                  double& slope_mv_per_ps)
+{
+    const double w = u_ps - pulse.t_start_ps();
+    const long kk = static_cast<long>(std::floor(w / ui_ps));
+    double r = (w - kk * ui_ps) / pulse.step_ps();
+    int i = static_cast<int>(r);
+    if (i > pulse.row_count() - 2)
+        i = pulse.row_count() - 2;
+    const double a = r - i;
+
+    const float* row0 = pulse.row(i);
+    const float* row1 = pulse.row(i + 1);
+    const float* symbol = symbols.up_to(kk);
+    const int cursors = pulse.cursor_count();
+    float v0 = 0.0f;
+    float dv = 0.0f;
+    for (int j = 0; j < cursors; ++j) {
+        v0 += symbol[-j] * row0[j];
+        dv += symbol[-j] * (row1[j] - row0[j]);
+    }
+    slope_mv_per_ps = dv / pulse.step_ps();
+    return v0 + a * dv;
+}
+
+constexpr int symbol_history = 512;
+
+}  // namespace
+
+SymbolStream::SymbolStream(Pattern pattern, std::uint32_t seed, int history)
+    : prbs_(pattern, seed), history_(history), first_bit_(-2L * history), symbols_(2 * history, 0.0f)
+{
+}
+
+const float* SymbolStream::up_to(long bit)
+{
+    if (bit - history_ + 1 < first_bit_)
+        throw std::logic_error("symbol " + std::to_string(bit) + " is older than the stream keeps");
+
+    long last = first_bit_ + static_cast<long>(symbols_.size()) - 1;
+    if (bit > last) {
+        // drop what no cursor can reach any more before growing
+        if (symbols_.size() > (1u << 16)) {
+            const long keep_from = bit - 4L * history_;
+            if (keep_from > first_bit_) {
+                symbols_.erase(symbols_.begin(), symbols_.begin() + (keep_from - first_bit_));
+                first_bit_ = keep_from;
+            }
+        }
+        for (; last < bit; ++last)
+            symbols_.push_back(prbs_.next() ? 1.0f : -1.0f);
+    }
+    return &symbols_[static_cast<std::size_t>(bit - first_bit_)];
+}
+
+AnalogLane::AnalogLane(const ModelParams& params, const LinkPulses& pulses, const FrontEnd& front_end,
+                       const LinkConditions& conditions)
+    : params_(params),
+      pulses_(pulses),
+      front_end_(front_end),
+      conditions_(conditions),
+      ui_far_ps_(conditions.sj.ui_ps / (1.0 + 1e-6 * conditions.frequency_offset_ppm)),
+      reference_peak_ps_(pulses.victim(0, 0).peak_time_ps()),
+      victim_symbols_(conditions.pattern, conditions.data_seed, symbol_history),
+      aggressor_symbols_(Pattern::prbs15, conditions.aggressor_seed, symbol_history),
+      random_(conditions.random_seed)
+{
+    ripple_.ripple_mvpp = params.supply_ripple_mvpp;
+    if (pulses.victim(0, 0).cursor_count() > symbol_history)
+        throw std::runtime_error("the pulse response is longer than the symbol history");
+}
+
+double AnalogLane::data_time_ps(double t_ps) const
+{
+    // PI code 0 samples bit 2n at its pulse peak on cycle n (CTLE code 0, no offset)
+    return t_ps - conditions_.sj.j_ps(t_ps) + reference_peak_ps_;
+}
+
+AnalogLane::SlicerInput AnalogLane::slicer_input(double t_ps, const LaneCodes& codes)
+{
+    if (codes.mute)
+        return {0.0, 0.0, false};
+
+    const PulseResponse& victim = pulses_.victim(codes.ctle_code, codes.vga_gain);
+    const double u_ps = data_time_ps(t_ps);
+    double slope = 0.0;
+    double v_lin_mv = cursor_sum(victim, victim_symbols_, u_ps, ui_far_ps_, slope);
+    const long main_bit = static_cast<long>(std::floor((u_ps - victim.peak_time_ps()) / ui_far_ps_ + 0.5));
+    const bool bit = victim_symbols_.at(main_bit) > 0.0f;
+
+    if (conditions_.aggressor) {
+        double crosstalk_slope = 0.0;
+        v_lin_mv += cursor_sum(pulses_.aggressor(codes.ctle_code, codes.vga_gain), aggressor_symbols_, u_ps, ui_far_ps_,
+                               crosstalk_slope);
+        slope += crosstalk_slope;
+    }
+
+    const StaticCompression::Output out = front_end_.compression(codes.ctle_code, codes.vga_gain).apply(v_lin_mv);
+    return {out.v_mv, out.gain * slope, bit};
+}
+
+WordBits AnalogLane::sample_word(const LaneCodes& codes)
+{
+    const double rj_ps = conditions_.rj_ps_rms;
+    const double noise_mv = conditions_.noise_mv_rms;
+    auto gaussian = [&](double sigma) { return sigma > 0.0 ? sigma * gaussian_(random_) : 0.0; };
+
+    std::array<double, slicer_count> offset_mv{};
+    std::array<double, slicer_count> trim_mv{};
+    for (int s = 0; s < slicer_count; ++s) {
+        offset_mv[s] = params_.slicer_offset_mv[s] + conditions_.planted_offset_mv[s];
+        trim_mv[s] = params_.trim_offset_mv(codes.trim[s]);
+    }
+    const double thr_a_mv = params_.thr_mv(codes.thr_a);
+    const double thr_b_mv = params_.thr_mv(codes.thr_b);
+    const double phase_d_ps = pi_phase_ps(params_, codes.pi_code_d);
+    const double phase_m_ps = pi_phase_ps(params_, codes.pi_code_m);
+
+    WordBits word;
+    for (int m = 0; m < 16; ++m) {
+        const double t_cycle_ps = (word_ * 16.0 + m) * ck_d_period_ps;
+        const double supply_mv = conditions_.supply_ripple ? ripple_.v_mv(t_cycle_ps) : 0.0;
+        const double push_ps = params_.supply_push_ps_per_mv * supply_mv;
+        const double supply_offset_mv = params_.supply_offset_mv_per_mv * supply_mv;
+
+        // ck_d, ck_d_b and the ck_m edge that the demux retimes beside this ck_d edge
+        const double t_even_ps = t_cycle_ps + conditions_.clock_delay_ps + phase_d_ps + push_ps;
+        const double t_odd_ps = t_even_ps + params_.half_rate_spacing_ps;
+        double t_monitor_ps = t_cycle_ps + conditions_.clock_delay_ps + phase_m_ps + push_ps;
+        t_monitor_ps += ck_d_period_ps * std::round((t_even_ps - t_monitor_ps) / ck_d_period_ps);
+
+        const SlicerInput even = slicer_input(t_even_ps, codes);
+        const SlicerInput odd = slicer_input(t_odd_ps, codes);
+        const SlicerInput monitor = slicer_input(t_monitor_ps, codes);
+
+        const double v_even_mv = even.v_mv + even.slope_mv_per_ps * gaussian(rj_ps) + supply_offset_mv;
+        const double v_odd_mv = odd.v_mv + odd.slope_mv_per_ps * gaussian(rj_ps) + supply_offset_mv;
+        const double v_monitor_mv = monitor.v_mv + monitor.slope_mv_per_ps * gaussian(rj_ps) + supply_offset_mv;
+
+        const bool d0 = slicer_decision(v_even_mv, offset_mv[slicer_d0], trim_mv[slicer_d0], 0.0, gaussian(noise_mv));
+        const bool d1 = slicer_decision(v_odd_mv, offset_mv[slicer_d1], trim_mv[slicer_d1], 0.0, gaussian(noise_mv));
+        const bool e1 = slicer_decision(v_odd_mv, offset_mv[slicer_e1], trim_mv[slicer_e1], thr_a_mv, gaussian(noise_mv));
+        const bool e0 =
+            slicer_decision(v_monitor_mv, offset_mv[slicer_e0], trim_mv[slicer_e0], thr_b_mv, gaussian(noise_mv));
+
+        word.data |= (static_cast<std::uint32_t>(d0) << (2 * m)) | (static_cast<std::uint32_t>(d1) << (2 * m + 1));
+        word.err |= (static_cast<std::uint32_t>(e0) << (2 * m)) | (static_cast<std::uint32_t>(e1) << (2 * m + 1));
+
+        if (measuring_ && !codes.mute) {
+            const double sign_even = even.bit ? 1.0 : -1.0;
+            const double sign_odd = odd.bit ? 1.0 : -1.0;
+            const double margin_even_mv =
+                sign_even * (even.v_mv + supply_offset_mv + offset_mv[slicer_d0] + trim_mv[slicer_d0]);
+            const double margin_odd_mv = sign_odd * (odd.v_mv + supply_offset_mv + offset_mv[slicer_d1] + trim_mv[slicer_d1]);
+            estimate_.add(decision_error_probability(margin_even_mv, even.slope_mv_per_ps, noise_mv, rj_ps));
+            estimate_.add(decision_error_probability(margin_odd_mv, odd.slope_mv_per_ps, noise_mv, rj_ps));
+        }
+    }
+    ++word_;
+    return word;
+}
+
+}  // namespace tristeq

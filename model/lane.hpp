@@ -1,0 +1,116 @@
+// Analog lane, bit by bit: far end, channel, front end, four slicers on their clocks, demux bits
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <random>
+#include <vector>
+
+#include "clocks.hpp"
+#include "error_rate.hpp"
+#include "front_end.hpp"
+#include "model_params.hpp"
+#include "prbs.hpp"
+#include "pulse_response.hpp"
+
+namespace tristeq {
+
+// Codes as the analog blocks see them, signed where the block reads two's complement
+struct LaneCodes {
+    int ctle_code = 0;
+    int vga_gain = 0;
+    bool mute = false;
+    int thr_a = 0;
+    int thr_b = 0;
+    std::array<int, slicer_count> trim{};   // d0, d1, e0 (monitor), e1
+    int pi_code_d = 0;
+    int pi_code_m = 0;
+};
+
+struct LinkConditions {
+    Pattern pattern = Pattern::prbs31;
+    std::uint32_t data_seed = 0x7f;
+    std::uint32_t aggressor_seed = 0x2d5a;
+    bool aggressor = true;
+    double frequency_offset_ppm = 0.0;     // far end's bit rate above the receiver's clock
+    SinusoidalJitter sj;
+    bool supply_ripple = true;
+    double rj_ps_rms = 2.0;
+    double noise_mv_rms = 0.0;
+    std::array<double, slicer_count> planted_offset_mv{};
+    double clock_delay_ps = 0.0;           // PI code 0 against the pulse peak of CTLE code 0
+    std::uint64_t random_seed = 1;
+};
+
+struct WordBits {
+    std::uint32_t data = 0;   // bit 2m: data slicer 0 at cycle m, bit 2m+1: data slicer 1
+    std::uint32_t err = 0;    // bit 2m: monitor, bit 2m+1: error slicer 1
+};
+
+// Far-end symbols +-1, silent (0) before bit 0, generated as far as they are asked for
+class SymbolStream {
+public:
+    SymbolStream(Pattern pattern, std::uint32_t seed, int history);
+
+    // p[-j] is the symbol of bit - j for 0 <= j < history
+    const float* up_to(long bit);
+    float at(long bit) { return *up_to(bit); }
+
+private:
+    Prbs prbs_;
+    int history_;
+    long first_bit_;
+    std::vector<float> symbols_;
+};
+
+// One StrongARM slicer: decision = sign(v_in + offset + trim - threshold + noise)
+inline bool slicer_decision(double v_in_mv, double offset_mv, double trim_mv, double threshold_mv, double noise_mv)
+{
+    return v_in_mv + offset_mv + trim_mv - threshold_mv + noise_mv > 0.0;
+}
+
+class AnalogLane {
+public:
+    AnalogLane(const ModelParams& params, const LinkPulses& pulses, const FrontEnd& front_end,
+               const LinkConditions& conditions);
+
+    // the next word of the receiver's clock, sampled with the codes that hold during it
+    WordBits sample_word(const LaneCodes& codes);
+
+    void set_sj_amplitude_uipp(double amplitude) { conditions_.sj.amplitude_uipp = amplitude; }
+    void set_measuring(bool measuring) { measuring_ = measuring; }
+    void reset_error_rate() { estimate_ = ErrorRateEstimate{}; }
+    const ErrorRateEstimate& error_rate() const { return estimate_; }
+    const LinkConditions& conditions() const { return conditions_; }
+    long words() const { return word_; }
+    std::uint64_t bits() const { return static_cast<std::uint64_t>(word_) * 32; }
+
+    struct SlicerInput {
+        double v_mv;
+        double slope_mv_per_ps;
+        bool bit;           // the far-end bit whose pulse peak is nearest
+    };
+
+    // deterministic slicer input at a receiver time, with the far-end jitter but no random term
+    SlicerInput slicer_input(double t_ps, const LaneCodes& codes);
+
+private:
+    double data_time_ps(double t_ps) const;
+
+    const ModelParams& params_;
+    const LinkPulses& pulses_;
+    const FrontEnd& front_end_;
+    LinkConditions conditions_;
+    double ui_far_ps_;
+    double reference_peak_ps_;
+    SupplyRipple ripple_;
+    SymbolStream victim_symbols_;
+    SymbolStream aggressor_symbols_;
+    std::mt19937_64 random_;
+    std::normal_distribution<double> gaussian_;
+    ErrorRateEstimate estimate_;
+    bool measuring_ = false;
+    long word_ = 0;
+};
+
+}  // namespace tristeq

@@ -1,0 +1,139 @@
+#include "pulse_response.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "pulse.hpp"
+
+namespace tristeq {
+
+PulseResponse::PulseResponse(const std::vector<double>& p_mv, double step_ps, double ui_ps, double tail_fraction)
+    : step_ps_(step_ps), ui_ps_(ui_ps)
+{
+    const long n = static_cast<long>(p_mv.size());
+    auto time_ps = [&](long index) { return (index < n / 2 ? index : index - n) * step_ps; };
+    auto value_at_time = [&](double t_ps) {
+        long index = static_cast<long>(std::floor(t_ps / step_ps + 0.5));
+        if (index <= -n / 2 || index >= n / 2)
+            return 0.0;
+        return p_mv[static_cast<std::size_t>(index < 0 ? index + n : index)];
+    };
+
+    // Peak
+    long peak_index = 0;
+    for (long i = 0; i < n; ++i)
+        if (std::abs(p_mv[i]) > std::abs(p_mv[peak_index]))
+            peak_index = i;
+    peak_mv_ = p_mv[peak_index];
+    peak_time_ps_ = time_ps(peak_index);
+    if (!(std::abs(peak_mv_) > 0.0))
+        throw std::runtime_error("pulse response is zero");
+
+    // Cursors around the peak until what is left beyond them could add up to the tail fraction
+    auto block_max = [&](long cursor) {
+        double biggest = 0.0;
+        const double begin = peak_time_ps_ - 0.5 * ui_ps + cursor * ui_ps;
+        for (double t = begin; t < begin + ui_ps; t += step_ps)
+            biggest = std::max(biggest, std::abs(value_at_time(t)));
+        return biggest;
+    };
+    const double allowance_mv = tail_fraction * std::abs(peak_mv_);
+    const long reach = static_cast<long>(0.45 * n * step_ps / ui_ps);
+    auto extent = [&](long direction) {
+        std::vector<double> blocks;
+        for (long cursor = 1; cursor < reach; ++cursor)
+            blocks.push_back(block_max(direction * cursor));
+        double beyond_mv = 0.0;
+        long cursor = static_cast<long>(blocks.size());
+        while (cursor > 0 && beyond_mv + blocks[cursor - 1] <= allowance_mv)
+            beyond_mv += blocks[--cursor];
+        return cursor;
+    };
+    // Precursors stop at the first quiet UI: before the channel's delay there is only the
+    // tail that the transform wraps round from the end of its window.
+    long first = 0;
+    while (first > -reach && block_max(first - 1) > 0.2 * allowance_mv)
+        --first;
+    const long last = extent(+1);
+
+    cursors_ = static_cast<int>(last - first + 1);
+    t_start_ps_ = peak_time_ps_ - 0.5 * ui_ps + first * ui_ps;
+    // two spare rows: with a frequency offset a UI is slightly longer than the table's
+    rows_ = static_cast<int>(std::ceil(ui_ps / step_ps)) + 3;
+    table_.resize(static_cast<std::size_t>(rows_) * cursors_);
+    for (int i = 0; i < rows_; ++i)
+        for (int j = 0; j < cursors_; ++j)
+            table_[static_cast<std::size_t>(i) * cursors_ + j] =
+                static_cast<float>(value_at_time(t_start_ps_ + i * step_ps + j * ui_ps));
+}
+
+double PulseResponse::at(double t_ps) const
+{
+    const double w = t_ps - t_start_ps_;
+    if (w < 0.0 || w >= cursors_ * ui_ps_)
+        return 0.0;
+    const int j = static_cast<int>(w / ui_ps_);
+    const double r = (w - j * ui_ps_) / step_ps_;
+    const int i = static_cast<int>(r);
+    const double a = r - i;
+    return row(i)[j] + a * (row(i + 1)[j] - row(i)[j]);
+}
+
+LinkPulses::LinkPulses(const FarEnd& far_end, const BoardChannel& channel, const FrontEnd& front_end)
+    : front_end_(front_end), ui_ps_(far_end.ui_ps)
+{
+    const CouplingCapacitor coupling;
+    const double df_hz = 1.0 / (points * step_ps * 1e-12);
+    for (int k = 0; k <= points / 2; ++k) {
+        const double f = k * df_hz;
+        // The coupling capacitor's 16 kHz corner lies far below the first frequency step, where a
+        // PRBS has no content to lose, so the DC point passes as if the capacitor were shorted.
+        const std::complex<double> couple = k == 0 ? 1.0 : coupling.transfer(f);
+        const std::complex<double> bit_mv = far_end.open_level_mv() * far_end.launch(f) * far_end.bit_spectrum(f) * couple;
+        f_hz_.push_back(f);
+        const std::complex<double> through = channel.through(f);
+        victim_pad_mv_.push_back(bit_mv * through);
+        aggressor_pad_mv_.push_back(through == 0.0 ? 0.0 : bit_mv * channel.far_end_crosstalk(f));
+    }
+}
+
+const PulseResponse& LinkPulses::victim(int ctle_code, int vga_gain) const
+{
+    return build(ctle_code, vga_gain, false);
+}
+
+const PulseResponse& LinkPulses::aggressor(int ctle_code, int vga_gain) const
+{
+    return build(ctle_code, vga_gain, true);
+}
+
+const PulseResponse& LinkPulses::build(int ctle_code, int vga_gain, bool crosstalk) const
+{
+    const int key = (ctle_code * vga_gain_count + vga_gain) * 2 + (crosstalk ? 1 : 0);
+    auto found = cache_.find(key);
+    if (found != cache_.end())
+        return *found->second;
+
+    const auto& pad_mv = crosstalk ? aggressor_pad_mv_ : victim_pad_mv_;
+    std::vector<std::complex<double>> spectrum(points);
+    for (int k = 0; k <= points / 2; ++k) {
+        spectrum[k] = pad_mv[k] == 0.0 ? 0.0 : pad_mv[k] * front_end_.small_signal(ctle_code, vga_gain, f_hz_[k]);
+        if (k > 0 && k < points / 2)
+            spectrum[points - k] = std::conj(spectrum[k]);
+    }
+    spectrum[points / 2] = spectrum[points / 2].real();
+    channel::fft(spectrum, +1);
+
+    const double df_hz = f_hz_[1];
+    std::vector<double> p_mv(points);
+    for (int n = 0; n < points; ++n)
+        p_mv[n] = spectrum[n].real() * df_hz;
+
+    auto pulse = std::make_unique<PulseResponse>(p_mv, step_ps, ui_ps_, crosstalk ? 0.02 : 0.005);
+    const PulseResponse& result = *pulse;
+    cache_[key] = std::move(pulse);
+    return result;
+}
+
+}  // namespace tristeq

@@ -1,0 +1,64 @@
+// Pulse responses at the slicer input (before compression), tabulated as rows of cursors
+#pragma once
+
+#include <complex>
+#include <map>
+#include <memory>
+#include <vector>
+
+#include "channel.hpp"
+#include "far_end.hpp"
+#include "front_end.hpp"
+
+namespace tristeq {
+
+// p(t) of one bit, every step_ps; row i holds p(t_start + i step + j UI) for the cursors j
+class PulseResponse {
+public:
+    PulseResponse(const std::vector<double>& p_mv, double step_ps, double ui_ps, double tail_fraction);
+
+    int cursor_count() const { return cursors_; }
+    double t_start_ps() const { return t_start_ps_; }
+    double step_ps() const { return step_ps_; }
+    double peak_time_ps() const { return peak_time_ps_; }
+    double peak_mv() const { return peak_mv_; }
+    int row_count() const { return rows_; }
+    const float* row(int i) const { return &table_[static_cast<std::size_t>(i) * cursors_]; }
+
+    // p(t) for t relative to the bit's leading 50 % point, zero outside the table
+    double at(double t_ps) const;
+
+private:
+    double step_ps_;
+    double ui_ps_;
+    double t_start_ps_ = 0.0;
+    double peak_time_ps_ = 0.0;
+    double peak_mv_ = 0.0;
+    int cursors_ = 0;
+    int rows_ = 0;
+    std::vector<float> table_;
+};
+
+// Far end, channel and front end's linear part for every code of one channel
+class LinkPulses {
+public:
+    LinkPulses(const FarEnd& far_end, const BoardChannel& channel, const FrontEnd& front_end);
+
+    const PulseResponse& victim(int ctle_code, int vga_gain) const;
+    const PulseResponse& aggressor(int ctle_code, int vga_gain) const;
+
+    static constexpr double step_ps = 1.0;
+    static constexpr int points = 1 << 18;
+
+private:
+    const PulseResponse& build(int ctle_code, int vga_gain, bool crosstalk) const;
+
+    const FrontEnd& front_end_;
+    double ui_ps_;
+    std::vector<double> f_hz_;
+    std::vector<std::complex<double>> victim_pad_mv_;     // pad spectrum of one bit
+    std::vector<std::complex<double>> aggressor_pad_mv_;
+    mutable std::map<int, std::unique_ptr<PulseResponse>> cache_;
+};
+
+}  // namespace tristeq
