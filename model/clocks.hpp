@@ -42,6 +42,13 @@ struct SinusoidalJitter {
     {
         return 0.5 * amplitude_uipp * ui_ps * std::sin(2.0 * M_PI * frequency_hz * 1e-12 * t_ps);
     }
+
+    // dJ/dt, ps per ps
+    double slope(double t_ps) const
+    {
+        const double omega_per_ps = 2.0 * M_PI * frequency_hz * 1e-12;
+        return 0.5 * amplitude_uipp * ui_ps * omega_per_ps * std::cos(omega_per_ps * t_ps);
+    }
 };
 
 // Die supply ripple from the neighbouring lanes, which switch once a word

@@ -108,13 +108,19 @@ FrontEnd::FrontEnd(const ModelParams& params)
     for (int gain = 0; gain < vga_gain_count; ++gain)
         vga_gain_[gain] = std::pow(10.0, params.vga_gain_db[gain] / 20.0);
 
-    const StageCurve vga(params.stage_dc_in_v, params.vga_dc_out_v);
+    vga_ = StageCurve(params.stage_dc_in_v, params.vga_dc_out_v);
     for (int code = 0; code < ctle_code_count; ++code) {
-        const StageCurve ctle1(params.stage_dc_in_v, params.ctle1_dc_out_v[code]);
-        const StageCurve ctle2(params.stage_dc_in_v, params.ctle2_dc_out_v[code]);
-        for (int gain = 0; gain < vga_gain_count; ++gain)
-            compression_[code][gain] = StaticCompression(ctle1, ctle2, vga, vga_gain_[gain]);
+        ctle1_[code] = StageCurve(params.stage_dc_in_v, params.ctle1_dc_out_v[code]);
+        ctle2_[code] = StageCurve(params.stage_dc_in_v, params.ctle2_dc_out_v[code]);
     }
+}
+
+const StaticCompression& FrontEnd::compression(int ctle_code, int vga_gain) const
+{
+    auto& slot = compression_.at(ctle_code).at(vga_gain);
+    if (!slot)
+        slot = std::make_unique<StaticCompression>(ctle1_[ctle_code], ctle2_[ctle_code], vga_, vga_gain_[vga_gain]);
+    return *slot;
 }
 
 std::complex<double> FrontEnd::small_signal(int ctle_code, int vga_gain, double f_hz) const

@@ -4,6 +4,7 @@
 
 #include <array>
 #include <complex>
+#include <memory>
 #include <vector>
 
 #include "model_params.hpp"
@@ -69,17 +70,18 @@ public:
     // pad to slicer input at a CTLE code and VGA gain code, small signal
     std::complex<double> small_signal(int ctle_code, int vga_gain, double f_hz) const;
 
-    const StaticCompression& compression(int ctle_code, int vga_gain) const
-    {
-        return compression_[ctle_code][vga_gain];
-    }
+    // built on first use, since a run visits few of the 112 pairs
+    const StaticCompression& compression(int ctle_code, int vga_gain) const;
 
 private:
     std::vector<double> log_f_;
     std::array<std::vector<double>, ctle_code_count> magnitude_db_;
     std::array<std::vector<double>, ctle_code_count> phase_rad_;
     std::array<double, vga_gain_count> vga_gain_;
-    std::array<std::array<StaticCompression, vga_gain_count>, ctle_code_count> compression_;
+    std::array<StageCurve, ctle_code_count> ctle1_;
+    std::array<StageCurve, ctle_code_count> ctle2_;
+    StageCurve vga_;
+    mutable std::array<std::array<std::unique_ptr<StaticCompression>, vga_gain_count>, ctle_code_count> compression_;
 };
 
 }  // namespace tristeq

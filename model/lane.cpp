@@ -1,36 +1,46 @@
 #include "lane.hpp"
 
 #include <cmath>
+#include <cstring>
 #include <stdexcept>
 
 namespace tristeq {
 
 namespace {
 
-// Sum of symbol times cursor over the table row at data time u; slope from the next row
+// Sum of symbol times cursor over the table rows either side of data time u; the slope comes
+// from the same two rows
 double cursor_sum(const PulseResponse& pulse, SymbolStream& symbols, double u_ps, double ui_ps,
                   double& slope_mv_per_ps)
 {
     const double w = u_ps - pulse.t_start_ps();
     const long kk = static_cast<long>(std::floor(w / ui_ps));
-    double r = (w - kk * ui_ps) / pulse.step_ps();
+    const double r = (w - kk * ui_ps) / pulse.step_ps();
     int i = static_cast<int>(r);
     if (i > pulse.row_count() - 2)
         i = pulse.row_count() - 2;
     const double a = r - i;
 
+    typedef float Lanes __attribute__((vector_size(4 * sizeof(float))));
+    static_assert(PulseResponse::lanes == 4, "four lanes of float");
+    const int padded = pulse.padded_count();
     const float* row0 = pulse.row(i);
     const float* row1 = pulse.row(i + 1);
-    const float* symbol = symbols.up_to(kk);
-    const int cursors = pulse.cursor_count();
-    float v0 = 0.0f;
-    float dv = 0.0f;
-    for (int j = 0; j < cursors; ++j) {
-        v0 += symbol[-j] * row0[j];
-        dv += symbol[-j] * (row1[j] - row0[j]);
+    const float* symbol = symbols.up_to(kk) - (padded - 1);
+    Lanes v0 = {0, 0, 0, 0};
+    Lanes v1 = {0, 0, 0, 0};
+    for (int m = 0; m < padded; m += 4) {
+        Lanes s, p0, p1;
+        std::memcpy(&s, symbol + m, sizeof s);
+        std::memcpy(&p0, row0 + m, sizeof p0);
+        std::memcpy(&p1, row1 + m, sizeof p1);
+        v0 += s * p0;
+        v1 += s * p1;
     }
-    slope_mv_per_ps = dv / pulse.step_ps();
-    return v0 + a * dv;
+    const double sum0 = static_cast<double>(v0[0]) + v0[1] + v0[2] + v0[3];
+    const double sum1 = static_cast<double>(v1[0]) + v1[1] + v1[2] + v1[3];
+    slope_mv_per_ps = (sum1 - sum0) / pulse.step_ps();
+    return sum0 + a * (sum1 - sum0);
 }
 
 constexpr int symbol_history = 512;
@@ -73,39 +83,51 @@ AnalogLane::AnalogLane(const ModelParams& params, const LinkPulses& pulses, cons
       reference_peak_ps_(pulses.victim(0, 0).peak_time_ps()),
       victim_symbols_(conditions.pattern, conditions.data_seed, symbol_history),
       aggressor_symbols_(Pattern::prbs15, conditions.aggressor_seed, symbol_history),
-      random_(conditions.random_seed)
+      gaussian_(conditions.random_seed)
 {
     ripple_.ripple_mvpp = params.supply_ripple_mvpp;
-    if (pulses.victim(0, 0).cursor_count() > symbol_history)
-        throw std::runtime_error("the pulse response is longer than the symbol history");
 }
 
 double AnalogLane::data_time_ps(double t_ps) const
 {
-    // PI code 0 samples bit 2n at its pulse peak on cycle n (CTLE code 0, no offset)
-    return t_ps - conditions_.sj.j_ps(t_ps) + reference_peak_ps_;
+    // PI code 0 samples bit 2n at its pulse peak on cycle n (CTLE code 0, no offset). Within a
+    // cycle the 10 MHz jitter is a straight line.
+    const double j_ps = sj_ps_ + sj_slope_ * (t_ps - sj_cycle_ps_);
+    return t_ps - j_ps + reference_peak_ps_;
+}
+
+AnalogLane::Path AnalogLane::path(const LaneCodes& codes) const
+{
+    const Path result{&pulses_.victim(codes.ctle_code, codes.vga_gain), &pulses_.aggressor(codes.ctle_code, codes.vga_gain),
+                      &front_end_.compression(codes.ctle_code, codes.vga_gain), codes.mute};
+    if (result.victim->padded_count() > symbol_history || result.aggressor->padded_count() > symbol_history)
+        throw std::runtime_error("a pulse response is longer than the symbol history");
+    return result;
 }
 
 AnalogLane::SlicerInput AnalogLane::slicer_input(double t_ps, const LaneCodes& codes)
 {
-    if (codes.mute)
+    return slicer_input(t_ps, path(codes));
+}
+
+AnalogLane::SlicerInput AnalogLane::slicer_input(double t_ps, const Path& path)
+{
+    if (path.mute)
         return {0.0, 0.0, false};
 
-    const PulseResponse& victim = pulses_.victim(codes.ctle_code, codes.vga_gain);
     const double u_ps = data_time_ps(t_ps);
     double slope = 0.0;
-    double v_lin_mv = cursor_sum(victim, victim_symbols_, u_ps, ui_far_ps_, slope);
-    const long main_bit = static_cast<long>(std::floor((u_ps - victim.peak_time_ps()) / ui_far_ps_ + 0.5));
+    double v_lin_mv = cursor_sum(*path.victim, victim_symbols_, u_ps, ui_far_ps_, slope);
+    const long main_bit = static_cast<long>(std::floor((u_ps - path.victim->peak_time_ps()) / ui_far_ps_ + 0.5));
     const bool bit = victim_symbols_.at(main_bit) > 0.0f;
 
     if (conditions_.aggressor) {
         double crosstalk_slope = 0.0;
-        v_lin_mv += cursor_sum(pulses_.aggressor(codes.ctle_code, codes.vga_gain), aggressor_symbols_, u_ps, ui_far_ps_,
-                               crosstalk_slope);
+        v_lin_mv += cursor_sum(*path.aggressor, aggressor_symbols_, u_ps, ui_far_ps_, crosstalk_slope);
         slope += crosstalk_slope;
     }
 
-    const StaticCompression::Output out = front_end_.compression(codes.ctle_code, codes.vga_gain).apply(v_lin_mv);
+    const StaticCompression::Output out = path.compression->apply(v_lin_mv);
     return {out.v_mv, out.gain * slope, bit};
 }
 
@@ -113,7 +135,7 @@ WordBits AnalogLane::sample_word(const LaneCodes& codes)
 {
     const double rj_ps = conditions_.rj_ps_rms;
     const double noise_mv = conditions_.noise_mv_rms;
-    auto gaussian = [&](double sigma) { return sigma > 0.0 ? sigma * gaussian_(random_) : 0.0; };
+    auto gaussian = [&](double sigma) { return sigma > 0.0 ? sigma * gaussian_.next() : 0.0; };
 
     std::array<double, slicer_count> offset_mv{};
     std::array<double, slicer_count> trim_mv{};
@@ -123,13 +145,30 @@ WordBits AnalogLane::sample_word(const LaneCodes& codes)
     }
     const double thr_a_mv = params_.thr_mv(codes.thr_a);
     const double thr_b_mv = params_.thr_mv(codes.thr_b);
-    const double phase_d_ps = pi_phase_ps(params_, codes.pi_code_d);
+    // A code step moves the edge the short way round, so a step past code 127 starts a new turn.
+    if (last_pi_code_d_ >= 0) {
+        const int step = codes.pi_code_d - last_pi_code_d_;
+        if (step < -64)
+            pi_turns_ps_ += ck_d_period_ps;
+        else if (step >= 64)
+            pi_turns_ps_ -= ck_d_period_ps;
+    }
+    last_pi_code_d_ = codes.pi_code_d;
+    const double phase_d_ps = pi_phase_ps(params_, codes.pi_code_d) + pi_turns_ps_;
     const double phase_m_ps = pi_phase_ps(params_, codes.pi_code_m);
 
+    const Path word_path = path(codes);
     WordBits word;
     for (int m = 0; m < 16; ++m) {
         const double t_cycle_ps = (word_ * 16.0 + m) * ck_d_period_ps;
         const double supply_mv = conditions_.supply_ripple ? ripple_.v_mv(t_cycle_ps) : 0.0;
+        if (conditions_.sj.amplitude_uipp > 0.0) {
+            sj_cycle_ps_ = t_cycle_ps;
+            sj_ps_ = conditions_.sj.j_ps(t_cycle_ps);
+            sj_slope_ = conditions_.sj.slope(t_cycle_ps);
+        } else {
+            sj_ps_ = sj_slope_ = 0.0;
+        }
         const double push_ps = params_.supply_push_ps_per_mv * supply_mv;
         const double supply_offset_mv = params_.supply_offset_mv_per_mv * supply_mv;
 
@@ -139,9 +178,9 @@ WordBits AnalogLane::sample_word(const LaneCodes& codes)
         double t_monitor_ps = t_cycle_ps + conditions_.clock_delay_ps + phase_m_ps + push_ps;
         t_monitor_ps += ck_d_period_ps * std::round((t_even_ps - t_monitor_ps) / ck_d_period_ps);
 
-        const SlicerInput even = slicer_input(t_even_ps, codes);
-        const SlicerInput odd = slicer_input(t_odd_ps, codes);
-        const SlicerInput monitor = slicer_input(t_monitor_ps, codes);
+        const SlicerInput even = slicer_input(t_even_ps, word_path);
+        const SlicerInput odd = slicer_input(t_odd_ps, word_path);
+        const SlicerInput monitor = slicer_input(t_monitor_ps, word_path);
 
         const double v_even_mv = even.v_mv + even.slope_mv_per_ps * gaussian(rj_ps) + supply_offset_mv;
         const double v_odd_mv = odd.v_mv + odd.slope_mv_per_ps * gaussian(rj_ps) + supply_offset_mv;
@@ -164,6 +203,7 @@ WordBits AnalogLane::sample_word(const LaneCodes& codes)
             const double margin_odd_mv = sign_odd * (odd.v_mv + supply_offset_mv + offset_mv[slicer_d1] + trim_mv[slicer_d1]);
             estimate_.add(decision_error_probability(margin_even_mv, even.slope_mv_per_ps, noise_mv, rj_ps));
             estimate_.add(decision_error_probability(margin_odd_mv, odd.slope_mv_per_ps, noise_mv, rj_ps));
+            decision_errors_ += (d0 != even.bit) + (d1 != odd.bit);
         }
     }
     ++word_;

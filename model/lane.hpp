@@ -3,7 +3,6 @@
 
 #include <array>
 #include <cstdint>
-#include <random>
 #include <vector>
 
 #include "clocks.hpp"
@@ -12,6 +11,7 @@
 #include "model_params.hpp"
 #include "prbs.hpp"
 #include "pulse_response.hpp"
+#include "random_source.hpp"
 
 namespace tristeq {
 
@@ -79,7 +79,13 @@ public:
 
     void set_sj_amplitude_uipp(double amplitude) { conditions_.sj.amplitude_uipp = amplitude; }
     void set_measuring(bool measuring) { measuring_ = measuring; }
-    void reset_error_rate() { estimate_ = ErrorRateEstimate{}; }
+    void reset_error_rate()
+    {
+        estimate_ = ErrorRateEstimate{};
+        decision_errors_ = 0;
+    }
+    // data decisions that differ from the far-end bit, over the error-rate run
+    std::uint64_t decision_errors() const { return decision_errors_; }
     const ErrorRateEstimate& error_rate() const { return estimate_; }
     const LinkConditions& conditions() const { return conditions_; }
     long words() const { return word_; }
@@ -95,6 +101,16 @@ public:
     SlicerInput slicer_input(double t_ps, const LaneCodes& codes);
 
 private:
+    struct Path {
+        const PulseResponse* victim;
+        const PulseResponse* aggressor;
+        const StaticCompression* compression;
+        bool mute;
+    };
+
+    Path path(const LaneCodes& codes) const;
+    SlicerInput slicer_input(double t_ps, const Path& path);
+
     double data_time_ps(double t_ps) const;
 
     const ModelParams& params_;
@@ -106,10 +122,15 @@ private:
     SupplyRipple ripple_;
     SymbolStream victim_symbols_;
     SymbolStream aggressor_symbols_;
-    std::mt19937_64 random_;
-    std::normal_distribution<double> gaussian_;
+    GaussianSource gaussian_;
+    double sj_ps_ = 0.0;            // far-end jitter at the cycle's edge, and its slope
+    double sj_slope_ = 0.0;
+    double sj_cycle_ps_ = 0.0;
     ErrorRateEstimate estimate_;
+    std::uint64_t decision_errors_ = 0;
     bool measuring_ = false;
+    double pi_turns_ps_ = 0.0;
+    int last_pi_code_d_ = -1;
     long word_ = 0;
 };
 

@@ -61,10 +61,11 @@ PulseResponse::PulseResponse(const std::vector<double>& p_mv, double step_ps, do
     t_start_ps_ = peak_time_ps_ - 0.5 * ui_ps + first * ui_ps;
     // two spare rows: with a frequency offset a UI is slightly longer than the table's
     rows_ = static_cast<int>(std::ceil(ui_ps / step_ps)) + 3;
-    table_.resize(static_cast<std::size_t>(rows_) * cursors_);
+    padded_ = (cursors_ + lanes - 1) / lanes * lanes;
+    table_.assign(static_cast<std::size_t>(rows_) * padded_, 0.0f);
     for (int i = 0; i < rows_; ++i)
         for (int j = 0; j < cursors_; ++j)
-            table_[static_cast<std::size_t>(i) * cursors_ + j] =
+            table_[static_cast<std::size_t>(i) * padded_ + (padded_ - 1 - j)] =
                 static_cast<float>(value_at_time(t_start_ps_ + i * step_ps + j * ui_ps));
 }
 
@@ -77,7 +78,8 @@ double PulseResponse::at(double t_ps) const
     const double r = (w - j * ui_ps_) / step_ps_;
     const int i = static_cast<int>(r);
     const double a = r - i;
-    return row(i)[j] + a * (row(i + 1)[j] - row(i)[j]);
+    const int m = padded_ - 1 - j;
+    return row(i)[m] + a * (row(i + 1)[m] - row(i)[m]);
 }
 
 LinkPulses::LinkPulses(const FarEnd& far_end, const BoardChannel& channel, const FrontEnd& front_end)

@@ -23,7 +23,12 @@ public:
     double peak_time_ps() const { return peak_time_ps_; }
     double peak_mv() const { return peak_mv_; }
     int row_count() const { return rows_; }
-    const float* row(int i) const { return &table_[static_cast<std::size_t>(i) * cursors_]; }
+
+    // Rows run from the last cursor to cursor 0, padded at the front with zeros to a multiple of
+    // four, so that a row lines up with the symbols in the order they were sent.
+    static constexpr int lanes = 4;
+    int padded_count() const { return padded_; }
+    const float* row(int i) const { return &table_[static_cast<std::size_t>(i) * padded_]; }
 
     // p(t) for t relative to the bit's leading 50 % point, zero outside the table
     double at(double t_ps) const;
@@ -35,6 +40,7 @@ private:
     double peak_time_ps_ = 0.0;
     double peak_mv_ = 0.0;
     int cursors_ = 0;
+    int padded_ = 0;
     int rows_ = 0;
     std::vector<float> table_;
 };
@@ -47,8 +53,8 @@ public:
     const PulseResponse& victim(int ctle_code, int vga_gain) const;
     const PulseResponse& aggressor(int ctle_code, int vga_gain) const;
 
-    static constexpr double step_ps = 1.0;
-    static constexpr int points = 1 << 18;
+    static constexpr double step_ps = 2.0;
+    static constexpr int points = 1 << 17;
 
 private:
     const PulseResponse& build(int ctle_code, int vga_gain, bool crosstalk) const;

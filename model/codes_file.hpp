@@ -1,0 +1,13 @@
+// Codes file of the transistor lane (codes/lane_codes.txt): name value, unsigned register fields
+#pragma once
+
+#include <string>
+
+#include "lane.hpp"
+
+namespace tristeq {
+
+LaneCodes read_lane_codes(const std::string& path);
+void write_lane_codes(const std::string& path, const LaneCodes& codes, const std::string& origin);
+
+}  // namespace tristeq

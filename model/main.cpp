@@ -1,0 +1,374 @@
+// tristeq_model: trains rx_logic on the bit-by-bit lane model, prints the lane's figures and runs
+// jitter tolerance
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <exception>
+#include <iostream>
+#include <optional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "channel.hpp"
+#include "codes_file.hpp"
+#include "eye.hpp"
+#include "far_end.hpp"
+#include "front_end.hpp"
+#include "lane.hpp"
+#include "link.hpp"
+#include "logic_port.hpp"
+#include "model_params.hpp"
+#include "pulse_response.hpp"
+
+using namespace tristeq;
+
+namespace {
+
+struct Options {
+    std::string params_path;
+    std::string channel_dir = "benches/channel";
+    std::string trace_path = "channel/board_trace.txt";
+    int loss_db = 14;
+    std::vector<int> jtol_losses_db;
+    std::string codes_in;
+    std::string codes_out;
+    std::optional<double> centre_offset_ps;
+    bool random = true;
+    double rj_ps_rms = 2.0;
+    double ppm = 0.0;
+    Pattern pattern = Pattern::prbs31;
+    std::uint64_t seed = 1;
+    std::array<double, slicer_count> planted_offset_mv{};
+    double clock_delay_ps = 0.0;
+    long words = 32768;
+    long train_words = 600000;
+    double jtol_ppm = 200.0;
+    double jtol_frequency_hz = 10e6;
+    double jtol_step_uipp = 0.025;
+    long jtol_settle_words = 1024;
+    long jtol_words = 8192;
+    double ber_target = 1e-12;
+};
+
+[[noreturn]] void usage(const std::string& message)
+{
+    std::cerr << "tristeq_model: " << message << "\n"
+              << "usage: tristeq_model --params FILE [--channel-dir DIR] [--trace FILE] [--loss DB]\n"
+              << "         [--jtol DB,DB,...] [--codes FILE | --codes-out FILE] [--centre-offset-ps PS]\n"
+              << "         [--no-random] [--rj-ps-rms PS] [--ppm PPM] [--pattern prbs7|prbs31] [--seed N]\n"
+              << "         [--plant-offsets-mv D0,D1,E0,E1] [--clock-delay-ps PS] [--words N]\n"
+              << "         [--train-words N] [--jtol-words N] [--jtol-settle-words N] [--jtol-step-uipp X]\n";
+    std::exit(2);
+}
+
+double number(const std::string& option, const std::string& text)
+{
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value))
+        usage(option + " expects a number, got '" + text + "'");
+    return value;
+}
+
+long count(const std::string& option, const std::string& text)
+{
+    const double value = number(option, text);
+    if (value < 1 || value != std::floor(value) || value > 1e9)
+        usage(option + " expects a whole count, got '" + text + "'");
+    return static_cast<long>(value);
+}
+
+std::vector<double> numbers(const std::string& option, const std::string& text)
+{
+    std::vector<double> values;
+    std::stringstream list(text);
+    for (std::string item; std::getline(list, item, ',');)
+        values.push_back(number(option, item));
+    return values;
+}
+
+Options parse_options(int argc, char** argv)
+{
+    Options options;
+    for (int i = 1; i < argc; ++i) {
+        const std::string option = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc)
+                usage(option + " needs a value");
+            return argv[++i];
+        };
+        if (option == "--params") {
+            options.params_path = value();
+        } else if (option == "--channel-dir") {
+            options.channel_dir = value();
+        } else if (option == "--trace") {
+            options.trace_path = value();
+        } else if (option == "--loss") {
+            options.loss_db = static_cast<int>(count(option, value()));
+        } else if (option == "--jtol") {
+            for (double loss : numbers(option, value()))
+                options.jtol_losses_db.push_back(static_cast<int>(count(option, std::to_string(static_cast<long>(loss)))));
+        } else if (option == "--codes") {
+            options.codes_in = value();
+        } else if (option == "--codes-out") {
+            options.codes_out = value();
+        } else if (option == "--centre-offset-ps") {
+            options.centre_offset_ps = number(option, value());
+        } else if (option == "--no-random") {
+            options.random = false;
+        } else if (option == "--rj-ps-rms") {
+            options.rj_ps_rms = number(option, value());
+            if (options.rj_ps_rms < 0.0)
+                usage("--rj-ps-rms must not be negative");
+        } else if (option == "--ppm") {
+            options.ppm = number(option, value());
+        } else if (option == "--pattern") {
+            try {
+                options.pattern = pattern_from_name(value());
+            } catch (const std::exception& error) {
+                usage(error.what());
+            }
+            if (options.pattern == Pattern::prbs15)
+                usage("the logic's checker runs prbs7 or prbs31");
+        } else if (option == "--seed") {
+            options.seed = static_cast<std::uint64_t>(count(option, value()));
+        } else if (option == "--plant-offsets-mv") {
+            const std::vector<double> values = numbers(option, value());
+            if (values.size() != slicer_count)
+                usage("--plant-offsets-mv expects four values (d0, d1, e0, e1)");
+            for (int s = 0; s < slicer_count; ++s)
+                options.planted_offset_mv[s] = values[s];
+        } else if (option == "--clock-delay-ps") {
+            options.clock_delay_ps = number(option, value());
+        } else if (option == "--words") {
+            options.words = count(option, value());
+        } else if (option == "--train-words") {
+            options.train_words = count(option, value());
+        } else if (option == "--jtol-words") {
+            options.jtol_words = count(option, value());
+        } else if (option == "--jtol-settle-words") {
+            options.jtol_settle_words = count(option, value());
+        } else if (option == "--jtol-step-uipp") {
+            options.jtol_step_uipp = number(option, value());
+            if (!(options.jtol_step_uipp > 0.0 && options.jtol_step_uipp <= 0.5))
+                usage("--jtol-step-uipp must lie in (0, 0.5]");
+        } else {
+            usage("unknown option " + option);
+        }
+    }
+    if (options.params_path.empty())
+        usage("--params is required");
+    if (!options.codes_in.empty() && !options.codes_out.empty())
+        usage("--codes and --codes-out exclude each other");
+    return options;
+}
+
+std::string channel_path(const Options& options, int loss_db)
+{
+    char name[32];
+    std::snprintf(name, sizeof name, "/chan_%02ddb_s21.txt", loss_db);
+    return options.channel_dir + name;
+}
+
+void print(const std::string& name, double value, int decimals = 2)
+{
+    std::printf("%s = %.*f\n", name.c_str(), decimals, value);
+}
+
+void print_rate(const std::string& name, double value)
+{
+    std::printf("%s = %.3e\n", name.c_str(), value);
+}
+
+void print_codes(const LaneCodes& codes)
+{
+    std::printf("ctle_code = %d\nvga_gain = %d\nthr_a = %d\nthr_b = %d\n", codes.ctle_code, codes.vga_gain, codes.thr_a,
+                codes.thr_b);
+    std::printf("trim_d0 = %d\ntrim_d1 = %d\ntrim_e0 = %d\ntrim_e1 = %d\n", codes.trim[slicer_d0], codes.trim[slicer_d1],
+                codes.trim[slicer_e0], codes.trim[slicer_e1]);
+    std::printf("pi_code_d = %d\npi_code_m = %d\n", codes.pi_code_d, codes.pi_code_m);
+}
+
+LinkConditions conditions_of(const Options& options, const ModelParams& params)
+{
+    LinkConditions conditions;
+    conditions.pattern = options.pattern;
+    conditions.frequency_offset_ppm = options.ppm;
+    conditions.rj_ps_rms = options.random ? options.rj_ps_rms : 0.0;
+    conditions.noise_mv_rms = options.random ? params.slicer_noise_mv_rms : 0.0;
+    conditions.planted_offset_mv = options.planted_offset_mv;
+    conditions.clock_delay_ps = options.clock_delay_ps;
+    conditions.random_seed = options.seed;
+    return conditions;
+}
+
+struct Toolbox {
+    const ModelParams& params;
+    const FrontEnd& front_end;
+    const FarEnd& far_end;
+    std::uint64_t bits = 0;
+};
+
+// Training and figures on one channel, or the figures at given codes
+void figures_run(const Options& options, Toolbox& tools)
+{
+    const BoardChannel channel(channel_path(options, options.loss_db), options.trace_path);
+    const LinkPulses pulses(tools.far_end, channel, tools.front_end);
+    const LinkConditions conditions = conditions_of(options, tools.params);
+    print("channel_loss_db", options.loss_db, 0);
+
+    LaneCodes codes;
+    ErrorRateEstimate estimate;
+    if (!options.codes_in.empty()) {
+        codes = read_lane_codes(options.codes_in);
+        AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
+        lane.set_measuring(true);
+        for (long n = 0; n < options.words; ++n)
+            lane.sample_word(codes);
+        estimate = lane.error_rate();
+        tools.bits += lane.bits();
+    } else {
+        LogicPort logic;
+        AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
+        Link link(lane, logic);
+        const std::uint32_t control = control_word(options.pattern, 0);
+        const TrainingResult training = train(link, control, options.train_words);
+        if (training.failed)
+            std::cerr << "tristeq_model: " << training.failure_text() << "\n";
+        print("training_words", training.words, 0);
+        print("training_failed", training.failed ? 1 : 0, 0);
+        print("cdr_locked", training.locked ? 1 : 0, 0);
+
+        const ErrorRun run = measure_error_rate(link, control, options.words);
+        estimate = run.estimate;
+        print("model_bit_errors", static_cast<double>(run.decision_errors), 0);
+        print("checker_errors", run.checker_errors, 0);
+        print("checker_bits", static_cast<double>(run.checker_bits), 0);
+        print("checker_aligned", run.checker_aligned ? 1 : 0, 0);
+        codes = link.codes();
+        tools.bits += lane.bits();
+
+        if (!options.codes_out.empty()) {
+            std::ostringstream origin;
+            origin << "corner " << tools.params.corner << ", " << options.loss_db << " dB channel, "
+                   << pattern_name(options.pattern) << ", " << options.ppm << " ppm";
+            write_lane_codes(options.codes_out, codes, origin.str());
+        }
+    }
+    print_codes(codes);
+
+    const EyeRecord record(tools.params, pulses, tools.front_end, codes, conditions, EyeStimulus{});
+    const EyeMeasurement eye = options.centre_offset_ps ? record.measure_at_centre_offset(*options.centre_offset_ps)
+                                                        : record.measure(pi_phase_ps(tools.params, codes.pi_code_d));
+    print("eye_height_mv", eye.eye_height_mv);
+    print("sampling_margin_ps", eye.sampling_margin_ps);
+    print("margin_left_ps", eye.margin_left_ps);
+    print("margin_right_ps", eye.margin_right_ps);
+    print("eye_centre_offset_ps", eye.centre_offset_ps);
+    print("eye_sign_disagreements", eye.sign_disagreements, 0);
+    print("ck_d_phase_ps", eye.ck_d_phase_ps);
+
+    if (estimate.decisions == 0)
+        throw std::runtime_error("the error-rate run made no decisions");
+    print_rate("ber_estimate", estimate.mean());
+    print("ber_estimate_decisions", static_cast<double>(estimate.decisions), 0);
+}
+
+struct ToleranceResult {
+    double tolerance_uipp = 0.0;
+    double estimate_at_tolerance = 0.0;
+    double estimate_beyond = 0.0;
+    bool locked = false;
+};
+
+// Largest SJ amplitude on the grid whose estimate stays at the target, raised on a running link
+ToleranceResult jitter_tolerance(const Options& options, Toolbox& tools, int loss_db)
+{
+    const BoardChannel channel(channel_path(options, loss_db), options.trace_path);
+    const LinkPulses pulses(tools.far_end, channel, tools.front_end);
+    LinkConditions conditions = conditions_of(options, tools.params);
+    conditions.pattern = Pattern::prbs31;
+    conditions.frequency_offset_ppm = options.jtol_ppm;
+    conditions.sj.frequency_hz = options.jtol_frequency_hz;
+
+    LogicPort logic;
+    AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
+    Link link(lane, logic);
+    const std::uint32_t control = control_word(Pattern::prbs31, 0);
+    const TrainingResult training = train(link, control, options.train_words);
+
+    ToleranceResult result;
+    result.locked = !training.failed;
+    if (training.failed) {
+        std::cerr << "tristeq_model: " << loss_db << " dB: " << training.failure_text() << "\n";
+    } else {
+        const int steps = static_cast<int>(std::floor(1.0 / options.jtol_step_uipp + 1e-9));
+        for (int k = 1; k <= steps; ++k) {
+            const double amplitude = k * options.jtol_step_uipp;
+            lane.set_sj_amplitude_uipp(amplitude);
+            link.run(options.jtol_settle_words);
+            const ErrorRun run = measure_error_rate(link, control, options.jtol_words);
+            if (run.estimate.mean() > options.ber_target) {
+                result.estimate_beyond = run.estimate.mean();
+                break;
+            }
+            result.tolerance_uipp = amplitude;
+            result.estimate_at_tolerance = run.estimate.mean();
+        }
+    }
+    tools.bits += lane.bits();
+    return result;
+}
+
+int run(const Options& options)
+{
+    const std::clock_t start = std::clock();
+    const ModelParams params = read_model_params(options.params_path);
+    const FrontEnd front_end(params);
+    const FarEnd far_end;
+    Toolbox tools{params, front_end, far_end};
+
+    figures_run(options, tools);
+
+    print("random_jitter_ps_rms", options.random ? options.rj_ps_rms : 0.0);
+    print("random_noise_mv_rms", options.random ? params.slicer_noise_mv_rms : 0.0);
+
+    if (!options.jtol_losses_db.empty()) {
+        double worst = std::numeric_limits<double>::infinity();
+        for (int loss_db : options.jtol_losses_db) {
+            const ToleranceResult result = jitter_tolerance(options, tools, loss_db);
+            char name[64];
+            std::snprintf(name, sizeof name, "sj_tolerance_uipp_%02ddb", loss_db);
+            print(name, result.tolerance_uipp, 3);
+            std::snprintf(name, sizeof name, "ber_estimate_at_tolerance_%02ddb", loss_db);
+            print_rate(name, result.estimate_at_tolerance);
+            std::snprintf(name, sizeof name, "cdr_locked_%02ddb", loss_db);
+            print(name, result.locked ? 1 : 0, 0);
+            worst = std::min(worst, result.tolerance_uipp);
+        }
+        print("sj_tolerance_uipp", worst, 3);
+        print("sj_frequency_mhz", options.jtol_frequency_hz * 1e-6, 1);
+        print("sj_frequency_offset_ppm", options.jtol_ppm, 0);
+    }
+
+    const double cpu_s = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+    print("bits_simulated", static_cast<double>(tools.bits), 0);
+    print("cpu_s", cpu_s, 1);
+    print("bits_per_cpu_s", cpu_s > 0.0 ? static_cast<double>(tools.bits) / cpu_s : 0.0, 0);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const Options options = parse_options(argc, argv);
+    try {
+        return run(options);
+    } catch (const std::exception& error) {
+        std::cerr << "tristeq_model: " << error.what() << "\n";
+        return 1;
+    }
+}
