@@ -24,7 +24,7 @@ std::vector<int> sequence(Pattern pattern, std::uint32_t seed, int count)
 double superpose(const PulseResponse& pulse, const std::vector<int>& bits, double u_ps)
 {
     const double t_end_ps = pulse.t_start_ps() + pulse.cursor_count() * ui_ps;
-    const long first = std::max(0L, static_cast<long>(std::floor((u_ps - t_end_ps) / ui_ps)));
+    const long first = pulse.has_tail() ? 0L : std::max(0L, static_cast<long>(std::floor((u_ps - t_end_ps) / ui_ps)));
     const long last = std::min(static_cast<long>(bits.size()) - 1, static_cast<long>(std::ceil((u_ps - pulse.t_start_ps()) / ui_ps)));
     double v_mv = 0.0;
     for (long k = first; k <= last; ++k)

@@ -14,8 +14,8 @@ double cursor_sum(const PulseResponse& pulse, SymbolStream& symbols, double u_ps
                   double& slope_mv_per_ps)
 {
     const double w = u_ps - pulse.t_start_ps();
-    const long kk = static_cast<long>(std::floor(w / ui_ps));
-    const double r = (w - kk * ui_ps) / pulse.step_ps();
+    const long kk = static_cast<long>(std::floor(w * (1.0 / ui_ps)));
+    const double r = (w - kk * ui_ps) * pulse.per_step();
     int i = static_cast<int>(r);
     if (i > pulse.row_count() - 2)
         i = pulse.row_count() - 2;
@@ -39,17 +39,33 @@ double cursor_sum(const PulseResponse& pulse, SymbolStream& symbols, double u_ps
     }
     const double sum0 = static_cast<double>(v0[0]) + v0[1] + v0[2] + v0[3];
     const double sum1 = static_cast<double>(v1[0]) + v1[1] + v1[2] + v1[3];
-    slope_mv_per_ps = (sum1 - sum0) / pulse.step_ps();
-    return sum0 + a * (sum1 - sum0);
+    slope_mv_per_ps = (sum1 - sum0) * pulse.per_step();
+    double v_mv = sum0 + a * (sum1 - sum0);
+
+    if (pulse.has_tail()) {
+        const double* z = symbols.tail_state(kk - pulse.cursor_count());
+        double tail_now = 0.0;
+        double tail_next = 0.0;
+        for (int term = 0; term < PulseResponse::tail_terms; ++term) {
+            tail_now += pulse.tail_weight()[term] * z[term];
+            tail_next += pulse.tail_weight_next()[term] * z[term];
+        }
+        const double fraction = (r * pulse.step_ps()) / ui_ps;
+        v_mv += tail_now + fraction * (tail_next - tail_now);
+        slope_mv_per_ps += (tail_next - tail_now) / ui_ps;
+    }
+    return v_mv;
 }
 
 constexpr int symbol_history = 512;
 
 }  // namespace
 
-SymbolStream::SymbolStream(Pattern pattern, std::uint32_t seed, int history)
-    : prbs_(pattern, seed), history_(history), first_bit_(-2L * history), symbols_(2 * history, 0.0f)
+SymbolStream::SymbolStream(Pattern pattern, std::uint32_t seed, int history, double ui_ps)
+    : prbs_(pattern, seed), history_(history), first_bit_(-2L * history), symbols_(2 * history, 0.0f), ring_(ring_size)
 {
+    for (int term = 0; term < PulseResponse::tail_terms; ++term)
+        poles_[term] = PulseResponse::tail_pole(term, ui_ps);
 }
 
 const float* SymbolStream::up_to(long bit)
@@ -57,8 +73,7 @@ const float* SymbolStream::up_to(long bit)
     if (bit - history_ + 1 < first_bit_)
         throw std::logic_error("symbol " + std::to_string(bit) + " is older than the stream keeps");
 
-    long last = first_bit_ + static_cast<long>(symbols_.size()) - 1;
-    if (bit > last) {
+    if (bit > last_bit_) {
         // drop what no cursor can reach any more before growing
         if (symbols_.size() > (1u << 16)) {
             const long keep_from = bit - 4L * history_;
@@ -67,10 +82,26 @@ const float* SymbolStream::up_to(long bit)
                 first_bit_ = keep_from;
             }
         }
-        for (; last < bit; ++last)
-            symbols_.push_back(prbs_.next() ? 1.0f : -1.0f);
+        for (; last_bit_ < bit; ++last_bit_) {
+            const float symbol = prbs_.next() ? 1.0f : -1.0f;
+            symbols_.push_back(symbol);
+            const TailState& previous = last_bit_ < 0 ? silent_ : ring_[last_bit_ % ring_size];
+            TailState& next = ring_[(last_bit_ + 1) % ring_size];
+            for (int term = 0; term < PulseResponse::tail_terms; ++term)
+                next[term] = poles_[term] * previous[term] + symbol;
+        }
     }
     return &symbols_[static_cast<std::size_t>(bit - first_bit_)];
+}
+
+const double* SymbolStream::tail_state(long bit)
+{
+    if (bit < 0)
+        return silent_.data();
+    up_to(bit);
+    if (bit <= last_bit_ - ring_size)
+        throw std::logic_error("tail state of bit " + std::to_string(bit) + " is older than the stream keeps");
+    return ring_[bit % ring_size].data();
 }
 
 AnalogLane::AnalogLane(const ModelParams& params, const LinkPulses& pulses, const FrontEnd& front_end,
@@ -81,8 +112,8 @@ AnalogLane::AnalogLane(const ModelParams& params, const LinkPulses& pulses, cons
       conditions_(conditions),
       ui_far_ps_(conditions.sj.ui_ps / (1.0 + 1e-6 * conditions.frequency_offset_ppm)),
       reference_peak_ps_(pulses.victim(0, 0).peak_time_ps()),
-      victim_symbols_(conditions.pattern, conditions.data_seed, symbol_history),
-      aggressor_symbols_(Pattern::prbs15, conditions.aggressor_seed, symbol_history),
+      victim_symbols_(conditions.pattern, conditions.data_seed, symbol_history, conditions.sj.ui_ps),
+      aggressor_symbols_(Pattern::prbs15, conditions.aggressor_seed, symbol_history, conditions.sj.ui_ps),
       gaussian_(conditions.random_seed)
 {
     ripple_.ripple_mvpp = params.supply_ripple_mvpp;

@@ -47,20 +47,31 @@ struct WordBits {
     std::uint32_t err = 0;    // bit 2m: monitor, bit 2m+1: error slicer 1
 };
 
-// Far-end symbols +-1, silent (0) before bit 0, generated as far as they are asked for
+// Far-end symbols +-1, silent (0) before bit 0, generated as far as they are asked for, with
+// the state of the pulse tails' exponentials at each recent bit
 class SymbolStream {
 public:
-    SymbolStream(Pattern pattern, std::uint32_t seed, int history);
+    SymbolStream(Pattern pattern, std::uint32_t seed, int history, double ui_ps);
 
     // p[-j] is the symbol of bit - j for 0 <= j < history
     const float* up_to(long bit);
     float at(long bit) { return *up_to(bit); }
 
+    // Z_i(n) of PulseResponse's tail
+    const double* tail_state(long bit);
+
 private:
+    static constexpr int ring_size = 1024;
+    using TailState = std::array<double, PulseResponse::tail_terms>;
+
     Prbs prbs_;
     int history_;
     long first_bit_;
     std::vector<float> symbols_;
+    TailState poles_{};
+    TailState silent_{};
+    std::vector<TailState> ring_;
+    long last_bit_ = -1;
 };
 
 // One StrongARM slicer: decision = sign(v_in + offset + trim - threshold + noise)

@@ -57,8 +57,34 @@ PulseResponse::PulseResponse(const std::vector<double>& p_mv, double step_ps, do
         --first;
     const long last = extent(+1);
 
-    cursors_ = static_cast<int>(last - first + 1);
     t_start_ps_ = peak_time_ps_ - 0.5 * ui_ps + first * ui_ps;
+    const int all_cursors = static_cast<int>(last - first + 1);
+    cursors_ = std::min(all_cursors, static_cast<int>(-first) + 1 + near_after_peak);
+
+    // The slow tail behind the near cursors as a sum of decaying exponentials, over all the
+    // cursors the transform's window holds
+    if (all_cursors > cursors_) {
+        const int fit_end = static_cast<int>(-first) + static_cast<int>(reach);
+        std::vector<double> tail_mv;
+        for (int j = cursors_; j < fit_end; ++j)
+            tail_mv.push_back(value_at_time(t_start_ps_ + j * ui_ps));
+        const std::vector<double> weights = fit_tail(tail_mv, ui_ps);
+        double residual_mv = 0.0;
+        for (std::size_t k = 0; k < tail_mv.size(); ++k)
+            residual_mv += std::abs(tail_mv[k] - tail_value(weights, ui_ps, static_cast<double>(k)));
+        if (residual_mv <= allowance_mv) {
+            has_tail_ = true;
+            for (int term = 0; term < tail_terms; ++term) {
+                tail_weight_[term] = weights[term];
+                tail_weight_next_[term] = weights[term] * tail_pole(term, ui_ps);
+            }
+            for (int k = 0; k < tail_table_length; ++k)
+                tail_table_mv_.push_back(tail_value(weights, ui_ps, k));
+        } else {
+            cursors_ = all_cursors;
+        }
+    }
+
     // two spare rows: with a frequency offset a UI is slightly longer than the table's
     rows_ = static_cast<int>(std::ceil(ui_ps / step_ps)) + 3;
     padded_ = (cursors_ + lanes - 1) / lanes * lanes;
@@ -69,12 +95,84 @@ PulseResponse::PulseResponse(const std::vector<double>& p_mv, double step_ps, do
                 static_cast<float>(value_at_time(t_start_ps_ + i * step_ps + j * ui_ps));
 }
 
+double PulseResponse::tail_pole(int term, double ui_ps)
+{
+    return std::exp(-ui_ps / tail_time_constants_ps[term]);
+}
+
+double PulseResponse::tail_value(const std::vector<double>& weights, double ui_ps, double cursors_past_start)
+{
+    double value = 0.0;
+    for (int term = 0; term < tail_terms; ++term)
+        value += weights[term] * std::pow(tail_pole(term, ui_ps), cursors_past_start);
+    return value;
+}
+
+// Least squares by Householder QR: the exponentials' columns are far from orthogonal.
+std::vector<double> PulseResponse::fit_tail(const std::vector<double>& tail_mv, double ui_ps)
+{
+    const int m = static_cast<int>(tail_mv.size());
+    const int n = tail_terms;
+    if (m < 2 * n)
+        throw std::runtime_error("pulse tail too short to fit");
+    std::vector<std::vector<double>> a(m, std::vector<double>(n));
+    std::vector<double> b = tail_mv;
+    for (int k = 0; k < m; ++k)
+        for (int term = 0; term < n; ++term)
+            a[k][term] = std::pow(tail_pole(term, ui_ps), k);
+
+    for (int c = 0; c < n; ++c) {
+        double norm = 0.0;
+        for (int k = c; k < m; ++k)
+            norm += a[k][c] * a[k][c];
+        norm = std::sqrt(norm);
+        const double alpha = a[c][c] > 0.0 ? -norm : norm;
+        std::vector<double> v(m, 0.0);
+        v[c] = a[c][c] - alpha;
+        for (int k = c + 1; k < m; ++k)
+            v[k] = a[k][c];
+        double v_norm2 = 0.0;
+        for (int k = c; k < m; ++k)
+            v_norm2 += v[k] * v[k];
+        if (v_norm2 == 0.0)
+            continue;
+        for (int col = c; col < n; ++col) {
+            double dot = 0.0;
+            for (int k = c; k < m; ++k)
+                dot += v[k] * a[k][col];
+            for (int k = c; k < m; ++k)
+                a[k][col] -= 2.0 * dot / v_norm2 * v[k];
+        }
+        double dot = 0.0;
+        for (int k = c; k < m; ++k)
+            dot += v[k] * b[k];
+        for (int k = c; k < m; ++k)
+            b[k] -= 2.0 * dot / v_norm2 * v[k];
+    }
+
+    std::vector<double> weights(n, 0.0);
+    for (int c = n - 1; c >= 0; --c) {
+        double sum = b[c];
+        for (int col = c + 1; col < n; ++col)
+            sum -= a[c][col] * weights[col];
+        weights[c] = sum / a[c][c];
+    }
+    return weights;
+}
+
 double PulseResponse::at(double t_ps) const
 {
     const double w = t_ps - t_start_ps_;
-    if (w < 0.0 || w >= cursors_ * ui_ps_)
+    if (w < 0.0)
         return 0.0;
     const int j = static_cast<int>(w / ui_ps_);
+    if (j >= cursors_) {
+        const double past = (w - cursors_ * ui_ps_) / ui_ps_;
+        const std::size_t k = static_cast<std::size_t>(past);
+        if (k + 1 >= tail_table_mv_.size())
+            return 0.0;
+        return tail_table_mv_[k] + (past - k) * (tail_table_mv_[k + 1] - tail_table_mv_[k]);
+    }
     const double r = (w - j * ui_ps_) / step_ps_;
     const int i = static_cast<int>(r);
     const double a = r - i;

@@ -1,6 +1,7 @@
 // Pulse responses at the slicer input (before compression), tabulated as rows of cursors
 #pragma once
 
+#include <array>
 #include <complex>
 #include <map>
 #include <memory>
@@ -20,6 +21,7 @@ public:
     int cursor_count() const { return cursors_; }
     double t_start_ps() const { return t_start_ps_; }
     double step_ps() const { return step_ps_; }
+    double per_step() const { return 1.0 / step_ps_; }
     double peak_time_ps() const { return peak_time_ps_; }
     double peak_mv() const { return peak_mv_; }
     int row_count() const { return rows_; }
@@ -30,10 +32,25 @@ public:
     int padded_count() const { return padded_; }
     const float* row(int i) const { return &table_[static_cast<std::size_t>(i) * padded_]; }
 
-    // p(t) for t relative to the bit's leading 50 % point, zero outside the table
+    // p(t) for t relative to the bit's leading 50 % point, zero before the table
     double at(double t_ps) const;
 
+    // Behind the near cursors: p(t_start + (cursor_count + k + x) UI) = A + x (C - A) with
+    // A = sum_i w_i rho_i^k and C with w_i rho_i in place of w_i. A symbol stream keeps
+    // Z_i(n) = sum over bits b <= n of s_b rho_i^(n - b), so the whole tail costs one sum.
+    static constexpr int tail_terms = 8;
+    static constexpr std::array<double, tail_terms> tail_time_constants_ps = {1e3, 2e3, 4e3, 8e3, 16e3, 32e3, 64e3, 128e3};
+    static double tail_pole(int term, double ui_ps);
+    bool has_tail() const { return has_tail_; }
+    const std::array<double, tail_terms>& tail_weight() const { return tail_weight_; }
+    const std::array<double, tail_terms>& tail_weight_next() const { return tail_weight_next_; }
+
 private:
+    static constexpr int near_after_peak = 24;
+    static constexpr int tail_table_length = 1024;
+    static std::vector<double> fit_tail(const std::vector<double>& tail_mv, double ui_ps);
+    static double tail_value(const std::vector<double>& weights, double ui_ps, double cursors_past_start);
+
     double step_ps_;
     double ui_ps_;
     double t_start_ps_ = 0.0;
@@ -43,6 +60,10 @@ private:
     int padded_ = 0;
     int rows_ = 0;
     std::vector<float> table_;
+    bool has_tail_ = false;
+    std::array<double, tail_terms> tail_weight_{};
+    std::array<double, tail_terms> tail_weight_next_{};
+    std::vector<double> tail_table_mv_;
 };
 
 // Far end, channel and front end's linear part for every code of one channel
