@@ -149,7 +149,7 @@ AnalogLane::SlicerInput AnalogLane::slicer_input(double t_ps, const Path& path)
     const double u_ps = data_time_ps(t_ps);
     double slope = 0.0;
     double v_lin_mv = cursor_sum(*path.victim, victim_symbols_, u_ps, ui_far_ps_, slope);
-    const long main_bit = static_cast<long>(std::floor((u_ps - path.victim->peak_time_ps()) / ui_far_ps_ + 0.5));
+    const long main_bit = static_cast<long>(std::floor((u_ps - path.victim->crossing_time_ps()) / ui_far_ps_));
     const bool bit = victim_symbols_.at(main_bit) > 0.0f;
 
     if (conditions_.aggressor) {

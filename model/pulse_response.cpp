@@ -8,7 +8,8 @@
 
 namespace tristeq {
 
-PulseResponse::PulseResponse(const std::vector<double>& p_mv, double step_ps, double ui_ps, double tail_fraction)
+PulseResponse::PulseResponse(const std::vector<double>& p_mv, double step_ps, double ui_ps, double tail_fraction,
+                             bool crossing)
     : step_ps_(step_ps), ui_ps_(ui_ps)
 {
     const long n = static_cast<long>(p_mv.size());
@@ -93,6 +94,34 @@ PulseResponse::PulseResponse(const std::vector<double>& p_mv, double step_ps, do
         for (int j = 0; j < cursors_; ++j)
             table_[static_cast<std::size_t>(i) * padded_ + (padded_ - 1 - j)] =
                 static_cast<float>(value_at_time(t_start_ps_ + i * step_ps + j * ui_ps));
+
+    if (crossing)
+        crossing_time_ps_ = find_crossing_time();
+}
+
+double PulseResponse::find_crossing_time() const
+{
+    // step response of a bit sent at 0 after a run of the opposite symbol, less its final value
+    const int span = cursors_ + (has_tail_ ? tail_table_length : 0);
+    auto step_mv = [&](double t_ps) {
+        double sum = 0.0;
+        for (int k = 0; k <= span; ++k)
+            sum += at(t_ps - k * ui_ps_);
+        return sum;
+    };
+    double final_mv = 0.0;
+    const int phases = 50;
+    for (int n = 0; n < phases; ++n)
+        final_mv += step_mv(t_start_ps_ + (span + 1) * ui_ps_ + n * ui_ps_ / phases) / phases;
+
+    double previous = -final_mv / 2.0;
+    for (double t_ps = t_start_ps_; t_ps < peak_time_ps_ + ui_ps_; t_ps += 1.0) {
+        const double now = step_mv(t_ps) - final_mv / 2.0;
+        if ((previous < 0.0) != (now < 0.0) && t_ps > t_start_ps_)
+            return t_ps - 1.0 + previous / (previous - now);
+        previous = now;
+    }
+    throw std::runtime_error("the step response never crosses half its final value");
 }
 
 double PulseResponse::tail_pole(int term, double ui_ps)
@@ -230,7 +259,7 @@ const PulseResponse& LinkPulses::build(int ctle_code, int vga_gain, bool crossta
     for (int n = 0; n < points; ++n)
         p_mv[n] = spectrum[n].real() * df_hz;
 
-    auto pulse = std::make_unique<PulseResponse>(p_mv, step_ps, ui_ps_, crosstalk ? 0.02 : 0.005);
+    auto pulse = std::make_unique<PulseResponse>(p_mv, step_ps, ui_ps_, crosstalk ? 0.02 : 0.005, !crosstalk);
     const PulseResponse& result = *pulse;
     cache_[key] = std::move(pulse);
     return result;

@@ -16,7 +16,7 @@ namespace tristeq {
 // p(t) of one bit, every step_ps; row i holds p(t_start + i step + j UI) for the cursors j
 class PulseResponse {
 public:
-    PulseResponse(const std::vector<double>& p_mv, double step_ps, double ui_ps, double tail_fraction);
+    PulseResponse(const std::vector<double>& p_mv, double step_ps, double ui_ps, double tail_fraction, bool crossing);
 
     int cursor_count() const { return cursors_; }
     double t_start_ps() const { return t_start_ps_; }
@@ -24,6 +24,9 @@ public:
     double per_step() const { return 1.0 / step_ps_; }
     double peak_time_ps() const { return peak_time_ps_; }
     double peak_mv() const { return peak_mv_; }
+    // where a long run's last bit ends: the step response crosses half its final value there,
+    // so the bit sent at 0 owns the eye from this time to one UI later (victims only)
+    double crossing_time_ps() const { return crossing_time_ps_; }
     int row_count() const { return rows_; }
 
     // Rows run from the last cursor to cursor 0, padded at the front with zeros to a multiple of
@@ -50,12 +53,14 @@ private:
     static constexpr int tail_table_length = 1024;
     static std::vector<double> fit_tail(const std::vector<double>& tail_mv, double ui_ps);
     static double tail_value(const std::vector<double>& weights, double ui_ps, double cursors_past_start);
+    double find_crossing_time() const;
 
     double step_ps_;
     double ui_ps_;
     double t_start_ps_ = 0.0;
     double peak_time_ps_ = 0.0;
     double peak_mv_ = 0.0;
+    double crossing_time_ps_ = 0.0;
     int cursors_ = 0;
     int padded_ = 0;
     int rows_ = 0;
