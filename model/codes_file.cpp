@@ -7,7 +7,6 @@
 #include <stdexcept>
 #include <vector>
 
-#include "logic_port.hpp"
 
 namespace tristeq {
 
@@ -23,6 +22,13 @@ unsigned field(int value, int width)
 }
 
 }  // namespace
+
+int signed_field(unsigned value, int width)
+{
+    const unsigned mask = (1u << width) - 1u;
+    value &= mask;
+    return value & (1u << (width - 1)) ? static_cast<int>(value) - (1 << width) : static_cast<int>(value);
+}
 
 LaneCodes read_lane_codes(const std::string& path)
 {

@@ -46,11 +46,11 @@ EyeRecord::EyeRecord(const ModelParams& params, const LinkPulses& pulses, const 
     const PulseResponse& aggressor = pulses.aggressor(codes.ctle_code, codes.vga_gain);
     const StaticCompression& compression = front_end.compression(codes.ctle_code, codes.vga_gain);
     reference_peak_ps_ = pulses.victim(0, 0).peak_time_ps() + conditions.clock_delay_ps;
-    peak_ps_ = victim.peak_time_ps();
+    const double peak_ps = victim.peak_time_ps();
 
     // The whole stimulus in data time, so that every sample has a crossing on both sides
-    t_first_ps_ = peak_ps_ - ui_ps;
-    const double t_last_ps = total * ui_ps + peak_ps_ + ui_ps;
+    t_first_ps_ = peak_ps - ui_ps;
+    const double t_last_ps = total * ui_ps + peak_ps + ui_ps;
     const int points = static_cast<int>((t_last_ps - t_first_ps_) / grid_ps) + 1;
     v_mv_.resize(points);
     for (int n = 0; n < points; ++n) {
@@ -60,7 +60,29 @@ EyeRecord::EyeRecord(const ModelParams& params, const LinkPulses& pulses, const 
             v_lin_mv += superpose(aggressor, aggressor_bits, u_ps);
         v_mv_[n] = compression.apply(v_lin_mv).v_mv;
     }
+    find_crossings();
+}
 
+EyeRecord::EyeRecord(const ModelParams& params, std::vector<int> bits, std::vector<double> v_mv, double t_first_ps,
+                     double reference_ps, const EyeStimulus& stimulus, bool supply_ripple)
+    : params_(params),
+      stimulus_(stimulus),
+      bits_(std::move(bits)),
+      t_first_ps_(t_first_ps),
+      reference_peak_ps_(reference_ps),
+      supply_ripple_(supply_ripple),
+      v_mv_(std::move(v_mv))
+{
+    if (static_cast<int>(bits_.size()) < stimulus.preamble + stimulus.compared)
+        throw std::invalid_argument("fewer bits than the stimulus compares");
+    if (v_mv_.size() < 2)
+        throw std::invalid_argument("the waveform needs two points at least");
+    find_crossings();
+}
+
+void EyeRecord::find_crossings()
+{
+    const int points = static_cast<int>(v_mv_.size());
     for (int n = 1; n < points; ++n) {
         const double before = v_mv_[n - 1];
         const double after = v_mv_[n];

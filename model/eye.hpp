@@ -34,6 +34,11 @@ public:
     EyeRecord(const ModelParams& params, const LinkPulses& pulses, const FrontEnd& front_end, const LaneCodes& codes,
               const LinkConditions& conditions, const EyeStimulus& stimulus);
 
+    // A given waveform: v_mv every 1 ps from t_first_ps in data time, where bit k starts at
+    // k UI; a ck_d edge at phase 0 of cycle n samples data time n ck_d periods + reference_ps.
+    EyeRecord(const ModelParams& params, std::vector<int> bits, std::vector<double> v_mv, double t_first_ps,
+              double reference_ps, const EyeStimulus& stimulus, bool supply_ripple);
+
     // ck_d at phase_ps after each cycle's code-0 edge, ck_d_b half_rate_spacing_ps later
     EyeMeasurement measure(double ck_d_phase_ps) const;
 
@@ -43,12 +48,13 @@ public:
     double v_mv(double t_ps) const;
 
 private:
+    void find_crossings();
+
     const ModelParams& params_;
     EyeStimulus stimulus_;
     std::vector<int> bits_;
     double t_first_ps_ = 0.0;
     double reference_peak_ps_ = 0.0;
-    double peak_ps_ = 0.0;
     bool supply_ripple_ = true;
     std::vector<double> v_mv_;
     std::vector<double> crossings_ps_;

@@ -6,13 +6,6 @@
 
 namespace tristeq {
 
-int signed_field(unsigned value, int width)
-{
-    const unsigned mask = (1u << width) - 1u;
-    value &= mask;
-    return value & (1u << (width - 1)) ? static_cast<int>(value) - (1 << width) : static_cast<int>(value);
-}
-
 LogicPort::LogicPort() : context_(std::make_unique<VerilatedContext>())
 {
     logic_ = std::make_unique<Vrx_logic>(context_.get());
@@ -25,7 +18,19 @@ LogicPort::LogicPort() : context_(std::make_unique<VerilatedContext>())
     logic_->reg_we_i = 0;
     logic_->reg_re_i = 0;
 
-    // Asynchronous reset with no clock running, then released while both clocks are low
+    // Verilator starts every flop at 0, so the reset synchronisers' outputs would fall from 0 to
+    // 0 and reset nothing downstream. Two edges of each clock with rst_ni high first raise them;
+    // rst_ni then falls with both clocks low, which resets everything, and is released.
+    logic_->rst_ni = 1;
+    eval();
+    for (int edge = 0; edge < 2; ++edge) {
+        logic_->clk250_i = 1;
+        logic_->clk62_i = 1;
+        eval();
+        logic_->clk250_i = 0;
+        logic_->clk62_i = 0;
+        eval();
+    }
     logic_->rst_ni = 0;
     eval();
     logic_->rst_ni = 1;

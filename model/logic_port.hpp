@@ -5,6 +5,7 @@
 #include <cstdint>
 #include <memory>
 
+#include "codes_file.hpp"
 #include "lane.hpp"
 
 class Vrx_logic;
@@ -41,8 +42,5 @@ private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vrx_logic> logic_;
 };
-
-// Two's complement field of the given width as a signed integer
-int signed_field(unsigned value, int width);
 
 }  // namespace tristeq
