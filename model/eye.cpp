@@ -112,7 +112,7 @@ EyeMeasurement EyeRecord::measure(double ck_d_phase_ps) const
     const long first_cycle = static_cast<long>(std::floor((u_begin - reference_peak_ps_ - ck_d_phase_ps) / ck_d_period_ps)) - 1;
     for (long cycle = first_cycle;; ++cycle) {
         const double t_cycle_ps = cycle * ck_d_period_ps;
-        const double push_ps = params_.supply_push_ps_per_mv * ripple.v_mv(t_cycle_ps);
+        const double push_ps = params_.supply_push_ps_per_mv * ripple.v_mv(t_cycle_ps + ck_d_phase_ps);
         const double u_even = t_cycle_ps + ck_d_phase_ps + push_ps + reference_peak_ps_;
         if (u_even > u_end)
             break;

@@ -1,5 +1,6 @@
 #include "lane.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstring>
 #include <stdexcept>
@@ -121,8 +122,7 @@ AnalogLane::AnalogLane(const ModelParams& params, const LinkPulses& pulses, cons
 
 double AnalogLane::data_time_ps(double t_ps) const
 {
-    // PI code 0 samples bit 2n at its pulse peak on cycle n (CTLE code 0, no offset). Within a
-    // cycle the 10 MHz jitter is a straight line.
+    // PI code 0 samples bit 2n at its pulse peak on cycle n (CTLE code 0, no offset)
     const double j_ps = sj_ps_ + sj_slope_ * (t_ps - sj_cycle_ps_);
     return t_ps - j_ps + reference_peak_ps_;
 }
@@ -144,12 +144,13 @@ AnalogLane::SlicerInput AnalogLane::slicer_input(double t_ps, const LaneCodes& c
 AnalogLane::SlicerInput AnalogLane::slicer_input(double t_ps, const Path& path)
 {
     if (path.mute)
-        return {0.0, 0.0, false};
+        return {0.0, 0.0, false, 0.0};
 
     const double u_ps = data_time_ps(t_ps);
     double slope = 0.0;
     double v_lin_mv = cursor_sum(*path.victim, victim_symbols_, u_ps, ui_far_ps_, slope);
-    const long main_bit = static_cast<long>(std::floor((u_ps - path.victim->crossing_time_ps()) / ui_far_ps_));
+    const double from_crossing_ps = u_ps - path.victim->crossing_time_ps();
+    const long main_bit = static_cast<long>(std::floor(from_crossing_ps / ui_far_ps_));
     const bool bit = victim_symbols_.at(main_bit) > 0.0f;
 
     if (conditions_.aggressor) {
@@ -159,7 +160,7 @@ AnalogLane::SlicerInput AnalogLane::slicer_input(double t_ps, const Path& path)
     }
 
     const StaticCompression::Output out = path.compression->apply(v_lin_mv);
-    return {out.v_mv, out.gain * slope, bit};
+    return {out.v_mv, out.gain * slope, bit, from_crossing_ps - main_bit * ui_far_ps_};
 }
 
 WordBits AnalogLane::sample_word(const LaneCodes& codes)
@@ -191,23 +192,28 @@ WordBits AnalogLane::sample_word(const LaneCodes& codes)
     const Path word_path = path(codes);
     WordBits word;
     for (int m = 0; m < 16; ++m) {
+        // ck_d's edge of this cycle, pushed by the supply at that moment
         const double t_cycle_ps = (word_ * 16.0 + m) * ck_d_period_ps;
-        const double supply_mv = conditions_.supply_ripple ? ripple_.v_mv(t_cycle_ps) : 0.0;
-        if (conditions_.sj.amplitude_uipp > 0.0) {
-            sj_cycle_ps_ = t_cycle_ps;
-            sj_ps_ = conditions_.sj.j_ps(t_cycle_ps);
-            sj_slope_ = conditions_.sj.slope(t_cycle_ps);
-        } else {
-            sj_ps_ = sj_slope_ = 0.0;
-        }
+        const double t_edge_ps = t_cycle_ps + conditions_.clock_delay_ps + phase_d_ps;
+        const double supply_mv = conditions_.supply_ripple ? ripple_.v_mv(t_edge_ps) : 0.0;
         const double push_ps = params_.supply_push_ps_per_mv * supply_mv;
         const double supply_offset_mv = params_.supply_offset_mv_per_mv * supply_mv;
 
         // ck_d, ck_d_b and the ck_m edge that the demux retimes beside this ck_d edge
-        const double t_even_ps = t_cycle_ps + conditions_.clock_delay_ps + phase_d_ps + push_ps;
+        const double t_even_ps = t_edge_ps + push_ps;
         const double t_odd_ps = t_even_ps + params_.half_rate_spacing_ps;
         double t_monitor_ps = t_cycle_ps + conditions_.clock_delay_ps + phase_m_ps + push_ps;
         t_monitor_ps += ck_d_period_ps * std::round((t_even_ps - t_monitor_ps) / ck_d_period_ps);
+
+        // The far-end jitter is a straight line over the cycle's three samples. It is laid at
+        // the edge itself, because after many turns of the PI the edge is far from t_cycle.
+        if (conditions_.sj.amplitude_uipp > 0.0) {
+            sj_cycle_ps_ = t_even_ps;
+            sj_ps_ = conditions_.sj.j_ps(t_even_ps);
+            sj_slope_ = conditions_.sj.slope(t_even_ps);
+        } else {
+            sj_ps_ = sj_slope_ = 0.0;
+        }
 
         const SlicerInput even = slicer_input(t_even_ps, word_path);
         const SlicerInput odd = slicer_input(t_odd_ps, word_path);
@@ -235,6 +241,8 @@ WordBits AnalogLane::sample_word(const LaneCodes& codes)
             estimate_.add(decision_error_probability(margin_even_mv, even.slope_mv_per_ps, noise_mv, rj_ps));
             estimate_.add(decision_error_probability(margin_odd_mv, odd.slope_mv_per_ps, noise_mv, rj_ps));
             decision_errors_ += (d0 != even.bit) + (d1 != odd.bit);
+            earliest_sample_ps_ = std::min({earliest_sample_ps_, even.into_bit_ps, odd.into_bit_ps});
+            latest_sample_ps_ = std::max({latest_sample_ps_, even.into_bit_ps, odd.into_bit_ps});
         }
     }
     ++word_;

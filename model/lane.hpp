@@ -94,9 +94,16 @@ public:
     {
         estimate_ = ErrorRateEstimate{};
         decision_errors_ = 0;
+        earliest_sample_ps_ = 1e9;
+        latest_sample_ps_ = -1e9;
     }
     // data decisions that differ from the far-end bit, over the error-rate run
     std::uint64_t decision_errors() const { return decision_errors_; }
+
+    // Data samples' times after the crossing that starts their bit, over the error-rate run: a
+    // centred CDR keeps them near half a UI, one at an eye's edge near 0 or a UI.
+    double earliest_sample_ps() const { return earliest_sample_ps_; }
+    double latest_sample_ps() const { return latest_sample_ps_; }
     const ErrorRateEstimate& error_rate() const { return estimate_; }
     const LinkConditions& conditions() const { return conditions_; }
     long words() const { return word_; }
@@ -105,7 +112,8 @@ public:
     struct SlicerInput {
         double v_mv;
         double slope_mv_per_ps;
-        bool bit;           // the far-end bit whose pulse peak is nearest
+        bool bit;           // the far-end bit whose eye holds the sample
+        double into_bit_ps; // time from the crossing that starts that bit
     };
 
     // deterministic slicer input at a receiver time, with the far-end jitter but no random term
@@ -134,11 +142,13 @@ private:
     SymbolStream victim_symbols_;
     SymbolStream aggressor_symbols_;
     GaussianSource gaussian_;
-    double sj_ps_ = 0.0;            // far-end jitter at the cycle's edge, and its slope
+    double sj_ps_ = 0.0;            // far-end jitter at the cycle's ck_d edge, and its slope
     double sj_slope_ = 0.0;
-    double sj_cycle_ps_ = 0.0;
+    double sj_cycle_ps_ = 0.0;      // time of that edge
     ErrorRateEstimate estimate_;
     std::uint64_t decision_errors_ = 0;
+    double earliest_sample_ps_ = 1e9;
+    double latest_sample_ps_ = -1e9;
     bool measuring_ = false;
     double pi_turns_ps_ = 0.0;
     int last_pi_code_d_ = -1;

@@ -107,6 +107,8 @@ ErrorRun measure_error_rate(Link& link, std::uint32_t control, long words)
     ErrorRun run;
     run.estimate = link.lane().error_rate();
     run.decision_errors = link.lane().decision_errors();
+    run.earliest_sample_ps = link.lane().earliest_sample_ps();
+    run.latest_sample_ps = link.lane().latest_sample_ps();
     run.checker_errors = link.read_register(registers::check_errors);
     const std::uint64_t low = link.read_register(registers::check_bits_lo);
     const std::uint64_t high = link.read_register(registers::check_bits_hi);

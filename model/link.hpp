@@ -51,6 +51,8 @@ TrainingResult train(Link& link, std::uint32_t control, long max_words);
 struct ErrorRun {
     ErrorRateEstimate estimate;
     std::uint64_t decision_errors = 0;
+    double earliest_sample_ps = 0.0;
+    double latest_sample_ps = 0.0;
     std::uint32_t checker_errors = 0;
     std::uint64_t checker_bits = 0;
     bool checker_aligned = false;

@@ -38,6 +38,7 @@ struct Options {
     bool random = true;
     double rj_ps_rms = 2.0;
     double ppm = 0.0;
+    double sj_uipp = 0.0;
     Pattern pattern = Pattern::prbs31;
     std::uint64_t seed = 1;
     std::array<double, slicer_count> planted_offset_mv{};
@@ -50,6 +51,7 @@ struct Options {
     long jtol_settle_words = 1024;
     long jtol_words = 8192;
     double ber_target = 1e-12;
+    bool verbose = false;
 };
 
 [[noreturn]] void usage(const std::string& message)
@@ -57,9 +59,10 @@ struct Options {
     std::cerr << "tristeq_model: " << message << "\n"
               << "usage: tristeq_model --params FILE [--channel-dir DIR] [--trace FILE] [--loss DB]\n"
               << "         [--jtol DB,DB,...] [--codes FILE | --codes-out FILE] [--centre-offset-ps PS]\n"
-              << "         [--no-random] [--rj-ps-rms PS] [--ppm PPM] [--pattern prbs7|prbs31] [--seed N]\n"
+              << "         [--no-random] [--rj-ps-rms PS] [--ppm PPM] [--sj-uipp UIPP] [--sj-mhz MHZ]\n"
+              << "         [--pattern prbs7|prbs31] [--seed N]\n"
               << "         [--plant-offsets-mv D0,D1,E0,E1] [--clock-delay-ps PS] [--words N]\n"
-              << "         [--train-words N] [--jtol-words N] [--jtol-settle-words N] [--jtol-step-uipp X]\n";
+              << "         [--train-words N] [--jtol-words N] [--jtol-settle-words N] [--jtol-step-uipp X] [--verbose]\n";
     std::exit(2);
 }
 
@@ -116,6 +119,8 @@ Options parse_options(int argc, char** argv)
             options.codes_out = value();
         } else if (option == "--centre-offset-ps") {
             options.centre_offset_ps = number(option, value());
+        } else if (option == "--verbose") {
+            options.verbose = true;
         } else if (option == "--no-random") {
             options.random = false;
         } else if (option == "--rj-ps-rms") {
@@ -124,6 +129,14 @@ Options parse_options(int argc, char** argv)
                 usage("--rj-ps-rms must not be negative");
         } else if (option == "--ppm") {
             options.ppm = number(option, value());
+        } else if (option == "--sj-uipp") {
+            options.sj_uipp = number(option, value());
+            if (options.sj_uipp < 0.0)
+                usage("--sj-uipp must not be negative");
+        } else if (option == "--sj-mhz") {
+            options.jtol_frequency_hz = 1e6 * number(option, value());
+            if (!(options.jtol_frequency_hz > 0.0))
+                usage("--sj-mhz must be positive");
         } else if (option == "--pattern") {
             try {
                 options.pattern = pattern_from_name(value());
@@ -196,6 +209,8 @@ LinkConditions conditions_of(const Options& options, const ModelParams& params)
     LinkConditions conditions;
     conditions.pattern = options.pattern;
     conditions.frequency_offset_ppm = options.ppm;
+    conditions.sj.amplitude_uipp = options.sj_uipp;
+    conditions.sj.frequency_hz = options.jtol_frequency_hz;
     conditions.rj_ps_rms = options.random ? options.rj_ps_rms : 0.0;
     conditions.noise_mv_rms = options.random ? params.slicer_noise_mv_rms : 0.0;
     conditions.planted_offset_mv = options.planted_offset_mv;
@@ -244,6 +259,8 @@ void figures_run(const Options& options, Toolbox& tools)
         const ErrorRun run = measure_error_rate(link, control, options.words);
         estimate = run.estimate;
         print("model_bit_errors", static_cast<double>(run.decision_errors), 0);
+        print("earliest_sample_ps", run.earliest_sample_ps);
+        print("latest_sample_ps", run.latest_sample_ps);
         print("checker_errors", run.checker_errors, 0);
         print("checker_bits", static_cast<double>(run.checker_bits), 0);
         print("checker_aligned", run.checker_aligned ? 1 : 0, 0);
@@ -291,7 +308,7 @@ ToleranceResult jitter_tolerance(const Options& options, Toolbox& tools, int los
     LinkConditions conditions = conditions_of(options, tools.params);
     conditions.pattern = Pattern::prbs31;
     conditions.frequency_offset_ppm = options.jtol_ppm;
-    conditions.sj.frequency_hz = options.jtol_frequency_hz;
+    conditions.sj.amplitude_uipp = 0.0;
 
     LogicPort logic;
     AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
@@ -310,6 +327,11 @@ ToleranceResult jitter_tolerance(const Options& options, Toolbox& tools, int los
             lane.set_sj_amplitude_uipp(amplitude);
             link.run(options.jtol_settle_words);
             const ErrorRun run = measure_error_rate(link, control, options.jtol_words);
+            if (options.verbose)
+                std::fprintf(stderr, "tristeq_model: %d dB, %.3f UIpp: estimate %.3e, worst %.3e, samples %.1f to %.1f ps, "
+                                     "%llu bit errors, PI code %d\n",
+                             loss_db, amplitude, run.estimate.mean(), run.estimate.worst_probability, run.earliest_sample_ps,
+                             run.latest_sample_ps, static_cast<unsigned long long>(run.decision_errors), link.codes().pi_code_d);
             if (run.estimate.mean() > options.ber_target) {
                 result.estimate_beyond = run.estimate.mean();
                 break;
