@@ -6,6 +6,8 @@
 #include <ctime>
 #include <exception>
 #include <iostream>
+#include <map>
+#include <memory>
 #include <optional>
 #include <sstream>
 #include <string>
@@ -224,13 +226,42 @@ struct Toolbox {
     const FrontEnd& front_end;
     const FarEnd& far_end;
     std::uint64_t bits = 0;
+    double bit_cpu_s = 0.0;
+    std::map<int, std::unique_ptr<LinkPulses>> channels;
+
+    // Every code's tables at VGA gain 0 (the logic's reset gain) are built here, so that the
+    // bit-by-bit runs are timed on their own.
+    const LinkPulses& pulses(const Options& options, int loss_db)
+    {
+        auto& slot = channels[loss_db];
+        if (!slot) {
+            const BoardChannel channel(channel_path(options, loss_db), options.trace_path);
+            slot = std::make_unique<LinkPulses>(far_end, channel, front_end);
+            for (int code = 0; code < ctle_code_count; ++code) {
+                slot->victim(code, 0);
+                slot->aggressor(code, 0);
+                front_end.compression(code, 0);
+            }
+        }
+        return *slot;
+    }
+};
+
+// CPU seconds of the bit-by-bit part, added to a total when it goes out of scope
+class BitTimer {
+public:
+    explicit BitTimer(double& total_s) : total_s_(total_s), start_(std::clock()) {}
+    ~BitTimer() { total_s_ += static_cast<double>(std::clock() - start_) / CLOCKS_PER_SEC; }
+
+private:
+    double& total_s_;
+    std::clock_t start_;
 };
 
 // Training and figures on one channel, or the figures at given codes
 void figures_run(const Options& options, Toolbox& tools)
 {
-    const BoardChannel channel(channel_path(options, options.loss_db), options.trace_path);
-    const LinkPulses pulses(tools.far_end, channel, tools.front_end);
+    const LinkPulses& pulses = tools.pulses(options, options.loss_db);
     const LinkConditions conditions = conditions_of(options, tools.params);
     print("channel_loss_db", options.loss_db, 0);
 
@@ -240,8 +271,11 @@ void figures_run(const Options& options, Toolbox& tools)
         codes = read_lane_codes(options.codes_in);
         AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
         lane.set_measuring(true);
-        for (long n = 0; n < options.words; ++n)
-            lane.sample_word(codes);
+        {
+            const BitTimer timer(tools.bit_cpu_s);
+            for (long n = 0; n < options.words; ++n)
+                lane.sample_word(codes);
+        }
         estimate = lane.error_rate();
         tools.bits += lane.bits();
     } else {
@@ -249,14 +283,19 @@ void figures_run(const Options& options, Toolbox& tools)
         AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
         Link link(lane, logic);
         const std::uint32_t control = control_word(options.pattern, 0);
-        const TrainingResult training = train(link, control, options.train_words);
+        TrainingResult training;
+        ErrorRun run;
+        {
+            const BitTimer timer(tools.bit_cpu_s);
+            training = train(link, control, options.train_words);
+            run = measure_error_rate(link, control, options.words);
+        }
         if (training.failed)
             std::cerr << "tristeq_model: " << training.failure_text() << "\n";
         print("training_words", training.words, 0);
         print("training_failed", training.failed ? 1 : 0, 0);
         print("cdr_locked", training.locked ? 1 : 0, 0);
 
-        const ErrorRun run = measure_error_rate(link, control, options.words);
         estimate = run.estimate;
         print("model_bit_errors", static_cast<double>(run.decision_errors), 0);
         print("earliest_sample_ps", run.earliest_sample_ps);
@@ -303,8 +342,7 @@ struct ToleranceResult {
 // Largest SJ amplitude on the grid whose estimate stays at the target, raised on a running link
 ToleranceResult jitter_tolerance(const Options& options, Toolbox& tools, int loss_db)
 {
-    const BoardChannel channel(channel_path(options, loss_db), options.trace_path);
-    const LinkPulses pulses(tools.far_end, channel, tools.front_end);
+    const LinkPulses& pulses = tools.pulses(options, loss_db);
     LinkConditions conditions = conditions_of(options, tools.params);
     conditions.pattern = Pattern::prbs31;
     conditions.frequency_offset_ppm = options.jtol_ppm;
@@ -314,6 +352,7 @@ ToleranceResult jitter_tolerance(const Options& options, Toolbox& tools, int los
     AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
     Link link(lane, logic);
     const std::uint32_t control = control_word(Pattern::prbs31, 0);
+    const BitTimer timer(tools.bit_cpu_s);
     const TrainingResult training = train(link, control, options.train_words);
 
     ToleranceResult result;
@@ -350,7 +389,7 @@ int run(const Options& options)
     const ModelParams params = read_model_params(options.params_path);
     const FrontEnd front_end(params);
     const FarEnd far_end;
-    Toolbox tools{params, front_end, far_end};
+    Toolbox tools{params, front_end, far_end, 0, 0.0, {}};
 
     figures_run(options, tools);
 
@@ -378,7 +417,8 @@ int run(const Options& options)
     const double cpu_s = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
     print("bits_simulated", static_cast<double>(tools.bits), 0);
     print("cpu_s", cpu_s, 1);
-    print("bits_per_cpu_s", cpu_s > 0.0 ? static_cast<double>(tools.bits) / cpu_s : 0.0, 0);
+    print("table_cpu_s", cpu_s - tools.bit_cpu_s, 1);
+    print("bits_per_cpu_s", tools.bit_cpu_s > 0.0 ? static_cast<double>(tools.bits) / tools.bit_cpu_s : 0.0, 0);
     return 0;
 }
 
