@@ -244,3 +244,38 @@ Measure names hiding nodes
 A measure that finds no edge voids the run
    Cause: a ``when`` measure on an output holding its value found nothing, and signoff dropped the
    run at ss and ff. Fix: look for an edge only where the window shows a swing.
+
+Bit-by-bit model
+----------------
+
+Runs below are the model (``tristeq_model``) on the made-up parameter sets in
+``tests/cases/model``.
+
+Slow tail wrapped into the precursors
+   Cause: on a 65 ns transform the 14 dB channel's skin and dielectric tail (still 3.6 mV of a
+   2 V pulse 21 ns after the peak at CTLE code 0) wrapped round into negative time, and the
+   pulse table took 200 precursors. Fix: a 262 ns transform, precursors that stop at the first
+   quiet UI, and the tail as eight decaying exponentials carried by the symbol streams.
+
+Sampling edge jumped back at the PI's wrap
+   Cause: the edge time was the cycle plus the code's phase, so a step from code 127 to 0 moved
+   the edge 992 ps earlier instead of 8 ps later, and a bit was sampled twice. The checker counted
+   103 errors in 1,048,288 bits on 14 dB. Fix: a step past code 127 starts a new turn of the
+   circle, and the edge carries the whole turns.
+
+Decisions judged against the wrong bit
+   Cause: the estimate took the bit whose linear pulse peak was nearest the sample. On the
+   limiting front end at 4 dB and 200 ppm the eye's centre is not at that peak, and 19,661 of
+   1,048,576 decisions were counted wrong while the logic's checker counted none. Fix: a sample
+   belongs to the bit whose eye holds it, from the step response's half-value crossing.
+
+Far-end jitter laid at the wrong time
+   Cause: the 10 MHz jitter was a straight line from the start of each cycle, but at 200 ppm the
+   PI's turns carry the edge tens of nanoseconds away from it, so the jitter the slicers saw grew
+   with time. With 0.05 UIpp the CDR slipped cycles, and the tolerance on 14 dB read 0.025 UIpp on
+   the linear parameter set. Fix: the line is laid at each ck_d edge; the same run reads 0.55 UIpp.
+
+Logic outputs not reset before the first clock
+   Cause: Verilator starts every flop at 0, so the reset synchronisers' outputs fell from 0 to 0
+   when ``rst_ni`` fell, and the PI encoders kept all four enables low until clocks ran. Fix: the
+   model raises the synchronisers with two edges of each clock before it asserts the reset.
