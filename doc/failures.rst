@@ -253,15 +253,15 @@ Runs below are the model (``tristeq_model``) on the made-up parameter sets in
 
 Slow tail wrapped into the precursors
    Cause: on a 65 ns transform the 14 dB channel's skin and dielectric tail (still 3.6 mV of a
-   2 V pulse 21 ns after the peak at CTLE code 0) wrapped round into negative time, and the
-   pulse table took 200 precursors. Fix: a 262 ns transform, precursors that stop at the first
+   2 V pulse 22 ns after the peak at CTLE code 0) wrapped round into negative time, and the
+   pulse table took 57 precursors, and 200 on a 262 ns transform. Fix: a 262 ns transform, precursors that stop at the first
    quiet UI, and the tail as eight decaying exponentials carried by the symbol streams.
 
 Sampling edge jumped back at the PI's wrap
    Cause: the edge time was the cycle plus the code's phase, so a step from code 127 to 0 moved
    the edge 992 ps earlier instead of 8 ps later, and a bit was sampled twice. The checker counted
    103 errors in 1,048,288 bits on 14 dB. Fix: a step past code 127 starts a new turn of the
-   circle, and the edge carries the whole turns.
+   circle, and the edge carries the whole turns; the same run then counted none.
 
 Decisions judged against the wrong bit
    Cause: the estimate took the bit whose linear pulse peak was nearest the sample. On the
