@@ -89,6 +89,7 @@ Other targets:
 | `tools/channel` | `chgen`, the coupled RLGC board trace and its ladder |
 | `tools/eqdesign` | `eqdesign`, the step-variable equaliser design by iterated LP (GLPK) |
 | `tools/lanemeas` | `prbsgen` and `lanemeas`, the lane's stimulus and measurement code |
+| `model/` | `tristeq_model`, the bit-by-bit link model around the Verilated logic (doc/model.rst); its tests in `tests/model` |
 | `codes/lane_codes.txt` | the codes the transistor lane runs with, each with the run that chose it |
 | `signoff/` | `rx.limits.toml` (the specification's rows, locked), `rx.toml`, `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
