@@ -257,6 +257,10 @@ ModelParams read_model_params(const std::string& path)
 
     // Clock path
     params.pi_phase_ps = to_array<pi_code_count>(reader.values(singles["pi_phase_ps"], 1, pi_code_count, "pi_phase_ps"));
+    // The model turns the circle from code 127 to code 0, so the table must span one period less a code.
+    const double span_ps = params.pi_phase_ps[pi_code_count - 1] - params.pi_phase_ps[0];
+    if (std::abs(params.pi_phase_ps[0]) > 0.5 || span_ps < 850.0 || span_ps >= 1000.0)
+        reader.fail(singles["pi_phase_ps"].number, "pi_phase_ps must start at 0 and rise by 850 to 1000 ps to code 127");
     params.half_rate_spacing_ps = reader.values(singles["half_rate_spacing_ps"], 1, 1, "half_rate_spacing_ps")[0];
     if (!(params.half_rate_spacing_ps > 250.0 && params.half_rate_spacing_ps < 750.0))
         reader.fail(singles["half_rate_spacing_ps"].number, "half_rate_spacing_ps must lie between 250 and 750");

@@ -115,6 +115,15 @@ std::string without_last_value(const std::string& line)
     return line.substr(0, line.find_last_of(' '));
 }
 
+// the PI table folded into -500..500 ps, as a bench might write it
+std::string wrapped_pi_line()
+{
+    std::string line = "pi_phase_ps";
+    for (int code = 0; code < 128; ++code)
+        line += " " + std::to_string(code < 64 ? 7.8125 * code : 7.8125 * code - 1000.0);
+    return line;
+}
+
 // Front end of unit gain at every code and frequency, for channel known answers
 ModelParams flat_front_end_params()
 {
@@ -175,6 +184,7 @@ void params_rejects()
         {"garbled_number", replaced("half_rate_spacing_ps", "half_rate_spacing_ps 4x97"), "'4x97' is not a number"},
         {"short_thr_dac", replaced("thr_dac_mv", without_last_value(line_starting("thr_dac_mv"))), "thr_dac_mv needs 128 values, got 127"},
         {"long_pi", replaced("pi_phase_ps", line_starting("pi_phase_ps") + " 1000"), "pi_phase_ps needs 128 values, got 129"},
+        {"wrapped_pi", replaced("pi_phase_ps", wrapped_pi_line()), "rise by 850 to 1000 ps"},
         {"short_fe_code", replaced("fe_code 3 ", without_last_value(line_starting("fe_code 3 "))), "fe_code 3 needs 192 values"},
         {"missing_fe_code", replaced("fe_code 7 ", ""), "fe_code 7 is missing"},
         {"missing_stage", replaced("stage_dc ctle2 11 ", ""), "stage_dc ctle2 11 is missing"},
