@@ -279,7 +279,8 @@ For a comparison with the transistor lane at the same codes and phase, run
 which skips training, switches the random terms off and measures the eye at the ck_d phase whose
 centre offset is the lane's own ``eye_centre_offset_ps``. The PI codes that the model writes are
 in the model's own clock frame (code 0 at the pulse peak of CTLE code 0), because the model does
-not know the transistor lane's clock insertion delay. Other options set the frequency offset
+not know the transistor lane's clock insertion delay. ``--eye-out FILE`` writes the eye's traces and samples in the lane bench's eye format, which
+``plots/lane_eye.gp`` draws. Other options set the frequency offset
 (``--ppm``), sinusoidal jitter (``--sj-uipp``, ``--sj-mhz``), the pattern, the seed, planted
 slicer offsets (``--plant-offsets-mv``) and the lengths of each run.
 

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <stdexcept>
 
@@ -150,6 +151,9 @@ EyeMeasurement EyeRecord::measure(double ck_d_phase_ps) const
         const double u = instants[best_offset + k];
         const double v = v_mv(u);
         const bool one = bits_[first + k] == 1;
+        result.sample_times_ps.push_back(u);
+        result.sample_values_mv.push_back(v);
+        result.labels.push_back(one ? 1 : 0);
         if (one)
             lowest_one = std::min(lowest_one, v);
         else
@@ -177,6 +181,24 @@ EyeMeasurement EyeRecord::measure(double ck_d_phase_ps) const
     result.sampling_margin_ps = std::min(worst_left, worst_right);
     result.centre_offset_ps = (worst_right - worst_left) / 2.0;
     return result;
+}
+
+void EyeRecord::write_traces(std::ostream& out, const EyeMeasurement& eye) const
+{
+    char line[64];
+    out << "# eye traces: time from the sampling instant (ps), slicer input (mVppd)\n";
+    for (double centre : eye.sample_times_ps) {
+        for (double t = -ui_ps; t <= ui_ps; t += 2.0) {
+            std::snprintf(line, sizeof line, "%.2f %.3f\n", t, v_mv(centre + t));
+            out << line;
+        }
+        out << "\n";
+    }
+    out << "\n# sampled values: 0, slicer input (mVppd), sent bit\n";
+    for (std::size_t i = 0; i < eye.sample_values_mv.size(); ++i) {
+        std::snprintf(line, sizeof line, "0 %.3f %d\n", eye.sample_values_mv[i], eye.labels[i]);
+        out << line;
+    }
 }
 
 EyeMeasurement EyeRecord::measure_at_centre_offset(double centre_offset_ps) const

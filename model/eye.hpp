@@ -1,6 +1,7 @@
 // Eye height and sampling margin at fixed codes, measured as the lane bench measures transistors
 #pragma once
 
+#include <ostream>
 #include <vector>
 
 #include "lane.hpp"
@@ -26,6 +27,10 @@ struct EyeMeasurement {
     double sampling_margin_ps = 0.0;
     double centre_offset_ps = 0.0;
     double ck_d_phase_ps = 0.0;       // ck_d edge against PI code 0 with no clock delay
+
+    std::vector<double> sample_times_ps;
+    std::vector<double> sample_values_mv;
+    std::vector<int> labels;
 };
 
 // Slicer-input waveform of the lane bench's bits on a 1 ps grid, random terms off
@@ -46,6 +51,9 @@ public:
     EyeMeasurement measure_at_centre_offset(double centre_offset_ps) const;
 
     double v_mv(double t_ps) const;
+
+    // traces one UI either side of each sample, in the lane bench's eye file format
+    void write_traces(std::ostream& out, const EyeMeasurement& eye) const;
 
 private:
     void find_crossings();

@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <ctime>
 #include <exception>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <memory>
@@ -36,6 +37,7 @@ struct Options {
     std::vector<int> jtol_losses_db;
     std::string codes_in;
     std::string codes_out;
+    std::string eye_out;
     std::optional<double> centre_offset_ps;
     bool random = true;
     double rj_ps_rms = 2.0;
@@ -60,7 +62,7 @@ struct Options {
 {
     std::cerr << "tristeq_model: " << message << "\n"
               << "usage: tristeq_model --params FILE [--channel-dir DIR] [--trace FILE] [--loss DB]\n"
-              << "         [--jtol DB,DB,...] [--codes FILE | --codes-out FILE] [--centre-offset-ps PS]\n"
+              << "         [--jtol DB,DB,...] [--codes FILE | --codes-out FILE] [--centre-offset-ps PS] [--eye-out FILE]\n"
               << "         [--no-random] [--rj-ps-rms PS] [--ppm PPM] [--sj-uipp UIPP] [--sj-mhz MHZ]\n"
               << "         [--pattern prbs7|prbs31] [--seed N]\n"
               << "         [--plant-offsets-mv D0,D1,E0,E1] [--clock-delay-ps PS] [--words N]\n"
@@ -119,6 +121,8 @@ Options parse_options(int argc, char** argv)
             options.codes_in = value();
         } else if (option == "--codes-out") {
             options.codes_out = value();
+        } else if (option == "--eye-out") {
+            options.eye_out = value();
         } else if (option == "--centre-offset-ps") {
             options.centre_offset_ps = number(option, value());
         } else if (option == "--verbose") {
@@ -318,6 +322,13 @@ void figures_run(const Options& options, Toolbox& tools)
     const EyeRecord record(tools.params, pulses, tools.front_end, codes, conditions, EyeStimulus{});
     const EyeMeasurement eye = options.centre_offset_ps ? record.measure_at_centre_offset(*options.centre_offset_ps)
                                                         : record.measure(pi_phase_ps(tools.params, codes.pi_code_d));
+    if (!options.eye_out.empty()) {
+        std::ofstream file(options.eye_out);
+        file << "# model eye at " << tools.params.corner << ", " << options.loss_db << " dB, written by tristeq_model\n";
+        record.write_traces(file, eye);
+        if (!file.flush())
+            throw std::runtime_error(options.eye_out + ": cannot write the eye traces");
+    }
     print("eye_height_mv", eye.eye_height_mv);
     print("sampling_margin_ps", eye.sampling_margin_ps);
     print("margin_left_ps", eye.margin_left_ps);
