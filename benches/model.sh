@@ -4,8 +4,8 @@
 #
 # usage: bash benches/model.sh
 # Run from the project root under signoff. benches/model_params.sh writes model_params.txt into
-# $SIGNOFF_DIR; MODEL_PARAMS_SCRIPT names another script for a run outside sign-off. signoff
-# judges a printed 'name = value' as model.name.
+# $SIGNOFF_DIR. Outside sign-off, set SIGNOFF_DIR by hand and MODEL_PARAMS_SCRIPT to a script that
+# writes the file some other way. signoff judges a printed 'name = value' as model.name.
 set -euo pipefail
 
 root=$(pwd)
@@ -38,7 +38,8 @@ bash "$params_script" || fail "$params_script failed"
 
 # Training on 14 dB, then jitter tolerance at 10 MHz with 200 ppm on each length
 "$program" --params "$params" --channel-dir "$root/benches/channel" --trace "$root/channel/board_trace.txt" \
-    --loss 14 --jtol 4,9,14 --codes-out "$SIGNOFF_DIR/model_codes.txt" > "$SIGNOFF_DIR/model_figures.txt" ||
+    --loss 14 --jtol 4,9,14 --codes-out "$SIGNOFF_DIR/model_codes.txt" --eye-out "$SIGNOFF_DIR/model_eye.txt" \
+    > "$SIGNOFF_DIR/model_figures.txt" ||
     fail "tristeq_model failed (see $SIGNOFF_DIR/model_figures.txt)"
 grep -q '^sj_tolerance_uipp = ' "$SIGNOFF_DIR/model_figures.txt" || fail "tristeq_model printed no sj_tolerance_uipp"
 cat "$SIGNOFF_DIR/model_figures.txt"

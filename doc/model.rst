@@ -290,9 +290,9 @@ Speed
 On the made-up parameter set in ``tests/cases/model`` (no bench measured it; model, on a machine
 shared with other runs), training on 14 dB and 524,288 more words ran 19.0 million bits at 2.1
 million bits per CPU second of the bit-by-bit runs, with 2.1 CPU seconds more for the tables. The
-bench's model part (training, figures and jitter tolerance on three channels) ran 18.2 million bits
-in 12 CPU seconds, 4.1 of them for the tables and eyes. The Verilated logic took 5 % of that run
-(perf).
+bench's model part (training, figures and jitter tolerance on three channels) ran 24.3 million bits
+in 17.6 CPU seconds, 4.5 of them for the tables and eyes, which is 1.9 million bits per CPU second
+of the bit-by-bit runs. The Verilated logic took about 5 % of such a run (perf).
 
 What is left out
 ----------------
