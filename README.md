@@ -94,6 +94,7 @@ Other targets:
 | `tools/lanemeas` | `prbsgen` and `lanemeas`, the lane's stimulus and measurement code |
 | `rtl/` | the training logic, one module a file; `rx_logic.sv` is the top and `files.f` the compile order |
 | `tests/logic/` | the logic's reset test, lint, unit testbenches, stand-in lane and planted bugs |
+| `model/` | `tristeq_model`, the bit-by-bit link model around the Verilated logic (doc/model.rst); its tests in `tests/model` |
 | `codes/lane_codes.txt` | the codes the transistor lane runs with, each with the run that chose it |
 | `signoff/` | `rx.limits.toml` (the specification's rows, locked), `rx.toml`, `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
