@@ -218,6 +218,8 @@ WordBits AnalogLane::sample_word(const LaneCodes& codes)
         const SlicerInput even = slicer_input(t_even_ps, word_path);
         const SlicerInput odd = slicer_input(t_odd_ps, word_path);
         const SlicerInput monitor = slicer_input(t_monitor_ps, word_path);
+        if (observer_)
+            observer_->cycle({t_even_ps, t_odd_ps, t_monitor_ps, even, odd, monitor});
 
         const double v_even_mv = even.v_mv + even.slope_mv_per_ps * gaussian(rj_ps) + supply_offset_mv;
         const double v_odd_mv = odd.v_mv + odd.slope_mv_per_ps * gaussian(rj_ps) + supply_offset_mv;

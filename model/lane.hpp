@@ -119,6 +119,22 @@ public:
     // deterministic slicer input at a receiver time, with the far-end jitter but no random term
     SlicerInput slicer_input(double t_ps, const LaneCodes& codes);
 
+    // A bench may watch every cycle's sampling instants and deterministic inputs
+    struct CycleSamples {
+        double t_even_ps;
+        double t_odd_ps;
+        double t_monitor_ps;
+        SlicerInput even;
+        SlicerInput odd;
+        SlicerInput monitor;
+    };
+    class Observer {
+    public:
+        virtual ~Observer() = default;
+        virtual void cycle(const CycleSamples& samples) = 0;
+    };
+    void set_observer(Observer* observer) { observer_ = observer; }
+
 private:
     struct Path {
         const PulseResponse* victim;
@@ -150,6 +166,7 @@ private:
     double earliest_sample_ps_ = 1e9;
     double latest_sample_ps_ = -1e9;
     bool measuring_ = false;
+    Observer* observer_ = nullptr;
     double pi_turns_ps_ = 0.0;
     int last_pi_code_d_ = -1;
     long word_ = 0;

@@ -10,7 +10,9 @@ namespace tristeq {
 void Link::step()
 {
     logic_.start_word(held_data_, held_err_);
-    const WordBits word = lane_.sample_word(logic_.codes());
+    WordBits word = lane_.sample_word(logic_.codes());
+    if (flips_)
+        word.data ^= flips_(lane_.words() - 1);
     const std::array<std::uint8_t, 3> data8 = {static_cast<std::uint8_t>(word.data), static_cast<std::uint8_t>(word.data >> 8),
                                                static_cast<std::uint8_t>(word.data >> 16)};
     const std::array<std::uint8_t, 3> err8 = {static_cast<std::uint8_t>(word.err), static_cast<std::uint8_t>(word.err >> 8),

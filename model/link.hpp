@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstdint>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -22,6 +23,9 @@ public:
     void write_register(std::uint8_t address, std::uint32_t value);
     std::uint32_t read_register(std::uint8_t address);
 
+    // bits to flip in a word's data decisions before the demux, by the lane's word count
+    void set_data_flips(std::function<std::uint32_t(long word)> flips) { flips_ = std::move(flips); }
+
     LaneCodes codes() const { return logic_.codes(); }
     AnalogLane& lane() { return lane_; }
 
@@ -32,6 +36,7 @@ private:
     LogicPort& logic_;
     std::uint8_t held_data_ = 0;
     std::uint8_t held_err_ = 0;
+    std::function<std::uint32_t(long)> flips_;
 };
 
 struct TrainingResult {
