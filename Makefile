@@ -5,11 +5,17 @@ CORNER ?= tt_27C_1v80
 JOBS   ?= 4
 
 .PHONY: all build test channels arrays eq-cases lane signoff plots review pi-codes clean \
-        logic-tests logic-reset logic-lint logic-unit logic-standin
+        logic-tests logic-reset logic-lint logic-unit logic-standin logic-bench
 
 all: build
 
+# A copied tree (signoff's faults) carries a cache that names the original, whose generated
+# makefiles would build there, so such a folder is started afresh.
 build:
+	@if [ -f $(BUILD)/CMakeCache.txt ] && \
+	    ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(BUILD)/CMakeCache.txt; then \
+	  echo "$(BUILD) was configured for another tree; building it afresh"; rm -rf $(BUILD); \
+	fi
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD) -j$(JOBS)
 
@@ -75,6 +81,10 @@ logic-unit:
 
 logic-standin:
 	sh tests/logic/standin.sh
+
+# reset test and the logic bench on the model (the bench of signoff/rx.toml's logic row)
+logic-bench: build
+	bash benches/logic.sh
 
 clean:
 	rm -rf build
