@@ -280,6 +280,53 @@ Phase wander on the stand-in lane
    and the PI code wandered 13 codes peak to peak about its ramp. Fix: a Gaussian pulse in the
    stand-in, 5 to 7 codes. Run: ``sh tests/logic/standin.sh``.
 
+Logic bench
+-----------
+
+Runs below are ``bash benches/logic.sh`` (rx_logic on the model) on the made-up parameter set in
+``tests/cases/model/params_example.txt`` unless said otherwise.
+
+Lock point wanders to the eye's edges
+   Cause: with the front end limiting, the Mueller-Muller votes carry little phase over the eye's
+   flat top. Training locked in every run, but the data phase wandered 14 to 43 codes peak to
+   peak about its ramp and sat 5.6 to 13.8 codes from an edge of the model eye in eight of nine
+   runs at −200, 0 and +200 ppm on 4, 9 and 14 dB, against 17 (design review, item 12). On the
+   linear made-up set 14 dB held 20 to 30 codes from both edges, but 4 and 9 dB still came 5.7 to
+   16.2 codes from an edge. A one-off calculation on the pulse tables put the point where the two
+   neighbouring cursors balance at about 75 to 105 ps into the bit on 4 dB at CTLE codes 3 and 8,
+   near the eye's left edge. Fix: not made; it needs the front end linear at the chosen codes, as
+   item 12 plans, and a look at the phase detector for the short channels. Run: case lock.
+
+Step search picks from a wandering lock point
+   Cause: each code is scored by the narrower side of the monitor's walk from wherever the CDR
+   sits, so with the wander above the scores jump between neighbouring codes (1 and 32 on 4 dB),
+   and on 14 dB the pick opened 324 to 392 ps against the widest 416 ps. Fix: follows the lock
+   point's fix. Run: case step_search.
+
+Errors under 0.3 UIpp of jitter at 200 ppm
+   Cause: trained with the jitter on, the 14 dB link chose CTLE code 6 (287 ps model eye against
+   416 ps at code 13) and sat 10 codes off the centre of the scan's open region; the checker
+   counted 379 errors in 1.0 million bits without a scan and 1174 in 4.5 million during it, so the
+   scan itself does not disturb the link. Fix: follows the lock point's fix. Run: case eye_scan.
+
+Quadrant crossings expected the wrong way
+   Cause: the bench's first case 7 expected the code to walk up at +200 ppm, but a faster far end
+   needs an earlier edge, so the code walks down. Fix: the case expects the ramp's own direction.
+
+Lock point averaged across a crossing
+   Cause: with the vote's sign reversed in a copy the data samples sat on a crossing, split at
+   ±250 ps from the eye's centre, and their plain mean read as a centred lock. Fix: a circular
+   mean round the UI, with a known answer in ``logic_bench_measure``.
+
+Open region broken by the link's own errors
+   Cause: on the scan with jitter the data slicer's errors put 1 to 9 counts at points inside the
+   eye, so an open limit of 4 counts of 4096 split the open region at the data phase itself. Fix:
+   the limit is 1 % of the samples counted, which the eye's edges pass and those errors do not.
+
+Monitor offset read back too early
+   Cause: the bench read the monitor offset 16 words after the scan, but the monitor PI returns
+   from +32 codes at one code a word. Fix: 64 words.
+
 Bit-by-bit model
 ----------------
 

@@ -643,3 +643,164 @@ These runs are RTL only, in Icarus Verilog 13, Verilator 5.046 and Yosys 0.69 wi
 
 The stand-in lane is a test fixture of the logic, not the lane's model, so its figures say how
 the logic behaves and nothing about the lane's margins.
+
+Logic bench
+-----------
+
+The logic bench runs rx_logic, Verilated from ``rtl/``, inside the bit-by-bit link model and
+judges it case by case. ``bash benches/logic.sh [PARAMS]`` runs the Icarus reset test above and
+then ``logic_bench``, and prints ``reset_unknown_outputs``, ``failures`` and ``cases``. It builds
+nothing and stops if the binaries are missing or older than the sources, so ``make build`` comes
+first. In sign-off it is the command bench ``logic``, which runs once because no corner bears on
+it (``signoff sim signoff/rx.toml logic``). The parameter file is the script's argument. Until the
+block benches write one at tt, it is the made-up set in ``tests/cases/model/params_example.txt``,
+whose front end limits as the first lane's does.
+
+The random terms are the parameter file's slicer noise on every slicer (1.2 mV rms in the made-up
+set) and 2 ps rms on every sampling edge, drawn from a fixed seed for each run. The seeds are
+printed with each run.
+
+Several cases compare the logic with the model's own eye. We take it as the horizontal opening of
+the model's deterministic slicer input at the data slicers' zero threshold, over 4096 bits of
+PRBS31 at 0 ppm with the aggressor on and no noise, jitter or supply ripple. The zero crossings
+are folded into one UI and the eye is the widest gap between them, so its edges are times into
+the bit. The lock point is the mean time into the bit of the data samples (a circular mean, so
+that samples split across a crossing average to that crossing), taken over each quarter of an
+8192-word run after training. Its distance from each edge is judged at the worst quarter.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 4 14 42 40
+
+   * - #
+     - Case
+     - Set-up
+     - Passes when
+   * - 1
+     - trim_offsets
+     - +40, −40, +35 and −38 mV planted on d0, d1, e0 and e1, PRBS31 arriving throughout, 4 and
+       14 dB
+     - the first trim runs muted at CTLE code 8 and the second muted at the chosen code, and
+       every slicer's residual (offset plus its trim code's offset) is within 1.5 trim LSB after
+       each
+   * - 2
+     - trim_fail
+     - +85 mV on data slicer 1, beyond the trim's 51.2 mV, 9 dB
+     - TRIM_FAIL with TRIM_SLICER 1 within the trim time-out (8192 words), training ends in
+       mission mode, and afterwards the words change and the checker's bit count rises
+   * - 3
+     - step_search
+     - the nine trainings of case 4
+     - the search ends cleanly and the chosen CTLE code is within one code of the code with the
+       widest model eye (all 16 codes at VGA gain 0)
+   * - 4
+     - lock
+     - −200, 0 and +200 ppm on 4, 9 and 14 dB, PRBS31, 8192 words tracked after training
+     - locked within LockTimeoutWords and still locked after, no decision error after lock,
+       and the lock point at least 17 codes from each edge of the model eye at the chosen code;
+       the PI code's peak-to-peak about its ramp is printed
+   * - 5
+     - out_of_range
+     - +600 ppm, 9 dB
+     - LOCK_TIMEOUT or STEP_TIMEOUT, no lock claimed, and afterwards the words change and the
+       checker's bit count rises
+   * - 6
+     - eye_scan
+     - 14 dB, +200 ppm, 0.3 UIpp of 10 MHz SJ from the start; after training, a whole scan
+       through the registers (offsets −32 to +32 by 2, thresholds −64 to +56 by 8, 256 words a
+       point)
+     - all 528 points read with their ready flag, zero checker errors and no loss during the
+       scan, lock held, threshold B and the monitor offset back after it, the threshold-0 row's
+       open region (at most 1 % of its samples disagreeing) centred within 2 codes of the data
+       phase, and 17 chosen points within 4 counts + 20 % + 3σ of the model's count
+   * - 7
+     - quadrants
+     - the ±200 ppm runs of case 4, where the data PI code turns the circle about 26 times
+     - every quadrant boundary crossed in the ramp's direction, one code a word at most, the
+       checker aligned throughout with no error and no loss, and bits checked for every word
+   * - 8
+     - checker_count
+     - 4 dB, CTLE code and data PI code set through the override registers at the model eye's
+       centre; 109 bits flipped in 50 chosen words (lone bits, pairs across a byte and a word,
+       eight in one word, 40 seeded words)
+     - the checker counts exactly the planted errors for PRBS7 and for PRBS31, with no error of
+       the model's own and no loss
+
+The model's count at a scan point (case 6) is the expected number of monitor disagreements with
+data slicer 0 on the model's static PRBS31 waveform, sampled where the lane placed data slicer 0
+and the monitor during that point, with the slicers' offsets, threshold B, noise and jitter.
+
+The results below are from ``bash benches/logic.sh`` on the made-up parameter set (model, not
+transistors), and ``signoff sim signoff/rx.toml logic`` gave the same figures. The bench took 58
+CPU seconds, the reset test included.
+
+.. list-table:: Results, model, made-up parameters
+   :header-rows: 1
+   :widths: 4 14 8 74
+
+   * - #
+     - Case
+     - Result
+     - Figures
+   * - 1
+     - trim_offsets
+     - pass
+     - residuals −0.1, −0.4, +0.6 and −0.8 mV (4 dB) and −0.1, −0.4, +0.6 and +0.8 mV (14 dB)
+       after both trims, against 2.4 mV
+   * - 2
+     - trim_fail
+     - pass
+     - TRIM_FAIL on slicer 1 after 2,280 words; 4096 of 4096 words changed after training and the
+       checker counted 131,168 more bits
+   * - 3
+     - step_search
+     - miss
+     - widest model eye at code 6 (4 dB), 11 (9 dB) and 13 (14 dB); chosen 4, 3 and 9 on 4 dB,
+       1, 12 and 5 on 9 dB, 11, 8 and 9 on 14 dB (−200, 0, +200 ppm). On 4 dB every code is
+       within 10 ps of the widest 481 ps, but on 14 dB code 8 opens 324 ps against 416 ps
+   * - 4
+     - lock
+     - miss
+     - all nine locked at the first lock window (1024 words) with no decision error, but the
+       lock point came 5.6 to 13.8 codes from an edge in eight runs; only 14 dB at −200 ppm kept
+       17 (25.6 and 18.8 codes). The PI code wandered 14 to 43 codes peak to peak about its ramp
+   * - 5
+     - out_of_range
+     - pass
+     - LOCK_TIMEOUT after the lock step's 65,536 words; 8192 of 8192 words changed and the
+       checker kept counting
+   * - 6
+     - eye_scan
+     - miss
+     - CTLE code 6 chosen, locked; 1174 errors in 4.5 million bits during the scan, and 379 in
+       1.0 million bits on the same link before it with no scan running; open region −26 to +6,
+       centred −10 codes from the data phase; 528 of 528 points within the model's count
+   * - 7
+     - quadrants
+     - pass
+     - 26 or 27 crossings of each boundary in each run, 0 errors in 262,144 bits each
+   * - 8
+     - checker_count
+     - pass
+     - 109 counted of 109 planted, PRBS7 and PRBS31
+
+The three misses come from one cause, which the design review foresaw (item 12). On a front end
+that limits, the Mueller-Muller votes are nearly random over the eye's flat top, so the lock point
+wanders tens of codes and stays wherever it drifted. The search scores each code from that
+wandering point, so its scores say little about the eye, and on 14 dB it picks codes with 6 to
+22 % less opening. The scan case shows the same thing under jitter: the data phase sits 10 codes
+off the open region's centre, and the errors come from the link itself at the chosen code, at
+the same rate with and without the scan. On the linear made-up set
+(``logic_bench --params tests/cases/model/params_linear_example.txt --case lock``) 14 dB stays 20
+to 30 codes from both edges and wanders 6 to 7 codes, while 4 and 9 dB still wander 29 to 52
+codes and come 5.7 to 16.2 codes from an edge, so a linear front end alone does not settle the
+short channels in the model.
+
+With the Mueller-Muller vote's sign reversed in a copy (``tests/faults/logic_vote_sign.patch``,
+``make build``), six of the eight cases fail: training ends locked while the data sit on a
+crossing, the search reports SEARCH_FAIL on every channel, 600 ppm claims lock, and the checker
+loses alignment.
+
+ctest runs three short cases (``logic_bench_quick``: trim_fail, out_of_range and
+checker_count, about 9 s), known answers of the bench's measurements (``logic_bench_measure``),
+and a missing parameter file and an unknown case name, which must fail.

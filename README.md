@@ -82,6 +82,7 @@ Other targets:
 | `make plots` | the channel-loss and lane-eye plots |
 | `make signoff` | `signoff run` on every configuration |
 | `make logic-tests` | the logic's reset test, lint and synthesis, unit testbenches and stand-in training cases (also in ctest as `logic_*`) |
+| `make logic-bench` | the reset test and the logic bench, rx_logic trained and judged on the bit-by-bit model (about a CPU minute) |
 
 ## Layout of the tree
 
@@ -95,6 +96,7 @@ Other targets:
 | `rtl/` | the training logic, one module a file; `rx_logic.sv` is the top and `files.f` the compile order |
 | `tests/logic/` | the logic's reset test, lint, unit testbenches, stand-in lane and planted bugs |
 | `model/` | `tristeq_model`, the bit-by-bit link model around the Verilated logic (doc/model.rst); its tests in `tests/model` |
+| `benches/logic/` | `logic_bench`, the logic's self-checking cases on the model, run by `benches/logic.sh`; planted bugs of the sign-off in `tests/faults` |
 | `codes/lane_codes.txt` | the codes the transistor lane runs with, each with the run that chose it |
 | `signoff/` | `rx.limits.toml` (the specification's rows, locked), `rx.toml`, `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
@@ -113,3 +115,6 @@ Known misses among our own tests, kept in and not failing the build:
 | Test | What misses |
 |---|---|
 | `eqdesign.known_optimum_narrow_band` | on a raised-cosine channel with roll-off 0.5 the fit finds the stage-2 zero and pole 3.0 % and 4.0 % away from the known optimum, against a 3 % tolerance |
+| logic bench `step_search` | on the made-up model parameters the chosen CTLE code is 2 to 10 codes from the widest model eye in 8 of 9 trainings |
+| logic bench `lock` | on the made-up model parameters the lock point comes 5.6 to 13.8 codes from an eye edge, against 17, in 8 of 9 runs |
+| logic bench `eye_scan` | at 200 ppm with 0.3 UIpp of jitter on 14 dB the checker counts 1174 errors during the scan, and the open region is centred 10 codes from the data phase |
