@@ -31,7 +31,9 @@ for file in benches/channel/chan_04db_s21.txt benches/channel/chan_09db_s21.txt 
     benches/channel/chan_14db_s21.txt channel/board_trace.txt tests/logic/reset_test.sh; do
     [ -f "$file" ] || fail "missing $file"
 done
-stale=$(find rtl benches/logic model -newer "$program" -type f \( -name '*.sv' -o -name '*.f' -o -name '*.cpp' -o -name '*.hpp' \) | head -1)
+# everything the program is built from (the model's main.cpp belongs to tristeq_model alone)
+stale=$(find rtl benches/logic model -newer "$program" -type f \( -name '*.sv' -o -name '*.f' -o -name '*.cpp' -o -name '*.hpp' \) \
+    ! -path model/main.cpp | head -1)
 [ -z "$stale" ] || fail "$stale is newer than $program (run make build first)"
 
 # Reset test. It exits 1 when an output stays unknown, which is a figure, not a failed run.
