@@ -103,7 +103,7 @@ if [ -n "$standins" ]; then
 fi
 
 printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n' > .spiceinit
-"$tools/prbsgen" --out . --preamble $preamble --tail $tail_bits --ui-ps $ui_ps
+"$tools/prbsgen" --out . --preamble $preamble --tail $tail_bits --ui-ps $ui_ps --edges smooth
 
 # Codes: register fields as unsigned integers, bit 0 the LSB
 declare -A width=(
@@ -188,8 +188,8 @@ lane_pins() {
     for part in far_end ac_couple package clocks; do
         echo ".include $parts/$part.spice"
     done
-    echo ".include far_end_pwl.spice"
-    echo ".include aggressor_pwl.spice"
+    echo ".include far_end_source.spice"
+    echo ".include aggressor_source.spice"
     echo
     echo "* supply through the package, with the lane's current sensed at its pin"
     echo "vboard vdd_board 0 {vdd}"
@@ -205,7 +205,7 @@ lane_pins() {
     echo "xcouple rx_p rx_n pad_p pad_n ac_couple"
     echo
     echo "* clocks and bias"
-    echo "xclocks ck_i ck_q ck_ib ck_qb clock_source"
+    echo "xclocks ck_i ck_q ck_ib ck_qb smooth_clock_source"
     echo "xbias ibias_in bias_source"
     echo
     echo "* codes from $codes"
@@ -229,16 +229,19 @@ lane_pins() {
         echo "cload_$net $net vss_die 10f"
     done
     echo
-    echo "* KLU runs the transistor lane about three times faster than the default solver. Gear"
-    echo "* integration, because the trapezoidal rule stopped at a breakpoint with a time step too small."
-    echo ".options klu method=gear"
+    echo "* KLU runs the transistor lane about three times faster than the default solver. The clocks"
+    echo "* and data carry no breakpoints, so truncation error alone sets the step. The trapezoidal"
+    echo "* rule then needs 25 to 30 % fewer iterations than Gear and delays the clocks less, and"
+    echo "* trtol=12 with a 20 ps step limit kept the eye and margin within 1.5 % of 5 ps Gear steps."
+    echo ".options klu method=trap trtol=12"
     echo
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "save v(xlane.sp) v(xlane.sn) v(xlane.ck_d) v(xlane.ck_d_b) v(ck250) $(echo v\(data{0..7}\)) i(vsense)"
-    echo "tran 5p ${stop_ns}n 0 5p"
+    echo "tran 5p ${stop_ns}n 0 20p"
+    echo "rusage time traniter tranpoints accept rejected"
     echo "let vdiff = v(xlane.sp) - v(xlane.sn)"
     echo "let ck_d = v(xlane.ck_d)"
     echo "let ck_d_b = v(xlane.ck_d_b)"
@@ -249,8 +252,14 @@ lane_pins() {
     echo ".end"
 } > lane.sp
 
-# Simulation
-ngspice -b lane.sp > ngspice.log 2>&1 || fail "ngspice exited with status $? (see $run_dir/ngspice.log)"
+# Simulation, with its CPU time kept as a figure
+TIMEFORMAT='%3U %3S'
+{ time ngspice -b lane.sp > ngspice.log 2>&1; } 2> ngspice_time.txt ||
+    fail "ngspice exited with status $? (see $run_dir/ngspice.log)"
+read -r user_s system_s < ngspice_time.txt || true
+[[ ${user_s:-} =~ ^[0-9]+\.[0-9]+$ && ${system_s:-} =~ ^[0-9]+\.[0-9]+$ ]] ||
+    fail "cannot read ngspice's CPU time from ngspice_time.txt"
+cpu_s=$(awk -v user="$user_s" -v kernel="$system_s" 'BEGIN { printf "%.1f", user + kernel }')
 if grep -E -i -q "^(error|.*\berror:)|timestep too small|singular matrix|no such vector|cannot (find|open)" ngspice.log; then
     grep -E -i "error|timestep too small|singular matrix|no such vector|cannot (find|open)" ngspice.log | head -5 >&2
     fail "ngspice reported a problem (see $run_dir/ngspice.log)"
@@ -263,6 +272,7 @@ awk -v last="$last_ns" -v stop="$stop_ns" 'BEGIN { exit !(last >= stop - 0.01) }
 # Measurement
 "$tools/lanemeas" --record lane_record.txt --sent sent_bits.txt --vdd "$vdd" --eye lane_eye.txt > figures.txt ||
     fail "lanemeas failed"
+echo "lane.cpu_s = $cpu_s" >> figures.txt
 if [ -n "$standins" ]; then
     echo "lane: stand-ins for $standins" >&2
     sed 's/^lane\./standin_/' figures.txt

@@ -64,14 +64,114 @@ Slicers stuck at ss in the lane
 Trapezoidal integration stopped at a breakpoint
    Cause: the lane at PI code 0 stopped at exactly 1.5 ns with a time step too small and no cause
    recorded, at a clock breakpoint. The same deck with Gear integration ran on.
-   Fix: the lane deck uses ``method=gear``.
+   Fix: the lane deck used ``method=gear``. Since the bench's sources lost their breakpoints (see
+   Lane cost), the deck is back on the trapezoidal rule, and the PI code 0 deck ran through 6 ns.
 
 Lane CPU time
-   Cause: the transistor lane costs about 28 CPU seconds per nanosecond (about 45 CPU minutes at
+   Cause: the transistor lane cost about 28 CPU seconds per nanosecond (about 45 CPU minutes at
    a corner for 187 bits), against the plan's 12 CPU minutes. Most of the time is device
    evaluation in the two PIs, the four demuxes and the resistor chains of the CTLE arrays (the
-   deck has 16,294 equations). Not fixed: the preamble was cut to 24 bits, and the lane bench is
-   allowed 90 minutes.
+   deck has 16,294 equations). Fix: the preamble was cut to 24 bits, and the bench's stimulus and
+   simulator settings were changed as told under Lane cost, which brought the tt run to about
+   11 CPU minutes.
+
+Lane cost
+---------
+
+The transistor lane's cost was cut by its stimulus and simulator settings alone. No netlist
+changed, and the lengths stayed at a 24-bit preamble, 127 compared bits and a 36-bit tail. All CPU
+times below are ngspice's user time on one core of a shared 8-core machine that was running 6 to 8
+other simulations, so a run's CPU time varies by about 15 % with the load. Iteration counts don't.
+On that machine the deck as it was cost 1965 CPU s at tt (about 33 minutes).
+
+Breakpoints, then truncation error
+   Cause: every corner of a pulse or PWL source is a breakpoint, where ngspice cuts the step and
+   restarts at first order. The four bench clocks gave 8 such corners a nanosecond, and the far
+   end and aggressor PWLs about 4 more. With them the step averaged 4 ps, so the 5 ps step limit
+   hardly mattered. Without them the limit held the step almost everywhere, and above it the
+   truncation error of the clock edges set the step.
+   Fix: ``smooth_clock_source`` in the bench parts gives the same linear 50 ps ramps from a
+   soft-clamped triangle wave, with corners rounded over about 2.5 ps (its crossings at 10, 50 and
+   90 % lie within 0.4 ps of the pulse's). ``prbsgen --edges smooth`` writes each data edge as a
+   tanh with a time constant of 60 ps / pi, which matches the spectrum of the 60 ps ramp to second
+   order. ``clock_source`` is unchanged, because the PI stepping bench and the bench-part test use
+   it. A first try with the clock as a sum of odd harmonics up to the 39th (Lanczos-weighted) put
+   ck_d 1.6 ps late, against 1.0 ps for the soft clamp. Its 10 and 90 % crossings were 1.5 ps off
+   the pulse's.
+
+Gear delays the clocks
+   Cause: Gear integration put ck_d later as its step grew, by 3.8 ps with a 20 ps step limit and
+   by 6.8 ps with ``trtol=30`` as well. The sampling margin moves by as much.
+   Fix: the trapezoidal rule, with ``trtol=12`` and a 20 ps step limit. At the same settings it
+   needed 25 to 30 % fewer iterations than Gear and shifted ck_d less.
+
+Braces in a B-source expression
+   Cause: ngspice pasted ``{delay+2.75e-10}`` into a B-source as ``(0) + 2.75e-10`` with no
+   parentheses around it, so ``time-{delay+...}`` added the offset instead of subtracting it, and
+   the first harmonic clock was 450 ps off. Fix: each brace is wrapped in parentheses.
+
+The runs that ranked the settings used the first 20 ns of the tt deck that ``benches/lane.sh``
+writes. Data reaches the slicer at about 8 ns, so each was compared with the 5 ps Gear run from 8
+to 20 ns: the shift of the rising crossings of ck_d and ck_d_b (the sampling instants), and the
+slicer input (sp - sn) at those instants. The first 8 ns, before data reaches the slicers, cost
+about twice as much per nanosecond as the rest.
+
+========================================  ===========  ======  ==========  ================  ==========
+Sources and settings (20 ns)              Step limit   CPU s   Iterations  ck_d shift, max   Input, max
+========================================  ===========  ======  ==========  ================  ==========
+pulse and PWL, gear (the deck as it was)  5 ps         545     19,283      (reference)       (ref.)
+harmonic clocks, tanh data, gear          5 ps         479     16,337      1.7 ps            0.24 mV
+soft-clamp clocks, tanh data, gear        5 ps         378     16,537      1.1 ps            0.18 mV
+harmonic, gear                            10 ps        388     14,321      2.9 ps            0.71 mV
+harmonic, gear                            20 ps        401     14,972      3.8 ps            0.78 mV
+harmonic, gear, trtol=30                  20 ps        172     6,821       6.8 ps            1.75 mV
+soft clamp, gear, trtol=15                20 ps        235     10,114      4.9 ps            1.41 mV
+soft clamp, trap                          20 ps        257     10,843      2.4 ps            1.40 mV
+soft clamp, trap                          40 ps        245     10,983      2.8 ps            1.38 mV
+soft clamp, trap, trtol=10                20 ps        238     8,845       3.3 ps            1.22 mV
+soft clamp, trap, trtol=10                30 ps        248     9,041       5.2 ps            1.61 mV
+soft clamp, trap, trtol=10, xmu=0.4       20 ps        210     7,814       4.6 ps            1.52 mV
+soft clamp, trap, trtol=10, vntol=1e-5    20 ps        220     8,680       3.5 ps            1.31 mV
+same with abstol=1e-10                    20 ps        218     8,518       3.4 ps            1.13 mV
+soft clamp, trap, trtol=12                20 ps        217     7,911       4.1 ps            1.42 mV
+soft clamp, trap, trtol=15                20 ps        169     6,977       3.9 ps            1.53 mV
+========================================  ===========  ======  ==========  ================  ==========
+
+A 30 or 40 ps step limit gave more rejected steps and no saving. ``xmu=0.4`` damped the trapezoidal
+rule and moved the slicer input's zero crossings by 4.4 ps. ``vntol`` and ``abstol`` saved under
+4 % of the iterations. The lengths were kept. At tt the last compared bit is read at the word
+clock edge at 88 ns, and a corner whose word boundaries fell a word later would read it at 92 ns.
+The 36-bit tail ends at 93.5 ns, so cutting it could save at most 3 %. A shorter preamble would
+compare the same PRBS7 bits against other aggressor bits and neighbour pulses.
+
+The whole tt lane was then run from the same deck with four trapezoidal settings, all with the
+new sources and a 20 ps step limit, and measured with ``lanemeas``. Every run had 0 errors in
+127 bits and a latency of 22 bits.
+
+=======================  ======  ==========  ==========  ===============
+Whole lane at tt         CPU s   Iterations  Eye height  Sampling margin
+=======================  ======  ==========  ==========  ===============
+gear, 5 ps (as it was)   1965    --          243.08 mV   205.09 ps
+trap                     930     40,345      242.43 mV   203.49 ps
+trap, trtol=10           734     32,296      241.00 mV   203.36 ps
+trap, trtol=12           714     29,415      240.77 mV   203.23 ps
+trap, trtol=15           589     26,786      240.92 mV   202.04 ps
+=======================  ======  ==========  ==========  ===============
+
+We chose ``trtol=12``, which lost no more than ``trtol=10`` and left room at ss, where the margin
+is smaller. ``trtol=15`` lost 1.5 % of the margin at tt already. The signoff runs of the bench with
+these settings (``signoff sim signoff/rx.toml lane --corner C``, transistors) gave:
+
+==============  ===========  =========================  ============================  ========
+Corner          CPU s        Eye height (before)        Sampling margin (before)      Errors
+==============  ===========  =========================  ============================  ========
+tt_27C_1v80     646          240.55 mV (243.1), -1.0 %  202.28 ps (205.1), -1.4 %     0 of 127
+ss_105C_1v71    585          219.1 mV (220.7), -0.7 %   162.83 ps (164.7), -1.1 %     0 of 127
+FF_ROW
+==============  ===========  =========================  ============================  ========
+
+The bench prints its ngspice CPU time as ``cpu_s``. The behavioural lane gave the same eye
+(130.39 mV) and margin (178.53 against 178.43 ps) as before in 111 against 145 CPU s.
 
 Channel
 -------

@@ -13,6 +13,24 @@ rck_ib src_ib ck_ib 50     $ source impedance
 rck_qb src_qb ck_qb 50     $ source impedance
 .ends clock_source
 
+* The same four clocks with no breakpoints, for long transistor runs: each pulse corner above cuts
+* the time step. A triangle wave, clamped to 0..1 by a soft clamp, gives the same linear 50 ps ramps
+* (within 0.4 ps at 10 % and 90 %) with corners rounded over about corner * edge.
+* Braces are wrapped in parentheses because ngspice pastes {a+b} into a B-source without them.
+.subckt smooth_clock_source ck_i ck_q ck_ib ck_qb delay=0 corner=0.05
+.param period=1n edge=50p
+.func ramp(phase) {0.5 + ({period/(4*edge)})*asin(sin(phase))/({pi/2})}
+.func clamp(x) {({corner})*(ln(1+exp(x/({corner}))) - ln(1+exp((x-1)/({corner}))))}
+bck_i src_i 0 v={vdd}*clamp(ramp(({2*pi/period})*(time-({delay+edge/2}))))               $ phase 0
+bck_q src_q 0 v={vdd}*clamp(ramp(({2*pi/period})*(time-({delay+edge/2+period/4}))))      $ phase 90
+bck_ib src_ib 0 v={vdd}*clamp(ramp(-({2*pi/period})*(time-({delay+edge/2}))))            $ phase 180
+bck_qb src_qb 0 v={vdd}*clamp(ramp(-({2*pi/period})*(time-({delay+edge/2+period/4}))))   $ phase 270
+rck_i src_i ck_i 50        $ source impedance
+rck_q src_q ck_q 50        $ source impedance
+rck_ib src_ib ck_ib 50     $ source impedance
+rck_qb src_qb ck_qb 50     $ source impedance
+.ends smooth_clock_source
+
 * 50 uA into ibias_in, with a leak resistor as the DC path for an open pin. An ideal clamp diode
 * here stopped the lane's transient with a time step too small, so the pin has none.
 .subckt bias_source ibias_in ibias=50u

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Bench parts against known answers: swing into a matched load, clock phases, bias leak path,
+# Bench parts against known answers: swing into a matched load, clock phases and edges, bias leak path,
 # package IR drop and the coupling capacitors' passband.
 set -u
 ngspice=$1
@@ -37,6 +37,15 @@ check ck_i_rise_s 124e-12 126e-12
 check ck_q_rise_s 374e-12 376e-12
 check ck_ib_rise_s 624e-12 626e-12
 check ck_qb_rise_s 874e-12 876e-12
+check smooth_i_rise_s 124.5e-12 125.5e-12
+check smooth_q_rise_s 374.5e-12 375.5e-12
+check smooth_ib_rise_s 624.5e-12 625.5e-12
+check smooth_qb_rise_s 874.5e-12 875.5e-12
+check smooth_i_fall_s 624.5e-12 625.5e-12
+check smooth_i_10pct_s 1104e-12 1106e-12
+check smooth_i_90pct_s 1144e-12 1146e-12
+check smooth_i_top_v 1.799 1.8
+check smooth_i_bottom_v 0 0.001
 check bias_load_v 0.499 0.501
 check bias_open_v 4950 5050
 check package_rail_v 1.7945 1.7955

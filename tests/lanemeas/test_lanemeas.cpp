@@ -258,6 +258,37 @@ void test_pwl()
     check(text.str().find("+ 1.07e-09 -0.2\n") != std::string::npos, "n side carries the opposite half");
 }
 
+void test_smooth_edges()
+{
+    std::vector<int> bits = {1, 1, 0, 1};
+    std::vector<Edge> edges = nrz_edges(bits, ui, 0.4, 100e-12);
+    check(edges.size() == 3, "smooth pattern has a first edge and one edge for each change");
+    check_near(edges[0].centre, 100e-12, 1e-18, "first edge at the first bit's start");
+    check_near(edges[0].step, 0.4, 1e-12, "first edge rises from rest to the one level");
+    check_near(edges[1].centre, 1.1e-9, 1e-18, "falling edge on its bit boundary");
+    check_near(edges[1].step, -0.8, 1e-12, "falling edge spans both levels");
+    check_near(edges[2].centre, 1.6e-9, 1e-18, "rising edge on its bit boundary");
+    check_near(edges[2].step, 0.8, 1e-12, "rising edge spans both levels");
+    check_throws([&] { nrz_edges({}, ui, 0.4, 100e-12); }, "no bits", "an empty pattern fails");
+
+    std::ostringstream text;
+    write_smooth_pair(text, "far", "a", "b", edges, 60e-12);
+    std::string written = text.str();
+    check(written.find("bfar_p a 0 v=0\n") != std::string::npos, "smooth source on the p side rests at 0 V");
+    check(written.find("bfar_n b 0 v=0\n") != std::string::npos, "smooth source on the n side rests at 0 V");
+    // time constant 60 ps / pi, so the rate is pi / 60 ps
+    check(written.find("+ -0.2*(1+tanh((time-1.1e-09)*52359877559.8))\n") != std::string::npos,
+          "p side falls by half the step, its tanh term carrying half of that");
+    check(written.find("+ +0.2*(1+tanh((time-1.1e-09)*52359877559.8))\n") != std::string::npos,
+          "n side rises by the same amount");
+    check(written.find("+ +0.1*(1+tanh((time-1e-10)*52359877559.8))\n") != std::string::npos,
+          "p side starts towards the one level");
+    check_throws([&] { write_smooth_pair(text, "far", "a", "b", nrz_edges(bits, ui, 0.4, 50e-12), 60e-12); },
+                 "5 time constants", "a first edge too near time zero fails");
+    check_throws([&] { write_smooth_pair(text, "far", "a", "b", edges, 0); }, "edge must be positive",
+                 "a zero edge fails");
+}
+
 void test_sent_bits()
 {
     SentBits sent;
@@ -486,6 +517,7 @@ int main(int argc, char** argv)
 
     test_prbs();
     test_pwl();
+    test_smooth_edges();
     test_sent_bits();
     test_record_reading();
     test_crossings();

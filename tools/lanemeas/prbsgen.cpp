@@ -31,12 +31,15 @@ void run(const Options& options)
     // Open-circuit swing behind 50 ohm a side, so a matched 100 ohm load sees 800 mVppd
     double swing = options.number("swing", 1.6);
     double start = options.number("start-ps", 100) * 1e-12;
+    std::string shape = options.has("edges") ? options.text("edges") : "linear";
 
     // The lane run is paid for bit by bit, so the settling preamble is capped
     if (preamble > 64)
         throw std::runtime_error("--preamble must be at most 64 bits");
     if (!(swing > 0))
         throw std::runtime_error("--swing must be positive");
+    if (shape != "linear" && shape != "smooth")
+        throw std::runtime_error("--edges must be linear or smooth");
 
     SentBits sent;
     sent.pattern = "prbs7";
@@ -48,14 +51,23 @@ void run(const Options& options)
     sent.bits = Prbs(7, data_seed).take(total);
     std::vector<int> aggressor = Prbs(15, aggressor_seed).take(total);
 
-    auto far_end = open_output(directory + "/far_end_pwl.spice");
-    far_end << "* far-end data, PRBS7, written by prbsgen\n";
-    write_pwl_pair(far_end, "far", "far_src_p", "far_src_n", nrz_pwl(sent.bits, ui, edge, swing / 2, start));
+    // Smooth edges carry no breakpoints, which would each cut the lane's time step
+    auto write_pair = [&](std::ostream& out, const std::string& name, const std::vector<int>& bits) {
+        std::string node_p = name + "_src_p";
+        std::string node_n = name + "_src_n";
+        if (shape == "smooth")
+            write_smooth_pair(out, name, node_p, node_n, nrz_edges(bits, ui, swing / 2, start), edge);
+        else
+            write_pwl_pair(out, name, node_p, node_n, nrz_pwl(bits, ui, edge, swing / 2, start));
+    };
 
-    auto aggressor_file = open_output(directory + "/aggressor_pwl.spice");
-    aggressor_file << "* aggressor data, PRBS15, written by prbsgen\n";
-    write_pwl_pair(aggressor_file, "agg", "agg_src_p", "agg_src_n",
-                   nrz_pwl(aggressor, ui, edge, swing / 2, start));
+    auto far_end = open_output(directory + "/far_end_source.spice");
+    far_end << "* far-end data, PRBS7, " << shape << " edges, written by prbsgen\n";
+    write_pair(far_end, "far", sent.bits);
+
+    auto aggressor_file = open_output(directory + "/aggressor_source.spice");
+    aggressor_file << "* aggressor data, PRBS15, " << shape << " edges, written by prbsgen\n";
+    write_pair(aggressor_file, "agg", aggressor);
 
     auto sent_file = open_output(directory + "/sent_bits.txt");
     sent_file << "# far-end bits, written by prbsgen\n";
@@ -70,7 +82,7 @@ void run(const Options& options)
 int main(int argc, char** argv)
 {
     try {
-        run(Options(argc, argv, {"out", "preamble", "tail", "ui-ps", "edge-ps", "swing", "start-ps"}));
+        run(Options(argc, argv, {"out", "preamble", "tail", "ui-ps", "edge-ps", "swing", "start-ps", "edges"}));
     } catch (const std::exception& error) {
         std::cerr << "prbsgen: " << error.what() << "\n";
         return 2;

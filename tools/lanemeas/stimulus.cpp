@@ -52,6 +52,48 @@ void write_pwl_pair(std::ostream& out, const std::string& name, const std::strin
     }
 }
 
+std::vector<Edge> nrz_edges(const std::vector<int>& bits, double ui, double amplitude, double start)
+{
+    if (bits.empty())
+        throw std::invalid_argument("no bits to write");
+    if (!(ui > 0) || !(amplitude > 0))
+        throw std::invalid_argument("unit interval and amplitude must be positive");
+    if (!(start > 0))
+        throw std::invalid_argument("the first bit must start after time zero");
+
+    auto level = [amplitude](int bit) { return bit ? amplitude : -amplitude; };
+
+    std::vector<Edge> edges;
+    edges.push_back({start, level(bits.front())});
+    for (std::size_t k = 1; k < bits.size(); ++k)
+        if (bits[k] != bits[k - 1])
+            edges.push_back({start + k * ui, level(bits[k]) - level(bits[k - 1])});
+    return edges;
+}
+
+void write_smooth_pair(std::ostream& out, const std::string& name, const std::string& node_p,
+                       const std::string& node_n, const std::vector<Edge>& edges, double edge)
+{
+    if (!(edge > 0))
+        throw std::invalid_argument("edge must be positive");
+    if (edges.empty())
+        throw std::invalid_argument("no edges to write");
+
+    // The tanh tail before the first edge puts the operating point off 0 V, by 1e-4 of the first
+    // step when that edge is 5 time constants after time zero.
+    double rate = M_PI / edge;
+    if (edges.front().centre * rate < 5)
+        throw std::invalid_argument("the first edge must be centred at least 5 time constants after time zero");
+
+    for (int side = 0; side < 2; ++side) {
+        double sign = side == 0 ? 0.5 : -0.5;
+        out << "b" << name << (side == 0 ? "_p " : "_n ") << (side == 0 ? node_p : node_n) << " 0 v=0\n";
+        for (const auto& change : edges)
+            out << "+ " << std::showpos << std::setprecision(6) << sign * change.step / 2 << std::noshowpos
+                << "*(1+tanh((time-" << std::setprecision(12) << change.centre << ")*" << rate << "))\n";
+    }
+}
+
 void write_sent_bits(std::ostream& out, const SentBits& sent)
 {
     out << "pattern = " << sent.pattern << "\n";

@@ -18,6 +18,13 @@ rl_q ck_q 0 1meg
 rl_ib ck_ib 0 1meg
 rl_qb ck_qb 0 1meg
 
+* the same clocks without breakpoints
+xsmooth sm_i sm_q sm_ib sm_qb smooth_clock_source delay=100p
+rs_i sm_i 0 1meg
+rs_q sm_q 0 1meg
+rs_ib sm_ib 0 1meg
+rs_qb sm_qb 0 1meg
+
 * bias into 10 kohm, and a second one left open
 xbias ibias_load bias_source
 rbias ibias_load 0 10k
@@ -56,6 +63,24 @@ echo "parts.ck_i_rise_s = $&ck_i_rise"
 echo "parts.ck_q_rise_s = $&ck_q_rise"
 echo "parts.ck_ib_rise_s = $&ck_ib_rise"
 echo "parts.ck_qb_rise_s = $&ck_qb_rise"
+meas tran sm_i_rise when v(sm_i)=0.9 rise=1
+meas tran sm_q_rise when v(sm_q)=0.9 rise=1
+meas tran sm_ib_rise when v(sm_ib)=0.9 rise=1
+meas tran sm_qb_rise when v(sm_qb)=0.9 rise=1
+meas tran sm_i_fall when v(sm_i)=0.9 fall=1
+meas tran sm_i_low when v(sm_i)=0.18 rise=2
+meas tran sm_i_high when v(sm_i)=1.62 rise=2
+meas tran sm_i_top find v(sm_i) at=1.4n
+meas tran sm_i_bottom find v(sm_i) at=1.9n
+echo "parts.smooth_i_rise_s = $&sm_i_rise"
+echo "parts.smooth_q_rise_s = $&sm_q_rise"
+echo "parts.smooth_ib_rise_s = $&sm_ib_rise"
+echo "parts.smooth_qb_rise_s = $&sm_qb_rise"
+echo "parts.smooth_i_fall_s = $&sm_i_fall"
+echo "parts.smooth_i_10pct_s = $&sm_i_low"
+echo "parts.smooth_i_90pct_s = $&sm_i_high"
+echo "parts.smooth_i_top_v = $&sm_i_top"
+echo "parts.smooth_i_bottom_v = $&sm_i_bottom"
 ac lin 1 1e9 1e9
 let gain_1g = db(v(ac_out_p) / 0.5)
 echo "parts.couple_1ghz_db = $&gain_1g"

@@ -67,7 +67,7 @@ make lane
 ```
 
 `make test` builds the C++ tools and runs every test with ctest. `make lane` runs the
-transistor lane at tt_27C_1v80 (about 20 to 45 CPU minutes, depending on the machine's load). `.ci/run` installs, builds, tests and runs
+transistor lane at tt_27C_1v80 (about 11 CPU minutes on a loaded machine, printed as `cpu_s`). `.ci/run` installs, builds, tests and runs
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 
 Other targets:
