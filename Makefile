@@ -21,6 +21,8 @@ channels: build
 
 arrays: build
 	$(BIN)/eqdesign/eqdesign --stage eq/ctle_stage.txt \
+	  --check-stage eq/ctle_stage_tt.txt --check-stage eq/ctle_stage_ff.txt \
+	  --delay-step-ps 12 --min-gain-db 17 \
 	  $(foreach loss,04 09 14 16,--channel benches/channel/chan_$(loss)db_s21.txt) \
 	  --output-dir spice --summary eq/design_summary.txt
 
@@ -39,6 +41,8 @@ review:
 	for corner in tt_27C_1v80 ss_105C_1v71 ff_n40C_1v89; do $(SIM) mute_residual --corner $$corner; done
 	$(SIM) ctle_ac --corner ss_105C_1v71 --at temp=-40
 	$(SIM) ctle_ac --corner ss_105C_1v71 --at temp=105
+	signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40
+	signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=105
 	$(SIM) pi_supply --corner ss_105C_1v71
 	for corner in ss_105C_1v71 ff_n40C_1v89; do $(SIM) pi_step --corner $$corner; done
 	for corner in ss_105C_1v71 ff_n40C_1v89; do $(SIM) demux --corner $$corner; done

@@ -27,13 +27,20 @@ cwire_vga_n out_n 0 15f      $ est. wire
 iprobe1 mid_p mid_n dc 0 ac 0
 iprobe2 out_p out_n dc 0 ac 0
 
-* array units alone, as the arrays use them
+* array units alone, as the arrays use them, each at two sizes so the tool
+* can size its own units
 vunit unit_top 0 0.1
-xunit_res unit_top 0 0 sky130_fd_pr__res_high_po w=2 l=1
+xunit_res unit_top 0 0 sky130_fd_pr__res_high_po w=2.85 l=1.98
+vlong long_top 0 0.1
+xlong_res long_top 0 0 sky130_fd_pr__res_high_po w=2.85 l=2.98
 vunit_ac unit_ac 0 dc 0 ac 0
-xunit_sub unit_ac unit_ac 0 sky130_fd_pr__res_high_po w=2 l=1
+xunit_sub unit_ac unit_ac 0 sky130_fd_pr__res_high_po w=2.85 l=1.98
+vlong_ac long_ac 0 dc 0 ac 0
+xlong_sub long_ac long_ac 0 sky130_fd_pr__res_high_po w=2.85 l=2.98
 vmim mim 0 dc 0 ac 0
 xunit_cap mim 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+vsmall small 0 dc 0 ac 0
+xsmall_cap small 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Leg switch at the source-node level, set from the stage's own op below
 vleg_source leg_source 0 0.3
@@ -75,6 +82,7 @@ let gmb2 = @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[gmbs]
 let gds2 = @m.xctle2.xinput_p.msky130_fd_pr__nfet_01v8[gds]
 let tail2 = @m.xctle2.xtail_p.msky130_fd_pr__nfet_01v8[gds]
 let unit_res = 0.1 / -i(vunit)
+let unit_res_per_um = 0.1 / -i(vlong) - unit_res
 let leg_ron_um = 0.01 / -i(vleg_drain) * 4
 let cap_ron_um = 0.01 / -i(vcap_drain) * 8
 let cm1 = (v(mid_p) + v(mid_n)) / 2
@@ -95,6 +103,7 @@ echo "gds2_s = $&gds2"
 echo "tail1_s = $&tail1"
 echo "tail2_s = $&tail2"
 echo "unit_res_ohm = $&unit_res"
+echo "unit_res_ohm_per_um = $&unit_res_per_um"
 echo "leg_ron_ohm_um = $&leg_ron_um"
 echo "cap_ron_ohm_um = $&cap_ron_um"
 echo "source_level_v = $&source_level"
@@ -105,17 +114,30 @@ echo "out2_cm_v = $&cm2"
 * source pushes its current into the second node, so the pair reads -2 Z.
 alter iprobe1 ac = 1
 alter vunit_ac ac = 1
+alter vlong_ac ac = 1
 alter vmim ac = 1
+alter vsmall ac = 1
 alter voff_drain ac = 1
 ac lin 1 1e9 1e9
 let side_admittance = 2 / (v(mid_n) - v(mid_p))
 let load1_c = imag(side_admittance) / (2 * pi * 1e9)
 let unit_sub = -imag(i(vunit_ac)) / (2 * pi * 1e9)
+let unit_sub_per_um = -imag(i(vlong_ac)) / (2 * pi * 1e9) - unit_sub
 let unit_cap = -imag(i(vmim)) / (2 * pi * 1e9)
+let small_cap = -imag(i(vsmall)) / (2 * pi * 1e9)
 let off_per_um = -imag(i(voff_drain)) / (2 * pi * 1e9) / 8
+
+* A MIM unit reads C = ca (a + grow)^2 for a square of side a, so the
+* square roots of the two sizes give the area term and the edge growth.
+let root_step = (sqrt(unit_cap) - sqrt(small_cap)) / 6
+let mim_per_um2 = root_step * root_step
+let mim_grow = sqrt(small_cap) / root_step - 4
 echo "load1_f = $&load1_c"
 echo "unit_res_sub_f = $&unit_sub"
+echo "unit_res_sub_f_per_um = $&unit_sub_per_um"
 echo "unit_cap_f = $&unit_cap"
+echo "mim_f_per_um2 = $&mim_per_um2"
+echo "mim_grow_um = $&mim_grow"
 echo "switch_off_f_per_um = $&off_per_um"
 
 alter iprobe1 ac = 0

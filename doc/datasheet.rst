@@ -125,10 +125,15 @@ Blocks
      - ``signoff sim signoff/rx.toml term --corner C``
    * - ctle1 + ctle2
      - ≥ 7.5 dB each at ss, −40 and 105 °C; output pole ≥ 3 GHz; 4 mA each
-     - cascade 16.54 / 15.91 dB (stage 1 9.48 / 8.72 dB, stage 2 7.06 / 7.19 dB, below the
-       per-stage budget); stage 1 pole 3.5 GHz at ss; 3.2 to 5.0 mA
-     - ``signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=T``,
-       ``ctle_ac_stage --schematic``
+     - cascade 16.47 / 16.06 dB at −40 / 105 °C (stage 1 7.97 / 8.29 dB, stage 2 8.50 /
+       7.76 dB); delay step 9.47 ps worst (ff); stage 1 pole 2.92 GHz at ss at the top code
+       (missed); 3.2 to 5.0 mA
+     - ``signoff sim signoff/rx.toml ctle_ac --corner C --at temp=T``,
+       ``ctle_ac_stage --corner ss_105C_1v71 --schematic``
+   * - ctle1 alone
+     - ≥ 7 dB at ss, −40 and 105 °C, loaded by ctle2 and the lane's wiring
+     - 7.89 / 8.20 dB at −40 / 105 °C
+     - ``signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=T``
    * - vga
      - 0 to 3 dB in 0.5 dB steps, flat within 1 dB to 1.5 GHz, ≤ 450 mVppd, 4 mA
      - steps 0.41 to 0.59 dB, flatness ≤ 0.34 dB, 413 to 430 mVppd, 1.7 to 2.6 mA; code-0
@@ -171,16 +176,52 @@ Blocks
 Equaliser design
 ----------------
 
+Each stage degenerates its pair with a resistor array and a capacitor array on the shared 4-bit
+code, and both arrays are binary-weighted: bit k switches exactly 2^k identical units beside a
+fixed base. The resistor arrays are conductance-binary, with 2^k legs for bit k, each leg two
+res_high_po units at 2.85 um with its own nfet switch between them, so every code step opens one
+leg and Rs rises with the code. The capacitor units are squares of cap_mim_m3_1 with a switch to
+vss scaled to the unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Switched unit
+     - Fixed base
+     - Rs or Cs per code
+   * - ctle1_rdeg
+     - 1 + 1 units of 3.08 um and a 4 um switch, 1524 Ω a leg
+     - 3 legs of 1 + 1 units of 5.90 um
+     - 87.7 Ω (code 0) to 640 Ω (code 15)
+   * - ctle1_cdeg
+     - 12 × 12 um, 334 fF a side, on while its bit is clear
+     - 1 unit of 20.76 × 20.76 um, 984 fF a side
+     - 3.00 pF (code 0) to 0.49 pF (code 15)
+   * - ctle2_rdeg
+     - 1 + 1 units of 2.85 um and a 4 um switch, 1461 Ω a leg
+     - 5 legs of 1 + 1 units of 3.30 um
+     - 69.6 Ω (code 0) to 244 Ω (code 15)
+   * - ctle2_cdeg
+     - 13.14 × 13.14 um, 400 fF a side, on while its bit is set
+     - none
+     - 0 (code 0) to 3.00 pF (code 15)
+
 ``eqdesign`` designs the sixteen steps of the two stages together, following "Design Techniques
 for Switched-Capacitor Adaptive Line Equalizer" (Sections III, IV and VI). Step k is fitted to a
 channel whose loss at 1 GHz is 4 + 12k/15 dB. For each step it minimises the summed absolute ISI
 cursors from −2 to +5 UI, normalised to the main cursor, by iterated linear programming in GLPK,
-with the elements monotonic in code and the gain and group-delay jumps between steps bounded. It
-then rounds to integer resistor and capacitor units, searches ±3 units on each, and scores the
-candidates by their pole-zero deviation weighted by 1/|1−x| after matched z-mapping at the baud
-rate. Its model, at the slow corner's stage values, gives 16.50 dB of boost at the top step, a
-largest delay step of 8.9 ps and a worst capacitor error of 3.9 % (``make arrays``, model). On
-transistors the cascade gives 16.54 dB and 10.0 ps at ss and −40 °C.
+with the gain and group-delay jumps between steps bounded, the gain at 1 GHz above 17 dB and each
+stage's top-code boost above 8 dB at the slow corner. Its stage model counts the input pair's
+body and output conductance and the tails' output conductance. The delay steps are held at the
+typical and fast corners' stage values as well, because the uniform conductance steps move the
+zeros furthest there. It then rounds counts to whole units and sizes to a 0.01 um grid, searches
+±3 steps on each, and scores the candidates by their pole-zero deviation weighted by 1/|1−x|
+after matched z-mapping at the baud rate. Its model gives 16.50 dB of boost at the top step
+(8.25 dB a stage), largest delay steps of 6.4, 6.2 and 10.1 ps at ss, tt and ff, and a worst
+resistor error of 0.18 % against the fit (``make arrays``, model). On transistors the cascade
+gives 16.47 dB at ss and −40 °C and 16.06 dB at 105 °C, and its largest delay step is 9.47 ps at
+ff.
 
 Channel
 -------

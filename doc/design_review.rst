@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work began, by reading and arithmetic, and fixed where a
-finding held. A second reading of the plan added three cases (10 to 12). The table keeps every
-finding with its failing case, its severity, the fix and the run or test that covers it. Status
-says what exists in this tree now: *covered* means the covering run is built and is run as named,
-*to build* means the part it needs does not exist yet and the case stands in ``signoff/pending``.
+finding held (cases 1 to 9). A reading of the first lane, its block netlists, its eye at tt, the
+equaliser summary and its first sign-off run, added cases 10 to 15, and a second reading of the
+plan added cases 16 to 18. The table keeps every finding with its failing case, its severity, the
+fix and the run or test that covers it. Status says what exists in this tree now: *covered* means
+the covering run is built and is run as named, *to build* means the part it needs does not exist
+yet and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +93,81 @@ says what exists in this tree now: *covered* means the covering run is built and
      - Logic-bench case reading a small map; the flow prints its cell count.
      - to build
    * - 10
+     - The arrays were not binary-weighted. Stage 1's bits switched 5, 5, 12 and 26 legs and
+       stage 2's 7, 19, 33 and 59, so stage 1 gave the same Rs at codes 1 and 2, 9 and 10, and
+       13 and 14, and stage 1's capacitor array was a fixed base with no switched unit, against
+       binary-weighted arrays on the one code.
+     - serious
+     - Bit k switches exactly 2^k units of its array beside an optional fixed base, in all four
+       arrays. The resistor arrays are conductance-binary, with 2^k identical legs for bit k and a
+       switch in every leg. The equaliser tool fits within that structure and holds the delay
+       step at the typical and fast corners as well as at the slow one.
+     - ``ctest -R eqdesign``: the model, the written netlists and the four arrays in the tree are
+       read back and fail on a non-binary or empty bit (the first lane's arrays among the cases).
+       ``ctle_ac`` for ctle_boost and ctle_delay_step at every corner on the new arrays.
+     - covered: every bit binary; cascade 16.47 dB at ss and −40 °C, 16.06 dB at 105 °C; delay
+       step 9.47 ps worst (ff), 6.73 ps at tt, 6.96 ps at ss
+   * - 11
+     - ctle1, ctle2 and the arrays used res_high_po 1, 2 and 6 um wide, and Magic's generators
+       draw it only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, so the first stage could not be drawn
+       from the kit's generators as its netlist stood.
+     - serious
+     - Every CTLE resistor at a generator width, sized with its heads counted: loads 5.73 um by
+       3.29 um (259 Ω at tt, as before), bias divider and replica units 0.69 um, array units
+       2.85 um at lengths that the equaliser tool sets from the unit's measured resistance per um.
+     - ``ctest -R netcheck``: every res_high_po of ctle1, ctle2 and the four arrays at a generator
+       width, failing on any other width, a missing or garbled netlist. LVS of the drawn stage.
+     - width test covered; LVS to build
+   * - 12
+     - The front end limits, so the eye at tt is flat at about ±125 mV for 300 ps. On a flat top
+       sign-sign Mueller-Muller votes are random with noise, so at +200 ppm the phase drifts to
+       the end of the flat top, about 100 ps from a crossing, and lock is still declared. The
+       one-sided budget is 132 ps, so 0.3 UIpp is not tolerated.
+     - blocker
+     - The model carries each stage's large-signal transfer and the slicer's noise. The logic
+       bench reports the lock point in codes from each edge, and fewer than 17 codes, or a jitter
+       tolerance miss, makes the front end linear at the chosen codes.
+     - Logic-bench cases at ±200 ppm on 4, 9 and 14 dB printing the distance to each edge;
+       jitter_tolerance at 4, 9 and 14 dB with the worst reported.
+     - to build
+   * - 13
+     - The step search scored each code by its inner eye at ±16 monitor codes. On a clipped eye
+       both probes sit on the flat top, every clipping code reads about 125 mV, and the tie goes
+       to code 7 or 8, which leaves summed ISI of 0.35 on 14 dB against 0.15 at code 11.
+     - serious
+     - Each code is scored by its horizontal opening: threshold B at half the inner eye, the
+       monitor offset walked outward on each side until it disagrees with data slicer 0, and the
+       narrower side scored.
+     - Logic-bench step search on 4, 9 and 14 dB: the chosen code within one step of the code
+       with the widest model eye.
+     - to build
+   * - 14
+     - Switching stage 1's capacitor array with the 234 fF unit would take 15 units out at the
+       top code and drop stage 1's top boost to about 6.1 dB at ss, and the cascade to about
+       13.6 dB at 105 °C. Nothing judged stage 1 alone before its layout.
+     - serious
+     - The equaliser tool holds each stage's top-code boost at 8 dB in its slow-corner model,
+       above the 7.7 dB that stage 1 needs. The fit raised stage 1's base Rs to 640 Ω and chose a
+       334 fF unit that falls with the code, which keeps 8.25 dB there. The first stage has its
+       own configuration of kind analog with the locked 7 dB row at ss at both temperature ends,
+       run on the schematic until the stage is drawn.
+     - ``signoff/ctle1.toml`` with bench ``ctle1_ac``: the stage fed through the termination and
+       pad wiring and loaded by the second stage and the lane's wiring, on the schematic, then on
+       the extracted stage.
+     - schematic covered: 7.89 dB at −40 °C and 8.20 dB at 105 °C; extracted to build
+   * - 15
+     - The CPU budget did not close. Lane, model, slicer, logic and flow add up to about 155 CPU
+       minutes before faults and about 200 with them, and to 247 if the lane lands at 30 CPU
+       minutes a corner, which is 124 minutes on two cores against CI's 120. The first lane costs
+       14 CPU seconds a bit, and 15 CPU minutes a corner needs 6.3.
+     - serious
+     - The lane's cost is measured against its settings first. Lane transistor part 15 CPU
+       minutes a corner, model bench 8, the model-row fault on jitter_tolerance, and the whole
+       ``.ci/run`` under 180 CPU minutes, printed at its end.
+     - ``.ci/run``'s own CPU printout; a before-and-after lane run at one corner with the same
+       codes.
+     - to build
+   * - 16
      - One-hot quadrant selects. At a quadrant boundary the phase that keeps all the weight changes
        its select line, and if the old line falls before the new one rises that phase is briefly
        deselected, so ck_d loses or splits an edge and the divider slips.
@@ -101,7 +178,7 @@ says what exists in this tree now: *covered* means the covering run is built and
      - ``benches/pi_step.sp`` crosses all four boundaries in both directions with the two enables
        about 194 ps apart.
      - covered: no edge lost or split at ss, tt and ff
-   * - 11
+   * - 17
      - On short channels with a low-boost code, Mueller-Muller locks near the late edge of the eye
        (about 100 ps from the crossing on the 4 dB channel), and a search that scores the eye at the
        lock phase alone can prefer such a code.
@@ -111,7 +188,7 @@ says what exists in this tree now: *covered* means the covering run is built and
        reported.
      - Model jitter tolerance at three lengths; logic-bench step-search case on the 4 dB channel.
      - to build
-   * - 12
+   * - 18
      - The demux-to-logic transfer had no agreed launch edge, so a hand-written input delay could
        show hold margin that does not exist.
      - serious

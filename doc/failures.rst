@@ -119,6 +119,59 @@ Missing poly capacitance
    (``signoff sim ... ctle_ac --corner ss_105C_1v71``). Fix: an open leg adds its half-chain and
    switch junction to each source node. Transistors then gave 16.1 dB and 7.6 ps.
 
+Binary arrays and the first stage alone
+---------------------------------------
+
+Delay steps at the fast corner
+   Cause: the first binary arrays, fitted at the slow corner alone, gave 8.7 ps of delay step at
+   ss but 14.5 ps at tt and 19.5 ps at ff (``signoff sim signoff/rx.toml ctle_ac --corner C``).
+   Conductance-binary legs move the zero by the same amount at every code step, so the step is
+   largest at the top codes, and at ff the zeros sit higher and the pole no longer offsets them.
+   The model at the ff stage values gave 20.3 ps. Fix: ``eqdesign --check-stage`` holds the
+   delay step at the tt and ff stage files too, at 12 ps. Transistors then gave 9.47 ps worst.
+
+Stage 2 boost below the model at a large Rs
+   Cause: arrays with an 839 Ω top-code Rs and a small Cs in stage 2 read 8.29 dB in the model
+   but 7.03 and 6.44 dB on transistors at ss. The stage model left out the input pair's body
+   and output conductance and the tails' output conductance, which shunts 13 % of an 839 Ω
+   degeneration. Fix: the model carries all three from ``ctle_ac_stage``, and the same arrays
+   then read 7.35 dB.
+
+Gain at 1 GHz lost at the top codes
+   Cause: with the check corners, a fit on ISI alone chose 640 and 560 Ω top-code Rs with small
+   Cs, and the top code's gain at 1 GHz fell to 12.7 dB against 20.8 dB for the first lane's
+   arrays (model). Fix: ``--min-gain-db 17`` holds the gain at 1 GHz of every code, and the
+   arrays now give 17.8 dB or more.
+
+Rounding moved the base by a third
+   Cause: the ±3 search changed the count of base legs with their length fixed, which moves the
+   top-code Rs by a third or a half. When plain rounding sat just outside a limit, such a
+   candidate won and the Rs error against the fit reached 150 %. Fix: a new base count takes
+   the unit length (or capacitor side) that keeps the base's value.
+
+Base leg count ran away
+   Cause: the loop that fits the base legs' unit length into its range stepped the count the
+   wrong way and stopped at 2^31 legs, which made stage 1's base 3 Ω. Fix: fewer legs when the
+   unit would be too long, more when too short.
+
+Free fit far from any binary array
+   Cause: the joint free fit put stage 1's top-code Rs at its 5 kΩ bound and stage 2's code-0 Rs
+   at 6 Ω, and the projection onto binary arrays started the array fit far from a good one.
+   Fix: the array fit also starts from the generic seed and keeps the lower merit.
+
+First stage's load grew with the new arrays
+   Cause: stage 2's capacitor array now grows with the code, so at the top code its sources are
+   grounded at 1 GHz and its input pair's Cgs is no longer bootstrapped. Stage 1's load rose
+   from 145 to 179 fF and its output pole to 2.92 GHz at ss, under the 3 GHz budget
+   (``signoff sim signoff/rx.toml ctle_ac_stage --corner ss_105C_1v71 --schematic``). Fix: the
+   stage files were measured again with the new arrays and the arrays refitted; the pole stays
+   a budget miss in ``signoff/pending``.
+
+No figure from the first stage's bench
+   Cause: ``ctle1_ac`` kept its gains in vectors made with ``let x = 0`` and set ``x[0]`` from
+   later plots, and ngspice refused to index a scalar, so the row read "not measured". Fix: the
+   figures are kept as variables between analyses.
+
 CTLE
 ----
 

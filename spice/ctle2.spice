@@ -3,8 +3,8 @@
 .subckt ctle2 in_p in_n out_p out_n code0 code1 code2 code3 ibias vdd vss
 
 * loads
-xload_p vdd out_p vss sky130_fd_pr__res_high_po w=6 l=3.5      $ 259 ohm, 1.9 mA drops 0.27*vdd
-xload_n vdd out_n vss sky130_fd_pr__res_high_po w=6 l=3.5      $ 259 ohm, 1.9 mA drops 0.27*vdd
+xload_p vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=3.29      $ 259 ohm with its heads, 1.9 mA drops 0.27*vdd
+xload_n vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=3.29      $ 259 ohm with its heads, 1.9 mA drops 0.27*vdd
 cwire_out_p out_p vss 10f      $ est. wire
 cwire_out_n out_n vss 10f      $ est. wire
 
@@ -43,35 +43,35 @@ xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xptail amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 25 uA, copy of the diode
 
 * reference at 3/22 of vdd
-xdivider1 vdd divider1 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ unit of a 78 kohm divider, 23 uA
-xdivider2 divider1 divider2 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider3 divider2 divider3 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider4 divider3 divider4 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider5 divider4 divider5 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider6 divider5 divider6 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider7 divider6 divider7 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider8 divider7 divider8 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider9 divider8 divider9 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider10 divider9 divider10 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider11 divider10 divider11 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider12 divider11 divider12 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider13 divider12 divider13 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider14 divider13 divider14 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider15 divider14 divider15 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider16 divider15 divider16 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider17 divider16 divider17 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider18 divider17 divider18 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider19 divider18 reference vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider20 reference divider20 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider21 divider20 divider21 vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
-xdivider22 divider21 vss vss sky130_fd_pr__res_high_po w=1 l=9.75      $ divider unit
+xdivider1 vdd divider1 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ unit of a 78 kohm divider, 23 uA
+xdivider2 divider1 divider2 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider3 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider5 divider4 divider5 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider7 divider6 divider7 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider8 divider7 divider8 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider9 divider8 divider9 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider10 divider9 divider10 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider11 divider10 divider11 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider12 divider11 divider12 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider13 divider12 divider13 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider14 divider13 divider14 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider15 divider14 divider15 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider16 divider15 divider16 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider17 divider16 divider17 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider18 divider17 divider18 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider19 divider18 reference vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider20 reference divider20 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider21 divider20 divider21 vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
+xdivider22 divider21 vss vss sky130_fd_pr__res_high_po w=0.69 l=6.41      $ divider unit
 
 * load replica
 xreplica replica_drain tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ one fortieth of a tail, 48 uA
 xrdiode replica_drain replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16      $ 48 uA at Vov 0.2 V
 xrmirror replica_top replica_drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16      $ copy of the diode
-xrload_top replica_top replica vss sky130_fd_pr__res_high_po w=1 l=13.8      $ half of 40 loads less 6 %, the tails run short of the replica at their low Vds
-xrload_bottom replica vss vss sky130_fd_pr__res_high_po w=1 l=13.8      $ the other half
+xrload_top replica_top replica vss sky130_fd_pr__res_high_po w=0.69 l=9.21      $ half of 40 loads less 6 %, the tails run short of the replica at their low Vds
+xrload_bottom replica vss vss sky130_fd_pr__res_high_po w=0.69 l=9.21      $ the other half
 
 * Error amplifier. Both inputs are taken at half the replica drop, so the
 * PMOS pair keeps its tail out of triode at ss and -40 C. The replica goes

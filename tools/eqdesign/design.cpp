@@ -18,6 +18,7 @@ FitSettings tightened(const DesignSettings& settings)
     fit.gainStepLimitDb = std::max(0.0, fit.gainStepLimitDb - settings.marginGainDb);
     if (fit.topStageBoostDb > 0)
         fit.topStageBoostDb += settings.marginBoostDb;
+    fit.minGainDb += settings.marginGainDb;
     return fit;
 }
 
@@ -39,29 +40,31 @@ std::vector<double> freeSeed(const StageFile& file, const std::vector<double>& l
 
 namespace {
 
-// Least relative error fit of one binary array to per-code targets:
-// minimise sum |value(code) / target(code) - 1| with super-increasing bits.
-std::array<double, codeBits + 1> projectGroup(const std::vector<double>& target, double baseUnit,
-                                              double bitUnit, bool onWhenSet, double baseFloor, double maxTotal)
+constexpr int longestChain = 8;
+
+// Least relative error of a linear model to per-code targets: minimise
+// sum |row(code) . x / target(code) - 1| within the bounds and the
+// extra rows (sum <= bound).
+std::vector<double> leastRelativeError(const std::vector<std::vector<double>>& model,
+                                       const std::vector<double>& target,
+                                       const std::vector<std::pair<double, double>>& bounds,
+                                       const std::vector<LinearRow>& rows)
 {
+    const int n = static_cast<int>(bounds.size());
     glp_prob* lp = glp_create_prob();
     glp_set_obj_dir(lp, GLP_MIN);
-    glp_add_cols(lp, codeBits + 1);
-    glp_set_col_bnds(lp, 1, GLP_LO, baseFloor, 0);
-    for (int b = 0; b < codeBits; ++b)
-        glp_set_col_bnds(lp, b + 2, GLP_LO, 0.0, 0);
+    glp_add_cols(lp, n);
+    for (int i = 0; i < n; ++i)
+        glp_set_col_bnds(lp, i + 1, GLP_DB, bounds[i].first, bounds[i].second);
 
     std::vector<int> ia{0}, ja{0};
     std::vector<double> ar{0.0};
-    for (int code = 0; code < codeCount; ++code) {
+    for (std::size_t code = 0; code < model.size(); ++code) {
         const int row = glp_add_rows(lp, 1);
         glp_set_row_bnds(lp, row, GLP_FX, 1.0, 1.0);
-        ia.push_back(row), ja.push_back(1), ar.push_back(baseUnit / target[code]);
-        for (int b = 0; b < codeBits; ++b) {
-            const bool set = (code >> b) & 1;
-            if (set == onWhenSet)
-                ia.push_back(row), ja.push_back(b + 2), ar.push_back(bitUnit / target[code]);
-        }
+        for (int i = 0; i < n; ++i)
+            if (model[code][i] != 0)
+                ia.push_back(row), ja.push_back(i + 1), ar.push_back(model[code][i] / target[code]);
         const int plus = glp_add_cols(lp, 2);
         glp_set_col_bnds(lp, plus, GLP_LO, 0, 0);
         glp_set_col_bnds(lp, plus + 1, GLP_LO, 0, 0);
@@ -70,17 +73,12 @@ std::array<double, codeBits + 1> projectGroup(const std::vector<double>& target,
         ia.push_back(row), ja.push_back(plus), ar.push_back(-1.0);
         ia.push_back(row), ja.push_back(plus + 1), ar.push_back(1.0);
     }
-    for (int j = 1; j < codeBits; ++j) {
+    for (const auto& limit : rows) {
         const int row = glp_add_rows(lp, 1);
-        glp_set_row_bnds(lp, row, GLP_UP, 0, 0);
-        for (int i = 0; i < j; ++i)
-            ia.push_back(row), ja.push_back(i + 2), ar.push_back(1.0);
-        ia.push_back(row), ja.push_back(j + 2), ar.push_back(-1.0);
+        glp_set_row_bnds(lp, row, GLP_UP, 0, limit.bound);
+        for (const auto& [index, coefficient] : limit.terms)
+            ia.push_back(row), ja.push_back(index + 1), ar.push_back(coefficient);
     }
-    const int sizeRow = glp_add_rows(lp, 1);
-    glp_set_row_bnds(lp, sizeRow, GLP_UP, 0, maxTotal);
-    for (int i = 0; i <= codeBits; ++i)
-        ia.push_back(sizeRow), ja.push_back(i + 1), ar.push_back(1.0);
     glp_load_matrix(lp, static_cast<int>(ia.size()) - 1, ia.data(), ja.data(), ar.data());
     glp_smcp control;
     glp_init_smcp(&control);
@@ -90,49 +88,87 @@ std::array<double, codeBits + 1> projectGroup(const std::vector<double>& target,
         glp_delete_prob(lp);
         throw std::runtime_error("array projection LP found no optimum");
     }
-    std::array<double, codeBits + 1> units{};
-    for (int i = 0; i <= codeBits; ++i)
-        units[i] = glp_get_col_prim(lp, i + 1);
+    std::vector<double> x(n);
+    for (int i = 0; i < n; ++i)
+        x[i] = glp_get_col_prim(lp, i + 1);
     glp_delete_prob(lp);
-    return units;
+    return x;
 }
 
 }
 
 SizeLimits sizeLimits(const StageFile& file, const DesignSettings& settings)
 {
+    (void)file;
     SizeLimits limits;
     limits.maxLegs = settings.maxLegs;
-    limits.maxSideCapUnits = std::floor(settings.maxSideCap / file.array.unitCap);
+    limits.maxSideCap = settings.maxSideCap;
     return limits;
 }
 
-StagePair projectToArrays(const StageFile& file, const std::vector<double>& freeValues,
-                          const StagePairShape& shape, const SizeLimits& limits)
+// Binary arrays closest to the free per-code elements. The conductance is
+// G(k) = Gtop + (15 - k) Gleg and each side's capacitance S(k) = Sbase +
+// m(k) Cunit, with m(k) = k or 15 - k, so both are linear in the unknowns.
+StagePair projectToArrays(const StageFile& file, const std::vector<double>& freeValues, StagePairShape& shape,
+                          const SizeLimits& limits, int halfLegUnits)
 {
+    const ArrayParams& array = file.array;
+    const UnitRange& range = limits.range;
+    const int top = codeCount - 1;
     StagePair designs;
     for (int s = 0; s < stageCount; ++s) {
-        std::vector<double> conductance, sideCap;
+        std::vector<double> conductanceMs, sidePf;
         for (int code = 0; code < codeCount; ++code) {
-            conductance.push_back(freeValues[FreeElements::conductanceIndex(code, s)] * 1e-3);
-            sideCap.push_back(std::max(2.0 * freeValues[FreeElements::capIndex(code, s)] * 1e-12,
-                                       0.5 * file.array.unitCap));
+            conductanceMs.push_back(freeValues[FreeElements::conductanceIndex(code, s)]);
+            sidePf.push_back(std::max(2.0 * freeValues[FreeElements::capIndex(code, s)], 0.5 * array.unitCap * 1e12));
         }
+
+        // resistor array
+        const int shortest = halfLegUnits > 0 ? halfLegUnits : 1;
+        const int longest = halfLegUnits > 0 ? halfLegUnits : longestChain;
+        std::vector<std::vector<double>> model;
+        for (int code = 0; code < codeCount; ++code)
+            model.push_back({1.0, double(top - code)});
+        const double legLow = array.legConductance(longest, range.resMaxUm) * 1e3;
+        const double legHigh = array.legConductance(shortest, range.resMinUm) * 1e3;
+        const double baseLow = array.baseLegConductance(range.resMaxUm) * 1e3;
+        const double baseHigh = (limits.maxLegs - (codeCount - 1)) * array.baseLegConductance(range.resMinUm) * 1e3;
+        const auto resistor = leastRelativeError(model, conductanceMs, {{baseLow, baseHigh}, {legLow, legHigh}}, {});
+        const double legSiemens = resistor[1] * 1e-3;
+        int chain = longest;
+        for (int c = shortest; c <= longest; ++c)
+            if (array.legConductance(c, range.resMaxUm) <= legSiemens) {
+                chain = c;
+                break;
+            }
+        const double unitOhm = (1.0 / legSiemens - array.resSwitchOhm()) / (2.0 * chain);
+        const double unitUm = std::clamp(array.unitLengthForRes(unitOhm), range.resMinUm, range.resMaxUm);
+        const double baseSiemens = resistor[0] * 1e-3;
+        const int baseLegs = array.baseLegsFor(baseSiemens, unitUm, range);
+
+        // capacitor array
         const bool onWhenSet = shape[s].capOnWhenSet;
-        const int chain = shape[s].halfLegUnits;
-        const auto res = projectGroup(conductance, file.array.baseLegConductance(chain),
-                                      file.array.legConductance(chain), false, 1.0, limits.maxLegs);
-        const auto cap = projectGroup(sideCap, file.array.unitCap, file.array.unitCap, onWhenSet, 0.0,
-                                      limits.maxSideCapUnits);
+        model.clear();
+        for (int code = 0; code < codeCount; ++code)
+            model.push_back({1.0, double(onWhenSet ? code : top - code)});
+        const double maxSidePf = limits.maxSideCap * 1e12;
+        const double unitLow = array.mimCap(range.capMinUm) * 1e12;
+        const double unitHigh = array.mimCap(range.capMaxUm) * 1e12;
+        const auto capacitor = leastRelativeError(model, sidePf, {{0.0, maxSidePf}, {unitLow, unitHigh}},
+                                                  {{{{0, 1.0}, {1, double(top)}}, maxSidePf}});
+
+        shape[s].halfLegUnits = chain;
         ArrayDesign& d = designs[s];
-        d.resBase = res[0];
-        d.capBase = cap[0];
-        for (int b = 0; b < codeBits; ++b) {
-            d.resBit[b] = res[b + 1];
-            d.capBit[b] = cap[b + 1];
-        }
-        d.capOnWhenSet = onWhenSet;
         d.halfLegUnits = chain;
+        d.resUnitUm = unitUm;
+        d.baseLegs = baseLegs;
+        d.baseUnitUm = std::clamp(array.unitLengthForRes(baseLegs / baseSiemens / 2.0), range.resMinUm,
+                                  range.resMaxUm);
+        d.capOnWhenSet = onWhenSet;
+        const double baseCap = capacitor[0] * 1e-12;
+        d.capBase = array.baseCapUnitsFor(baseCap, range);
+        d.capBaseUm = d.capBase > 0 ? array.mimSideForCap(baseCap / d.capBase) : array.unitCapWidthUm;
+        d.capUnitUm = array.mimSideForCap(capacitor[1] * 1e-12);
     }
     return designs;
 }
@@ -140,27 +176,6 @@ StagePair projectToArrays(const StageFile& file, const std::vector<double>& free
 DesignOutcome designArrays(DesignOutcome outcome, const std::vector<ChannelTable>& channels,
                            const std::vector<PulseSpectrum>& spectra, const DesignSettings& settings,
                            bool verbose);
-
-
-
-// The largest fitted Rs must come out of enough legs that one leg is a
-// small step, so short units are chained in series in each half-leg.
-int chooseHalfLegUnits(const ArrayParams& array, double largestRs, double topCodeLegs)
-{
-    const double legOhm = topCodeLegs * largestRs;
-    return std::max(1, static_cast<int>(std::ceil(legOhm / (2 * array.unitResOhm))));
-}
-
-// Same conductances from legs of another chain length
-ArrayDesign withChain(const ArrayDesign& design, const ArrayParams& array, int chain)
-{
-    ArrayDesign out = design;
-    out.halfLegUnits = chain;
-    out.resBase *= array.baseLegConductance(design.halfLegUnits) / array.baseLegConductance(chain);
-    for (auto& legs : out.resBit)
-        legs *= array.legConductance(design.halfLegUnits) / array.legConductance(chain);
-    return out;
-}
 
 DesignOutcome designEqualiser(const StageFile& original, const std::vector<ChannelTable>& channels,
                               const DesignSettings& settings, bool verbose)
@@ -196,16 +211,21 @@ DesignOutcome designEqualiser(const StageFile& original, const std::vector<Chann
     FitSettings coupled = tightened(settings);
     coupled.verbose = false;
     outcome.freeFit = fitElements(model, joint, alone.values, coupled);
-    if (verbose)
+    if (verbose) {
         std::fprintf(stderr, "joint free fit: ISI total %.4f, violation %.4g\n", outcome.freeFit.isiTotal,
                      outcome.freeFit.violation);
+        for (int code = 0; code < codeCount; ++code)
+            std::fprintf(stderr, "  code %2d: Rs %.1f and %.1f ohm, Cs %.3f and %.3f pF\n", code,
+                         1e3 / outcome.freeFit.values[FreeElements::conductanceIndex(code, 0)],
+                         1e3 / outcome.freeFit.values[FreeElements::conductanceIndex(code, 1)],
+                         outcome.freeFit.values[FreeElements::capIndex(code, 0)],
+                         outcome.freeFit.values[FreeElements::capIndex(code, 1)]);
+    }
 
     // Array unit counts, continuous
     outcome.stages = original;
-    for (int s = 0; s < stageCount; ++s) {
+    for (int s = 0; s < stageCount; ++s)
         outcome.shape[s].capOnWhenSet = outcome.capDirection[s] > 0;
-        outcome.shape[s].halfLegUnits = std::max(1, settings.halfLegUnits);
-    }
     return designArrays(outcome, channels, spectra, settings, verbose);
 }
 
@@ -213,6 +233,7 @@ DesignOutcome designArrays(DesignOutcome outcome, const std::vector<ChannelTable
                            const std::vector<PulseSpectrum>& spectra, const DesignSettings& settings, bool verbose)
 {
     const StageFile& file = outcome.stages;
+    const std::vector<double> seed = freeSeed(file, outcome.targetLossDb);
     EqualiserModel model(file, spectra, settings.pulse);
     model.metricFrequency = settings.fit.metricFrequency;
     const SizeLimits limits = sizeLimits(file, settings);
@@ -221,35 +242,51 @@ DesignOutcome designArrays(DesignOutcome outcome, const std::vector<ChannelTable
     rounding.delayStepLimit = settings.fit.delayStepLimit;
     rounding.gainStepLimitDb = settings.fit.gainStepLimitDb;
     rounding.topStageBoostDb = settings.fit.topStageBoostDb;
+    rounding.minGainDb = settings.fit.minGainDb;
     rounding.unitInterval = settings.pulse.unitInterval;
+    rounding.checkCorners = settings.fit.checkCorners;
 
-    const StagePair projected = projectToArrays(file, outcome.freeFit.values, outcome.shape, limits);
-    ArrayElements arrays(file, outcome.shape, limits);
+    // The joint free fit can end far from any binary array, so the array
+    // fit also starts from the generic seed, and the better end is kept.
     FitSettings arraySettings = tightened(settings);
     arraySettings.verbose = verbose;
-    outcome.arrayFit = fitElements(model, arrays, ArrayElements::pack(projected), arraySettings);
-    outcome.fittedArrays = {arrays.design(outcome.arrayFit.values, 0), arrays.design(outcome.arrayFit.values, 1)};
+    FitSettings slowOnly = arraySettings;
+    slowOnly.checkCorners.clear();
+    bool first = true;
+    const StagePairShape freeShape = outcome.shape;
+    const std::array<const std::vector<double>*, 2> starts{&outcome.freeFit.values, &seed};
+    for (const auto* start : starts) {
+        StagePairShape shape = freeShape;
+        const StagePair projected = projectToArrays(file, *start, shape, limits, settings.halfLegUnits);
+        if (verbose)
+            for (int s = 0; s < stageCount; ++s)
+                std::fprintf(stderr, "stage %d projected from the %s: leg units l=%.2f, base %.0f legs l=%.2f, "
+                             "%.2f base capacitor units, capacitor unit %.2f um\n",
+                             s + 1, start == &seed ? "seed" : "free fit", projected[s].resUnitUm,
+                             projected[s].baseLegs, projected[s].baseUnitUm, projected[s].capBase,
+                             projected[s].capUnitUm);
+        ArrayElements arrays(file, shape, limits);
+        FitResult fit = fitElements(model, arrays, arrays.pack(projected), slowOnly);
+        if (verbose)
+            std::fprintf(stderr, "array fit from the %s at the slow corner: ISI total %.4f, violation %.4g\n",
+                         start == &seed ? "seed" : "free fit", fit.isiTotal, fit.violation);
 
-    // Chain length from the fitted top-code Rs, then a shorter refit with it
-    if (settings.halfLegUnits == 0) {
-        StagePair chained;
-        for (int s = 0; s < stageCount; ++s) {
-            const double largestRs
-                = 1.0 / outcome.fittedArrays[s].at(codeCount - 1, file.stage[s], file.array).conductance;
-            const int chain = chooseHalfLegUnits(file.array, largestRs, settings.topCodeLegs);
-            chained[s] = withChain(outcome.fittedArrays[s], file.array, chain);
-            outcome.shape[s].halfLegUnits = chain;
+        // The check corners then move the slow corner's optimum as little as they need
+        if (!arraySettings.checkCorners.empty()) {
+            fit = fitElements(model, arrays, fit.values, arraySettings);
+            if (verbose)
+                std::fprintf(stderr, "  with the check corners: ISI total %.4f, violation %.4g\n", fit.isiTotal,
+                             fit.violation);
         }
-        ArrayElements rechained(file, outcome.shape, limits);
-        outcome.arrayFit = fitElements(model, rechained, ArrayElements::pack(chained), arraySettings);
-        outcome.fittedArrays = {rechained.design(outcome.arrayFit.values, 0),
-                                rechained.design(outcome.arrayFit.values, 1)};
+        if (first || fit.merit < outcome.arrayFit.merit) {
+            outcome.shape = shape;
+            outcome.arrayFit = fit;
+            outcome.fittedArrays = {arrays.design(fit.values, 0), arrays.design(fit.values, 1)};
+        }
+        first = false;
     }
-    if (verbose)
-        std::fprintf(stderr, "array fit: ISI total %.4f, violation %.4g\n", outcome.arrayFit.isiTotal,
-                     outcome.arrayFit.violation);
 
-    // Integer units
+    // Whole units and drawable sizes
     outcome.rounding = roundArrays(file, outcome.fittedArrays, rounding);
     const StagePair& rounded = outcome.rounding.best.designs;
     for (int code = 0; code < codeCount; ++code) {
@@ -263,6 +300,17 @@ DesignOutcome designArrays(DesignOutcome outcome, const std::vector<ChannelTable
         const auto& b = outcome.roundedFigures[code + 1];
         outcome.worstDelayStep = std::max(outcome.worstDelayStep, std::abs(b.delay - a.delay));
         outcome.worstGainStepDb = std::max(outcome.worstGainStepDb, std::abs(b.gainDb - a.gainDb));
+    }
+
+    // Delay steps and top boost at every check corner
+    for (std::size_t c = 0; c < settings.fit.checkCorners.size(); ++c) {
+        const PoleZeroSet there = poleZeros(*settings.fit.checkCorners[c], rounded);
+        double worst = 0;
+        for (int code = 0; code + 1 < codeCount; ++code)
+            worst = std::max(worst, std::abs(there.delay[code + 1] - there.delay[code]));
+        outcome.checkNames.push_back(c < settings.checkNames.size() ? settings.checkNames[c] : "check corner");
+        outcome.checkDelayStep.push_back(worst);
+        outcome.checkTopBoostDb.push_back(there.topStageBoostDb);
     }
 
     // Every code against every channel table
@@ -311,22 +359,30 @@ std::string summaryText(const DesignOutcome& outcome, const DesignSettings& sett
     out << "# ISI is the sum of |cursor| from -2 to +5 UI over the main cursor at 2 Gb/s.\n";
     out << "\n";
 
+    const ArrayParams& array = file.array;
     for (int s = 0; s < stageCount; ++s) {
         const ArrayDesign& d = outcome.rounding.best.designs[s];
-        std::snprintf(line, sizeof line, "stage %d resistor leg: %d + %d units of %.1f ohm with the switch between, "
-                      "%.1f ohm on, %.1f ohm for a base leg\n",
-                      s + 1, d.halfLegUnits, d.halfLegUnits, file.array.unitResOhm,
-                      1.0 / file.array.legConductance(d.halfLegUnits),
-                      1.0 / file.array.baseLegConductance(d.halfLegUnits));
+        std::snprintf(line, sizeof line,
+                      "stage %d resistor unit: res_high_po w=%.2f l=%.2f, %.1f ohm; leg of %d + %d units with "
+                      "its switch between, %.1f ohm on\n",
+                      s + 1, array.unitResWidthUm, d.resUnitUm, array.unitRes(d.resUnitUm), d.halfLegUnits,
+                      d.halfLegUnits, 1.0 / array.legConductance(d.halfLegUnits, d.resUnitUm));
         out << line;
         std::snprintf(line, sizeof line,
-                      "stage %d resistor legs: base %.0f, bits %.0f %.0f %.0f %.0f (off when the bit is set)\n",
-                      s + 1, d.resBase, d.resBit[0], d.resBit[1], d.resBit[2], d.resBit[3]);
+                      "stage %d resistor array: bits %.0f %.0f %.0f %.0f legs (off when the bit is set), base %.0f "
+                      "x (1 + 1 units l=%.2f), %.1f ohm\n",
+                      s + 1, d.resBit[0], d.resBit[1], d.resBit[2], d.resBit[3], d.baseLegs, d.baseUnitUm,
+                      1.0 / (d.baseLegs * array.baseLegConductance(d.baseUnitUm)));
         out << line;
+        char base[96] = "no base";
+        if (d.capBase > 0)
+            std::snprintf(base, sizeof base, "base %.0f x %.2f x %.2f um, %.1f fF each", d.capBase, d.capBaseUm,
+                          d.capBaseUm, array.mimCap(d.capBaseUm) * 1e15);
         std::snprintf(line, sizeof line,
-                      "stage %d capacitor units per side: base %.0f, bits %.0f %.0f %.0f %.0f (on when %s)\n",
-                      s + 1, d.capBase, d.capBit[0], d.capBit[1], d.capBit[2], d.capBit[3],
-                      d.capOnWhenSet ? "the bit is set" : "the bit is clear");
+                      "stage %d capacitor array per side: bits %.0f %.0f %.0f %.0f units of cap_mim_m3_1 %.2f x %.2f "
+                      "um, %.1f fF (on when %s), %s\n",
+                      s + 1, d.capBit[0], d.capBit[1], d.capBit[2], d.capBit[3], d.capUnitUm, d.capUnitUm,
+                      array.mimCap(d.capUnitUm) * 1e15, d.capOnWhenSet ? "the bit is set" : "the bit is clear", base);
         out << line;
     }
     out << "\n";
@@ -348,7 +404,7 @@ std::string summaryText(const DesignOutcome& outcome, const DesignSettings& sett
             const ArrayDesign& design = outcome.rounding.best.designs[s];
             const Degeneration d = design.at(code, file.stage[s], file.array);
             std::snprintf(line, sizeof line, "  %7.1f  %6.3f  %8.1f  %8.1f", 1.0 / d.conductance,
-                          design.arrayCs(code, file.array) * 1e12, zeroHz(d) * 1e-6,
+                          design.arrayCs(code, file.array) * 1e12, zeroHz(file.stage[s], d) * 1e-6,
                           poleHz(file.stage[s], d) * 1e-6);
             out << line;
         }
@@ -373,6 +429,26 @@ std::string summaryText(const DesignOutcome& outcome, const DesignSettings& sett
                   outcome.worstDelayStep * 1e12, settings.fit.delayStepLimit * 1e12, outcome.worstGainStepDb,
                   settings.fit.gainStepLimitDb);
     out << line;
+    int lowest = 0;
+    for (int code = 1; code < codeCount; ++code)
+        if (outcome.roundedFigures[code].gainDb < outcome.roundedFigures[lowest].gainDb)
+            lowest = code;
+    std::snprintf(line, sizeof line, "lowest gain at 1 GHz: %.2f dB at code %d", outcome.roundedFigures[lowest].gainDb,
+                  lowest);
+    out << line;
+    if (settings.fit.minGainDb > -1000) {
+        std::snprintf(line, sizeof line, " (floor %.2f dB)", settings.fit.minGainDb);
+        out << line;
+    }
+    out << "\n";
+    for (std::size_t c = 0; c < outcome.checkNames.size(); ++c) {
+        std::snprintf(line, sizeof line, "at %s: largest delay step %.2f ps (limit %.1f ps), top code boost "
+                      "stage 1 %.2f dB, stage 2 %.2f dB\n",
+                      outcome.checkNames[c].c_str(), outcome.checkDelayStep[c] * 1e12,
+                      settings.fit.delayStepLimit * 1e12, outcome.checkTopBoostDb[c][0],
+                      outcome.checkTopBoostDb[c][1]);
+        out << line;
+    }
     std::snprintf(line, sizeof line, "ISI total over 16 codes: free fit %.4f, array fit %.4f, rounded %.4f\n",
                   outcome.freeFit.isiTotal, outcome.arrayFit.isiTotal,
                   [&] {

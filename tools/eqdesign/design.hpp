@@ -19,10 +19,10 @@ struct DesignSettings {
     double marginDelay = 2e-12;
     double marginGainDb = 0.2;
     double marginBoostDb = 0.25;
-    double topCodeLegs = 10;
     PulseSettings pulse;
     FitSettings fit;
     RoundingSettings rounding;
+    std::vector<std::string> checkNames;
 };
 
 struct RealisationError {
@@ -48,17 +48,18 @@ struct DesignOutcome {
     RealisationError realisation;
     double worstDelayStep = 0;
     double worstGainStepDb = 0;
+    std::vector<std::string> checkNames;
+    std::vector<double> checkDelayStep;
+    std::vector<std::array<double, stageCount>> checkTopBoostDb;
 };
 
 FitSettings tightened(const DesignSettings& settings);
 std::vector<double> freeSeed(const StageFile& file, const std::vector<double>& lossDb);
 SizeLimits sizeLimits(const StageFile& file, const DesignSettings& settings);
-StagePair projectToArrays(const StageFile& file, const std::vector<double>& freeValues,
-                          const StagePairShape& shape, const SizeLimits& limits);
+StagePair projectToArrays(const StageFile& file, const std::vector<double>& freeValues, StagePairShape& shape,
+                          const SizeLimits& limits, int halfLegUnits);
 DesignOutcome designEqualiser(const StageFile& file, const std::vector<ChannelTable>& channels,
                               const DesignSettings& settings, bool verbose);
-int chooseHalfLegUnits(const ArrayParams& array, double largestRs, double topCodeLegs);
-ArrayDesign withChain(const ArrayDesign& design, const ArrayParams& array, int chain);
 std::string summaryText(const DesignOutcome& outcome, const DesignSettings& settings, const std::string& commandLine);
 
 }

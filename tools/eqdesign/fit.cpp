@@ -38,7 +38,7 @@ double FreeElements::upper(int i) const
 {
     if (i % 2 == 0)
         return 200.0;
-    return 0.5 * limits.maxSideCapUnits * file.array.unitCap * 1e12;
+    return 0.5 * limits.maxSideCap * 1e12;
 }
 
 double FreeElements::scale(int i) const
@@ -76,25 +76,26 @@ ArrayDesign ArrayElements::design(const std::vector<double>& v, int stage) const
 {
     const int base = stage * perStage;
     ArrayDesign d;
-    d.resBase = v[base];
-    for (int b = 0; b < codeBits; ++b)
-        d.resBit[b] = v[base + 1 + b];
-    d.capBase = v[base + codeBits + 1];
-    for (int b = 0; b < codeBits; ++b)
-        d.capBit[b] = v[base + codeBits + 2 + b];
+    d.resUnitUm = v[base + 1];
+    d.baseLegs = file.array.baseLegsFor(v[base] * 1e-3, d.resUnitUm, limits.range);
+    d.baseUnitUm = file.array.unitLengthForRes(d.baseLegs / (2.0 * v[base] * 1e-3));
+    const double baseCap = v[base + 2] * file.array.unitCap;
+    d.capBase = file.array.baseCapUnitsFor(baseCap, limits.range);
+    d.capBaseUm = d.capBase > 0 ? file.array.mimSideForCap(baseCap / d.capBase) : file.array.unitCapWidthUm;
+    d.capUnitUm = file.array.mimSideForCap(v[base + 3] * capScale);
     d.capOnWhenSet = shape[stage].capOnWhenSet;
     d.halfLegUnits = shape[stage].halfLegUnits;
     return d;
 }
 
-std::vector<double> ArrayElements::pack(const std::array<ArrayDesign, stageCount>& designs)
+std::vector<double> ArrayElements::pack(const std::array<ArrayDesign, stageCount>& designs) const
 {
     std::vector<double> v;
     for (const auto& d : designs) {
-        v.push_back(d.resBase);
-        v.insert(v.end(), d.resBit.begin(), d.resBit.end());
-        v.push_back(d.capBase);
-        v.insert(v.end(), d.capBit.begin(), d.capBit.end());
+        v.push_back(d.baseLegs * file.array.baseLegConductance(d.baseUnitUm) * 1e3);
+        v.push_back(d.resUnitUm);
+        v.push_back(d.capBase * file.array.mimCap(d.capBaseUm) / file.array.unitCap);
+        v.push_back(file.array.mimCap(d.capUnitUm) / capScale);
     }
     return v;
 }
@@ -104,18 +105,38 @@ Degeneration ArrayElements::degeneration(const std::vector<double>& v, int code,
     return design(v, stage).at(code, file.stage[stage], file.array);
 }
 
+Degeneration ArrayElements::degenerationAt(const std::vector<double>& v, int code, int stage,
+                                           const StageFile& corner) const
+{
+    return design(v, stage).at(code, corner.stage[stage], corner.array);
+}
+
 double ArrayElements::lower(int i) const
 {
-    const int local = i % perStage;
-    if (local == 0)
-        return 1.0;
-    return 0.0;
+    switch (i % perStage) {
+    case 0:
+        return file.array.baseLegConductance(limits.range.resMaxUm) * 1e3;
+    case 1:
+        return limits.range.resMinUm;
+    case 2:
+        return 0.0;
+    default:
+        return file.array.mimCap(limits.range.capMinUm) / capScale;
+    }
 }
 
 double ArrayElements::upper(int i) const
 {
-    (void)i;
-    return 1000.0;
+    switch (i % perStage) {
+    case 0:
+        return (limits.maxLegs - (codeCount - 1)) * file.array.baseLegConductance(limits.range.resMinUm) * 1e3;
+    case 1:
+        return limits.range.resMaxUm;
+    case 2:
+        return limits.maxSideCap / file.array.unitCap;
+    default:
+        return file.array.mimCap(limits.range.capMaxUm) / capScale;
+    }
 }
 
 std::vector<int> ArrayElements::affectedCodes(int i) const
@@ -127,27 +148,15 @@ std::vector<int> ArrayElements::affectedCodes(int i) const
     return all;
 }
 
-// Each bit must outweigh the sum of the bits below it, so the element moves
-// one way at every code step, carries included.
+// Base and switched capacitance of one side within the size limit
 std::vector<LinearRow> ArrayElements::hardRows() const
 {
     std::vector<LinearRow> rows;
-    for (int s = 0; s < stageCount; ++s)
-        for (int group = 0; group < 2; ++group) {
-            const int first = s * perStage + group * (codeBits + 1) + 1;
-            for (int j = 1; j < codeBits; ++j) {
-                LinearRow row;
-                for (int i = 0; i < j; ++i)
-                    row.terms.emplace_back(first + i, 1.0);
-                row.terms.emplace_back(first + j, -1.0);
-                rows.push_back(row);
-            }
-            LinearRow size;
-            for (int i = -1; i < codeBits; ++i)
-                size.terms.emplace_back(first + i, 1.0);
-            size.bound = group == 0 ? limits.maxLegs : limits.maxSideCapUnits;
-            rows.push_back(size);
-        }
+    for (int s = 0; s < stageCount; ++s) {
+        const int first = s * perStage;
+        rows.push_back({{{first + 2, file.array.unitCap / capScale}, {first + 3, double(codeCount - 1)}},
+                        limits.maxSideCap / capScale});
+    }
     return rows;
 }
 
@@ -195,7 +204,39 @@ CodeFigures EqualiserModel::evaluate(const Parametrization& p, const std::vector
     return evaluate(degenerations, spectra.at(code));
 }
 
+double stagePairDelay(const StageFile& corner, const std::array<Degeneration, stageCount>& degenerations,
+                      double hz)
+{
+    const StageTransfer total = [&](double f) {
+        cplx h = 1.0;
+        for (int s = 0; s < stageCount; ++s)
+            h *= stageResponse(corner.stage[s], degenerations[s], f);
+        return h;
+    };
+    return groupDelay(total, hz);
+}
+
 namespace {
+
+// Delays of every code at each check corner, in ps
+std::vector<std::vector<double>> cornerDelays(const Parametrization& p, const std::vector<double>& v,
+                                              const FitSettings& settings, double hz)
+{
+    std::vector<std::vector<double>> delays;
+    if (!p.geometric() || !settings.coupled)
+        return delays;
+    for (const StageFile* corner : settings.checkCorners) {
+        std::vector<double> row;
+        for (int k = 0; k < p.codes(); ++k) {
+            std::array<Degeneration, stageCount> d;
+            for (int s = 0; s < stageCount; ++s)
+                d[s] = p.degenerationAt(v, k, s, *corner);
+            row.push_back(stagePairDelay(*corner, d, hz) * 1e12);
+        }
+        delays.push_back(row);
+    }
+    return delays;
+}
 
 double rowValue(const LinearRow& row, const std::vector<double>& v)
 {
@@ -255,6 +296,11 @@ double constraintViolation(const std::vector<CodeFigures>& figures, const Parame
     }
     for (int s = 0; s < stageCount; ++s)
         violation += topBoostShortfall(figures.back(), settings, s);
+    for (const auto& f : figures)
+        violation += std::max(0.0, settings.minGainDb - f.gainDb);
+    for (const auto& delays : cornerDelays(p, v, settings, settings.metricFrequency))
+        for (std::size_t k = 0; k + 1 < delays.size(); ++k)
+            violation += std::max(0.0, std::abs(delays[k + 1] - delays[k]) - settings.delayStepLimit * 1e12);
     return violation;
 }
 
@@ -280,6 +326,8 @@ FitResult fitElements(const EqualiserModel& model, const Parametrization& p, std
 
         // Sensitivities by forward differences
         std::vector<std::vector<CodeFigures>> moved(n);
+        std::vector<std::vector<std::vector<double>>> movedCorners(n);
+        const auto corners = cornerDelays(p, v, settings, model.metricFrequency);
         std::vector<double> steps(n);
         for (int i = 0; i < n; ++i) {
             steps[i] = 1e-4 * std::max(std::abs(v[i]), p.scale(i));
@@ -288,6 +336,7 @@ FitResult fitElements(const EqualiserModel& model, const Parametrization& p, std
             moved[i] = figures;
             for (int k : p.affectedCodes(i))
                 moved[i][k] = model.evaluate(p, trial, k);
+            movedCorners[i] = cornerDelays(p, trial, settings, model.metricFrequency);
         }
 
         glp_prob* lp = glp_create_prob();
@@ -371,6 +420,30 @@ FitResult fitElements(const EqualiserModel& model, const Parametrization& p, std
             addStepRows([](const CodeFigures& f) { return f.delay * 1e12; },
                         settings.delayStepLimit * 1e12, 1.0);
             addStepRows([](const CodeFigures& f) { return f.gainDb; }, settings.gainStepLimitDb, 1.0);
+
+            // The same delay limit at every check corner
+            for (std::size_t c = 0; c < corners.size(); ++c)
+                for (int k = 0; k + 1 < codes; ++k) {
+                    const double step = corners[c][k + 1] - corners[c][k];
+                    for (int sign : {1, -1}) {
+                        const int row = addRow(GLP_UP, 0.0, settings.delayStepLimit * 1e12 - sign * step);
+                        for (int i = 0; i < n; ++i) {
+                            const double slope = (movedCorners[i][c][k + 1] - corners[c][k + 1]
+                                                  - movedCorners[i][c][k] + corners[c][k])
+                                / steps[i];
+                            put(row, i + 1, sign * slope);
+                        }
+                        put(row, addSlack(settings.penalty), -1.0);
+                    }
+                }
+
+            // Gain at 1 GHz above its floor at every code
+            for (int k = 0; k < codes; ++k) {
+                const int row = addRow(GLP_LO, settings.minGainDb - figures[k].gainDb, 0.0);
+                for (int i = 0; i < n; ++i)
+                    put(row, i + 1, (moved[i][k].gainDb - figures[k].gainDb) / steps[i]);
+                put(row, addSlack(settings.penalty), 1.0);
+            }
 
             if (settings.topStageBoostDb > 0)
                 for (int s = 0; s < stageCount; ++s) {

@@ -27,6 +27,15 @@ public:
     virtual double scale(int i) const = 0;
     virtual std::vector<int> affectedCodes(int i) const = 0;
     virtual std::vector<LinearRow> hardRows() const { return {}; }
+    // Element values at another corner's stage and unit figures, where the
+    // variables fix a geometry
+    virtual bool geometric() const { return false; }
+    virtual Degeneration degenerationAt(const std::vector<double>& v, int code, int stage,
+                                        const StageFile& corner) const
+    {
+        (void)corner;
+        return degeneration(v, code, stage);
+    }
     virtual std::vector<LinearRow> softRows() const { return {}; }
 };
 
@@ -56,14 +65,19 @@ private:
     SizeLimits limits;
 };
 
-// What the unit counts leave fixed: cap switch polarity and leg chain length
+// What the fit leaves fixed: cap switch polarity and the leg chain
 struct StageShape {
     bool capOnWhenSet = false;
     int halfLegUnits = 1;
 };
 using StagePairShape = std::array<StageShape, stageCount>;
 
-// Unit counts of the four arrays: per stage resBase, resBit[4], capBase, capBit[4].
+// Per stage: base conductance (mS), switched leg unit length (um), base
+// capacitance in base units of the stage file and the switched capacitor
+// unit in tens of fF. The base legs and their unit length follow the base
+// conductance, and the base capacitor units and their side the base
+// capacitance. The capacitor unit is fitted by its value so that the size
+// limit stays a linear row.
 class ArrayElements : public Parametrization {
 public:
     ArrayElements(const StageFile& file, const StagePairShape& shape, SizeLimits limits);
@@ -75,11 +89,15 @@ public:
     double scale(int i) const override { (void)i; return 1.0; }
     std::vector<int> affectedCodes(int i) const override;
     std::vector<LinearRow> hardRows() const override;
+    bool geometric() const override { return true; }
+    Degeneration degenerationAt(const std::vector<double>& v, int code, int stage,
+                                const StageFile& corner) const override;
 
     ArrayDesign design(const std::vector<double>& v, int stage) const;
-    static std::vector<double> pack(const std::array<ArrayDesign, stageCount>& designs);
+    std::vector<double> pack(const std::array<ArrayDesign, stageCount>& designs) const;
 
-    static constexpr int perStage = 2 * (codeBits + 1);
+    static constexpr int perStage = 4;
+    static constexpr double capScale = 10e-15;
 
 private:
     const StageFile& file;
@@ -92,7 +110,9 @@ struct FitSettings {
     double delayStepLimit = 10e-12;
     double gainStepLimitDb = 1.0;
     double topStageBoostDb = 0;
+    double minGainDb = -1000;
     bool coupled = true;
+    std::vector<const StageFile*> checkCorners;
     int maxIterations = 300;
     double initialRadius = 0.2;
     double penalty = 50.0;
@@ -134,6 +154,10 @@ private:
     std::vector<PulseSpectrum> spectra;
     PulseSettings pulse;
 };
+
+// Group delay at 1 GHz of both stages at one code and corner
+double stagePairDelay(const StageFile& corner, const std::array<Degeneration, stageCount>& degenerations,
+                      double hz);
 
 FitResult fitElements(const EqualiserModel& model, const Parametrization& p, std::vector<double> start,
                       const FitSettings& settings);

@@ -16,11 +16,14 @@ namespace {
 const char* usage = R"(usage: eqdesign --stage FILE --channel FILE [--channel FILE ...] [options]
 
 Fits the two CTLE stages' source degeneration for 16 codes by iterated linear
-programming on the summed ISI cursors, rounds the four arrays to integer units
-and writes their netlists and a summary table.
+programming on the summed ISI cursors, with binary-weighted arrays (bit k
+switches 2^k legs or capacitor units beside a fixed base), rounds them to
+whole units and drawable sizes, and writes their netlists and a summary table.
 
 options:
   --stage FILE              stage model, key = value (see below)
+  --check-stage FILE        the same figures at another corner, where the arrays
+                            must also keep the delay step (repeatable)
   --channel FILE            channel S21 table, one per length; codes between the
                             tabulated losses blend log magnitude and phase
   --output-dir DIR          write ctle1_rdeg, ctle1_cdeg, ctle2_rdeg, ctle2_cdeg .spice
@@ -29,15 +32,15 @@ options:
   --delay-step-ps X         largest group-delay step at 1 GHz between codes (10)
   --gain-step-db X          largest gain step at 1 GHz between codes (1.0)
   --top-stage-boost-db X    least boost of each stage at the top code (8.0)
+  --min-gain-db X           least gain at 1 GHz of both stages at any code (none)
   --edge-ps X               transmit edge, linear ramp 0 to 100 % (60)
   --reach N                 rounding search, +-N units on each element (3)
   --gain-tolerance-db X     rounding keeps the 1 GHz gain within X of the fit (0.3)
   --realise-tolerance X     relative Rs, Cs error that the arrays must meet (0.05)
   --max-legs N              resistor legs in one array, base included (400)
   --max-side-cap-pf X       capacitance of one array on sa or on sb, pF (6)
-  --half-leg-units N        units in series on each side of a leg switch (0: chosen
-                            per stage so that the top-code Rs takes --top-legs legs)
-  --top-legs X              legs wanted at the largest fitted Rs (10)
+  --half-leg-units N        units in series on each side of a leg switch (0: the
+                            fewest that keep the unit within its drawable length)
   --iterations N            most LP iterations in each fit (300)
   --verbose                 print the iterations
   --help                    this text
@@ -74,7 +77,7 @@ int main(int argc, char** argv)
 {
     try {
         std::string stagePath, outputDir, summaryPath;
-        std::vector<std::string> channelPaths;
+        std::vector<std::string> channelPaths, checkPaths;
         DesignSettings settings;
         settings.fit.topStageBoostDb = 8.0;
         bool verbose = false;
@@ -92,6 +95,8 @@ int main(int argc, char** argv)
                 return 0;
             } else if (option == "--stage") {
                 stagePath = value();
+            } else if (option == "--check-stage") {
+                checkPaths.push_back(value());
             } else if (option == "--channel") {
                 channelPaths.push_back(value());
             } else if (option == "--output-dir") {
@@ -111,6 +116,8 @@ int main(int argc, char** argv)
                 settings.fit.delayStepLimit = numberOption(option, value()) * 1e-12;
             } else if (option == "--gain-step-db") {
                 settings.fit.gainStepLimitDb = numberOption(option, value());
+            } else if (option == "--min-gain-db") {
+                settings.fit.minGainDb = numberOption(option, value());
             } else if (option == "--top-stage-boost-db") {
                 settings.fit.topStageBoostDb = numberOption(option, value());
             } else if (option == "--edge-ps") {
@@ -131,8 +138,6 @@ int main(int argc, char** argv)
                 settings.halfLegUnits = static_cast<int>(numberOption(option, value()));
                 if (settings.halfLegUnits < 0 || settings.halfLegUnits > 64)
                     throw InputError("option --half-leg-units: 0 to 64");
-            } else if (option == "--top-legs") {
-                settings.topCodeLegs = numberOption(option, value());
             } else if (option == "--iterations") {
                 settings.fit.maxIterations = static_cast<int>(numberOption(option, value()));
                 if (settings.fit.maxIterations < 1)
@@ -151,6 +156,20 @@ int main(int argc, char** argv)
             throw InputError("no --channel table given");
 
         const StageFile stages = readStageFile(stagePath);
+        std::vector<StageFile> checks;
+        for (const auto& path : checkPaths)
+            checks.push_back(readStageFile(path));
+        for (std::size_t c = 0; c < checks.size(); ++c) {
+            const ArrayParams& a = checks[c].array;
+            const ArrayParams& b = stages.array;
+            if (a.unitResWidthUm != b.unitResWidthUm || a.unitResLengthUm != b.unitResLengthUm
+                || a.unitCapWidthUm != b.unitCapWidthUm || a.unitCapLengthUm != b.unitCapLengthUm
+                || a.resSwitchWidthUm != b.resSwitchWidthUm || a.capSwitchWidthUm != b.capSwitchWidthUm
+                || a.switchLengthUm != b.switchLengthUm)
+                throw InputError(checkPaths[c] + ": the units and switches differ from those of " + stagePath);
+            settings.fit.checkCorners.push_back(&checks[c]);
+            settings.checkNames.push_back(checkPaths[c]);
+        }
         std::vector<ChannelTable> channels;
         for (const auto& path : channelPaths)
             channels.push_back(readChannelTable(path));
@@ -165,18 +184,28 @@ int main(int argc, char** argv)
                 std::filesystem::create_directories(parent);
             writeFile(summaryPath, summary);
         }
+        // Every netlist is read back and must be binary before it is written
+        std::string origin = stagePath;
+        for (const auto& path : checkPaths)
+            origin += ", " + path;
+        origin += " and the channel tables";
+        std::vector<std::pair<std::string, std::string>> netlists;
+        for (int s = 0; s < stageCount; ++s) {
+            const std::string prefix = "ctle" + std::to_string(s + 1);
+            const ArrayDesign& design = outcome.rounding.best.designs[s];
+            netlists.emplace_back(prefix + "_rdeg", resistorArrayNetlist(prefix + "_rdeg", design, stages.array, origin));
+            netlists.emplace_back(prefix + "_cdeg", capacitorArrayNetlist(prefix + "_cdeg", design, stages.array, origin));
+        }
+        for (const auto& [name, text] : netlists) {
+            const std::string problem = binaryNetlistProblem(readArrayBits(text, name));
+            if (!problem.empty())
+                throw std::runtime_error("the written array is not binary: " + problem);
+        }
         if (!outputDir.empty()) {
             const std::filesystem::path dir(outputDir);
             std::filesystem::create_directories(dir);
-            const std::string origin = stagePath + " and the channel tables";
-            for (int s = 0; s < stageCount; ++s) {
-                const std::string prefix = "ctle" + std::to_string(s + 1);
-                const ArrayDesign& design = outcome.rounding.best.designs[s];
-                writeFile(dir / (prefix + "_rdeg.spice"),
-                          resistorArrayNetlist(prefix + "_rdeg", design, stages.array, origin));
-                writeFile(dir / (prefix + "_cdeg.spice"),
-                          capacitorArrayNetlist(prefix + "_cdeg", design, stages.array, origin));
-            }
+            for (const auto& [name, text] : netlists)
+                writeFile(dir / (name + ".spice"), text);
         }
 
         if (outcome.realisation.worst > settings.realiseTolerance)

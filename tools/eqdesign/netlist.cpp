@@ -2,11 +2,19 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
 #include <sstream>
+#include <vector>
 
 namespace eqdesign {
 
 namespace {
+
+const std::string resistorModel = "sky130_fd_pr__res_high_po";
+const std::string capacitorModel = "sky130_fd_pr__cap_mim_m3_1";
+const std::string switchModel = "sky130_fd_pr__nfet_01v8";
 
 std::string number(double value)
 {
@@ -29,17 +37,17 @@ std::string switchGeometry(double widthUm, const ArrayParams& array)
 }
 
 std::string resistor(const std::string& name, const std::string& a, const std::string& b, long legs,
-                     const ArrayParams& array)
+                     double lengthUm, const ArrayParams& array)
 {
-    return name + " " + a + " " + b + " vss sky130_fd_pr__res_high_po w=" + number(array.unitResWidthUm)
-        + " l=" + number(array.unitResLengthUm) + " m=" + std::to_string(legs);
+    return name + " " + a + " " + b + " vss " + resistorModel + " w=" + number(array.unitResWidthUm)
+        + " l=" + number(lengthUm) + " m=" + std::to_string(legs);
 }
 
 std::string capacitor(const std::string& name, const std::string& a, const std::string& b, long units,
-                      const ArrayParams& array)
+                      double widthUm, double lengthUm)
 {
-    return name + " " + a + " " + b + " sky130_fd_pr__cap_mim_m3_1 w=" + number(array.unitCapWidthUm)
-        + " l=" + number(array.unitCapLengthUm) + " m=" + std::to_string(units);
+    return name + " " + a + " " + b + " " + capacitorModel + " w=" + number(widthUm) + " l=" + number(lengthUm)
+        + " m=" + std::to_string(units);
 }
 
 std::string header(const std::string& name, const std::string& origin)
@@ -50,6 +58,15 @@ std::string header(const std::string& name, const std::string& origin)
     return out.str();
 }
 
+std::string footer(const std::string& name, const ArrayParams& array)
+{
+    std::ostringstream out;
+    out << "\ncwire_a sa vss " << number(array.wireCap) << " $ est. wire\n";
+    out << "cwire_b sb vss " << number(array.wireCap) << " $ est. wire\n";
+    out << ".ends " << name << "\n";
+    return out.str();
+}
+
 }
 
 std::string arrayPorts()
@@ -57,54 +74,55 @@ std::string arrayPorts()
     return "sa sb c0 c1 c2 c3 cb0 cb1 cb2 cb3 vss";
 }
 
-// Each leg is two equal chains of units with its switch between them, so the
-// switch sits at the source-node common mode and sees the same Vgs from
-// either side.
+// Each leg is two equal chains of units with its own switch between them,
+// so the switch sits at the source-node common mode and sees the same Vgs
+// from either side. Bit k has 2^k such legs.
 std::string resistorArrayNetlist(const std::string& name, const ArrayDesign& design, const ArrayParams& array,
                                  const std::string& origin)
 {
     std::ostringstream out;
     out << header(name, origin);
-    const int chain = design.halfLegUnits;
-    const double legOhm = 2 * chain * array.unitResOhm;
-    const double switchOhm = array.resSwitchRonOhmUm / array.resSwitchWidthUm;
+    const double unitOhm = array.unitRes(design.resUnitUm);
+    const double legOhm = 1.0 / array.legConductance(design.halfLegUnits, design.resUnitUm);
+    const double switchOhm = array.resSwitchOhm();
 
-    auto halfLeg = [&](const std::string& prefix, const std::string& from, const std::string& to, long legs,
-                       const std::string& reason) {
-        for (int u = 0; u < chain; ++u) {
+    auto chain = [&](const std::string& prefix, const std::string& from, const std::string& to, int units,
+                     long legs, const std::string& reason) {
+        for (int u = 0; u < units; ++u) {
             const std::string a = u == 0 ? from : prefix + "_" + std::to_string(u);
-            const std::string b = u + 1 == chain ? to : prefix + "_" + std::to_string(u + 1);
-            out << resistor("x" + prefix + "_u" + std::to_string(u), a, b, legs, array) << " $ "
-                << (u == 0 ? reason : "unit " + std::to_string(u + 1) + " of " + std::to_string(chain)) << "\n";
+            const std::string b = u + 1 == units ? to : prefix + "_" + std::to_string(u + 1);
+            out << resistor("x" + prefix + "_u" + std::to_string(u), a, b, legs, design.resUnitUm, array) << " $ "
+                << (u == 0 ? reason : "unit " + std::to_string(u + 1) + " of " + std::to_string(units)) << "\n";
         }
     };
 
     out << "\n* always-on base\n";
-    const long base = count(design.resBase);
-    halfLeg("rbase_a", "sa", "nbase", base,
-            std::to_string(base) + " legs of " + number(legOhm) + " ohm set Rs at the top code");
-    halfLeg("rbase_b", "nbase", "sb", base, "second half of each base leg");
+    const long base = count(design.baseLegs);
+    const double baseUnitOhm = array.unitRes(design.baseUnitUm);
+    out << resistor("xrbase_a", "sa", "nbase", base, design.baseUnitUm, array) << " $ " << base
+        << (base == 1 ? " leg of " : " legs of ") << number(2 * baseUnitOhm) << " ohm, "
+        << number(2 * baseUnitOhm / base) << " ohm sets Rs at the top code\n";
+    out << resistor("xrbase_b", "nbase", "sb", base, design.baseUnitUm, array) << " $ second half of each base leg\n";
 
     for (int b = 0; b < codeBits; ++b) {
         const long legs = count(design.resBit[b]);
         const std::string bit = std::to_string(b);
-        if (legs == 0) {
-            out << "\n* bit " << bit << " has no legs\n";
-            continue;
+        out << "\n* bit " << bit << ", " << legs << (legs == 1 ? " leg" : " legs") << ", off when c" << bit
+            << " is set\n";
+        for (long j = 0; j < legs; ++j) {
+            const std::string leg = "r" + bit + "_" + std::to_string(j);
+            const std::string first = j == 0 ? number(unitOhm) + " ohm units, " + number(legOhm)
+                    + " ohm a leg with its switch"
+                                             : "leg " + std::to_string(j + 1) + " of " + std::to_string(legs);
+            chain(leg + "_a", "sa", "n" + leg + "_a", design.halfLegUnits, 1, first);
+            out << "xs" << leg << " n" << leg << "_a cb" << bit << " n" << leg << "_b vss " << switchModel << " "
+                << switchGeometry(array.resSwitchWidthUm, array) << " $ " << number(switchOhm) << " ohm, "
+                << number(100 * switchOhm / legOhm) << " % of the leg\n";
+            chain(leg + "_b", "n" + leg + "_b", "sb", design.halfLegUnits, 1, "second half of the leg");
         }
-        out << "\n* bit " << bit << ", off when c" << bit << " is set\n";
-        halfLeg("r" + bit + "_a", "sa", "nr" + bit + "_a", legs,
-                std::to_string(legs) + " legs step 1/Rs for code bit " + bit);
-        out << "xsr" << bit << " nr" << bit << "_a cb" << bit << " nr" << bit << "_b vss sky130_fd_pr__nfet_01v8 "
-            << switchGeometry(array.resSwitchWidthUm, array) << " m=" << legs << " $ "
-            << number(switchOhm) << " ohm per leg, " << number(100 * switchOhm / legOhm) << " % of the leg\n";
-        halfLeg("r" + bit + "_b", "nr" + bit + "_b", "sb", legs, "second half of each leg");
     }
 
-    const double wire = array.wireCap;
-    out << "\ncwire_a sa vss " << number(wire) << " $ est. wire\n";
-    out << "cwire_b sb vss " << number(wire) << " $ est. wire\n";
-    out << ".ends " << name << "\n";
+    out << footer(name, array);
     return out.str();
 }
 
@@ -116,45 +134,292 @@ std::string capacitorArrayNetlist(const std::string& name, const ArrayDesign& de
 {
     std::ostringstream out;
     out << header(name, origin);
-    const double unitFf = array.unitCap * 1e15;
-    const double switchOhm = array.capSwitchOhmPerUnit();
-    const double tauPs = switchOhm * array.unitCap * 1e12;
+    const double unit = array.mimCap(design.capUnitUm);
+    const double switchWidth = array.capSwitchWidth(unit);
+    const double tauPs = array.capSwitchOhm(unit) * unit * 1e12;
 
     const long base = count(design.capBase);
     if (base > 0) {
         out << "\n* fixed base\n";
         for (const char* side : {"a", "b"}) {
             const std::string node = std::string("s") + side;
-            out << capacitor(std::string("xcbase_") + side, node, "vss", base, array) << " $ " << base << " x "
-                << number(unitFf) << " fF sets Cs where every bit is off\n";
+            out << capacitor(std::string("xcbase_") + side, node, "vss", base, design.capBaseUm, design.capBaseUm)
+                << " $ " << base << " x " << number(array.mimCap(design.capBaseUm) * 1e15) << " fF sets Cs at the "
+                << (design.capOnWhenSet ? "lowest" : "highest") << " code\n";
         }
     }
 
     for (int b = 0; b < codeBits; ++b) {
         const long units = count(design.capBit[b]);
         const std::string bit = std::to_string(b);
-        if (units == 0) {
-            out << "\n* bit " << bit << " has no capacitors\n";
-            continue;
-        }
         const std::string gate = (design.capOnWhenSet ? "c" : "cb") + bit;
-        out << "\n* bit " << bit << ", on when " << gate << " is high\n";
+        out << "\n* bit " << bit << ", " << units << (units == 1 ? " unit" : " units") << " a side, on when "
+            << gate << " is high\n";
         for (const char* side : {"a", "b"}) {
             const std::string node = std::string("s") + side;
             const std::string middle = "nc" + bit + "_" + side;
-            out << capacitor("xc" + bit + "_" + side, node, middle, units, array) << " $ " << units << " x "
-                << number(unitFf) << " fF, Cs step for code bit " << bit << "\n";
-            out << "xsc" << bit << "_" << side << " " << middle << " " << gate
-                << " vss vss sky130_fd_pr__nfet_01v8 " << switchGeometry(array.capSwitchWidthUm, array)
-                << " m=" << units << " $ " << number(tauPs) << " ps with its unit, far above 1 GHz\n";
+            out << capacitor("xc" + bit + "_" + side, node, middle, units, design.capUnitUm, design.capUnitUm)
+                << " $ " << units << " x " << number(unit * 1e15) << " fF, Cs step for code bit " << bit << "\n";
+            out << "xsc" << bit << "_" << side << " " << middle << " " << gate << " vss vss " << switchModel << " "
+                << switchGeometry(switchWidth, array) << " m=" << units << " $ " << number(tauPs)
+                << " ps with its unit, far above 1 GHz\n";
         }
     }
 
-    const double wire = array.wireCap;
-    out << "\ncwire_a sa vss " << number(wire) << " $ est. wire\n";
-    out << "cwire_b sb vss " << number(wire) << " $ est. wire\n";
-    out << ".ends " << name << "\n";
+    out << footer(name, array);
     return out.str();
+}
+
+namespace {
+
+struct Device {
+    std::string name;
+    std::vector<std::string> nodes;
+    std::string model;
+    double w = 0;
+    double l = 0;
+    int m = 1;
+};
+
+double parameter(const std::string& text, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw InputError(where + ": '" + text + "' is not a number");
+    }
+    if (used != text.size() || !std::isfinite(value))
+        throw InputError(where + ": '" + text + "' is not a number");
+    return value;
+}
+
+int bitOfGate(const std::string& gate)
+{
+    for (int b = 0; b < codeBits; ++b)
+        if (gate == "c" + std::to_string(b) || gate == "cb" + std::to_string(b))
+            return b;
+    return -1;
+}
+
+}
+
+ArrayBits readArrayBits(const std::string& text, const std::string& where)
+{
+    // Logical lines with continuations joined and comments dropped
+    std::vector<std::pair<int, std::string>> lines;
+    {
+        std::istringstream in(text);
+        std::string line;
+        int number = 0;
+        while (std::getline(in, line)) {
+            ++number;
+            const auto dollar = line.find('$');
+            if (dollar != std::string::npos)
+                line.erase(dollar);
+            const auto first = line.find_first_not_of(" \t\r");
+            if (first == std::string::npos || line[first] == '*')
+                continue;
+            line = line.substr(first);
+            if (line[0] == '+') {
+                if (lines.empty())
+                    throw InputError(where + ":" + std::to_string(number) + ": continuation with no line before it");
+                lines.back().second += " " + line.substr(1);
+            } else {
+                lines.emplace_back(number, line);
+            }
+        }
+    }
+
+    ArrayBits bits;
+    std::vector<Device> devices;
+    bool inside = false, ended = false;
+    for (const auto& [number, line] : lines) {
+        const std::string at = where + ":" + std::to_string(number);
+        std::istringstream in(line);
+        std::vector<std::string> tokens;
+        for (std::string token; in >> token;)
+            tokens.push_back(token);
+        std::string head = tokens[0];
+        for (auto& c : head)
+            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+
+        if (head == ".subckt") {
+            if (inside || ended)
+                throw InputError(at + ": more than one subcircuit");
+            std::string ports;
+            for (std::size_t i = 2; i < tokens.size(); ++i)
+                ports += (i > 2 ? " " : "") + tokens[i];
+            if (tokens.size() < 2 || ports != arrayPorts())
+                throw InputError(at + ": the subcircuit's ports are not '" + arrayPorts() + "'");
+            bits.name = tokens[1];
+            inside = true;
+            continue;
+        }
+        if (head == ".ends") {
+            if (!inside)
+                throw InputError(at + ": .ends with no .subckt");
+            inside = false;
+            ended = true;
+            continue;
+        }
+        if (!inside)
+            throw InputError(at + ": '" + tokens[0] + "' outside the subcircuit");
+        if (head[0] == 'c') {
+            if (tokens.size() != 4)
+                throw InputError(at + ": expected a wire capacitor 'name node node value'");
+            continue;
+        }
+        if (head[0] != 'x')
+            throw InputError(at + ": unexpected element '" + tokens[0] + "'");
+
+        Device device;
+        device.name = tokens[0];
+        std::size_t i = 1;
+        for (; i < tokens.size() && tokens[i].find('=') == std::string::npos; ++i)
+            device.nodes.push_back(tokens[i]);
+        if (device.nodes.empty())
+            throw InputError(at + ": device '" + device.name + "' has no model");
+        device.model = device.nodes.back();
+        device.nodes.pop_back();
+        const std::size_t wanted = device.model == resistorModel ? 3
+            : device.model == capacitorModel                     ? 2
+            : device.model == switchModel                        ? 4
+                                                                 : 0;
+        if (wanted == 0)
+            throw InputError(at + ": device '" + device.name + "' of unknown model '" + device.model + "'");
+        if (device.nodes.size() != wanted)
+            throw InputError(at + ": device '" + device.name + "' has " + std::to_string(device.nodes.size())
+                             + " nodes, not " + std::to_string(wanted));
+        bool hasW = false, hasL = false;
+        for (; i < tokens.size(); ++i) {
+            const auto equals = tokens[i].find('=');
+            if (equals == std::string::npos || equals == 0)
+                throw InputError(at + ": '" + tokens[i] + "' is not a parameter");
+            const std::string key = tokens[i].substr(0, equals);
+            const double value = parameter(tokens[i].substr(equals + 1), at);
+            if (key == "w")
+                device.w = value, hasW = true;
+            else if (key == "l")
+                device.l = value, hasL = true;
+            else if (key == "m") {
+                if (value < 1 || value != std::floor(value))
+                    throw InputError(at + ": m=" + tokens[i].substr(equals + 1) + " is not a whole count");
+                device.m = static_cast<int>(value);
+            }
+        }
+        if (!hasW || !hasL || device.w <= 0 || device.l <= 0)
+            throw InputError(at + ": device '" + device.name + "' needs a positive w and l");
+        devices.push_back(device);
+    }
+    if (!ended)
+        throw InputError(where + ": no complete .subckt ... .ends");
+
+    // Devices on each node, for walking legs and finding units
+    std::multimap<std::string, std::size_t> touching;
+    for (std::size_t d = 0; d < devices.size(); ++d) {
+        const auto& device = devices[d];
+        const std::size_t terminals = device.model == switchModel ? 3 : 2;
+        for (std::size_t t = 0; t < terminals; ++t)
+            touching.emplace(device.nodes[t], d);
+    }
+    auto others = [&](const std::string& node, std::size_t except) {
+        std::vector<std::size_t> found;
+        const auto range = touching.equal_range(node);
+        for (auto it = range.first; it != range.second; ++it)
+            if (it->second != except)
+                found.push_back(it->second);
+        return found;
+    };
+
+    // Walk one half of a leg from the switch to sa or sb, unit by unit
+    auto walk = [&](std::string node, std::size_t from, int legs, const std::string& at, std::string& signature) {
+        for (int step = 0; step < 1000; ++step) {
+            if (node == "sa" || node == "sb")
+                return node;
+            const auto next = others(node, from);
+            if (next.size() != 1 || devices[next[0]].model != resistorModel)
+                throw InputError(at + ": the leg through node '" + node + "' does not run on resistor units to sa or sb");
+            const Device& unit = devices[next[0]];
+            if (unit.m != legs)
+                throw InputError(at + ": unit '" + unit.name + "' has m=" + std::to_string(unit.m)
+                                 + " on a leg of m=" + std::to_string(legs));
+            signature += number(unit.w) + "x" + number(unit.l) + " ";
+            node = unit.nodes[0] == node ? unit.nodes[1] : unit.nodes[0];
+            from = next[0];
+        }
+        throw InputError(at + ": a leg does not end");
+    };
+
+    std::set<std::string> legShapes, unitShapes;
+    int legSwitches = 0, capSwitches = 0;
+    for (std::size_t d = 0; d < devices.size(); ++d) {
+        const Device& device = devices[d];
+        if (device.model != switchModel)
+            continue;
+        const std::string at = where + ": switch '" + device.name + "'";
+        const int bit = bitOfGate(device.nodes[1]);
+        if (bit < 0)
+            throw InputError(at + " has its gate on '" + device.nodes[1] + "', not on a code line");
+        const auto drainSide = others(device.nodes[0], d);
+        if (drainSide.size() == 1 && devices[drainSide[0]].model == capacitorModel) {
+            // capacitor unit above a switch to vss
+            const Device& unit = devices[drainSide[0]];
+            const std::string top = unit.nodes[0] == device.nodes[0] ? unit.nodes[1] : unit.nodes[0];
+            if (device.nodes[2] != "vss" || (top != "sa" && top != "sb"))
+                throw InputError(at + " does not switch a unit between sa or sb and vss");
+            unitShapes.insert(number(unit.w) + "x" + number(unit.l));
+            (top == "sa" ? bits.sideA : bits.sideB)[bit] += unit.m;
+            ++capSwitches;
+        } else {
+            // resistor leg with the switch in its middle
+            std::string signature = number(device.w) + "x" + number(device.l) + " | ";
+            const std::string endA = walk(device.nodes[0], d, device.m, at, signature);
+            signature += "| ";
+            const std::string endB = walk(device.nodes[2], d, device.m, at, signature);
+            if (endA == endB)
+                throw InputError(at + " has both halves of its leg on " + endA);
+            legShapes.insert(signature);
+            bits.sideA[bit] += device.m;
+            bits.sideB[bit] += device.m;
+            ++legSwitches;
+        }
+    }
+    if (legSwitches > 0 && capSwitches > 0)
+        throw InputError(where + ": switches both legs and capacitor units");
+    bits.resistor = legSwitches > 0;
+    if (legShapes.size() > 1)
+        throw InputError(where + ": the switched legs are not identical");
+    if (unitShapes.size() > 1)
+        throw InputError(where + ": the switched capacitor units are not identical");
+    return bits;
+}
+
+ArrayBits readArrayFile(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw InputError(path + ": cannot open the array netlist");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return readArrayBits(text.str(), path);
+}
+
+std::string binaryNetlistProblem(const ArrayBits& bits)
+{
+    const std::string what = bits.resistor ? " legs" : " units";
+    for (int b = 0; b < codeBits; ++b)
+        for (const auto* side : {&bits.sideA, &bits.sideB}) {
+            const int units = (*side)[b];
+            const std::string place = bits.resistor ? "" : (side == &bits.sideA ? " on sa" : " on sb");
+            if (units == 0)
+                return bits.name + ": bit " + std::to_string(b) + " switches nothing" + place;
+            if (units != 1 << b)
+                return bits.name + ": bit " + std::to_string(b) + " switches " + std::to_string(units) + what + place
+                    + ", not " + std::to_string(1 << b);
+        }
+    return "";
 }
 
 }

@@ -15,7 +15,7 @@ PoleZeroSet poleZeros(const StageFile& file, const StagePair& designs)
         std::array<Degeneration, stageCount> d;
         for (int s = 0; s < stageCount; ++s) {
             d[s] = designs[s].at(code, file.stage[s], file.array);
-            zero[s] = zeroHz(d[s]);
+            zero[s] = zeroHz(file.stage[s], d[s]);
             pole[s] = poleHz(file.stage[s], d[s]);
         }
         const StageTransfer total = [&](double hz) {
@@ -68,12 +68,19 @@ std::vector<double> orderKey(const StagePair& designs)
 {
     std::vector<double> key;
     for (const auto& d : designs) {
-        key.push_back(d.resBase);
-        key.insert(key.end(), d.resBit.begin(), d.resBit.end());
+        key.push_back(d.baseLegs);
+        key.push_back(d.baseUnitUm);
+        key.push_back(d.resUnitUm);
         key.push_back(d.capBase);
-        key.insert(key.end(), d.capBit.begin(), d.capBit.end());
+        key.push_back(d.capBaseUm);
+        key.push_back(d.capUnitUm);
     }
     return key;
+}
+
+double onGrid(double um, double grid)
+{
+    return std::round(um / grid) * grid;
 }
 
 }
@@ -126,37 +133,67 @@ Candidate scoreCandidate(const StageFile& file, const PoleZeroSet& fitted, const
     }
     for (int s = 0; s < stageCount; ++s)
         candidate.excess += std::max(0.0, settings.topStageBoostDb - rounded.topStageBoostDb[s]);
+    for (double gain : rounded.gainDb)
+        candidate.excess += std::max(0.0, settings.minGainDb - gain);
+    for (const StageFile* corner : settings.checkCorners) {
+        const PoleZeroSet there = poleZeros(*corner, designs);
+        for (std::size_t code = 0; code + 1 < there.delay.size(); ++code)
+            candidate.excess += std::max(0.0, std::abs(there.delay[code + 1] - there.delay[code])
+                                                  - settings.delayStepLimit) * 1e12;
+    }
     for (const auto& design : designs)
-        if (!validDesign(design, settings.limits))
+        if (!validDesign(design, settings.limits, file.array))
             candidate.valid = false;
     candidate.cost = candidate.score + settings.excessWeight * candidate.excess;
     return candidate;
 }
 
-// Plain rounding can leave a bit below the sum of the bits under it; such a
-// bit is raised until every code step moves the element the same way.
-ArrayDesign repaired(const ArrayDesign& design)
+// Counts to whole units and sizes to the drawing grid, inside the drawable range
+ArrayDesign snapped(const ArrayDesign& design, const UnitRange& range)
 {
     ArrayDesign out = design;
-    out.resBase = std::max(1.0, std::round(out.resBase));
+    out.baseLegs = std::max(1.0, std::round(out.baseLegs));
     out.capBase = std::max(0.0, std::round(out.capBase));
-    double resBelow = 0, capBelow = 0;
-    for (int b = 0; b < codeBits; ++b) {
-        out.resBit[b] = std::max(std::round(out.resBit[b]), resBelow);
-        out.capBit[b] = std::max(std::round(out.capBit[b]), capBelow);
-        resBelow += out.resBit[b];
-        capBelow += out.capBit[b];
-    }
+    out.resUnitUm = std::clamp(onGrid(out.resUnitUm, range.gridUm), range.resMinUm, range.resMaxUm);
+    out.baseUnitUm = std::clamp(onGrid(out.baseUnitUm, range.gridUm), range.resMinUm, range.resMaxUm);
+    out.capUnitUm = std::clamp(onGrid(out.capUnitUm, range.gridUm), range.capMinUm, range.capMaxUm);
+    out.capBaseUm = std::clamp(onGrid(out.capBaseUm, range.gridUm), range.capMinUm, range.capMaxUm);
     return out;
 }
 
 namespace {
 
-double& groupValue(ArrayDesign& design, int group, int index)
+// The search moves base counts by whole units and unit sizes by grid steps.
+// A new count of base legs or capacitor units takes the unit size that
+// keeps the base's value, so those knobs trade only parasitics and area.
+constexpr int resistorKnobs = 3;
+constexpr int capacitorKnobs = 3;
+
+void moveKnob(ArrayDesign& design, int group, int knob, int steps, const UnitRange& range, const ArrayParams& array)
 {
-    if (group == 0)
-        return index == 0 ? design.resBase : design.resBit[index - 1];
-    return index == 0 ? design.capBase : design.capBit[index - 1];
+    if (group == 0) {
+        if (knob == 0 && steps != 0) {
+            const double legs = design.baseLegs + steps;
+            const double unitOhm = array.unitRes(design.baseUnitUm) * legs / design.baseLegs;
+            design.baseLegs = legs;
+            design.baseUnitUm = onGrid(array.unitLengthForRes(unitOhm), range.gridUm);
+        } else if (knob == 1)
+            design.baseUnitUm = onGrid(design.baseUnitUm + steps * range.gridUm, range.gridUm);
+        else
+            design.resUnitUm = onGrid(design.resUnitUm + steps * range.gridUm, range.gridUm);
+    } else {
+        if (knob == 0 && steps != 0) {
+            const double units = design.capBase + steps;
+            const double total = design.capBase * array.mimCap(design.capBaseUm);
+            if (design.capBase > 0 && units > 0)
+                design.capBaseUm = onGrid(array.mimSideForCap(total / units), range.gridUm);
+            design.capBase = units;
+        } else if (knob == 1) {
+            design.capBaseUm = onGrid(design.capBaseUm + steps * range.gridUm, range.gridUm);
+        } else {
+            design.capUnitUm = onGrid(design.capUnitUm + steps * range.gridUm, range.gridUm);
+        }
+    }
 }
 
 }
@@ -167,34 +204,34 @@ RoundingResult roundArrays(const StageFile& file, const StagePair& fitted, const
 
     StagePair start = fitted;
     for (auto& design : start)
-        design = repaired(design);
+        design = snapped(design, settings.limits.range);
 
     RoundingResult result;
     result.initial = scoreCandidate(file, target, start, settings);
     Candidate current = result.initial;
 
-    // Search every combination of +-reach units within one array, array by
+    // Search every combination of +-reach steps within one array, array by
     // array, and start again around the best until nothing improves.
     const int width = 2 * settings.reach + 1;
-    const int values = codeBits + 1;
-    int combinations = 1;
-    for (int i = 0; i < values; ++i)
-        combinations *= width;
-
     for (int pass = 0; pass < settings.maxPasses; ++pass) {
         result.passes = pass + 1;
         bool improved = false;
         for (int s = 0; s < stageCount; ++s)
             for (int group = 0; group < 2; ++group) {
+                const int knobs = group == 0 ? resistorKnobs : capacitorKnobs;
+                int combinations = 1;
+                for (int i = 0; i < knobs; ++i)
+                    combinations *= width;
                 std::vector<Candidate> offered{current};
                 for (int index = 0; index < combinations; ++index) {
                     StagePair trial = current.designs;
                     int rest = index;
-                    for (int i = 0; i < values; ++i) {
-                        groupValue(trial[s], group, i) += rest % width - settings.reach;
+                    for (int knob = 0; knob < knobs; ++knob) {
+                        moveKnob(trial[s], group, knob, rest % width - settings.reach, settings.limits.range,
+                                 file.array);
                         rest /= width;
                     }
-                    if (!validDesign(trial[s], settings.limits))
+                    if (!validDesign(trial[s], settings.limits, file.array))
                         continue;
                     offered.push_back(scoreCandidate(file, target, trial, settings));
                 }

@@ -13,10 +13,12 @@ struct RoundingSettings {
     double delayStepLimit = 10e-12;
     double gainStepLimitDb = 1.0;
     double topStageBoostDb = 0;
+    double minGainDb = -1000;
     SizeLimits limits;
     double unitInterval = 500e-12;
     double gainToleranceDb = 0.3;
     double metricFrequency = 1e9;
+    std::vector<const StageFile*> checkCorners;
     int maxPasses = 20;
     double excessWeight = 1.0;
 };
@@ -57,7 +59,7 @@ struct RoundingResult {
 
 Candidate scoreCandidate(const StageFile& file, const PoleZeroSet& fitted, const StagePair& designs,
                          const RoundingSettings& settings);
-ArrayDesign repaired(const ArrayDesign& design);
+ArrayDesign snapped(const ArrayDesign& design, const UnitRange& range);
 RoundingResult roundArrays(const StageFile& file, const StagePair& fitted, const RoundingSettings& settings);
 
 }

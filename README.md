@@ -23,7 +23,9 @@ bias (50 µA in) ─ mirrors to every block, vcm        decap ≥ 100 pF on vdd
 ## Results
 
 Every figure below comes from transistors (the schematic netlists in `spice/`, with junction
-areas and marked wire estimates) and names the command that made it. No figure comes from the
+areas and marked wire estimates) and names the command that made it. The CTLE rows are from the
+binary-weighted arrays now in `spice/`; the lane rows are from the first lane's arrays and have
+not been run again on the new ones. No figure comes from the
 model or from extracted layout yet. `signoff run signoff/rx.toml` holds them to the
 specification's limits.
 
@@ -33,8 +35,9 @@ specification's limits.
 | Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 220.7 mV (ss), 243.1 mV (tt), 253.5 mV (ff) | all three | same runs |
 | Sampling margin (smaller side) | | 164.7 ps (ss), 205.1 ps (tt), 183.6 ps (ff) | all three | same runs |
 | Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 16.59 pJ/bit (18.4 mA) at tt; 13.86 at ss, 20.01 at ff | all three | same runs |
-| CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.54 dB at −40 °C, 15.91 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
-| CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.82 ps worst of tt, ss and ff (at ff); 10.0 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
+| CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.47 dB at −40 °C, 16.06 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
+| First CTLE stage alone, boost at the top code | ≥ 7 dB | 7.89 dB at −40 °C, 8.20 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
+| CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.47 ps worst of tt, ss and ff (at ff); 6.73 ps at tt, 6.96 ps at ss, 7.62 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C --at temp=T` |
 | Slicer offset after trim, 30 samples a corner | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
 | Sampling-edge push for 50 mV of supply | ≤ 15 ps | 14.08 ps (insertion delay 418.5 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
 | Muted front end, residual at the slicer inputs | < half a trim LSB | 0.029 mV (tt), 0.096 mV (ss), 0.007 mV (ff) | all three | `signoff sim signoff/rx.toml mute_residual --corner C` |
@@ -87,10 +90,11 @@ Other targets:
 | `spice/` | one block a file; `rx_lane.spice` is the lane top; the four `ctle*_rdeg`/`_cdeg` arrays are written by `eqdesign` |
 | `benches/` | ngspice decks and the lane's command bench; `parts/` far end, coupling, package, clocks; `channel/` generated ladders; `behavioural/` stand-ins used only to prove the bench |
 | `tools/channel` | `chgen`, the coupled RLGC board trace and its ladder |
-| `tools/eqdesign` | `eqdesign`, the step-variable equaliser design by iterated LP (GLPK) |
+| `tools/eqdesign` | `eqdesign`, the step-variable equaliser design by iterated LP (GLPK), with binary-weighted arrays |
+| `tools/netcheck` | `res_widths.py`, which holds every res_high_po of the CTLE netlists to the widths Magic's generators draw |
 | `tools/lanemeas` | `prbsgen` and `lanemeas`, the lane's stimulus and measurement code |
 | `codes/lane_codes.txt` | the codes the transistor lane runs with, each with the run that chose it |
-| `signoff/` | `rx.limits.toml` (the specification's rows, locked), `rx.toml`, `pending` |
+| `signoff/` | `rx.limits.toml` and `ctle1.limits.toml` (the specification's rows, locked), `rx.toml` for the lane, `ctle1.toml` for the first CTLE stage alone, `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
 
 ## Status
