@@ -244,3 +244,50 @@ Measure names hiding nodes
 A measure that finds no edge voids the run
    Cause: a ``when`` measure on an output holding its value found nothing, and signoff dropped the
    run at ss and ff. Fix: look for an edge only where the window shows a swing.
+
+Model parameter decks
+---------------------
+
+Every operating point needs gmin stepping
+   Cause: in the HSPICE compatibility mode of the project's decks, every operating point of the
+   front end and every point of a DC sweep through a replica-biased stage, the VGA or the
+   threshold DAC fell back to gmin stepping (about 500 iterations). A 49-point DC sweep of ctle1
+   took 3.4 CPU s, and the 16-code stage sweep had not finished after 10 minutes. The default
+   mode converges from point to point but gives a 9 % lower front-end gain, because it handles
+   the kit's ``nf`` differently, so it is not used.
+   Fix: the stage and DAC transfers come from slow transient ramps and staircases (1.2 V in
+   48 us agrees with a DC sweep within 0.2 mV), and every small-signal analysis starts from
+   ``.nodeset`` values of one first operating point, which halves its cost. Run: the
+   ``model_params`` bench at tt_27C_1v80 while it was built.
+
+PI edge drifts after power-up
+   Cause: at a fixed code the data PI's sampling edge moved by 8 ps over the first 20 ns of a
+   transient, with a time constant near 5 ns, as its bias settled from the operating point to the
+   switching average. A code sweep from 3 ns carried that drift into the first codes.
+   Fix: the sweep starts after 20 ns at code 0, when 0.1 ps is left.
+
+PI table at a coarse time step
+   Cause: a 50 ps step limit with reltol 3e-3 moved single codes' edges by up to 5 ps against
+   runs with a 10 ps limit, and a 20 ps limit by up to 1 ps. Fix: a 15 ps limit with reltol 3e-3,
+   within 0.3 ps of runs that hold codes 8, 16 and 24 for 12 ns each at 10 ps (tt).
+
+Phase swap disturbs its first edge
+   Cause: with one cycle a code, code 32 came 2.3 ps off the trend of its neighbours, because
+   the enable swap moves the idle phase's shaping stage in the same cycle.
+   Fix: the codes that swap an enable (32, 64, 96 and the return to 0) are held for two cycles.
+
+Slicer decision memory
+   Cause: bisections that read the second or the third decision at a constant input gave trip
+   points 0.3 mV apart, set by the decision before. Fix: a forced first decision; the offset is
+   the mean of the trips after a 0 and after a 1, and the trim step and threshold gain compare
+   trips after a 0.
+
+Edge times rounded by echo
+   Cause: ngspice's echo prints six significant digits, so edge times past 100 ns were rounded to
+   1 ps. Fix: the clock deck writes ck_d and ck_d_b with wrdata, and ``model_params.py`` finds
+   each crossing on a cubic through the four nearest points.
+
+Pulse of zero width
+   Cause: a pulse source with a zero pulse width held its high level until the next period
+   instead of falling over its fall time, so every code's input ramp after the first started
+   6 us late from the wrong level. Fix: a 1 ns pulse width.

@@ -1,0 +1,71 @@
+* model parameters: large-signal DC transfer of ctle1 and ctle2 at every code
+
+.include common.spice
+
+* supply, bias and code
+* In this kit's HSPICE mode a DC sweep of these stages needs gmin stepping at
+* every point, so the input is a slow ramp instead: 1.2 V in 48 us, against
+* settling times of nanoseconds, agrees with a DC sweep within 0.2 mV. Each
+* code holds for 55 us, with 6 us to settle before its ramp.
+.param code_time=55u settle=6u ramp=48u
+vsupply vdd 0 {vdd}
+vdiff diff 0 pulse(-0.6 0.6 {settle} {ramp} {code_time - settle - ramp - 1n} 1n {code_time})
+vcode0 code0 0 pulse(0 {vdd} {code_time} 100n 100n {code_time - 100n} {2 * code_time})
+vcode1 code1 0 pulse(0 {vdd} {2 * code_time} 100n 100n {2 * code_time - 100n} {4 * code_time})
+vcode2 code2 0 pulse(0 {vdd} {4 * code_time} 100n 100n {4 * code_time - 100n} {8 * code_time})
+vcode3 code3 0 pulse(0 {vdd} {8 * code_time} 100n 100n {8 * code_time - 100n} {16 * code_time})
+xsource_a ibias_a bias_source
+xbias_a ibias_a ib_a1 ib_a2 ib_a3 ib_a4 ib_a5 ib_a6 ib_a7 ib_a8 vcm vdd 0 bias
+xsource_b ibias_b bias_source
+xbias_b ibias_b ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 ib_b6 ib_b7 ib_b8 vcm_b vdd 0 bias
+
+* ctle1 at zero input, for ctle2's input common mode
+xref1 vcm vcm r1p r1n code0 code1 code2 code3 0 vcm ib_a1 vdd 0 ctle1
+
+* ctle1 driven around vcm, loaded by ctle2
+eat_p a_in_p vcm diff 0 0.5
+eat_n a_in_n vcm diff 0 -0.5
+xa1 a_in_p a_in_n a1p a1n code0 code1 code2 code3 0 vcm ib_a4 vdd 0 ctle1
+xa2 a1p a1n a2p a2n code0 code1 code2 code3 ib_a5 vdd 0 ctle2
+cw_a1p a1p 0 10f
+cw_a1n a1n 0 10f
+
+* ctle2 driven around ctle1's output common mode, loaded by the VGA
+bcm_b cm_b 0 v = (v(r1p) + v(r1n)) / 2
+ebt_p b_in_p cm_b diff 0 0.5
+ebt_n b_in_n cm_b diff 0 -0.5
+xb2 b_in_p b_in_n b2p b2n code0 code1 code2 code3 ib_b1 vdd 0 ctle2
+xb3 b2p b2n b3p b3n 0 0 0 ib_b2 vdd 0 vga
+cw_b2p b2p 0 10f
+cw_b2n b2n 0 10f
+
+.csparam code_time = {code_time}
+.csparam settle = {settle}
+.options klu
+.tran 1u {16 * code_time} 0 1u
+
+.control
+set num_threads=1
+run
+linearize v(diff) v(a1p) v(a1n) v(b2p) v(b2n)
+let input = v(diff)
+let out1 = v(a1p) - v(a1n)
+let out2 = v(b2p) - v(b2n)
+let points = 49
+let code = 0
+while code < 16
+  let first = floor((code * code_time + settle) / 1e-6 + 0.5)
+  let last = first + points - 1
+  let part0 = input[first, last]
+  let part1 = out1[first, last]
+  let part2 = out2[first, last]
+  if code eq 0
+    echo mp stage_dc_in_v $&part0
+  end
+  echo mp stage_dc ctle1 $&code $&part1
+  echo mp stage_dc ctle2 $&code $&part2
+  let code = code + 1
+end
+.endc
+
+.end

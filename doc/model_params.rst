@@ -1,0 +1,134 @@
+Model parameters from the block decks
+=====================================
+
+The bit-by-bit model takes its front end, slicers, threshold DAC and clock path from transistor
+simulations of the real blocks at the same corner, in the same run. ``benches/model_params.sh``
+writes small decks from ``benches/model`` into its run folder, runs them two at a time on the
+corner's models and netlists, and writes ``model_params.txt`` beside them in the format that the
+interface between lane, logic and model defines. It exits non-zero when a deck fails, when a
+measurement is missing, or when the file does not pass its own reader.
+
+How each parameter is measured
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Deck
+     - Method
+   * - ``fe_freq_hz``, ``fe_code``
+     - ``front_end.sp``
+     - rx_term, ctle1, ctle2 and the VGA at gain 0 with the bias block, the lane's wire
+       estimates and four slicer inputs (two clocked high, two low); AC from a 50 ohm
+       differential source through the board coupling, 73 points from 10 MHz to 10 GHz,
+       slicer input over pad voltage
+   * - ``vga_gain_db``
+     - ``front_end.sp``
+     - VGA output over VGA input at 100 MHz, relative to gain 0
+   * - ``stage_dc``
+     - ``stage_dc.sp``, ``vga_dc.sp``
+     - each stage driven around its own input common mode (vcm, ctle1's output at zero input,
+       ctle2's output at code 0) and loaded by its next stage; 49 points from -0.6 to +0.6 V
+       on a 48 us ramp, which agrees with a DC sweep within 0.2 mV
+   * - ``slicer_offset_mv``, ``slicer_trim_step_mv``
+     - ``slicer.sp``
+     - bisection of the input at which the second decision flips, on ck_d from the lane's
+       clock buffer and at the VGA's output common mode; the offset is minus the mean trip
+       after a 0 and after a 1, the step half the trip difference between trim codes -1 and +1
+   * - ``thr_dac_mv``
+     - ``thr_dac.sp``, ``slicer.sp``
+     - the DAC's differential output at all 128 codes, times the slicer's trip at code +32's
+       output over that output
+   * - ``slicer_noise_mv_rms``
+     - ``front_end_noise.sp``, ``slicer.sp``
+     - the front end's output noise from 1 MHz to 20 GHz, worst of codes 0, 5, 10 and 15, with
+       the slicer's own 4 k T gamma / G (gamma = 1), G being the input pair's gm integrated
+       from the clock edge until the drains fall by the latch nfets' threshold
+   * - ``pi_phase_ps``, ``half_rate_spacing_ps``
+     - ``clock_path.sp``
+     - clkin, the data PI and its clock buffer with the bias block; all 128 codes in one
+       transient, one period a code after 20 ns at code 0, two at each phase swap; the slicer
+       clock pins as capacitors holding the charge the slicer deck measured, the monitor PI as
+       a 30 fF estimate checked against the data PI's input charge; edges found on a cubic
+       through the waveform
+   * - ``supply_push_ps_per_mv``
+     - ``clock_path.sp``
+     - ck_d at code 0 before and 3.5 ns after a 50 mV step of the clock path's rail
+   * - ``supply_offset_mv_per_mv``
+     - ``front_end.sp``
+     - largest differential slicer input per volt of supply, AC from 1 MHz to 3 GHz at codes 0
+       and 15
+   * - ``supply_ripple_mvpp``
+     - ``supply_ripple.sp``
+     - the package, the decap and the neighbours' current pulses, with the front end's and the
+       data clock path's current as a constant load
+
+A slicer decides on its input plus its offset, plus the trim code times the step, minus the
+threshold, all referred to its input. The four slicers share one offset, because at nominal they
+differ only in their threshold pair's common mode, which moved the trip by less than the 0.08 mV
+resolution at tt.
+
+Figures
+-------
+
+Transistors (schematic netlists), ``signoff sim signoff/rx.toml model_params --corner C``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+   * - front-end DC gain at code 0
+     - 18.40 dB
+     - 16.74 dB
+     - 18.97 dB
+   * - front-end boost at code 15, 1 GHz over 10 MHz
+     - 13.45 dB
+     - 15.20 dB
+     - 10.63 dB
+   * - VGA range, gain 6 over gain 0
+     - 2.96 dB
+     - 3.05 dB
+     - 2.87 dB
+   * - noise at the slicer input, front end and slicer
+     - 1.67 mV
+     - 1.65 mV
+     - 1.57 mV
+   * - untrimmed slicer offset
+     - -1.29 mV
+     - -1.84 mV
+     - -0.74 mV
+   * - trim step
+     - 3.05 mV
+     - 3.09 mV
+     - 2.07 mV
+   * - threshold step at the slicer input
+     - 6.80 mV
+     - 8.18 mV
+     - 4.99 mV
+   * - PI DNL
+     - 1.25 LSB
+     - 0.84 LSB
+     - 1.86 LSB
+   * - half-rate spacing
+     - 512.5 ps
+     - 515.6 ps
+     - 511.1 ps
+   * - supply push
+     - -0.239 ps/mV
+     - -0.280 ps/mV
+     - -0.212 ps/mV
+   * - supply ripple
+     - 42.1 mVpp
+     - 33.5 mVpp
+     - 55.6 mVpp
+   * - CPU time of all decks
+     - 337 s
+     - 323 s
+     - 327 s
+
+The clock path takes about 250 CPU s of each corner's total, because its 128 codes and 20 ns of
+settling need about 160 ns of a 15 ps-step transient of the PI.

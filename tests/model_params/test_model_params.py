@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+"""Known answers of benches/model/model_params.py."""
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
+import model_params as mp  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "model_params")
+PERIOD = 1e-9
+LSB = PERIOD / 128
+
+
+def pi_edges(phase_ps, insertion_s=380e-12, extra_s=1e-9):
+    """Absolute ck_d rises of a PI whose code c sits phase_ps[c] after code 0.
+
+    The code changes half a period after the previous code's edge, as in the deck.
+    """
+    step = PERIOD + LSB
+    first_s = 2 * PERIOD + insertion_s + PERIOD / 2
+    edges = {}
+    for code in range(128):
+        if code == 0:
+            change = first_s - PERIOD
+        else:
+            change = mp.pi_change_time(code, first_s, step, extra_s)
+        cycle = math.floor((change - insertion_s - phase_ps[code] * 1e-12) / PERIOD) + 1
+        rise = cycle * PERIOD + insertion_s + phase_ps[code] * 1e-12
+        if code in (32, 64, 96):
+            rise += PERIOD
+        edges[code] = (rise, change)
+    return edges
+
+
+FIRST = 20.876e-9
+STEP = PERIOD + LSB
+EXTRA = PERIOD
+PUSH = mp.pi_change_time(128, FIRST, STEP, EXTRA) + EXTRA + 2 * PERIOD
+
+
+def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s=507e-12, drop=None):
+    """wrdata text of ck_d, ck_d_b and the rail: tanh pulses on an uneven time grid.
+
+    Each cycle's ck_d rise belongs to the code in force half a period before it; drop removes
+    the rise nearest to that time.
+    """
+    rises = []
+    cycle = 0
+    while cycle * PERIOD < PUSH + 5e-9:
+        edge = cycle * PERIOD + insertion_s
+        code = 0
+        for c in range(1, 129):
+            if mp.pi_change_time(c, FIRST, STEP, EXTRA) <= edge + phase_ps[c % 128] * 1e-12 - 0.49e-9:
+                code = c % 128
+        edge += phase_ps[code] * 1e-12 + (push_shift_s if edge > PUSH else 0.0)
+        rises.append(edge)
+        cycle += 1
+    if drop is not None:
+        rises.remove(min(rises, key=lambda r: abs(r - drop)))
+
+    def pulses(t, edges):
+        total = 0.0
+        for r in edges:
+            if r - 0.2e-9 < t < r + 0.7e-9:
+                total += 0.5 * (math.tanh((t - r) / 25e-12) - math.tanh((t - r - 0.5e-9) / 25e-12))
+        return total
+
+    lines = [" time            v(ck_d)         v(ck_d_b)       v(vdd)"]
+    rises_b = [r + spacing_s for r in rises]
+    t = 0.0
+    k = 0
+    while t < PUSH + 5e-9:
+        rail = 1.8 if t < PUSH else 1.75
+        near = [r for r in rises if abs(r - t) < 1.2e-9]
+        near_b = [r for r in rises_b if abs(r - t) < 1.2e-9]
+        lines.append(f" {t:.12e} {rail * pulses(t, near):.9e} {rail * pulses(t, near_b):.9e} {rail:.6e}")
+        t += (4 + 3 * ((k * 7) % 5)) * 1e-12
+        k += 1
+    return "\n".join(lines) + "\n"
+
+
+def synthetic_log(ripple_v=0.042, trim_minus=0.0035, noise_codes=(0, 5, 10, 15)):
+    """One log holding every result the decks print, consistent with known parameters."""
+    lines = []
+    freq = [10e6 * 1000 ** (k / 72) for k in range(73)]
+    lines.append("mp fe_freq_hz " + " ".join(f"{f:.9g}" for f in freq))
+    for code in range(16):
+        pairs = []
+        for f in freq:
+            gain = (8 - 0.4 * code) * complex(1, f / 5e9) / complex(1, f / 2e9) ** 2
+            pairs += [gain.real, gain.imag]
+        lines.append(f"mp fe_code {code} " + " ".join(f"{v:.9g}" for v in pairs))
+    for gain in range(7):
+        lines.append(f"mp vga_gain {gain} {10 ** (gain * 0.5 / 20):.9g}")
+    inputs = [-0.6 + 0.025 * k for k in range(49)]
+    lines.append("mp stage_dc_in_v " + " ".join(f"{x:.9g}" for x in inputs))
+    lines.append("mp stage_dc_vga_in_v " + " ".join(f"{x:.9g}" for x in inputs))
+    for code in range(16):
+        for stage, gain in (("ctle1", 3), ("ctle2", 2)):
+            values = [math.tanh(gain * x) for x in inputs]
+            lines.append(f"mp stage_dc {stage} {code} " + " ".join(f"{v:.9g}" for v in values))
+    lines.append("mp stage_dc_vga 0 " + " ".join(f"{0.2 * math.tanh(5 * x):.9g}" for x in inputs))
+    for code in noise_codes:
+        lines.append(f"mp fe_noise_v {code} {1e-3 + code * 1e-5:.9g}")
+    for code in (0, 15):
+        lines.append(f"mp supply_offset {code} {1e-4 * (1 + code / 15):.9g}")
+    for code in range(-64, 64):
+        lines.append(f"mp dac {code} {0.012 * code + 0.001:.9g} 1.24")
+    lines.append("mp slicer_trip 0 0.001")
+    lines.append("mp slicer_trip 1 0.002")
+    lines.append("mp slicer_trip 2 0.2165")
+    lines.append("mp slicer_trip 3 -0.0025")
+    lines.append(f"mp slicer_trip 4 {trim_minus}")
+    lines.append("mp slicer_threshold_v 0.385")
+    lines.append("mp slicer_gm_time 3.6e-14")
+    lines.append("mp slicer_integration_s 3e-11")
+    lines.append("mp slicer_clock_f 6.6e-14")
+    lines.append(f"mp pi_schedule {FIRST:.12g} {STEP:.12g} {EXTRA:.12g} 1 {PUSH:.12g}")
+    lines.append("mp pi_monitor_load_f i 3e-14")
+    lines.append("mp pi_push_step_v -0.05")
+    lines.append("mp clock_path_ma 4.2")
+    lines.append(f"mp ripple_v {ripple_v}")
+    return "\n".join(lines) + "\n"
+
+
+class TempFiles(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, name, text):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w", encoding="ascii") as handle:
+            handle.write(text)
+        return path
+
+
+class PiPhases(unittest.TestCase):
+    def test_ideal_steps(self):
+        phases = [c * 1000 / 128 for c in range(128)]
+        result = mp.pi_phases(pi_edges(phases))
+        for c in (0, 1, 31, 32, 64, 127):
+            self.assertAlmostEqual(result["phase_ps"][c], phases[c], places=6)
+        self.assertAlmostEqual(result["dnl_lsb"], 0, places=6)
+
+    def test_worst_step_in_either_place(self):
+        # one step of 1.5 LSB early or late in the sweep, the rest shrunk to close the turn
+        for where in (3, 120):
+            steps = [1.0] * 128
+            steps[where] = 1.5
+            steps[(where + 60) % 128] = 0.5
+            phases = [sum(steps[:c]) * 1000 / 128 for c in range(128)]
+            result = mp.pi_phases(pi_edges(phases))
+            self.assertAlmostEqual(result["dnl_lsb"], 0.5, places=6)
+            self.assertAlmostEqual(result["phase_ps"][where + 1] - result["phase_ps"][where], 1.5 * 1000 / 128, places=6)
+
+    def test_wraps_at_the_period(self):
+        # insertion delays that put the early codes' edges just before a period boundary
+        phases = [c * 1000 / 128 for c in range(128)]
+        result = mp.pi_phases(pi_edges(phases, insertion_s=995e-12))
+        self.assertAlmostEqual(result["phase_ps"][127], 127 * 1000 / 128, places=6)
+
+    def test_edge_too_close_to_the_change(self):
+        edges = pi_edges([c * 1000 / 128 for c in range(128)])
+        rise, change = edges[40]
+        edges[40] = (change + 100e-12, change)
+        with self.assertRaises(mp.ParameterError):
+            mp.pi_phases(edges)
+
+    def test_missing_code(self):
+        edges = pi_edges([c * 1000 / 128 for c in range(128)])
+        del edges[77]
+        with self.assertRaises(mp.ParameterError):
+            mp.pi_phases(edges)
+
+
+class SupplyPush(unittest.TestCase):
+    def test_later_edge_for_a_lower_supply(self):
+        # 10 ps later after a 50 mV drop is -0.2 ps per mV of supply
+        value = mp.supply_push([141.38e-9, 142.38e-9], [151.39e-9, 152.39e-9], -0.05)
+        self.assertAlmostEqual(value, -0.2, places=6)
+
+    def test_shift_across_the_period_boundary(self):
+        value = mp.supply_push([141.995e-9], [152.005e-9], -0.05)
+        self.assertAlmostEqual(value, -0.2, places=6)
+
+    def test_no_edges(self):
+        with self.assertRaises(mp.ParameterError):
+            mp.supply_push([], [1e-9], -0.05)
+
+
+class Slicer(TempFiles):
+    def results(self, **kwargs):
+        return mp.read_results([self.write("log", synthetic_log(**kwargs))])
+
+    def test_signs_and_noise(self):
+        fe_noise = 1e-3
+        slicer = mp.slicer(self.results(), 27.0, fe_noise)
+        # trips at +1 and +2 mV: the decision acts as if 1.5 mV were taken off the input
+        self.assertAlmostEqual(slicer["offset_mv"], -1.5, places=9)
+        # trim +1 trips at -2.5 mV and -1 at +3.5 mV: 3 mV a code, positive like the input
+        self.assertAlmostEqual(slicer["step_mv"], 3.0, places=9)
+        self.assertAlmostEqual(slicer["ratio"], (0.2165 - 0.001) / 0.385, places=9)
+        # 4 k T / G at 300.15 K and G = 3.6e-14 S s
+        own = 6.7857e-4
+        self.assertAlmostEqual(slicer["own_noise_mv"], own * 1e3, delta=0.0005)
+        self.assertAlmostEqual(slicer["noise_mv"], math.hypot(own, fe_noise) * 1e3, delta=0.0005)
+
+    def test_trim_of_the_wrong_sign(self):
+        with self.assertRaises(mp.ParameterError):
+            mp.slicer(self.results(trim_minus=-0.004), 27.0, 1e-3)
+
+    def test_worst_pick_in_either_order(self):
+        self.assertEqual(mp.worst({0: 1.0, 15: 2.0}), (15, 2.0))
+        self.assertEqual(mp.worst({0: 2.0, 15: 1.0}), (0, 2.0))
+
+
+class FrontEnd(unittest.TestCase):
+    def test_gain_between_points(self):
+        freq = [1e9, 2e9]
+        gain = [complex(1, 0), complex(0, 3)]
+        self.assertAlmostEqual(mp.gain_at(freq, gain, math.sqrt(2) * 1e9), 2.0)
+        with self.assertRaises(mp.ParameterError):
+            mp.gain_at(freq, gain, 3e9)
+
+
+class ResultLines(TempFiles):
+    def test_garbled_number(self):
+        path = self.write("log", "mp op vcm_v 1.2.4\n")
+        with self.assertRaises(mp.ParameterError):
+            mp.read_results([path])
+
+    def test_glued_note(self):
+        path = self.write("log", "mp ripple_v 0.04Note: Starting dynamic gmin stepping\n")
+        with self.assertRaises(mp.ParameterError):
+            mp.read_results([path])
+
+    def test_failure_line(self):
+        path = self.write("log", "mp fail no ck_d edge for code 12\n")
+        with self.assertRaises(mp.ParameterError):
+            mp.read_results([path])
+
+    def test_unknown_and_repeated(self):
+        with self.assertRaises(mp.ParameterError):
+            mp.read_results([self.write("a", "mp nonsense 1\n")])
+        with self.assertRaises(mp.ParameterError):
+            mp.read_results([self.write("b", "mp ripple_v 1\nmp ripple_v 2\n")])
+
+    def test_missing_file(self):
+        with self.assertRaises(mp.ParameterError):
+            mp.read_results([os.path.join(self.folder.name, "absent.log")])
+
+    def test_case_files(self):
+        for name in sorted(os.listdir(CASES)):
+            if name.startswith("garbled_"):
+                with self.subTest(name=name), self.assertRaises(mp.ParameterError):
+                    results = mp.read_results([os.path.join(CASES, name)])
+                    mp.assemble(results, {}, "tt_27C_1v80", 1.8, 27.0)
+
+
+class WaveEdges(TempFiles):
+    def test_crossing_between_samples(self):
+        times = [k * 13e-12 for k in range(40)]
+        values = [math.tanh((t - 200.3e-12) / 20e-12) for t in times]
+        found = mp.rising_crossings(times, values)
+        self.assertEqual(len(found), 1)
+        self.assertAlmostEqual(found[0], 200.3e-12, delta=0.05e-12)
+
+    def test_table_push_and_spacing(self):
+        steps = [1.0] * 128
+        steps[5], steps[70] = 1.4, 0.6
+        phases = [sum(steps[:c]) * 1000 / 128 for c in range(128)]
+        wave = mp.read_wave(self.write("wave.txt", synthetic_wave(phases)))
+        edges, before, after, spacing = mp.pi_edges_from_wave(wave, (FIRST, STEP, EXTRA, 1, PUSH))
+        result = mp.pi_phases(edges)
+        for c in (1, 5, 6, 32, 33, 64, 70, 71, 96, 127):
+            self.assertAlmostEqual(result["phase_ps"][c], phases[c], delta=0.05)
+        self.assertAlmostEqual(result["dnl_lsb"], 0.4, delta=0.01)
+        self.assertAlmostEqual(mp.supply_push(before, after, -0.05), -0.2, delta=0.002)
+        for s in spacing:
+            self.assertAlmostEqual(s, 507e-12, delta=0.05e-12)
+
+    def test_missing_edge(self):
+        phases = [c * 1000 / 128 for c in range(128)]
+        drop = mp.pi_change_time(50, FIRST, STEP, EXTRA) + PERIOD / 2
+        wave = mp.read_wave(self.write("wave.txt", synthetic_wave(phases, drop=drop)))
+        with self.assertRaises(mp.ParameterError):
+            mp.pi_edges_from_wave(wave, (FIRST, STEP, EXTRA, 1, PUSH))
+
+    def test_broken_files(self):
+        good = [" time v(ck_d) v(ck_d_b) v(vdd)", " 0 0 0 1.8", " 1e-12 0 0 1.8", " 2e-12 0 0 1.8", " 3e-12 0 0 1.8"]
+        cases = {
+            "garbled": good[:3] + [" 2e-12 0 0.0.1 1.8"] + good[4:],
+            "short line": good[:3] + [" 2e-12 0 1.8"] + good[4:],
+            "backwards": good[:3] + [" 0.5e-12 0 0 1.8"] + good[4:],
+            "no header": good[1:],
+            "empty": [],
+        }
+        for name, lines in cases.items():
+            with self.subTest(name=name), self.assertRaises(mp.ParameterError):
+                mp.read_wave(self.write("wave.txt", "\n".join(lines) + "\n"))
+        with self.assertRaises(mp.ParameterError):
+            mp.pi_edges_from_wave(mp.read_wave(self.write("w.txt", "\n".join(good).replace("v(ck_d_b)", "v(x)"))),
+                                  (FIRST, STEP, EXTRA, 1, PUSH))
+
+
+class ParameterFile(TempFiles):
+    wave = None
+
+    def build(self):
+        if ParameterFile.wave is None:
+            ParameterFile.wave = synthetic_wave([c * 1000 / 128 for c in range(128)])
+        results = mp.read_results([self.write("log", synthetic_log())])
+        wave = mp.read_wave(self.write("wave.txt", ParameterFile.wave))
+        lines, figures = mp.assemble(results, wave, "tt_27C_1v80", 1.8, 27.0)
+        return lines, figures
+
+    def test_round_trip(self):
+        lines, figures = self.build()
+        path = self.write("model_params.txt", "\n".join(lines) + "\n")
+        found = mp.read_model_params(path)
+        self.assertEqual(found["corner"], ["tt_27C_1v80"])
+        self.assertEqual(len(found["thr_dac_mv"]), 128)
+        self.assertEqual(len(found["fe_code"]), 16)
+        self.assertEqual(len(found["stage_dc"]), 33)
+        self.assertAlmostEqual(found["supply_ripple_mvpp"][0], 42.0, places=4)
+        self.assertAlmostEqual(found["supply_push_ps_per_mv"][0], -0.2, delta=0.002)
+        self.assertAlmostEqual(found["half_rate_spacing_ps"][0], 507.0, delta=0.05)
+        # code -64 at -0.767 V times the ratio, and the worst noise at code 15
+        ratio = (0.2165 - 0.001) / 0.385
+        self.assertAlmostEqual(found["thr_dac_mv"][0], ratio * (0.012 * -64 + 0.001) * 1e3, places=3)
+        self.assertEqual(figures["fe_noise_worst_code"], 15)
+        self.assertAlmostEqual(figures["vga_range_db"], 3.0, places=6)
+        self.assertAlmostEqual(figures["supply_offset_mv_per_mv"], 2e-4, places=9)
+
+    def test_broken_files(self):
+        lines, _ = self.build()
+        cases = {
+            "unknown key": lines + ["extra_key 1"],
+            "missing key": [l for l in lines if not l.startswith("supply_ripple_mvpp")],
+            "wrong count": [l + " 1" if l.startswith("thr_dac_mv") else l for l in lines],
+            "not a number": [l.replace("vdd_v 1.8", "vdd_v 1.8V") for l in lines],
+            "missing code": [l for l in lines if not l.startswith("fe_code 7 ")],
+            "repeated stage": lines + [l for l in lines if l.startswith("stage_dc vga")],
+        }
+        for name, broken in cases.items():
+            with self.subTest(name=name):
+                path = self.write("broken.txt", "\n".join(broken) + "\n")
+                with self.assertRaises(mp.ParameterError):
+                    mp.read_model_params(path)
+
+    def test_missing_noise_code(self):
+        results = mp.read_results([self.write("log", synthetic_log(noise_codes=(0, 5, 10)))])
+        with self.assertRaises(mp.ParameterError):
+            mp.assemble(results, {}, "tt_27C_1v80", 1.8, 27.0)
+
+
+class DeckInputs(TempFiles):
+    def test_nodeset(self):
+        raw = self.write("op.raw", "\n".join([
+            "Title: test", "Plotname: Operating Point", "Flags: real", "No. Variables: 4",
+            "No. Points: 1", "Variables:", "\t0\tv(vdd)\tvoltage", "\t1\tv(xa.tail_gate)\tvoltage",
+            "\t2\tv(m.xa.msky130#body)\tvoltage", "\t3\ti(vsupply)\tcurrent", "Values:",
+            " 0\t1.8", "\t0.7457", "\t0.1", "\t-0.011", ""]))
+        out = os.path.join(self.folder.name, "nodeset.spice")
+        mp.write_nodeset(raw, out)
+        with open(out, encoding="ascii") as handle:
+            lines = [l for l in handle.read().splitlines() if not l.startswith("*")]
+        self.assertEqual(lines, [".nodeset v(vdd)=1.8", ".nodeset v(xa.tail_gate)=0.7457"])
+
+    def test_nodeset_short_values(self):
+        raw = self.write("op.raw", "Variables:\n\t0\tv(vdd)\tvoltage\n\t1\tv(a)\tvoltage\nValues:\n 0\t1.8\n")
+        with self.assertRaises(mp.ParameterError):
+            mp.write_nodeset(raw, os.path.join(self.folder.name, "nodeset.spice"))
+
+    def test_pi_lines(self):
+        out = os.path.join(self.folder.name, "pi_lines.spice")
+        first, step, extra = 2.876e-9, PERIOD + LSB, 1e-9
+        mp.write_pi_lines(out, first, step, extra)
+        sources = {}
+        with open(out, encoding="ascii") as handle:
+            for line in handle:
+                if line.startswith("v"):
+                    name, rest = line.split(" ", 1)
+                    words = rest[rest.index("(") + 1:rest.rindex(")")].split()
+                    sources[name[1:]] = [(float(t[:-1]) * 1e-9, v != "0") for t, v in zip(words[::2], words[1::2])]
+
+        def level(pin, t):
+            state = sources[pin][0][1]
+            for when, value in sources[pin]:
+                if when <= t:
+                    state = value
+            return state
+
+        for code in (0, 1, 31, 32, 33, 63, 64, 96, 127, 128):
+            t = (mp.pi_change_time(code, first, step, extra) if code else first - PERIOD) + 0.5e-9
+            wanted = mp.line_states(code % 128)
+            weight = sum(level(f"wd{k}", t) for k in range(32))
+            self.assertEqual(weight, sum(wanted[f"w{k}"] for k in range(32)), f"code {code}")
+            for line, pin in (("en_i", "qd_i"), ("en_q", "qd_q"), ("en_ib", "qd_ib"), ("en_qb", "qd_qb")):
+                self.assertEqual(level(pin, t), bool(wanted[line]), f"code {code} {line}")
+        # the phase swaps at 32, 64 and 96 each hold their code one period longer
+        self.assertAlmostEqual(mp.pi_change_time(33, first, step, extra) - mp.pi_change_time(32, first, step, extra),
+                               step + extra)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -85,7 +85,7 @@ Other targets:
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file; `rx_lane.spice` is the lane top; the four `ctle*_rdeg`/`_cdeg` arrays are written by `eqdesign` |
-| `benches/` | ngspice decks and the lane's command bench; `parts/` far end, coupling, package, clocks; `channel/` generated ladders; `behavioural/` stand-ins used only to prove the bench |
+| `benches/` | ngspice decks and the lane's command bench; `parts/` far end, coupling, package, clocks; `channel/` generated ladders; `behavioural/` stand-ins used only to prove the bench; `model/` the block decks behind the model's parameter file (`model_params.sh`) |
 | `tools/channel` | `chgen`, the coupled RLGC board trace and its ladder |
 | `tools/eqdesign` | `eqdesign`, the step-variable equaliser design by iterated LP (GLPK) |
 | `tools/lanemeas` | `prbsgen` and `lanemeas`, the lane's stimulus and measurement code |
