@@ -1,11 +1,14 @@
 #!/bin/bash
-# Lane bench: PRBS7 over the 14 dB channel through the whole lane, bits compared with those sent
+# Lane bench: this corner's block parameters, rx_logic trained on the model over the 14 dB
+# channel, then PRBS7 through the whole transistor lane at the trained codes, compared with the
+# bits sent and with the model at the same bits, codes and sampling phase
 #
 # usage: bash benches/lane.sh [--behavioural]
 # Run from the project root. Under signoff the SIGNOFF_* variables are set; without them the
-# behavioural lane runs at 1.8 V and 27 C in build/lane/behavioural. LANE_STANDINS="ctle1 vga"
-# swaps single blocks for their stand-ins while debugging; such runs print standin_* figures,
-# which no row reads. signoff judges a printed 'name = value' as lane.name.
+# behavioural lane runs at 1.8 V and 27 C in build/lane/behavioural with LANE_CODES or
+# codes/lane_codes_behavioural.txt, and no model part. LANE_STANDINS="ctle1 vga" swaps single
+# blocks for their stand-ins while debugging; such runs print standin_* figures, which no row
+# reads. signoff judges a printed 'name = value' as lane.name.
 set -euo pipefail
 
 root=$(pwd)
@@ -26,19 +29,23 @@ fail() {
 
 # Inputs
 tools=${LANE_TOOLS:-$root/build/cmake/tools/lanemeas}
+model=${LANE_MODEL:-$root/build/cmake/model/tristeq_model}
 parts=${LANE_PARTS:-$root/benches/parts}
 channel=${LANE_CHANNEL:-$root/benches/channel/chan_14db.spice}
 top=$root/spice/rx_lane.spice
-if [ "$mode" = behavioural ]; then
-    codes=${LANE_CODES:-$root/codes/lane_codes_behavioural.txt}
-else
-    codes=${LANE_CODES:-$root/codes/lane_codes.txt}
-fi
+codes=${LANE_CODES:-$root/codes/lane_codes_behavioural.txt}
 
 for file in "$tools/prbsgen" "$tools/lanemeas"; do
     [ -x "$file" ] || fail "missing $file (build the tools first)"
 done
-for file in "$top" "$channel" "$codes" "$parts/far_end.spice" "$parts/ac_couple.spice" \
+if [ "$mode" = transistor ]; then
+    [ -z "${LANE_CODES:-}" ] || fail "the transistor lane runs the trained codes, so LANE_CODES is for --behavioural only"
+    [ -x "$model" ] || fail "missing $model (build first)"
+    for file in "$root/benches/model_params.sh" "$root/benches/channel/chan_14db_s21.txt" "$root/channel/board_trace.txt"; do
+        [ -f "$file" ] || fail "missing $file"
+    done
+fi
+for file in "$top" "$channel" "$parts/far_end.spice" "$parts/ac_couple.spice" \
     "$parts/package.spice" "$parts/clocks.spice"; do
     [ -f "$file" ] || fail "missing $file"
 done
@@ -46,7 +53,6 @@ command -v ngspice > /dev/null || fail "ngspice is not on the path"
 tools=$(realpath "$tools")
 parts=$(realpath "$parts")
 channel=$(realpath "$channel")
-codes=$(realpath "$codes")
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     run_dir=$SIGNOFF_DIR
@@ -79,10 +85,50 @@ done
 preamble=24
 tail_bits=36
 ui_ps=500
+start_ps=100
+edge_ps=60
 total_bits=$((preamble + 127 + tail_bits))
 stop_ns=$(awk -v n=$total_bits -v ui=$ui_ps 'BEGIN { printf "%.3f", n * ui / 1000 }')
 
 cd "$run_dir"
+
+# CPU seconds of a command's children, user and system, once it has ended
+cpu_of() {
+    local seconds
+    seconds=$(awk 'NF == 2 && $1 ~ /^[0-9.]+$/ && $2 ~ /^[0-9.]+$/ { printf "%.1f", $1 + $2; found = 1 }
+        END { if (!found) exit 1 }' "$1") || fail "cannot read a CPU time from $1"
+    echo "$seconds"
+}
+
+# A 'name = value' figure of a file, which must be there exactly once and be a number
+figure_of() {
+    local value
+    value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3; count++ } END { exit count != 1 }' "$1") ||
+        fail "$1 holds no single '$2'"
+    [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "$1: '$2' is not a number: $value"
+    echo "$value"
+}
+
+if [ "$mode" = transistor ]; then
+    # Block parameters of this corner
+    TIMEFORMAT='%3U %3S'
+    { time (cd "$root" && bash benches/model_params.sh) > params_figures.txt 2> params_errors.txt; } 2> params_time.txt ||
+        { cat params_errors.txt >&2; fail "benches/model_params.sh failed (see $run_dir/params_errors.txt)"; }
+    cpu_params=$(cpu_of params_time.txt)
+    [ -s model_params.txt ] || fail "benches/model_params.sh wrote no model_params.txt"
+    ck_i_rise_ps=$(figure_of params_figures.txt ck_i_rise_ps)
+
+    # rx_logic trained on the model over the 14 dB channel, with the far end and clocks of this bench
+    frame=(--far-end-edges smooth --first-bit-ps $start_ps)
+    { time "$model" --params model_params.txt --channel-dir "$root/benches/channel" \
+        --trace "$root/channel/board_trace.txt" --loss 14 "${frame[@]}" --ck-i-rise-ps "$ck_i_rise_ps" \
+        --codes-out trained_codes.txt > training_figures.txt 2> training_errors.txt; } 2> training_time.txt ||
+        { cat training_errors.txt >&2; fail "tristeq_model failed in training (see $run_dir/training_errors.txt)"; }
+    cpu_training=$(cpu_of training_time.txt)
+    [ -s trained_codes.txt ] || fail "tristeq_model wrote no trained_codes.txt"
+    codes=$run_dir/trained_codes.txt
+fi
+codes=$(realpath "$codes")
 
 # Cells, with any stand-in replacing its block's subcircuit
 cells=()
@@ -103,7 +149,8 @@ if [ -n "$standins" ]; then
 fi
 
 printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n' > .spiceinit
-"$tools/prbsgen" --out . --preamble $preamble --tail $tail_bits --ui-ps $ui_ps --edges smooth
+"$tools/prbsgen" --out . --preamble $preamble --tail $tail_bits --ui-ps $ui_ps --start-ps $start_ps \
+    --edge-ps $edge_ps --edges smooth
 
 # Codes: register fields as unsigned integers, bit 0 the LSB
 declare -A width=(
@@ -234,12 +281,13 @@ lane_pins() {
     echo "* rule then needs 25 to 30 % fewer iterations than Gear and delays the clocks less, and"
     echo "* trtol=12 with a 20 ps step limit kept the eye and margin within 1.5 % of 5 ps Gear steps."
     echo ".options klu method=trap trtol=12"
+    echo ".csparam half_vdd={vdd/2}"
     echo
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "save v(xlane.sp) v(xlane.sn) v(xlane.ck_d) v(xlane.ck_d_b) v(ck250) $(echo v\(data{0..7}\)) i(vsense)"
+    echo "save v(xlane.sp) v(xlane.sn) v(xlane.ck_d) v(xlane.ck_d_b) v(ck_i) v(ck250) $(echo v\(data{0..7}\)) i(vsense)"
     echo "tran 5p ${stop_ns}n 0 20p"
     echo "rusage time traniter tranpoints accept rejected"
     echo "let vdiff = v(xlane.sp) - v(xlane.sn)"
@@ -247,6 +295,13 @@ lane_pins() {
     echo "let ck_d_b = v(xlane.ck_d_b)"
     echo "let isupply = i(vsense)"
     echo "wrdata lane_record.txt vdiff ck_d ck_d_b v(ck250) $(echo v\(data{0..7}\)) isupply"
+    echo "* ck_d's rise after ck_i's, both at the pins, once the lane has settled"
+    echo "let t_ck_i = -1"
+    echo "let t_ck_d = -1"
+    echo "meas tran t_ck_i when v(ck_i)=\$&half_vdd rise=1 from=60n"
+    echo "let t_from = t_ck_i"
+    echo "meas tran t_ck_d when v(xlane.ck_d)=\$&half_vdd rise=1 from=\$&t_from"
+    echo "echo lane_clock \$&t_ck_i \$&t_ck_d"
     echo "quit"
     echo ".endc"
     echo ".end"
@@ -273,6 +328,62 @@ awk -v last="$last_ns" -v stop="$stop_ns" 'BEGIN { exit !(last >= stop - 0.01) }
 "$tools/lanemeas" --record lane_record.txt --sent sent_bits.txt --vdd "$vdd" --eye lane_eye.txt > figures.txt ||
     fail "lanemeas failed"
 echo "lane.cpu_s = $cpu_s" >> figures.txt
+
+# The model at the lane's own bits, codes and ck_i edge, random terms off
+if [ "$mode" = transistor ]; then
+    read -r t_ck_i t_ck_d <<< "$(awk '$1 == "lane_clock" { print $2, $3 }' ngspice.log)"
+    awk -v a="${t_ck_i:-}" -v b="${t_ck_d:-}" 'BEGIN { exit !(a + 0 > 59e-9 && b + 0 > a + 0 && b - a < 1e-9) }' ||
+        fail "no ck_i and ck_d rises measured in the lane (lane_clock '${t_ck_i:-}' '${t_ck_d:-}')"
+    lane_ck_i_ps=$(awk -v t="$t_ck_i" 'BEGIN { printf "%.3f", (t * 1e12) % 1000 }')
+    lane_ck_d_after_ps=$(awk -v a="$t_ck_i" -v b="$t_ck_d" 'BEGIN { printf "%.3f", (b - a) * 1e12 }')
+
+    TIMEFORMAT='%3U %3S'
+    { time "$model" --params model_params.txt --channel-dir "$root/benches/channel" \
+        --trace "$root/channel/board_trace.txt" --loss 14 "${frame[@]}" --ck-i-rise-ps "$lane_ck_i_ps" \
+        --codes trained_codes.txt --no-random --sent sent_bits.txt --words 1024 --eye-out model_eye.txt \
+        > compare_figures.txt 2> compare_errors.txt; } 2> compare_time.txt ||
+        { cat compare_errors.txt >&2; fail "tristeq_model failed at the lane's codes (see $run_dir/compare_errors.txt)"; }
+    cpu_compare=$(cpu_of compare_time.txt)
+
+    lane_eye=$(figure_of figures.txt lane.eye_height_mv)
+    lane_margin=$(figure_of figures.txt lane.sampling_margin_ps)
+    lane_offset=$(figure_of figures.txt lane.eye_centre_offset_ps)
+    model_eye=$(figure_of compare_figures.txt eye_height_mv)
+    model_margin=$(figure_of compare_figures.txt sampling_margin_ps)
+    model_offset=$(figure_of compare_figures.txt eye_centre_offset_ps)
+    model_ck_d_after_ps=$(figure_of compare_figures.txt ck_d_after_ck_i_ps)
+    model_disagreements=$(figure_of compare_figures.txt eye_sign_disagreements)
+    awk -v a="$lane_eye" -v b="$lane_margin" 'BEGIN { exit !(a != 0 && b != 0) }' ||
+        fail "the transistor eye height or margin is zero, so the model's error has no scale"
+    {
+        for name in training_failed cdr_locked model_bit_errors checker_errors ber_estimate eye_height_mv \
+            sampling_margin_ps eye_centre_offset_ps ctle_code vga_gain thr_a thr_b trim_d0 trim_d1 trim_e0 \
+            trim_e1 pi_code_d pi_code_m; do
+            echo "lane.training_$name = $(figure_of training_figures.txt $name)"
+        done
+        echo "lane.params_clock_delay_ps = $(figure_of params_figures.txt clock_delay_ps)"
+        echo "lane.params_ck_i_rise_ps = $ck_i_rise_ps"
+        echo "lane.ck_i_rise_ps = $lane_ck_i_ps"
+        echo "lane.model_eye_height_mv = $model_eye"
+        echo "lane.model_sampling_margin_ps = $model_margin"
+        echo "lane.model_eye_centre_offset_ps = $model_offset"
+        echo "lane.model_sign_disagreements = $model_disagreements"
+        awk -v t="$lane_eye" -v m="$model_eye" 'BEGIN { d = m - t; printf "lane.model_eye_error_pct = %.2f\n", 100 * (d < 0 ? -d : d) / (t < 0 ? -t : t) }'
+        awk -v t="$lane_margin" -v m="$model_margin" 'BEGIN { d = m - t; printf "lane.model_margin_error_pct = %.2f\n", 100 * (d < 0 ? -d : d) / (t < 0 ? -t : t) }'
+        # A positive phase error means the transistor lane samples later in the eye than the model.
+        awk -v t="$lane_offset" -v m="$model_offset" 'BEGIN { printf "lane.phase_error_ps = %.2f\n", m - t }'
+        echo "lane.ck_d_after_ck_i_ps = $lane_ck_d_after_ps"
+        echo "lane.model_ck_d_after_ck_i_ps = $model_ck_d_after_ps"
+        awk -v t="$lane_ck_d_after_ps" -v m="$model_ck_d_after_ps" 'BEGIN { d = t - m; d -= 1000 * int((d + (d < 0 ? -500 : 500)) / 1000);
+            printf "lane.clock_edge_error_ps = %.2f\n", d }'
+        echo "lane.cpu_s_params = $cpu_params"
+        echo "lane.cpu_s_training = $cpu_training"
+        echo "lane.cpu_s_compare = $cpu_compare"
+        awk -v a="$cpu_params" -v b="$cpu_training" -v c="$cpu_s" -v d="$cpu_compare" \
+            'BEGIN { printf "lane.cpu_s_total = %.1f\n", a + b + c + d }'
+    } >> figures.txt
+fi
+
 if [ -n "$standins" ]; then
     echo "lane: stand-ins for $standins" >&2
     sed 's/^lane\./standin_/' figures.txt

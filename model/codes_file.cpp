@@ -99,7 +99,7 @@ void write_lane_codes(const std::string& path, const LaneCodes& codes, const std
     out << "trim_d1 " << field(codes.trim[slicer_d1], 6) << "    # " << codes.trim[slicer_d1] << "\n";
     out << "trim_e0 " << field(codes.trim[slicer_e0], 6) << "    # " << codes.trim[slicer_e0] << "\n";
     out << "trim_e1 " << field(codes.trim[slicer_e1], 6) << "    # " << codes.trim[slicer_e1] << "\n";
-    out << "pi_code_d " << field(codes.pi_code_d, 7) << "    # in the model's clock frame\n";
+    out << "pi_code_d " << field(codes.pi_code_d, 7) << "    # the lane bench's clock frame\n";
     out << "pi_code_m " << field(codes.pi_code_m, 7) << "\n";
 
     std::ofstream file(path);

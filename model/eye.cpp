@@ -39,14 +39,21 @@ EyeRecord::EyeRecord(const ModelParams& params, const LinkPulses& pulses, const 
                      const LaneCodes& codes, const LinkConditions& conditions, const EyeStimulus& stimulus)
     : params_(params), stimulus_(stimulus), supply_ripple_(conditions.supply_ripple)
 {
-    const int total = stimulus.preamble + stimulus.compared + stimulus.tail;
-    bits_ = sequence(Pattern::prbs7, conditions.data_seed, total);
+    int total = stimulus.preamble + stimulus.compared + stimulus.tail;
+    if (stimulus.sent_bits.empty()) {
+        bits_ = sequence(Pattern::prbs7, conditions.data_seed, total);
+    } else {
+        bits_ = stimulus.sent_bits;
+        total = static_cast<int>(bits_.size());
+        if (total < stimulus.preamble + stimulus.compared)
+            throw std::invalid_argument("fewer sent bits than the stimulus compares");
+    }
     const std::vector<int> aggressor_bits = sequence(Pattern::prbs15, conditions.aggressor_seed, total);
 
     const PulseResponse& victim = pulses.victim(codes.ctle_code, codes.vga_gain);
     const PulseResponse& aggressor = pulses.aggressor(codes.ctle_code, codes.vga_gain);
     const StaticCompression& compression = front_end.compression(codes.ctle_code, codes.vga_gain);
-    reference_peak_ps_ = pulses.victim(0, 0).peak_time_ps() + conditions.clock_delay_ps;
+    reference_peak_ps_ = sampling_origin_ps(params, conditions) + conditions.clock_delay_ps;
     const double peak_ps = victim.peak_time_ps();
 
     // The whole stimulus in data time, so that every sample has a crossing on both sides

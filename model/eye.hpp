@@ -14,6 +14,7 @@ struct EyeStimulus {
     int preamble = 24;
     int compared = 127;
     int tail = 36;
+    std::vector<int> sent_bits;   // the bench's own bits (prbsgen's sent_bits.txt) in place of the PRBS7
 };
 
 struct EyeMeasurement {
@@ -44,7 +45,8 @@ public:
     EyeRecord(const ModelParams& params, std::vector<int> bits, std::vector<double> v_mv, double t_first_ps,
               double reference_ps, const EyeStimulus& stimulus, bool supply_ripple);
 
-    // ck_d at phase_ps after each cycle's code-0 edge, ck_d_b half_rate_spacing_ps later
+    // ck_d at phase_ps after each cycle's code-0 edge, ck_d_b half_rate_spacing_ps later; with the
+    // first constructor, cycle n's code-0 edge is sampling_origin_ps + n ck_d periods in data time
     EyeMeasurement measure(double ck_d_phase_ps) const;
 
     // at the ck_d phase whose centre offset, (right - left) / 2 as the lane bench prints it, is the one given

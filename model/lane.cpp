@@ -112,7 +112,7 @@ AnalogLane::AnalogLane(const ModelParams& params, const LinkPulses& pulses, cons
       front_end_(front_end),
       conditions_(conditions),
       ui_far_ps_(conditions.sj.ui_ps / (1.0 + 1e-6 * conditions.frequency_offset_ppm)),
-      reference_peak_ps_(pulses.victim(0, 0).peak_time_ps()),
+      origin_ps_(sampling_origin_ps(params, conditions)),
       victim_symbols_(conditions.pattern, conditions.data_seed, symbol_history, conditions.sj.ui_ps),
       aggressor_symbols_(Pattern::prbs15, conditions.aggressor_seed, symbol_history, conditions.sj.ui_ps),
       gaussian_(conditions.random_seed)
@@ -122,9 +122,10 @@ AnalogLane::AnalogLane(const ModelParams& params, const LinkPulses& pulses, cons
 
 double AnalogLane::data_time_ps(double t_ps) const
 {
-    // PI code 0 samples bit 2n at its pulse peak on cycle n (CTLE code 0, no offset)
+    // Receiver time counts from cycle 0's ck_d edge at code 0 with no skew, data time from the
+    // first far-end bit, as the lane bench places both.
     const double j_ps = sj_ps_ + sj_slope_ * (t_ps - sj_cycle_ps_);
-    return t_ps - j_ps + reference_peak_ps_;
+    return t_ps - j_ps + origin_ps_;
 }
 
 AnalogLane::Path AnalogLane::path(const LaneCodes& codes) const

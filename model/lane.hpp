@@ -38,9 +38,20 @@ struct LinkConditions {
     double rj_ps_rms = 2.0;
     double noise_mv_rms = 0.0;
     std::array<double, slicer_count> planted_offset_mv{};
-    double clock_delay_ps = 0.0;           // PI code 0 against the pulse peak of CTLE code 0
+    double clock_delay_ps = 0.0;           // extra skew of every sampling clock
+    // The lane bench's frame, in its own time: ck_i's rising 50 % crossing at the pin (the source's
+    // is at 25 ps) and the first far-end bit's 50 % point (prbsgen's start)
+    double ck_i_rise_ps = 25.0;
+    double first_bit_ps = 100.0;
     std::uint64_t random_seed = 1;
 };
+
+// Data time (from the first far-end bit's 50 % point) of ck_d's code-0 edge in cycle 0: the
+// bench's ck_i edge plus the clock path's insertion delay
+inline double sampling_origin_ps(const ModelParams& params, const LinkConditions& conditions)
+{
+    return conditions.ck_i_rise_ps + params.clock_delay_ps - conditions.first_bit_ps;
+}
 
 struct WordBits {
     std::uint32_t data = 0;   // bit 2m: data slicer 0 at cycle m, bit 2m+1: data slicer 1
@@ -153,7 +164,7 @@ private:
     const FrontEnd& front_end_;
     LinkConditions conditions_;
     double ui_far_ps_;
-    double reference_peak_ps_;
+    double origin_ps_;
     SupplyRipple ripple_;
     SymbolStream victim_symbols_;
     SymbolStream aggressor_symbols_;

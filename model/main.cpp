@@ -24,6 +24,7 @@
 #include "logic_port.hpp"
 #include "model_params.hpp"
 #include "pulse_response.hpp"
+#include "stimulus.hpp"
 
 using namespace tristeq;
 
@@ -47,6 +48,10 @@ struct Options {
     std::uint64_t seed = 1;
     std::array<double, slicer_count> planted_offset_mv{};
     double clock_delay_ps = 0.0;
+    double ck_i_rise_ps = 25.0;
+    double first_bit_ps = 100.0;
+    bool smooth_edges = false;
+    std::string sent_path;
     long words = 32768;
     long train_words = 600000;
     double jtol_ppm = 200.0;
@@ -66,6 +71,7 @@ struct Options {
               << "         [--no-random] [--rj-ps-rms PS] [--ppm PPM] [--sj-uipp UIPP] [--sj-mhz MHZ]\n"
               << "         [--pattern prbs7|prbs31] [--seed N]\n"
               << "         [--plant-offsets-mv D0,D1,E0,E1] [--clock-delay-ps PS] [--words N]\n"
+              << "         [--ck-i-rise-ps PS] [--first-bit-ps PS] [--far-end-edges linear|smooth] [--sent FILE]\n"
               << "         [--train-words N] [--jtol-words N] [--jtol-settle-words N] [--jtol-step-uipp X] [--verbose]\n";
     std::exit(2);
 }
@@ -161,6 +167,17 @@ Options parse_options(int argc, char** argv)
                 options.planted_offset_mv[s] = values[s];
         } else if (option == "--clock-delay-ps") {
             options.clock_delay_ps = number(option, value());
+        } else if (option == "--ck-i-rise-ps") {
+            options.ck_i_rise_ps = number(option, value());
+        } else if (option == "--first-bit-ps") {
+            options.first_bit_ps = number(option, value());
+        } else if (option == "--far-end-edges") {
+            const std::string shape = value();
+            if (shape != "linear" && shape != "smooth")
+                usage("--far-end-edges must be linear or smooth");
+            options.smooth_edges = shape == "smooth";
+        } else if (option == "--sent") {
+            options.sent_path = value();
         } else if (option == "--words") {
             options.words = count(option, value());
         } else if (option == "--train-words") {
@@ -181,6 +198,8 @@ Options parse_options(int argc, char** argv)
         usage("--params is required");
     if (!options.codes_in.empty() && !options.codes_out.empty())
         usage("--codes and --codes-out exclude each other");
+    if (!options.sent_path.empty() && options.centre_offset_ps)
+        usage("--sent measures at the codes' own phase, so it excludes --centre-offset-ps");
     return options;
 }
 
@@ -221,6 +240,8 @@ LinkConditions conditions_of(const Options& options, const ModelParams& params)
     conditions.noise_mv_rms = options.random ? params.slicer_noise_mv_rms : 0.0;
     conditions.planted_offset_mv = options.planted_offset_mv;
     conditions.clock_delay_ps = options.clock_delay_ps;
+    conditions.ck_i_rise_ps = options.ck_i_rise_ps;
+    conditions.first_bit_ps = options.first_bit_ps;
     conditions.random_seed = options.seed;
     return conditions;
 }
@@ -319,7 +340,22 @@ void figures_run(const Options& options, Toolbox& tools)
     }
     print_codes(codes);
 
-    const EyeRecord record(tools.params, pulses, tools.front_end, codes, conditions, EyeStimulus{});
+    EyeStimulus stimulus;
+    LinkConditions eye_conditions = conditions;
+    if (!options.sent_path.empty()) {
+        std::ifstream file(options.sent_path);
+        if (!file)
+            throw std::runtime_error(options.sent_path + ": cannot read the sent bits");
+        const lanemeas::SentBits sent = lanemeas::read_sent_bits(file);
+        if (sent.pattern != "prbs7" || std::abs(sent.ui * 1e12 - 500.0) > 1e-6)
+            throw std::runtime_error(options.sent_path + ": the eye runs PRBS7 bits at 500 ps");
+        stimulus.preamble = sent.preamble;
+        stimulus.compared = sent.compared;
+        stimulus.tail = static_cast<int>(sent.bits.size()) - sent.preamble - sent.compared;
+        stimulus.sent_bits = sent.bits;
+        eye_conditions.first_bit_ps = sent.start * 1e12;
+    }
+    const EyeRecord record(tools.params, pulses, tools.front_end, codes, eye_conditions, stimulus);
     const EyeMeasurement eye = options.centre_offset_ps ? record.measure_at_centre_offset(*options.centre_offset_ps)
                                                         : record.measure(pi_phase_ps(tools.params, codes.pi_code_d));
     if (!options.eye_out.empty()) {
@@ -336,6 +372,8 @@ void figures_run(const Options& options, Toolbox& tools)
     print("eye_centre_offset_ps", eye.centre_offset_ps);
     print("eye_sign_disagreements", eye.sign_disagreements, 0);
     print("ck_d_phase_ps", eye.ck_d_phase_ps);
+    print("ck_d_after_ck_i_ps", std::fmod(tools.params.clock_delay_ps + options.clock_delay_ps + eye.ck_d_phase_ps + 2.0 * ck_d_period_ps,
+                                           ck_d_period_ps));
 
     if (estimate.decisions == 0)
         throw std::runtime_error("the error-rate run made no decisions");
@@ -399,7 +437,8 @@ int run(const Options& options)
     const std::clock_t start = std::clock();
     const ModelParams params = read_model_params(options.params_path);
     const FrontEnd front_end(params);
-    const FarEnd far_end;
+    FarEnd far_end;
+    far_end.smooth_edges = options.smooth_edges;
     Toolbox tools{params, front_end, far_end, 0, 0.0, {}};
 
     figures_run(options, tools);

@@ -102,7 +102,7 @@ bool strictly_rising(const std::vector<double>& values)
 const std::set<std::string> single_keys = {
     "corner", "vdd_v", "temp_c", "fe_freq_hz", "vga_gain_db", "stage_dc_in_v", "slicer_offset_mv",
     "slicer_trim_step_mv", "slicer_trim_table_mv", "slicer_noise_mv_rms", "thr_dac_mv", "pi_phase_ps",
-    "half_rate_spacing_ps", "supply_push_ps_per_mv", "supply_offset_mv_per_mv", "supply_ripple_mvpp"};
+    "clock_delay_ps", "half_rate_spacing_ps", "supply_push_ps_per_mv", "supply_offset_mv_per_mv", "supply_ripple_mvpp"};
 
 }  // namespace
 
@@ -261,6 +261,9 @@ ModelParams read_model_params(const std::string& path)
     const double span_ps = params.pi_phase_ps[pi_code_count - 1] - params.pi_phase_ps[0];
     if (std::abs(params.pi_phase_ps[0]) > 0.5 || span_ps < 850.0 || span_ps >= 1000.0)
         reader.fail(singles["pi_phase_ps"].number, "pi_phase_ps must start at 0 and rise by 850 to 1000 ps to code 127");
+    params.clock_delay_ps = reader.values(singles["clock_delay_ps"], 1, 1, "clock_delay_ps")[0];
+    if (!(params.clock_delay_ps >= 0.0 && params.clock_delay_ps < 1000.0))
+        reader.fail(singles["clock_delay_ps"].number, "clock_delay_ps must lie in 0 to 1000 (one period)");
     params.half_rate_spacing_ps = reader.values(singles["half_rate_spacing_ps"], 1, 1, "half_rate_spacing_ps")[0];
     if (!(params.half_rate_spacing_ps > 250.0 && params.half_rate_spacing_ps < 750.0))
         reader.fail(singles["half_rate_spacing_ps"].number, "half_rate_spacing_ps must lie between 250 and 750");

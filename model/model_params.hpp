@@ -44,6 +44,7 @@ struct ModelParams {
 
     // clock path
     std::array<double, pi_code_count> pi_phase_ps{};
+    double clock_delay_ps = 0.0;   // ck_d rise at code 0 after the bench's ck_i rise, at the pins
     double half_rate_spacing_ps = 0.0;
 
     // supply

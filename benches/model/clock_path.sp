@@ -5,6 +5,7 @@
 .include pi_lines.spice
 
 * bench clocks, bias and supply
+* ck_i is timed at its pin, behind the source's 50 ohm, as in the lane bench.
 * The rail steps down by 50 mV after the code sweep, with the clocks on the
 * bench's own supply.
 vrail vdd 0 pwl(0 {vdd} {push_step} {vdd} {push_step + 100p} {vdd - 0.05})
@@ -51,7 +52,7 @@ cw_ck_d_b ck_d_b 0 20f
 * default tolerance. A 20 ps limit moved them by up to 1 ps.
 .options klu reltol=3e-3
 .param monitor_f=30f    $ est. monitor PI input, 32 um of shaping gates
-.save v(ck_d) v(ck_d_b) v(vdd) v(ph_i) i(vmeter_i) i(vrail)
+.save v(ck_d) v(ck_d_b) v(vdd) v(ck_i) v(ph_i) i(vmeter_i) i(vrail)
 .csparam supply = {vdd}
 .csparam first = {first}
 .csparam step = {step}
@@ -66,7 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata clock_path_wave.txt v(ck_d) v(ck_d_b) v(vdd)
+wrdata clock_path_wave.txt v(ck_d) v(ck_d_b) v(vdd) v(ck_i)
 echo mp pi_schedule $&first $&step $&extra $&cycles $&push_step
 echo mp pi_push_step_v -0.05
 

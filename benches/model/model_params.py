@@ -345,6 +345,19 @@ def pi_edges_from_wave(wave, schedule):
     return edges, before, after, spacing
 
 
+def clock_delay_from_wave(wave, code0_rise):
+    """ck_d's rise at code 0 after the latest ck_i rise at the pin, and that ck_i rise."""
+    for name in ("v(ck_i)", "v(vdd)"):
+        if name not in wave:
+            raise ParameterError(f"the clock path waveform has no {name}")
+    times = wave["time"]
+    rises = rising_crossings(times, [v - r / 2 for v, r in zip(wave["v(ck_i)"], wave["v(vdd)"])])
+    before = [t for t in rises if code0_rise - PERIOD_S < t <= code0_rise]
+    if len(before) != 1:
+        raise ParameterError(f"{len(before)} ck_i rises in the period before code 0's ck_d rise, not one")
+    return code0_rise - before[0], before[0]
+
+
 def pi_phases(edges):
     """Sampling edge of each code relative to code 0, unwrapped, from absolute ck_d rises.
 
@@ -395,6 +408,9 @@ def clock_path(results, wave):
     if not all(0 < s < PERIOD_S for s in spacing):
         raise ParameterError("ck_d_b does not rise within a period after ck_d")
     pi["spacing_ps"] = sum(spacing) / len(spacing) * 1e12
+    delay, ck_i_rise = clock_delay_from_wave(wave, edges[0][0])
+    pi["clock_delay_ps"] = delay * 1e12
+    pi["ck_i_rise_ps"] = (ck_i_rise % PERIOD_S) * 1e12
     return pi
 
 
@@ -405,7 +421,7 @@ KEY_COUNTS = {
     "vga_gain_db": VGA_GAINS, "stage_dc_in_v": None, "stage_dc": None,
     "slicer_offset_mv": 4, "slicer_trim_step_mv": 1, "slicer_trim_table_mv": 64,
     "slicer_noise_mv_rms": 1, "thr_dac_mv": 128, "pi_phase_ps": CODES_PI,
-    "half_rate_spacing_ps": 1, "supply_push_ps_per_mv": 1, "supply_offset_mv_per_mv": 1,
+    "clock_delay_ps": 1, "half_rate_spacing_ps": 1, "supply_push_ps_per_mv": 1, "supply_offset_mv_per_mv": 1,
     "supply_ripple_mvpp": 1,
 }
 OPTIONAL_KEYS = {"slicer_trim_table_mv"}
@@ -453,6 +469,7 @@ def assemble(results, wave, corner, vdd_v, temp_c):
     lines.append("slicer_noise_mv_rms " + text([slicers["noise_mv"]]))
     lines.append("thr_dac_mv " + text(dac))
     lines.append("pi_phase_ps " + text(pi["phase_ps"]))
+    lines.append("clock_delay_ps " + text([pi["clock_delay_ps"]]))
     lines.append("half_rate_spacing_ps " + text([pi["spacing_ps"]]))
     lines.append("supply_push_ps_per_mv " + text([pi["push_ps_per_mv"]]))
     lines.append("supply_offset_mv_per_mv " + text([supply_offset]))
@@ -472,6 +489,8 @@ def assemble(results, wave, corner, vdd_v, temp_c):
         "thr_ratio": slicers["ratio"],
         "thr_dac_step_mv": (dac[-1] - dac[0]) / 127,
         "pi_dnl_lsb": pi["dnl_lsb"],
+        "clock_delay_ps": pi["clock_delay_ps"],
+        "ck_i_rise_ps": pi["ck_i_rise_ps"],
         "half_rate_spacing_ps": pi["spacing_ps"],
         "supply_push_ps_per_mv": pi["push_ps_per_mv"],
         "supply_offset_mv_per_mv": supply_offset,

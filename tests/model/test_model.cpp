@@ -14,6 +14,7 @@
 #include "codes_file.hpp"
 #include "error_rate.hpp"
 #include "eye.hpp"
+#include "far_end.hpp"
 #include "front_end.hpp"
 #include "lane.hpp"
 #include "model_params.hpp"
@@ -160,6 +161,7 @@ void params_example_reads()
     check_near(params.thr_mv(0), 0.0, 1e-12, "threshold code 0");
     check(params.thr_mv(10) > params.thr_mv(9), "threshold rises with code");
     check_near(params.pi_phase_ps[0], 0.0, 1e-12, "PI code 0 at 0 ps");
+    check_near(params.clock_delay_ps, 372.0, 1e-12, "clock delay");
     check_throws([&] { params.thr_mv(64); }, "outside", "threshold code 64");
     check_throws([&] { params.trim_offset_mv(-33); }, "outside", "trim code -33");
 }
@@ -193,6 +195,9 @@ void params_rejects()
         {"few_frequencies", replaced("fe_freq_hz", "fe_freq_hz 1e7 1e8 1e9 1e10"), "at least 64 frequencies"},
         {"nan_noise", replaced("slicer_noise_mv_rms", "slicer_noise_mv_rms nan"), "is not a number"},
         {"negative_noise", replaced("slicer_noise_mv_rms", "slicer_noise_mv_rms -1"), "must not be negative"},
+        {"missing_clock_delay", replaced("clock_delay_ps", ""), "'clock_delay_ps' is missing"},
+        {"clock_delay_a_period", replaced("clock_delay_ps", "clock_delay_ps 1000"), "clock_delay_ps must lie in 0 to 1000"},
+        {"negative_clock_delay", replaced("clock_delay_ps", "clock_delay_ps -3"), "clock_delay_ps must lie in 0 to 1000"},
         {"empty_value", replaced("supply_push_ps_per_mv", "supply_push_ps_per_mv"), "has no value"},
     };
     for (const Case& item : cases) {
@@ -531,6 +536,32 @@ void prbs_sequences()
 
 }  // namespace
 
+void bench_frame()
+{
+    const ModelParams params = read_model_params(example_path());
+    LinkConditions conditions;
+    conditions.ck_i_rise_ps = 27.0;
+    conditions.first_bit_ps = 100.0;
+    check_near(sampling_origin_ps(params, conditions), 27.0 + 372.0 - 100.0, 1e-9, "code-0 edge in data time");
+
+    // prbsgen's smooth bit against a direct transform of 0.5 (tanh(a t) - tanh(a (t - UI)))
+    FarEnd far_end;
+    far_end.smooth_edges = true;
+    const double a_per_s = M_PI / (far_end.edge_ps * 1e-12);
+    const double ui_s = far_end.ui_ps * 1e-12;
+    for (double f_hz : {0.0, 1e9, 3.1e9, 7.7e9}) {
+        std::complex<double> sum = 0.0;
+        const double step_s = 0.05e-12;
+        for (double t = -400e-12; t < ui_s + 400e-12; t += step_s) {
+            const double p = 0.5 * (std::tanh(a_per_s * t) - std::tanh(a_per_s * (t - ui_s)));
+            sum += p * std::exp(std::complex<double>(0.0, -2.0 * M_PI * f_hz * t)) * step_s;
+        }
+        const std::complex<double> model = far_end.bit_spectrum(f_hz);
+        check(std::abs(model - sum) < 1e-3 * ui_s, "smooth bit spectrum at " + std::to_string(f_hz) + " Hz");
+    }
+    check(std::abs(far_end.bit_spectrum(3.1e9)) < std::abs(FarEnd{}.bit_spectrum(3.1e9)) * 1.2, "smooth and linear edges alike");
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 4) {
@@ -552,6 +583,7 @@ int main(int argc, char** argv)
         {"eye_known_answer", eye_known_answer},
         {"codes_file_round_trip", codes_file_round_trip},
         {"prbs_sequences", prbs_sequences},
+        {"bench_frame", bench_frame},
     };
     const auto found = cases.find(argv[1]);
     if (found == cases.end()) {

@@ -43,8 +43,9 @@ EXTRA = PERIOD
 PUSH = mp.pi_change_time(128, FIRST, STEP, EXTRA) + EXTRA + 2 * PERIOD
 
 
-def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s=507e-12, drop=None):
-    """wrdata text of ck_d, ck_d_b and the rail: tanh pulses on an uneven time grid.
+def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s=507e-12, drop=None,
+                   ck_i_s=27e-12):
+    """wrdata text of ck_d, ck_d_b, the rail and ck_i: tanh pulses on an uneven time grid.
 
     Each cycle's ck_d rise belongs to the code in force half a period before it; drop removes
     the rise nearest to that time.
@@ -70,7 +71,7 @@ def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s
                 total += 0.5 * (math.tanh((t - r) / 25e-12) - math.tanh((t - r - 0.5e-9) / 25e-12))
         return total
 
-    lines = [" time            v(ck_d)         v(ck_d_b)       v(vdd)"]
+    lines = [" time            v(ck_d)         v(ck_d_b)       v(vdd)          v(ck_i)"]
     rises_b = [r + spacing_s for r in rises]
     t = 0.0
     k = 0
@@ -78,7 +79,9 @@ def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s
         rail = 1.8 if t < PUSH else 1.75
         near = [r for r in rises if abs(r - t) < 1.2e-9]
         near_b = [r for r in rises_b if abs(r - t) < 1.2e-9]
-        lines.append(f" {t:.12e} {rail * pulses(t, near):.9e} {rail * pulses(t, near_b):.9e} {rail:.6e}")
+        near_i = [PERIOD * round(t / PERIOD) + k * PERIOD + ck_i_s for k in (-1, 0, 1)]
+        lines.append(f" {t:.12e} {rail * pulses(t, near):.9e} {rail * pulses(t, near_b):.9e} {rail:.6e}"
+                     f" {1.8 * pulses(t, near_i):.9e}")
         t += (4 + 3 * ((k * 7) % 5)) * 1e-12
         k += 1
     return "\n".join(lines) + "\n"
@@ -287,6 +290,24 @@ class WaveEdges(TempFiles):
         for s in spacing:
             self.assertAlmostEqual(s, 507e-12, delta=0.05e-12)
 
+    def test_clock_delay(self):
+        phases = [c * 1000 / 128 for c in range(128)]
+        for ck_i_s, delay_s in ((27e-12, 370e-12), (613e-12, 784e-12)):
+            with self.subTest(ck_i_s=ck_i_s):
+                wave = mp.read_wave(self.write("wave.txt", synthetic_wave(phases, ck_i_s=ck_i_s)))
+                edges, _, _, _ = mp.pi_edges_from_wave(wave, (FIRST, STEP, EXTRA, 1, PUSH))
+                delay, rise = mp.clock_delay_from_wave(wave, edges[0][0])
+                self.assertAlmostEqual(delay, delay_s, delta=0.05e-12)
+                self.assertAlmostEqual(rise % PERIOD, ck_i_s, delta=0.05e-12)
+
+    def test_clock_delay_without_ck_i(self):
+        phases = [c * 1000 / 128 for c in range(128)]
+        text = synthetic_wave(phases).replace("v(ck_i)", "v(ck_q)")
+        wave = mp.read_wave(self.write("wave.txt", text))
+        edges, _, _, _ = mp.pi_edges_from_wave(wave, (FIRST, STEP, EXTRA, 1, PUSH))
+        with self.assertRaises(mp.ParameterError):
+            mp.clock_delay_from_wave(wave, edges[0][0])
+
     def test_missing_edge(self):
         phases = [c * 1000 / 128 for c in range(128)]
         drop = mp.pi_change_time(50, FIRST, STEP, EXTRA) + PERIOD / 2
@@ -333,6 +354,7 @@ class ParameterFile(TempFiles):
         self.assertAlmostEqual(found["supply_ripple_mvpp"][0], 42.0, places=4)
         self.assertAlmostEqual(found["supply_push_ps_per_mv"][0], -0.2, delta=0.002)
         self.assertAlmostEqual(found["half_rate_spacing_ps"][0], 507.0, delta=0.05)
+        self.assertAlmostEqual(found["clock_delay_ps"][0], 370.0, delta=0.05)
         # code -64 at -0.767 V times the ratio, and the worst noise at code 15
         ratio = (0.2165 - 0.001) / 0.385
         self.assertAlmostEqual(found["thr_dac_mv"][0], ratio * (0.012 * -64 + 0.001) * 1e3, places=3)

@@ -70,7 +70,7 @@ def write(path, linear):
     out += ["slicer_offset_mv 1.5 -2.0 0.8 -1.2", "slicer_trim_step_mv 1.6", "slicer_noise_mv_rms 1.2"]
     out.append(line("thr_dac_mv", [4.0 * c + 0.3 * math.sin(0.4 * c) for c in range(-64, 64)], "%.3f"))
     out.append(line("pi_phase_ps", [7.8125 * c + 2.5 * math.sin(2 * math.pi * c / 32) for c in range(128)], "%.3f"))
-    out += ["half_rate_spacing_ps 497", "supply_push_ps_per_mv 0.28", "supply_offset_mv_per_mv 0.02",
+    out += ["clock_delay_ps 372", "half_rate_spacing_ps 497", "supply_push_ps_per_mv 0.28", "supply_offset_mv_per_mv 0.02",
             "supply_ripple_mvpp 20"]
 
     with open(path, "w") as file:
