@@ -112,7 +112,9 @@ figure_of() {
 if [ "$mode" = transistor ]; then
     # Block parameters of this corner
     TIMEFORMAT='%3U %3S'
-    { time (cd "$root" && bash benches/model_params.sh) > params_figures.txt 2> params_errors.txt; } 2> params_time.txt ||
+    # model_params.sh runs from the project root; a subshell here would take time's report with it.
+    { time bash -c 'cd "$1" && exec bash benches/model_params.sh' params "$root" > params_figures.txt \
+        2> params_errors.txt; } 2> params_time.txt ||
         { cat params_errors.txt >&2; fail "benches/model_params.sh failed (see $run_dir/params_errors.txt)"; }
     cpu_params=$(cpu_of params_time.txt)
     [ -s model_params.txt ] || fail "benches/model_params.sh wrote no model_params.txt"
@@ -355,13 +357,17 @@ if [ "$mode" = transistor ]; then
     model_disagreements=$(figure_of compare_figures.txt eye_sign_disagreements)
     awk -v a="$lane_eye" -v b="$lane_margin" 'BEGIN { exit !(a != 0 && b != 0) }' ||
         fail "the transistor eye height or margin is zero, so the model's error has no scale"
+    training_lines=()
+    for name in training_failed cdr_locked model_bit_errors checker_errors ber_estimate eye_height_mv \
+        sampling_margin_ps eye_centre_offset_ps ctle_code vga_gain thr_a thr_b trim_d0 trim_d1 trim_e0 \
+        trim_e1 pi_code_d pi_code_m; do
+        value=$(figure_of training_figures.txt $name)
+        training_lines+=("lane.training_${name#training_} = $value")
+    done
+    params_clock_delay_ps=$(figure_of params_figures.txt clock_delay_ps)
     {
-        for name in training_failed cdr_locked model_bit_errors checker_errors ber_estimate eye_height_mv \
-            sampling_margin_ps eye_centre_offset_ps ctle_code vga_gain thr_a thr_b trim_d0 trim_d1 trim_e0 \
-            trim_e1 pi_code_d pi_code_m; do
-            echo "lane.training_$name = $(figure_of training_figures.txt $name)"
-        done
-        echo "lane.params_clock_delay_ps = $(figure_of params_figures.txt clock_delay_ps)"
+        printf '%s\n' "${training_lines[@]}"
+        echo "lane.params_clock_delay_ps = $params_clock_delay_ps"
         echo "lane.params_ck_i_rise_ps = $ck_i_rise_ps"
         echo "lane.ck_i_rise_ps = $lane_ck_i_ps"
         echo "lane.model_eye_height_mv = $model_eye"

@@ -75,9 +75,54 @@ Lane
 ----
 
 The transistor lane carries PRBS7 from the far end through the 14 dB channel with its aggressor,
-the board coupling and the package, with the neighbouring lanes' current on, to data8. Figures
-are from ``signoff run signoff/rx.toml`` (bench ``lane``, 127 bits compared after a 24-bit
-preamble, codes from ``codes/lane_codes.txt``).
+the board coupling and the package, with the neighbouring lanes' current on, to data8. The lane
+bench first measures the corner's block parameters, trains rx_logic on the bit-by-bit model over
+the same channel (PRBS31), and then runs the transistor lane at the codes the logic found, with
+127 bits compared after a 24-bit preamble. The model is then run on the lane's own bits, codes
+and ck_i edge with its random terms off, and its eye is set beside the transistors' own.
+
+Transistors and model, binary-weighted CTLE arrays, trained codes (``signoff sim signoff/rx.toml
+lane --corner C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trained codes
+     - Errors
+     - Eye height (model)
+     - Sampling margin (model)
+     - Phase error
+     - Energy
+     - CPU
+   * - tt_27C_1v80
+     - CTLE 11, VGA 0, thr_a 19, thr_b 9, trims 0, PI 39
+     - 0 of 127
+     - 249.71 mV (256.65 mV, 2.78 %)
+     - 176.97 ps (198.77 ps, 12.32 %)
+     - −15.7 ps
+     - 17.20 pJ/bit (19.11 mA)
+     - 1057 s
+   * - ss_105C_1v71
+     - CTLE 4, VGA 0, thr_a 15, thr_b 6, trims +1 +1 −1 −1, PI 66
+     - 1 of 127
+     - 109.58 mV (118.89 mV, 8.50 %)
+     - 16.36 ps (7.28 ps, 55.5 %)
+     - −17.9 ps
+     - 13.94 pJ/bit (16.3 mA)
+     - 969 s
+
+At ss the logic locked 5.9 ps from the eye's right edge in the model (its own error estimate
+4.9e-2), so the transistor lane ran at the edge too and missed one bit. The large relative margin
+error there is 9 ps on a 16 ps margin. The phase error is where the transistor lane samples in its eye less where the model samples in
+its own, negative when the transistors sample earlier. At tt, 5.7 ps of it is the clock path: ck_d
+rose 653.4 ps after ck_i in the lane against 659.1 ps from ``clock_delay_ps`` (369.9 ps) and
+``pi_phase_ps`` at code 39. The rest is the eye itself, which lies about 10 ps later in the
+transistors than in the model. The CPU column adds the block parameters (341 s at tt), training
+(3.5 s), the transistor lane (711 s) and the model's comparison (1.8 s).
+
+Transistors, the first lane's CTLE arrays and the hand-chosen codes of ``codes/lane_codes.txt``
+(CTLE 15, PI 32), from ``signoff run signoff/rx.toml``:
 
 .. list-table::
    :header-rows: 1

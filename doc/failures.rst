@@ -398,6 +398,38 @@ A measure that finds no edge voids the run
    Cause: a ``when`` measure on an output holding its value found nothing, and signoff dropped the
    run at ss and ff. Fix: look for an edge only where the window shows a swing.
 
+Lane with trained codes
+-----------------------
+
+Runs below are ``signoff sim signoff/rx.toml lane --corner C`` (block parameters and the
+transistor lane on transistors, training and the comparison on the model).
+
+Parameter run's CPU time lost
+   Cause: the bench timed ``benches/model_params.sh`` in a subshell with its own redirections, and
+   bash wrote the time report into the subshell's error file, so the bench found no CPU time and
+   stopped after the 341 CPU s of decks at tt. Fix: the script runs under ``bash -c`` and the
+   report goes to its own file.
+
+Sampling instant earlier in the transistors than in the model
+   Cause: with the trained codes at tt (PI 39), the transistor lane sampled 15.7 ps earlier in its
+   eye than the model in its own (``phase_error_ps``). ck_d rose 5.7 ps earlier after ck_i than
+   the clock path deck's ``clock_delay_ps`` and ``pi_phase_ps`` give (653.4 against 659.1 ps).
+   The deck runs on a clean rail with 15 ps steps and reltol 3e-3, the lane on the package's
+   rippling supply with the trapezoidal rule and trtol=12, which moved ck_d by up to 4 ps in the
+   cost study above; which of these sets the 5.7 ps has not been run apart. The other 10 ps is
+   the data path: the transistors' eye centre lies about 10 ps later than the model's. The sampling margin differs
+   by 12.3 % mostly for this reason, within the 20 % limit. Fix: none yet.
+
+Trained codes at ss sample at the eye's edge
+   Cause: at ss_105C_1v71 the logic trained to CTLE 4 and PI 66 and reported itself locked with
+   no failure, but in the model that phase sits 5.9 ps from the eye's right edge (2529 checker
+   errors in 1,048,384 bits, error estimate 4.9e-2). The transistor lane ran at those codes and
+   sampled 16.4 ps from the right edge, with 1 error in 127 bits, so ``prbs_errors`` misses at ss.
+   The relative margin error is 55.5 % there (16.36 ps against the model's 7.28 ps), over the
+   20 % limit, though the 9 ps difference is smaller than at tt. This is the CDR's lock point near
+   an eye edge that the design review records (item 12). Fix: none on this branch; the lock point
+   is being reworked in the logic.
+
 Lane logic
 ----------
 

@@ -113,8 +113,21 @@ Clocks
 
    The far end's bit rate is 2 Gb/s times (1 + ppm/10^6) against the receiver's 1 GHz clock, and
    its sinusoidal jitter J(t) moves the data edges, so the slicers see the data at
-   u = t − J(t). PI code 0 with no clock delay samples the pulse peak of CTLE code 0, and
-   ``--clock-delay-ps`` moves that reference.
+   u = t − J(t) + t_0 in data time, which counts from the first far-end bit's 50 % point. The
+   model places bits and clocks as the lane bench does, so a PI code means the same sampling
+   instant in the model and in the transistor lane:
+
+   .. math::
+
+      t_0 = t_{ck\_i} + \tau_{clk} - t_{bit0}
+
+   with τ_clk the parameter ``clock_delay_ps`` (ck_d's rise at code 0 after ck_i's rise, both at
+   the pins), t_ck_i the bench's ck_i rise at its pin (``--ck-i-rise-ps``, 25 ps by default, the
+   source's own 50 % point) and t_bit0 prbsgen's first bit (``--first-bit-ps``, 100 ps).
+   ``--clock-delay-ps`` adds a skew to every sampling clock. The far end's edges are linear over
+   60 ps by default, and ``--far-end-edges smooth`` gives prbsgen's tanh edges,
+   0.5 (1 + tanh(π (t − t_k) / 60 ps)), whose spectrum is the ideal bit's times x / sinh(x) with
+   x = π f · 60 ps.
 
 Supply
    The neighbouring lanes switch once a word, so the die supply carries a sinusoid of
@@ -230,6 +243,9 @@ repeated key, any number it cannot read, and any wrong count.
    * - ``pi_phase_ps``, ``half_rate_spacing_ps``
      - PI and clock buffer
      - ck_d's edge at each code against code 0, and ck_d_b's rise after ck_d's
+   * - ``clock_delay_ps``
+     - clkin, PI and clock buffer
+     - ck_d's rise at code 0 after the bench's ck_i rise, both at the pins, 0 to 1000 ps
    * - ``supply_push_ps_per_mv``, ``supply_offset_mv_per_mv``
      - clock path, slicers
      - edge shift and slicer-input offset per mV of supply change
@@ -269,17 +285,19 @@ The figures that it prints:
    * - ``bits_simulated``, ``bits_per_cpu_s``, ``table_cpu_s``
      - bits run, their rate over the bit-by-bit runs, and the CPU time of the tables and eyes
 
-For a comparison with the transistor lane at the same codes and phase, run
+The lane bench compares the model with the transistor lane at the same bits, codes and sampling
+phase by running
 
 ::
 
-   tristeq_model --params model_params.txt --loss 14 --codes codes.txt --no-random \
-       --centre-offset-ps X
+   tristeq_model --params model_params.txt --loss 14 --far-end-edges smooth \
+       --ck-i-rise-ps T --codes trained_codes.txt --no-random --sent sent_bits.txt
 
-which skips training, switches the random terms off and measures the eye at the ck_d phase whose
-centre offset is the lane's own ``eye_centre_offset_ps``. The PI codes that the model writes are
-in the model's own clock frame (code 0 at the pulse peak of CTLE code 0), because the model does
-not know the transistor lane's clock insertion delay. ``--eye-out FILE`` writes the eye's traces and samples in the lane bench's eye format, which
+which skips training, switches the random terms off, takes the bits, preamble and first bit's
+time from prbsgen's ``sent_bits.txt`` and measures the eye at the codes' own PI phase. T is the
+ck_i rise that the lane itself shows. It also prints ``ck_d_after_ck_i_ps``, the clock path's
+delay at the code. ``--centre-offset-ps X`` measures at the phase whose centre offset is X
+instead. The PI codes that the model writes are in the lane bench's clock frame. ``--eye-out FILE`` writes the eye's traces and samples in the lane bench's eye format, which
 ``plots/lane_eye.gp`` draws. Other options set the frequency offset
 (``--ppm``), sinusoidal jitter (``--sj-uipp``, ``--sj-mhz``), the pattern, the seed, planted
 slicer offsets (``--plant-offsets-mv``) and the lengths of each run.

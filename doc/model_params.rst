@@ -52,6 +52,13 @@ How each parameter is measured
        clock pins as capacitors holding the charge the slicer deck measured, the monitor PI as
        a 30 fF estimate checked against the data PI's input charge; edges found on a cubic
        through the waveform
+   * - ``clock_delay_ps``
+     - ``clock_path.sp``
+     - ck_d's rise at code 0 (the cycle before the sweep) after the latest rise of ck_i, both at
+       the pins and at half the rail; ck_i is driven as in the lane bench, from 0 V with its 50 %
+       point at 25 ps, through 50 ohm. The deck's source has pulse corners where the lane's has
+       rounded ones, which leaves the pin's 50 % crossing within a fraction of a picosecond. The
+       bench also prints that crossing (``ck_i_rise_ps``) for the model's clock frame
    * - ``supply_push_ps_per_mv``
      - ``clock_path.sp``
      - ck_d at code 0 before and 3.5 ns after a 50 mV step of the clock path's rail
@@ -113,6 +120,10 @@ Transistors (schematic netlists), ``signoff sim signoff/rx.toml model_params --c
      - 1.25 LSB
      - 0.84 LSB
      - 1.86 LSB
+   * - clock delay, ck_i to ck_d at code 0 (lane bench runs)
+     - 369.9 ps
+     - 436.8 ps
+     - not run
    * - half-rate spacing
      - 512.5 ps
      - 515.6 ps

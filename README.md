@@ -25,17 +25,21 @@ bias (50 µA in) ─ mirrors to every block, vcm        decap ≥ 100 pF on vdd
 
 Every figure below comes from transistors (the schematic netlists in `spice/`, with junction
 areas and marked wire estimates) and names the command that made it. The CTLE rows are from the
-binary-weighted arrays now in `spice/`; the lane rows are from the first lane's arrays and have
-not been run again on the new ones. No figure comes from the
-model or from extracted layout yet. `signoff run signoff/rx.toml` holds them to the
+binary-weighted arrays now in `spice/`. The lane rows give first the lane on these arrays with
+the codes that rx_logic trained on the model at the same corner (tt and ss run, ff not yet), then
+in brackets the first lane's arrays with hand-chosen codes. The model's figures in the agreement
+rows are the model's, all others transistors. No figure comes from extracted layout yet. `signoff run signoff/rx.toml` holds them to the
 specification's limits.
 
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at each of tt, ss and ff | all three | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 220.7 mV (ss), 243.1 mV (tt), 253.5 mV (ff) | all three | same runs |
-| Sampling margin (smaller side) | | 164.7 ps (ss), 205.1 ps (tt), 183.6 ps (ff) | all three | same runs |
-| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 16.59 pJ/bit (18.4 mA) at tt; 13.86 at ss, 20.01 at ff | all three | same runs |
+| PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at tt, **1 of 127 at ss (missed)**, trained codes (first arrays: 0 at tt, ss and ff) | tt, ss | `signoff sim signoff/rx.toml lane --corner C` |
+| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 249.71 mV (tt), 109.58 mV (ss) (first arrays: 243.1, 220.7, 253.5 mV at ff) | tt, ss | same runs |
+| Sampling margin (smaller side) | | 176.97 ps (tt), 16.36 ps (ss) (first arrays: 205.1, 164.7, 183.6 ps at ff) | tt, ss | same runs |
+| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.20 pJ/bit (19.11 mA) at tt, 13.94 at ss (first arrays: 16.59, 13.86, 20.01 at ff) | tt, ss | same runs |
+| Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.78 % at tt (model 256.65 mV), 8.50 % at ss (model 118.89 mV) | tt, ss | same runs |
+| Model against transistors, sampling margin | ≤ 20 % | 12.32 % at tt (model 198.77 ps), **55.5 % at ss (missed**, model 7.28 ps against 16.36 ps) | tt, ss | same runs |
+| Sampling instant, transistors less model (information) | | −15.7 ps at tt, −17.9 ps at ss | tt, ss | same runs |
 | CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.47 dB at −40 °C, 16.06 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | First CTLE stage alone, boost at the top code | ≥ 7 dB | 7.89 dB at −40 °C, 8.20 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.47 ps worst of tt, ss and ff (at ff); 6.73 ps at tt, 6.96 ps at ss, 7.62 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C --at temp=T` |
@@ -43,8 +47,8 @@ specification's limits.
 | Sampling-edge push for 50 mV of supply | ≤ 15 ps | 14.08 ps (insertion delay 418.5 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
 | Muted front end, residual at the slicer inputs | < half a trim LSB | 0.029 mV (tt), 0.096 mV (ss), 0.007 mV (ff) | all three | `signoff sim signoff/rx.toml mute_residual --corner C` |
 
-The lane figures come from the runs of `signoff run signoff/rx.toml` in `.ci/run` on this tree.
-The lane compares exactly 127 bits of PRBS7 after a 24-bit preamble, through the far end, the
+The lane figures in brackets come from the runs of `signoff run signoff/rx.toml` in `.ci/run` on
+the tree before the binary-weighted arrays. The lane compares exactly 127 bits of PRBS7 after a 24-bit preamble, through the far end, the
 14 dB coupled channel with its aggressor, the board coupling capacitors and the package, with the
 neighbouring lanes' current on. A transient of that length proves no low error rate: the devices
 are noiseless in ngspice, so an error-rate estimate will come from the model.
@@ -101,7 +105,7 @@ Other targets:
 | `tests/logic/` | the logic's reset test, lint, unit testbenches, stand-in lane and planted bugs |
 | `model/` | `tristeq_model`, the bit-by-bit link model around the Verilated logic (doc/model.rst); its tests in `tests/model` |
 | `benches/logic/` | `logic_bench`, the logic's self-checking cases on the model, run by `benches/logic.sh`; planted bugs of the sign-off in `tests/faults` |
-| `codes/lane_codes.txt` | the codes the transistor lane runs with, each with the run that chose it |
+| `codes/lane_codes.txt` | the hand-chosen codes of the first lane runs, each with the run that chose it; the lane bench now runs the codes that rx_logic trains on the model |
 | `signoff/` | `rx.limits.toml` and `ctle1.limits.toml` (the specification's rows, locked), `rx.toml` for the lane, `ctle1.toml` for the first CTLE stage alone, `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
 
@@ -110,9 +114,9 @@ Other targets:
 This is the first lane: every block of the data path is a first-cut transistor design, and the
 lane carries PRBS7 at the typical corner. What is not built or not met stands in
 `signoff/pending` with its reason. The training logic (offset trim, step search, CDR, PRBS
-checkers, eye scan, registers) is written and passes its own RTL tests, but it has not yet
-trained the bit-by-bit model, which comes next with the flow and the drawn first CTLE stage.
-Until the logic trains the model the lane's codes come from `codes/lane_codes.txt`.
+checkers, eye scan, registers) is written, passes its own RTL tests and trains the bit-by-bit
+model. The lane bench trains the logic on the model at the run's corner and runs the transistor
+lane with the codes it finds.
 
 Known misses among our own tests, kept in and not failing the build:
 
