@@ -114,6 +114,12 @@ double PulseResponse::find_crossing_time() const
     for (int n = 0; n < phases; ++n)
         final_mv += step_mv(t_start_ps_ + (span + 1) * ui_ps_ + n * ui_ps_ / phases) / phases;
 
+    // A strongly boosted short channel can undershoot for longer than the table holds, so the
+    // sum at its end says nothing about the settled level; the level at the peak stands in.
+    const double peak_step_mv = step_mv(peak_time_ps_);
+    if (!(final_mv > 0.25 * peak_step_mv))
+        final_mv = peak_step_mv;
+
     double previous = -final_mv / 2.0;
     for (double t_ps = t_start_ps_; t_ps < peak_time_ps_ + ui_ps_; t_ps += 1.0) {
         const double now = step_mv(t_ps) - final_mv / 2.0;
