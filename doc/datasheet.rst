@@ -90,22 +90,22 @@ preamble, codes from ``codes/lane_codes.txt``).
      - Energy
    * - tt_27C_1v80
      - 0 of 127
-     - 243.1 mV
-     - 205.1 ps
+     - 240.6 mV
+     - 202.3 ps
      - 18.4 mA
-     - 16.59 pJ/bit
+     - 16.60 pJ/bit
    * - ss_105C_1v71
      - 0 of 127
-     - 220.7 mV
-     - 164.7 ps
+     - 219.1 mV
+     - 162.8 ps
      - 16.2 mA
-     - 13.86 pJ/bit
+     - 13.87 pJ/bit
    * - ff_n40C_1v89
      - 0 of 127
-     - 253.5 mV
-     - 183.6 ps
+     - 252.7 mV
+     - 186.3 ps
      - 21.2 mA
-     - 20.01 pJ/bit
+     - 20.03 pJ/bit
 
 .. image:: plots/lane_eye.png
 

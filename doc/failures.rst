@@ -72,8 +72,8 @@ Lane CPU time
    a corner for 187 bits), against the plan's 12 CPU minutes. Most of the time is device
    evaluation in the two PIs, the four demuxes and the resistor chains of the CTLE arrays (the
    deck has 16,294 equations). Fix: the preamble was cut to 24 bits, and the bench's stimulus and
-   simulator settings were changed as told under Lane cost, which brought the tt run to about
-   11 CPU minutes.
+   simulator settings were changed as told under Lane cost, which brought the tt and ss runs to
+   about 11 and 10 CPU minutes. The ff run still takes 16.
 
 Lane cost
 ---------
@@ -167,8 +167,18 @@ Corner          CPU s        Eye height (before)        Sampling margin (before)
 ==============  ===========  =========================  ============================  ========
 tt_27C_1v80     646          240.55 mV (243.1), -1.0 %  202.28 ps (205.1), -1.4 %     0 of 127
 ss_105C_1v71    585          219.1 mV (220.7), -0.7 %   162.83 ps (164.7), -1.1 %     0 of 127
-FF_ROW
+ff_n40C_1v89    975          252.66 mV (253.5), -0.3 %  186.25 ps (183.6), +1.4 %     0 of 127
 ==============  ===========  =========================  ============================  ========
+
+Most of the change is in the sampling instants. Over the tt run the rising crossings of ck_d and
+ck_d_b come 2.9 ps later on average (1.0 to 4.2 ps) than with 5 ps Gear steps, against 1.7 ps at the
+default trtol, and the slicer input's zero crossings move by about 1 ps. The right side of the
+margin binds at tt and ss, so the margin falls there, and the left side binds at ff, so it rises.
+
+The ff run misses the 15-minute aim. It needs 43,318 iterations against 29,047 at tt, with 1,623
+rejected steps against 865. In the first 20 ns of the ff deck a 15 ps step limit saved nothing,
+``itl4=25`` changed nothing (no step failed to converge) and ``trtol=15`` saved only 6 % of the
+iterations, while it moved ck_d further. OLD_FF
 
 The bench prints its ngspice CPU time as ``cpu_s``. The behavioural lane gave the same eye
 (130.39 mV) and margin (178.53 against 178.43 ps) as before in 111 against 145 CPU s.

@@ -82,7 +82,8 @@ void run(const Options& options)
 int main(int argc, char** argv)
 {
     try {
-        run(Options(argc, argv, {"out", "preamble", "tail", "ui-ps", "edge-ps", "swing", "start-ps", "edges"}));
+        run(Options(argc, argv,
+                    {"out", "preamble", "tail", "ui-ps", "edge-ps", "swing", "start-ps", "edges"}));
     } catch (const std::exception& error) {
         std::cerr << "prbsgen: " << error.what() << "\n";
         return 2;

@@ -79,11 +79,12 @@ void write_smooth_pair(std::ostream& out, const std::string& name, const std::st
     if (edges.empty())
         throw std::invalid_argument("no edges to write");
 
-    // The tanh tail before the first edge puts the operating point off 0 V, by 1e-4 of the first
-    // step when that edge is 5 time constants after time zero.
+    // The tanh tail before the first edge puts the operating point off 0 V, by under 1e-4 of
+    // the first step when that edge is 5 time constants after time zero.
     double rate = M_PI / edge;
     if (edges.front().centre * rate < 5)
-        throw std::invalid_argument("the first edge must be centred at least 5 time constants after time zero");
+        throw std::invalid_argument("the first edge must be centred at least 5 time constants after "
+                                    "time zero");
 
     for (int side = 0; side < 2; ++side) {
         double sign = side == 0 ? 0.5 : -0.5;

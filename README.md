@@ -30,9 +30,9 @@ specification's limits.
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at each of tt, ss and ff | all three | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 220.7 mV (ss), 243.1 mV (tt), 253.5 mV (ff) | all three | same runs |
-| Sampling margin (smaller side) | | 164.7 ps (ss), 205.1 ps (tt), 183.6 ps (ff) | all three | same runs |
-| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 16.59 pJ/bit (18.4 mA) at tt; 13.86 at ss, 20.01 at ff | all three | same runs |
+| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 219.1 mV (ss), 240.6 mV (tt), 252.7 mV (ff) | all three | same runs |
+| Sampling margin (smaller side) | | 162.8 ps (ss), 202.3 ps (tt), 186.3 ps (ff) | all three | same runs |
+| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 16.60 pJ/bit (18.4 mA) at tt; 13.87 at ss, 20.03 at ff | all three | same runs |
 | CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.54 dB at −40 °C, 15.91 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.82 ps worst of tt, ss and ff (at ff); 10.0 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
 | Slicer offset after trim, 30 samples a corner | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
