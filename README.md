@@ -28,15 +28,15 @@ areas and marked wire estimates) and names the command that made it. The CTLE ro
 binary-weighted arrays now in `spice/`. The lane rows give first the lane on these arrays with
 the codes that rx_logic trained on the model at the same corner (tt and ss run, ff not yet), then
 in brackets the first lane's arrays with hand-chosen codes. The model's figures in the agreement
-rows are the model's, all others transistors. No figure comes from extracted layout yet. `signoff run signoff/rx.toml` holds them to the
-specification's limits.
+rows are the model's, all others transistors. No figure comes from extracted layout yet.
+`signoff run signoff/rx.toml` holds them to the specification's limits.
 
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at tt, **1 of 127 at ss (missed)**, trained codes (first arrays: 0 at tt, ss and ff) | tt, ss | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 249.71 mV (tt), 109.58 mV (ss) (first arrays: 243.1, 220.7, 253.5 mV at ff) | tt, ss | same runs |
-| Sampling margin (smaller side) | | 176.97 ps (tt), 16.36 ps (ss) (first arrays: 205.1, 164.7, 183.6 ps at ff) | tt, ss | same runs |
-| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.20 pJ/bit (19.11 mA) at tt, 13.94 at ss (first arrays: 16.59, 13.86, 20.01 at ff) | tt, ss | same runs |
+| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 249.71 mV (tt), 109.58 mV (ss) (first arrays: 240.6, 219.1, 252.7 mV at ff) | tt, ss | same runs |
+| Sampling margin (smaller side) | | 176.97 ps (tt), 16.36 ps (ss) (first arrays: 202.3, 162.8, 186.3 ps at ff) | tt, ss | same runs |
+| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.20 pJ/bit (19.11 mA) at tt, 13.94 at ss (first arrays: 16.60, 13.87, 20.03 at ff) | tt, ss | same runs |
 | Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.78 % at tt (model 256.65 mV), 8.50 % at ss (model 118.89 mV) | tt, ss | same runs |
 | Model against transistors, sampling margin | ≤ 20 % | 12.32 % at tt (model 198.77 ps), **55.5 % at ss (missed**, model 7.28 ps against 16.36 ps) | tt, ss | same runs |
 | Sampling instant, transistors less model (information) | | −15.7 ps at tt, −17.9 ps at ss | tt, ss | same runs |
