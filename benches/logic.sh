@@ -2,7 +2,7 @@
 # Logic bench: the Icarus reset test, then rx_logic trained and run on the bit-by-bit model
 #
 # usage: bash benches/logic.sh [PARAMS]
-# PARAMS is the model's parameter file (default tests/cases/model/params_example.txt). The bench
+# PARAMS is the model's parameter file (default tests/cases/model/params_tt_measured.txt). The bench
 # builds nothing, so run make build first. signoff judges a printed 'name = value' as logic.name.
 set -uo pipefail
 
@@ -17,7 +17,7 @@ if [ $# -gt 1 ]; then
     echo "usage: bash benches/logic.sh [PARAMS]" >&2
     exit 2
 fi
-params=${1:-tests/cases/model/params_example.txt}
+params=${1:-tests/cases/model/params_tt_measured.txt}
 program=$root/build/cmake/benches/logic/logic_bench
 work=${SIGNOFF_DIR:-}
 if [ -z "$work" ]; then

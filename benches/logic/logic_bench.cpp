@@ -663,12 +663,14 @@ void case_trim_offsets(Bench& bench, CaseReport& report)
 // 2. One slicer (data slicer 1) planted beyond the trim range, the others within it
 void case_trim_fail(Bench& bench, CaseReport& report)
 {
+    // The failing offset follows the corner's trim step, so it lies beyond the reach of any
+    // parameter set; a fixed 85 mV was inside the reach of the measured tt trim.
+    const double reach_mv = std::max(std::abs(bench.params.trim_offset_mv(-32)), std::abs(bench.params.trim_offset_mv(31)));
     RunSetup setup;
     setup.loss_db = 9;
-    setup.planted_mv = {12.0, 85.0, -20.0, 6.0};
+    setup.planted_mv = {12.0, 1.25 * reach_mv, -20.0, 6.0};
     setup.seed = 200;
     const int failing = 1;
-    const double reach_mv = std::max(std::abs(bench.params.trim_offset_mv(-32)), std::abs(bench.params.trim_offset_mv(31)));
     report.line("planted offsets (mV): d0 %+.1f, d1 %+.1f, e0 %+.1f, e1 %+.1f; trim reaches %.1f mV", setup.planted_mv[0],
                 setup.planted_mv[1], setup.planted_mv[2], setup.planted_mv[3], reach_mv);
 
