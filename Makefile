@@ -4,7 +4,7 @@ BIN    := $(BUILD)/tools
 CORNER ?= tt_27C_1v80
 JOBS   ?= 4
 
-.PHONY: all build test channels arrays eq-cases lane signoff plots review pi-codes clean
+.PHONY: all build test channels arrays eq-cases lane signoff plots review crossed pi-codes clean
 
 all: build
 
@@ -42,6 +42,22 @@ review:
 	$(SIM) pi_supply --corner ss_105C_1v71
 	for corner in ss_105C_1v71 ff_n40C_1v89; do $(SIM) pi_step --corner $$corner; done
 	for corner in ss_105C_1v71 ff_n40C_1v89; do $(SIM) demux --corner $$corner; done
+
+# Crossed corners, by hand and never in CI: ss cold at both supply ends and ff hot at low supply
+# on the locked corners, then the corners of review/crossed.toml. Each bench runs once a crossing.
+CROSSED_BENCHES := term bias_dc vga_ac decap_ac thr_dac divider slicer_timing demux mute_residual pi_supply
+CROSSED_CORNERS := ss_105C_1v71_rclow,ff_n40C_1v89_rchigh,sf_105C_1v71,fs_105C_1v71,sf_n40C_1v89,fs_n40C_1v89
+crossed:
+	for bench in $(CROSSED_BENCHES) slicer ctle_ac; do \
+	  samples=; [ $$bench = slicer ] && samples="--samples 3"; \
+	  $(SIM) $$bench --corner ss_105C_1v71 --at temp=-40 --at vdd=1.71,1.89 $$samples -j 2 \
+	    --out build/crossed/$$bench/ss_cold || exit 1; \
+	  $(SIM) $$bench --corner ff_n40C_1v89 --at temp=105 --at vdd=1.71 $$samples -j 2 \
+	    --out build/crossed/$$bench/ff_hot || exit 1; \
+	  signoff sim review/crossed.toml $$bench --corner $(CROSSED_CORNERS) $$samples -j 2 \
+	    --out build/crossed/$$bench/passives_skew || exit 1; \
+	done
+	$(SIM) pi_step --corner ss_105C_1v71 --at temp=-40 -j 1 --out build/crossed/pi_step/ss_cold
 
 pi-codes:
 	$(SIM) pi_codes --corner tt_27C_1v80

@@ -60,8 +60,9 @@ foreach common 1.1 1.45
   let half = supply_level/2
   let rise_delay = -1
   let fall_delay = -1
-  meas tran rise_delay trig v(clk) val=$&half rise=3 targ v(q) val=$&half rise=2
-  meas tran fall_delay trig v(clk) val=$&half rise=4 targ v(q) val=$&half fall=2
+  * The operating point can leave q high, so each q edge is counted from its own clock edge.
+  meas tran rise_delay trig v(clk) val=$&half rise=3 targ v(q) val=$&half td=2.4n rise=1
+  meas tran fall_delay trig v(clk) val=$&half rise=4 targ v(q) val=$&half td=3.4n fall=1
   if (rise_delay le 0) or (fall_delay le 0)
     let delay_valid = 0
   end
@@ -72,9 +73,11 @@ foreach common 1.1 1.45
     let worst_delay = fall_delay
   end
 
-  * q must hold through the following precharge
-  meas tran low_peak max v(q) from=1.95n to=2.5n
-  meas tran high_dip min v(q) from=2.95n to=3.5n
+  * q must hold through the following precharge, which starts as clk falls
+  meas tran precharge_low when v(clk)=$&half fall=2
+  meas tran precharge_high when v(clk)=$&half fall=3
+  meas tran low_peak max v(q) from=$&precharge_low to=2.5n
+  meas tran high_dip min v(q) from=$&precharge_high to=3.5n
   if (low_peak gt 0.1*supply_level) or (high_dip lt 0.9*supply_level)
     let hold_ok = 0
   end
