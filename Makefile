@@ -49,19 +49,23 @@ review:
 
 # Crossed corners, by hand and never in CI: ss cold at both supply ends and ff hot at low supply
 # on the locked corners, then the corners of review/crossed.toml. Each bench runs once a crossing.
-CROSSED_BENCHES := term bias_dc vga_ac decap_ac thr_dac divider slicer_timing demux mute_residual pi_supply
+# A miss does not stop the sweep, and the target fails at the end if any run missed or failed.
+CROSSED_BENCHES := term bias_dc vga_ac decap_ac thr_dac divider slicer_timing demux mute_residual \
+                   pi_supply slicer ctle_ac
 CROSSED_CORNERS := ss_105C_1v71_rclow,ff_n40C_1v89_rchigh,sf_105C_1v71,fs_105C_1v71,sf_n40C_1v89,fs_n40C_1v89
 crossed:
-	for bench in $(CROSSED_BENCHES) slicer ctle_ac; do \
+	status=0; \
+	for bench in $(CROSSED_BENCHES); do \
 	  samples=; [ $$bench = slicer ] && samples="--samples 3"; \
 	  $(SIM) $$bench --corner ss_105C_1v71 --at temp=-40 --at vdd=1.71,1.89 $$samples -j 2 \
-	    --out build/crossed/$$bench/ss_cold || exit 1; \
+	    --out build/crossed/$$bench/ss_cold || status=1; \
 	  $(SIM) $$bench --corner ff_n40C_1v89 --at temp=105 --at vdd=1.71 $$samples -j 2 \
-	    --out build/crossed/$$bench/ff_hot || exit 1; \
+	    --out build/crossed/$$bench/ff_hot || status=1; \
 	  signoff sim review/crossed.toml $$bench --corner $(CROSSED_CORNERS) $$samples -j 2 \
-	    --out build/crossed/$$bench/passives_skew || exit 1; \
-	done
-	$(SIM) pi_step --corner ss_105C_1v71 --at temp=-40 -j 1 --out build/crossed/pi_step/ss_cold
+	    --out build/crossed/$$bench/passives_skew || status=1; \
+	done; \
+	$(SIM) pi_step --corner ss_105C_1v71 --at temp=-40 -j 1 --out build/crossed/pi_step/ss_cold || status=1; \
+	exit $$status
 
 pi-codes:
 	$(SIM) pi_codes --corner tt_27C_1v80

@@ -126,6 +126,7 @@ let probe_codes[2] = 0
 let probe_codes[3] = 32
 let probe_codes[4] = 63
 let trips = vector(5)
+let inside = vector(5)
 let trips_valid = 1
 let low = 0
 let high = 0
@@ -169,11 +170,21 @@ while p lt 5
   let trips[p] = (low + high)/2
   if (low lt -0.599) or (high gt 0.599)
     let trips_valid = 0
+  else
+    let inside[p] = 1
   end
   let p = p + 1
 end
 
 * referred figures
+* At slow and cold corners the threshold pair can outweigh any input at the end codes, so the
+* trips at half scale are printed on their own.
+if inside[1] and inside[2] and inside[3]
+  let half_positive_mv = (trips[3] - trips[2])*1000
+  let half_negative_mv = (trips[1] - trips[2])*1000
+  echo "referred_half_positive_mv = $&half_positive_mv"
+  echo "referred_half_negative_mv = $&half_negative_mv"
+end
 if trips_valid
   let referred_positive_mv = (trips[4] - trips[2])*1000
   let referred_negative_mv = (trips[0] - trips[2])*1000

@@ -141,9 +141,9 @@ Blocks
      - ``signoff sim signoff/rx.toml vga_ac --corner C``
    * - slicer
      - ≤ 0.4 mW, trim ±50 mV with LSB ≤ 4 mV, trimmed offset ≤ 12 mV
-     - trimmed offset 2.93 mV worst over 30 samples at each corner; before the precharge devices
-       were enlarged: 376 µW and clock to q 245 ps (tt), range ≥ ±51 mV, step 1.7 to 4.0 mV
-       near zero and 4.3 mV near ±50 mV at ss with 1.45 V input common mode
+     - trimmed offset 2.93 mV worst over 30 samples at each corner; 394 µW and clock to q
+       248 ps at tt, 325 ps at ss; before the precharge devices were enlarged: range ≥ ±51 mV,
+       step 1.7 to 4.0 mV near zero and 4.3 mV near ±50 mV at ss with 1.45 V input common mode
      - ``signoff sim signoff/rx.toml slicer_timing``, ``slicer --samples 30``
    * - thr_dac
      - ±240 mV at the slicer input, ≤ 0.5 mA
@@ -172,6 +172,206 @@ Blocks
      - ≥ 100 pF MIM
      - 103 to 131 pF
      - ``signoff sim signoff/rx.toml decap_ac --corner C``
+
+Crossed corners
+---------------
+
+The three locked corners pair slow transistors with high resistors and capacitors at 105 °C and
+fast transistors with low ones at −40 °C. Each block bench was also run once, by hand and outside
+CI, at the crossings below, which the specification's supply, temperature and process ranges
+allow (``make crossed``). The first three reuse a locked corner with its passives and move only
+temperature and supply; the others are corners of ``review/crossed.toml``, whose sf and fs
+corners take the kit's nominal passives as its combined library does. All figures are from
+transistor (schematic) runs with junction areas and marked wire estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Passives
+     - Temperature
+     - Supply
+     - Configuration and options
+   * - ss_n40C_1v71
+     - ss
+     - high
+     - −40 °C
+     - 1.71 V
+     - ``signoff/rx.toml --corner ss_105C_1v71 --at temp=-40``
+   * - ss_n40C_1v89
+     - ss
+     - high
+     - −40 °C
+     - 1.89 V
+     - ``signoff/rx.toml --corner ss_105C_1v71 --at temp=-40 --at vdd=1.89``
+   * - ff_105C_1v71
+     - ff
+     - low
+     - 105 °C
+     - 1.71 V
+     - ``signoff/rx.toml --corner ff_n40C_1v89 --at temp=105 --at vdd=1.71``
+   * - ss_105C_1v71_rclow
+     - ss
+     - low
+     - 105 °C
+     - 1.71 V
+     - ``review/crossed.toml --corner ss_105C_1v71_rclow``
+   * - ff_n40C_1v89_rchigh
+     - ff
+     - high
+     - −40 °C
+     - 1.89 V
+     - ``review/crossed.toml --corner ff_n40C_1v89_rchigh``
+   * - sf_105C_1v71, fs_105C_1v71
+     - sf, fs
+     - nominal
+     - 105 °C
+     - 1.71 V
+     - ``review/crossed.toml --corner sf_105C_1v71`` (fs alike)
+   * - sf_n40C_1v89, fs_n40C_1v89
+     - sf, fs
+     - nominal
+     - −40 °C
+     - 1.89 V
+     - ``review/crossed.toml --corner sf_n40C_1v89`` (fs alike)
+
+The table gives each bench's worst crossing, and every crossing that misses. A run is
+``signoff sim CONFIG BENCH`` with the crossing's configuration and options. The slicer ran three
+mismatch samples (``--samples 3``) at each crossing, and ``pi_step`` ran only at ss_n40C_1v71,
+where the clock path pushes most. ``ctle_ac`` and ``mute_residual`` ran on the binary-weighted
+arrays, and no other bench holds a CTLE stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figure
+     - Limit or budget
+     - Result
+     - Simulated
+   * - ss_105C_1v71_rclow
+     - term
+     - 88.4 Ω differential
+     - 100 Ω ±10 %
+     - missed (also 88.7 Ω at ff_105C_1v71)
+     - transistors, schematic
+   * - ff_n40C_1v89_rchigh
+     - term
+     - 111.2 Ω differential
+     - 100 Ω ±10 %
+     - missed (also 110.8 Ω at both ss_n40C crossings)
+     - transistors, schematic
+   * - ss_105C_1v71_rclow
+     - term
+     - 197.1 fF per pad
+     - ≤ 250 fF
+     - met
+     - transistors, schematic
+   * - fs_n40C_1v89
+     - bias_dc
+     - 207.7 µA overhead; outputs 48.7 to 49.5 µA over all crossings
+     - ≤ 0.5 mA
+     - met
+     - transistors, schematic
+   * - ss_n40C_1v89
+     - vga_ac
+     - 458.4 mVppd swing with 2 Vppd in
+     - ≤ 450 mVppd
+     - missed (also 450.2 mVppd at fs_n40C_1v89)
+     - transistors, schematic
+   * - ss_n40C_1v71
+     - vga_ac
+     - flatness 0.29 dB; steps 0.41 to 0.58 dB over all crossings
+     - 0.5 dB steps, flat within 1 dB
+     - met
+     - transistors, schematic
+   * - ff_105C_1v71
+     - decap_ac
+     - 102.9 pF
+     - ≥ 100 pF
+     - met
+     - transistors, schematic
+   * - every crossing
+     - divider
+     - 4.000 and 16.000 ns from four start states, duty 49.1 to 50.4 %
+     - runs from any state
+     - met
+     - transistors, schematic
+   * - ss_105C_1v71_rclow
+     - demux
+     - 0 of 128 wrong, 13.3 ps launch hold, 236 ps sample hold
+     - 0 wrong bits, positive margins
+     - met (13 ps hold as at ss, listed)
+     - transistors, schematic
+   * - ss_n40C_1v71
+     - slicer_timing
+     - clock to q 332.6 ps, q held through precharge
+     - q holds
+     - met
+     - transistors, schematic
+   * - ss_n40C_1v89
+     - thr_dac
+     - +211 / −208 mV at ±32 codes, no trip within ±600 mV at ±64 codes
+     - ±240 mV
+     - met
+     - transistors, schematic
+   * - sf_n40C_1v89
+     - thr_dac
+     - +330 / −334 mV at the end codes, DNL 0.56 LSB
+     - ±240 mV
+     - met
+     - transistors, schematic
+   * - sf_105C_1v71
+     - mute_residual
+     - 0.169 mV
+     - half a trim LSB, about 1 mV
+     - met
+     - transistors, schematic
+   * - ss_n40C_1v71
+     - pi_supply
+     - 17.87 ps push, 420.6 ps insertion, 9.57 ps duty error
+     - ≤ 15 ps push
+     - missed
+     - transistors, schematic
+   * - fs_105C_1v71
+     - pi_supply
+     - 14.20 ps push
+     - ≤ 15 ps push
+     - met, 0.8 ps margin
+     - transistors, schematic
+   * - ss_n40C_1v71
+     - pi_step
+     - no edge lost or added, no divider slip, shortest ck_d pulse 343.5 ps (low)
+     - every code both ways
+     - met
+     - transistors, schematic
+   * - sf_105C_1v71
+     - slicer
+     - 2.85 mV trimmed offset, worst of three samples
+     - ≤ 12 mV
+     - met
+     - transistors, schematic
+   * - ss_105C_1v71_rclow
+     - ctle_ac
+     - 11.61 dB boost at the top code
+     - ≥ 14 dB at ss
+     - missed
+     - transistors, schematic
+   * - fs_n40C_1v89
+     - ctle_ac
+     - 8.01 ps largest delay step
+     - ≤ 15 ps
+     - met
+     - transistors, schematic
+
+With high passives the slow cascade boosts 16.47 dB at −40 °C and 1.71 V and 16.99 dB at 1.89 V.
+The sf and fs corners with nominal passives give 13.61 to 14.84 dB, tt gives 14.43 dB and
+ff_105C_1v71 gives 10.54 dB, where no row applies. The boost follows the passives far more than the transistors. Every termination
+figure lies inside the spread already listed at the locked corners (84.2 to 116.8 Ω). The slicer's
+power reaches 433 µW at fs_n40C_1v89 against a budget set at the typical corner, where it is
+394 µW. The causes of the misses are in the failure notes under Crossed corners.
 
 Equaliser design
 ----------------

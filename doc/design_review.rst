@@ -84,8 +84,9 @@ yet and the case stands in ``signoff/pending``.
      - Registered thermometer weights and quadrant enables from the logic, one wire per step.
      - ``benches/pi_step.sp``: all 128 codes both ways with up to 200 ps of line skew at ss and ff,
        minimum pulse width and divider count.
-     - covered: no edge lost or added and no divider slip at ss, tt and ff; shortest ck_d pulse
-       278 ps (low phase at ss), set by the duty cycle, not by the steps
+     - covered: no edge lost or added and no divider slip at ss, tt and ff, and at ss with
+       −40 °C (crossed corners); shortest ck_d pulse 278 ps (low phase at ss), set by the duty
+       cycle, not by the steps
    * - 9
      - The whole eye map in registers is about 133,000 flops.
      - serious

@@ -297,3 +297,58 @@ Measure names hiding nodes
 A measure that finds no edge voids the run
    Cause: a ``when`` measure on an output holding its value found nothing, and signoff dropped the
    run at ss and ff. Fix: look for an edge only where the window shows a swing.
+
+Crossed corners
+---------------
+
+Slicer timing bench blind to q's first edge
+   Cause: ``benches/slicer_timing.sp`` timed q's second rise and opened its hold window at a
+   fixed 2.95 ns. Where the operating point left q high there was no second rise, so tt, ss and
+   most crossings printed no clock-to-q figure. At ss q was still rising at 2.95 ns (1.33 V at
+   −40 °C and 1.71 V), so the bench reported a hold failure at the locked ss corner, although q
+   reached 1.60 V as clk fell and held through every precharge. Fix: each q edge is timed from
+   its own clock edge, and the hold window opens as clk falls. Where the old measure worked the
+   figure is unchanged (186.57 ps at ff, 332.59 ps at ss and −40 °C). Run: ``signoff sim
+   signoff/rx.toml slicer_timing --corner C``.
+
+Threshold pair beyond any input at the end codes
+   Cause: at ss and −40 °C, at both supply ends, and at ff with high passives, the threshold pair
+   at code ±64 outweighs every input difference in the bench's ±600 mV search (and within
+   ±900 mV on a copy of the bench at ss, −40 °C, 1.71 V), so ``benches/thr_dac.sp`` found no trip
+   and printed no range. Fix: the bench
+   prints the trips at ±32 codes on their own, +230 / −227 mV at ss, −40 °C, 1.71 V, so ±240 mV
+   lies inside the range there. Run: ``signoff sim signoff/rx.toml thr_dac --corner
+   ss_105C_1v71 --at temp=-40``.
+
+Supply push at ss and −40 °C
+   Cause: the clock path moves 17.87 ps for the 50 mV step at ss, −40 °C, 1.71 V against the
+   specification's 15 ps, and 14.1 to 14.2 ps at ss hot, at ss cold with 1.89 V and at fs hot.
+   Timing each stage at half supply on a copy of the bench shows where it comes from: clkin
+   3.35 ps of 55 ps, the starved ramp −1.81 ps of 109 ps, the mixer 7.87 ps of 133 ps, the PI
+   output 3.70 ps of 60 ps and the clock buffer 4.75 ps of 64 ps. The CMOS stages move 6 to 7 %
+   of their delay per 50 mV when cold, and the ramp takes back less than 2 ps. Two sizings were
+   tried on copies: enable pfets of 3.36 um in the mixer units gave 15.66 ps with 16 ps more
+   insertion delay, and unit nfets of 0.84 um moved the ramp to −4.4 ps but made the mixer slower
+   and more sensitive, 18.07 ps in all. Fix: none here. The plan's fallback, a local regulated rail for the PIs and
+   clock buffers, is not built, and the row stands in signoff/pending. Run: ``signoff sim
+   signoff/rx.toml pi_supply --corner ss_105C_1v71 --at temp=-40``.
+
+CTLE boost with low passives
+   Cause: with the binary-weighted arrays the cascade boosts 11.61 dB at its top code at ss,
+   105 °C, 1.71 V with low resistors and capacitors, against 16.06 dB at the locked slow corner,
+   which pairs ss with high passives. The sf and fs corners with nominal passives give 13.61 to
+   14.84 dB. The boost follows the passives, which set the degeneration zeros and the load
+   poles, and the equaliser tool fits the top step at the slow corner's stage values with high
+   passives. Fix:
+   none here, because the arrays come from the equaliser tool. Run: ``signoff sim
+   review/crossed.toml ctle_ac --corner ss_105C_1v71_rclow``.
+
+VGA clip level at 1.89 V and −40 °C
+   Cause: the swing with the bench's 2 Vppd input at 500 MHz is 458.4 mVppd at ss, −40 °C,
+   1.89 V and 450.2 mVppd at fs there, against the plan's 450 mVppd. A DC sweep on a copy of the
+   bench clips at 403 mVppd at that crossing, so the excess is a transient overshoot as the
+   pair switches. The replica sets the tail so that the loads drop 0.28 vdd, so the clip level
+   also rises with the supply. The threshold DAC trips at ±211 mV at ±32 codes there and beyond
+   ±600 mV at ±64 codes, so it still covers the swing. Fix: none here, because a lower load moves
+   every lane eye and needs the transistor lane run again. Run: ``signoff sim signoff/rx.toml
+   vga_ac --corner ss_105C_1v71 --at temp=-40 --at vdd=1.89``.

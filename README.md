@@ -80,6 +80,7 @@ Other targets:
 | `make channels` | regenerates the channel ladders and S21 tables from `channel/board_trace.txt` |
 | `make arrays` | reruns the equaliser tool and rewrites the four CTLE arrays and `eq/design_summary.txt` (about 4 CPU minutes) |
 | `make review` | the design-review runs at their corners |
+| `make crossed` | every block bench once at the crossed corners of supply, temperature, transistors and passives (`review/crossed.toml`), by hand and never in CI (about 4 CPU hours) |
 | `make plots` | the channel-loss and lane-eye plots |
 | `make signoff` | `signoff run` on every configuration |
 
@@ -96,6 +97,7 @@ Other targets:
 | `codes/lane_codes.txt` | the codes the transistor lane runs with, each with the run that chose it |
 | `signoff/` | `rx.limits.toml` and `ctle1.limits.toml` (the specification's rows, locked), `rx.toml` for the lane, `ctle1.toml` for the first CTLE stage alone, `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
+| `review/` | `crossed.toml`, the crossed corners that `make crossed` runs outside CI |
 
 ## Status
 
