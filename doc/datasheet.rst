@@ -418,6 +418,51 @@ figure lies inside the spread already listed at the locked corners (84.2 to 116.
 power reaches 433 µW at fs_n40C_1v89 against a budget set at the typical corner, where it is
 394 µW. The causes of the misses are in the failure notes under Crossed corners.
 
+Training and the model
+----------------------
+
+The logic (``rtl/``, top ``rx_logic``) trims the four slicers with the front end muted, searches
+the sixteen CTLE codes, trims again at the chosen code and locks the sign-sign Mueller-Muller CDR.
+Its registers, the training sequence, the CDR's numbers and the PI encoding are given in the Lane
+logic chapter below (sections Training sequence, Clock recovery and Registers). The bit-by-bit
+model around the Verilated logic is described in the Bit-by-bit link model chapter, and each of
+its parameters with the block deck that measures it at the corner in the chapter Model parameters from the block
+decks. Every error-rate figure of the model is an estimate. It assumes 2 ps rms of random
+jitter on every sampling edge and the random noise that the corner's decks measure at the slicer
+input (front end and slicer together, 1.69 mV rms at tt).
+
+Model, parameters from the same corner's block decks, 10 MHz sinusoidal jitter with 200 ppm of
+frequency offset, trained on 14 dB (``signoff run signoff/rx.toml``, bench ``model``, in
+``.ci/run``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes trained on 14 dB
+     - Jitter tolerance, 4 / 9 / 14 dB
+     - Limit
+   * - tt_27C_1v80
+     - CTLE 10, PI 41
+     - 0.000 / 0.000 / 0.275 UIpp
+     - 0.3 UIpp, missed
+   * - ss_105C_1v71
+     - CTLE 11, PI 101
+     - 0.000 / 0.000 / 0.000 UIpp
+     - 0.3 UIpp, missed
+   * - ff_n40C_1v89
+     - CTLE 14, PI 114
+     - 0.000 / 0.000 / 0.125 UIpp
+     - 0.3 UIpp, missed
+
+Jitter tolerance is missed at every corner. The lock point of the sign-sign Mueller-Muller
+detector sits near an eye edge, because the limiting front end flattens the eye's top and on
+the short channels the neighbouring cursors stay near zero over most of the bit, so the votes
+carry little phase (design review item 12). The logic bench shows the same on the parameters
+measured at tt (cases step_search, lock, eye_scan and quadrants miss). The fix, a front end that
+stays linear at the chosen codes together with a look at the detector on short channels, is not
+built yet, and the row stands in ``signoff/pending`` with these figures.
+
 Equaliser design
 ----------------
 
@@ -461,7 +506,7 @@ stage's top-code boost above 8 dB at the slow corner. Its stage model counts the
 body and output conductance and the tails' output conductance. The delay steps are held at the
 typical and fast corners' stage values as well, because the uniform conductance steps move the
 zeros furthest there. It then rounds counts to whole units and sizes to a 0.01 um grid, searches
-±3 steps on each, and scores the candidates by their pole-zero deviation weighted by 1/|1−x|
+±3 steps on each, and scores the candidates by their pole-zero deviation weighted by 1/\|1−x\|
 after matched z-mapping at the baud rate. Its model gives 16.50 dB of boost at the top step
 (8.25 dB a stage), largest delay steps of 6.4, 6.2 and 10.1 ps at ss, tt and ff, and a worst
 resistor error of 0.18 % against the fit (``make arrays``, model). On transistors the cascade
@@ -481,3 +526,9 @@ lossier than the line (3 dB at 5 GHz on the 14 dB length). Far-end crosstalk fro
 pair is 2.5 to 3.2 % of the pulse peak.
 
 .. image:: plots/channel_loss.png
+
+.. include:: logic.rst
+
+.. include:: model.rst
+
+.. include:: model_params.rst

@@ -6,9 +6,9 @@ termination, two source-degenerated CTLE stages whose arrays are designed by our
 VGA and four StrongARM slicers, clocked at half rate by two CMOS phase interpolators, and hands
 8 bits at 250 MHz from a flop demux to the logic. This tree holds the analog lane as hand-written
 SPICE on transistors, its benches, the board channel generator, the equaliser design tool and the
-lane's measurement code, and the training logic in SystemVerilog (`rtl/`, described in the
-document Lane logic). The bit-by-bit model, the logic's flow and the drawn first CTLE stage are not
-built yet (see [Status](#status)).
+lane's measurement code, the training logic in SystemVerilog (`rtl/`, described in the chapter
+Lane logic of the datasheet) and the bit-by-bit model around it (`model/`). The logic's flow and
+the drawn first CTLE stage are not built yet (see [Status](#status)).
 
 ```
 pad_p/n ─ rx_term ─ ctle1 ─ ctle2 ─ vga ─┬─ data slicer 0 (ck_d)    ─ demux ─┐ data8
@@ -113,18 +113,21 @@ Other targets:
 
 ## Status
 
-This is the first lane: every block of the data path is a first-cut transistor design, and the
-lane carries PRBS7 at the typical corner. What is not built or not met stands in
-`signoff/pending` with its reason. The training logic (offset trim, step search, CDR, PRBS
-checkers, eye scan, registers) is written, passes its own RTL tests and trains the bit-by-bit
-model. The lane bench trains the logic on the model at the run's corner and runs the transistor
-lane with the codes it finds.
+Every block of the data path is a first-cut transistor design. The training logic (offset trim,
+step search, CDR, PRBS checkers, eye scan, registers) passes its own RTL tests and trains the
+bit-by-bit model, and the lane bench runs the transistor lane at each corner with the codes that
+the logic found on the model. The lane carries PRBS7 with no error at tt but misses one bit in
+127 at ss, and jitter tolerance is missed at every corner, both because the sign-sign
+Mueller-Muller lock point sits near an eye edge on the limiting front end (design review item
+12). That fix, the logic's flow and the drawn first CTLE stage come next. Everything not built or
+not met stands in `signoff/pending` with its reason and figure.
 
 Known misses among our own tests, kept in and not failing the build:
 
 | Test | What misses |
 |---|---|
 | `eqdesign.known_optimum_narrow_band` | on a raised-cosine channel with roll-off 0.5 the fit finds the stage-2 zero and pole 3.0 % and 4.0 % away from the known optimum, against a 3 % tolerance |
-| logic bench `step_search` | on the made-up model parameters the chosen CTLE code is 2 to 10 codes from the widest model eye in 8 of 9 trainings |
-| logic bench `lock` | on the made-up model parameters the lock point comes 5.6 to 13.8 codes from an eye edge, against 17, in 8 of 9 runs |
-| logic bench `eye_scan` | at 200 ppm with 0.3 UIpp of jitter on 14 dB the checker counts 1174 errors during the scan, and the open region is centred 10 codes from the data phase |
+| logic bench `step_search` | on the block parameters measured at tt the chosen CTLE code misses the widest model eye by more than one step in most of the nine trainings |
+| logic bench `lock` | on the measured tt parameters the lock point comes within 17 codes of an eye edge on 4, 9 and 14 dB, and on 4 dB the samples spread over the whole bit with errors |
+| logic bench `eye_scan` | at 200 ppm with 0.3 UIpp of jitter on 14 dB the checker counts errors with and without the scan |
+| logic bench `quadrants` | on 4 dB at ±200 ppm the checker loses alignment while the code crosses the quadrants |
