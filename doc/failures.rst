@@ -414,6 +414,14 @@ Lane with trained codes
 Runs below are ``signoff sim signoff/rx.toml lane --corner C`` (block parameters and the
 transistor lane on transistors, training and the comparison on the model).
 
+Operating point fails at ff with the trained codes
+   Cause: in the ``.ci/run`` of this tree the ff lane, at the codes trained there (CTLE 14, PI
+   103), found no DC operating point (gmin and source stepping both failed) and fell back to
+   ngspice's transient operating point. Its transistor run then took over 50 CPU minutes, where
+   the ff lane on the first arrays with the hand-chosen codes had converged directly and taken 16.
+   The tt and ss lanes of the same run converged directly. Fix: not found yet; the cause (the new
+   arrays, the trained codes or the state of a latch at the operating point) is not separated.
+
 Parameter run's CPU time lost
    Cause: the bench timed ``benches/model_params.sh`` in a subshell with its own redirections, and
    bash wrote the time report into the subshell's error file, so the bench found no CPU time and
