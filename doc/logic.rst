@@ -799,7 +799,8 @@ short channels in the model.
 With the Mueller-Muller vote's sign reversed in a copy (``tests/faults/logic_vote_sign.patch``,
 ``make build``), six of the eight cases fail: training ends locked while the data sit on a
 crossing, the search reports SEARCH_FAIL on every channel, 600 ppm claims lock, and the checker
-loses alignment.
+loses alignment. That run was on the made-up parameters. The patch is not yet a [[fault]] of
+the sign-off, because the bench already misses cases on the clean tree (``signoff/pending``).
 
 ctest runs three short cases (``logic_bench_quick``: trim_fail, out_of_range and
 checker_count, about 9 s), known answers of the bench's measurements (``logic_bench_measure``),
