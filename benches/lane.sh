@@ -225,10 +225,9 @@ lane_pins() {
     echo "+ $(echo data{0..7} err{0..7}) ck250 ck62 vdd_lane vss_die rx_lane"
 }
 
-# Deck
+# Circuit, shared by the operating-point seed and the transient
 {
-    echo "* Tristeq lane bench ($mode blocks), written by benches/lane.sh"
-    echo ".include $header"
+    echo "* Tristeq lane circuit ($mode blocks), written by benches/lane.sh"
     for file in "${cells[@]}"; do
         echo ".include $file"
     done
@@ -284,6 +283,45 @@ lane_pins() {
     echo "* trtol=12 with a 20 ps step limit kept the eye and margin within 1.5 % of 5 ps Gear steps."
     echo ".options klu method=trap trtol=12"
     echo ".csparam half_vdd={vdd/2}"
+} > lane_circuit.spice
+
+# Operating-point seed. At ff and -40 C the lane finds no operating point by itself (gmin and
+# source stepping fail, and ngspice's transient operating point ran for over 50 CPU minutes),
+# but it converges at once from the 27 C solution of the same corner, so every corner starts
+# from that solution through .nodeset.
+temp_lines=$(grep -c -i '^\.temp ' "$header" || true)
+[ "$temp_lines" -eq 1 ] || fail "$header holds $temp_lines .temp lines, expected one"
+sed 's/^\.[tT][eE][mM][pP] .*/.temp 27/' "$header" > seed_header.spice
+{
+    echo "* Tristeq lane operating point at 27 C, the seed of the transient's, written by benches/lane.sh"
+    echo ".include seed_header.spice"
+    echo ".include lane_circuit.spice"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "save all"
+    echo "op"
+    echo "print all > seed_op.txt"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+} > seed.sp
+TIMEFORMAT='%3U %3S'
+rm -f seed_op.txt
+{ time ngspice -b seed.sp > seed.log 2>&1; } 2> seed_time.txt ||
+    fail "ngspice exited with status $? on the operating-point seed (see $run_dir/seed.log)"
+cpu_seed=$(cpu_of seed_time.txt)
+[ -s seed_op.txt ] || fail "the operating-point seed wrote no seed_op.txt (see $run_dir/seed.log)"
+awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".nodeset v(%s)=%s\n", $1, $3; count++ }
+    NF && !($2 == "=" && NF == 3) { bad++ }
+    END { exit !(count > 100 && !bad) }' seed_op.txt > seed_nodeset.spice ||
+    fail "seed_op.txt is not a list of node voltages (see $run_dir/seed.log)"
+
+# Deck
+{
+    echo "* Tristeq lane bench ($mode blocks), written by benches/lane.sh"
+    echo ".include $header"
+    echo ".include lane_circuit.spice"
+    echo ".include seed_nodeset.spice"
     echo
     echo ".control"
     echo "set num_threads=1"
@@ -330,6 +368,7 @@ awk -v last="$last_ns" -v stop="$stop_ns" 'BEGIN { exit !(last >= stop - 0.01) }
 "$tools/lanemeas" --record lane_record.txt --sent sent_bits.txt --vdd "$vdd" --eye lane_eye.txt > figures.txt ||
     fail "lanemeas failed"
 echo "lane.cpu_s = $cpu_s" >> figures.txt
+echo "lane.cpu_s_seed = $cpu_seed" >> figures.txt
 
 # The model at the lane's own bits, codes and ck_i edge, random terms off
 if [ "$mode" = transistor ]; then
@@ -385,8 +424,8 @@ if [ "$mode" = transistor ]; then
         echo "lane.cpu_s_params = $cpu_params"
         echo "lane.cpu_s_training = $cpu_training"
         echo "lane.cpu_s_compare = $cpu_compare"
-        awk -v a="$cpu_params" -v b="$cpu_training" -v c="$cpu_s" -v d="$cpu_compare" \
-            'BEGIN { printf "lane.cpu_s_total = %.1f\n", a + b + c + d }'
+        awk -v a="$cpu_params" -v b="$cpu_training" -v c="$cpu_s" -v d="$cpu_compare" -v e="$cpu_seed" \
+            'BEGIN { printf "lane.cpu_s_total = %.1f\n", a + b + c + d + e }'
     } >> figures.txt
 fi
 

@@ -75,6 +75,11 @@ Lane CPU time
    simulator settings were changed as told under Lane cost, which brought the tt and ss runs to
    about 11 and 10 CPU minutes. The ff run still takes 16.
 
+CPU time of CI read as zero
+   Cause: ``.ci/run`` piped the shell's ``times`` into awk, so it ran in a subshell, whose
+   children's times start at zero, and the first CI run printed 0.0 CPU minutes. Fix: ``times``
+   writes to a file in the script's own shell and awk reads the file.
+
 Lane cost
 ---------
 
@@ -178,7 +183,7 @@ margin binds at tt and ss, so the margin falls there, and the left side binds at
 The ff run misses the 15-minute aim. It needs 43,318 iterations against 29,047 at tt, with 1,623
 rejected steps against 865. In the first 20 ns of the ff deck a 15 ps step limit saved nothing,
 ``itl4=25`` changed nothing (no step failed to converge) and ``trtol=15`` saved only 6 % of the
-iterations, while it moved ck_d further. OLD_FF
+iterations, while it moved ck_d further.
 
 The bench prints its ngspice CPU time as ``cpu_s``. The behavioural lane gave the same eye
 (130.39 mV) and margin (178.53 against 178.43 ps) as before in 111 against 145 CPU s.
@@ -419,8 +424,21 @@ Operating point fails at ff with the trained codes
    103), found no DC operating point (gmin and source stepping both failed) and fell back to
    ngspice's transient operating point. Its transistor run then took over 50 CPU minutes, where
    the ff lane on the first arrays with the hand-chosen codes had converged directly and taken 16.
-   The tt and ss lanes of the same run converged directly. Fix: not found yet; the cause (the new
-   arrays, the trained codes or the state of a latch at the operating point) is not separated.
+   The tt and ss lanes of the same run converged directly. Fix: see the next note.
+
+Operating point seeded from 27 C
+   Cause: the ff lane failed to converge at every code tried (CTLE 14 and 15, PI 32 and 103,
+   thresholds at 0), while the same deck converged through gmin stepping with the ff models at
+   27 C and directly at -40 C with behavioural stand-ins for both CTLE stages. Source stepping also
+   succeeded with stand-ins for the bias block or for the divider, demux and slicers, so the cold
+   ff front end with the new arrays leaves Newton's method with too little margin from a cold
+   start. Nodesets at the common-mode nodes, a 1 GOhm keeper on every switched capacitor plate,
+   rshunt=1e12, 1000 iterations or 50 explicit gmin and source steps did not help, and a
+   transient operating point cannot settle the 100 nF coupling capacitors. Fix: the bench solves
+   the same circuit at 27 C first and passes every node voltage to the corner's run as
+   ``.nodeset``, and the -40 C operating point then converges directly (about 25 CPU s).
+   Runs: operating-point decks cut from ``signoff sim signoff/rx.toml lane --corner
+   ff_n40C_1v89``.
 
 Parameter run's CPU time lost
    Cause: the bench timed ``benches/model_params.sh`` in a subshell with its own redirections, and
