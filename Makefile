@@ -83,11 +83,13 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-# the eye plot reads the run that make lane leaves
+# the eye plot reads the run that make lane leaves; the training and margin plots run the model
 plots: build
 	sh plots/channel_loss.sh
 	sh plots/lane_eye.sh build/signoff/rx.sim.lane/spec/lane/$(CORNER) \
 	  "transistors, $(CORNER): signoff sim signoff/rx.toml lane --corner $(CORNER)"
+	sh plots/training_trace.sh
+	sh plots/margin_scan.sh
 
 # training logic: reset test, lint and synthesis, unit benches, stand-in lane
 logic-tests: logic-reset logic-lint logic-unit logic-standin

@@ -463,6 +463,47 @@ measured at tt (cases step_search, lock, eye_scan and quadrants miss). The fix, 
 stays linear at the chosen codes together with a look at the detector on short channels, is not
 built yet, and the row stands in ``signoff/pending`` with these figures.
 
+The two figures below come from one model run on the parameters measured at tt (the set that
+``benches/model_params.sh`` wrote at tt_27C_1v80), on the 14 dB channel in the lane bench's
+frame, PRBS31 at 0 ppm:
+
+::
+
+   tristeq_model --params tests/cases/model/params_tt_measured.txt --channel-dir benches/channel \
+       --trace channel/board_trace.txt --loss 14 --far-end-edges smooth --first-bit-ps 100 \
+       --ck-i-rise-ps 25 --seed 1 --trace-out training_trace.txt
+
+``plots/training_trace.sh`` runs it, and ``plots/margin_scan.sh`` runs it again with
+``--bathtub-out`` in place of ``--trace-out`` (``make plots`` runs both). The ck_i rise is the
+model's default of 25 ps, as in the logic bench. The model assumes 2.00 ps rms of random jitter
+and 1.69 mV rms of noise at the slicer input. Training took 48,762 words (780 µs), and with the
+32,768-word error-rate run after it the run simulated 2,609,344 bits. The bathtub adds 32,768
+words at each of 65 PI codes, 70,899,904 bits in all. Every figure here is from the model, not
+from transistors.
+
+Training trims the slicers with the front end muted (all four trims end at 0), settles for 8,192
+words and then steps the CTLE through its sixteen codes, measuring the height and both sides of
+the eye at each. It picks code 12 and retrims. The lock step then runs 1,032 words, in which the
+data PI code climbs from 84 to 116, and lock is declared at 116. Threshold A (dLev) settles at 18
+and 19, that is 121 to 128 mV, which is the flat top of the limiting front end. The checker then
+counts no errors in 1,048,384 bits.
+
+.. image:: plots/training_trace.png
+
+The bathtub holds the trained codes and steps the data PI code over ±32 codes, each code on a lane
+of its own, and draws the estimate against the sampling instant in the bit. The estimate stays
+below 1e-12 from 19 to 363 ps. The CDR ends the run at code 104, which samples at 174 ps, 24.8
+codes from the left edge at 1e-12 and 15.0 codes from the right one (the logic bench asks for 17
+codes to each edge of the eye it measures). Over the error-rate run after training, though, the
+data samples fell anywhere between 111 and 359 ps, so the latest came within about 10 ps of the
+right edge. At 0 ppm the lock point wanders over most of the open eye and reaches its late edge.
+This is the Mueller-Muller lock-point problem of design review item 12, seen here on the
+parameters measured at tt. Note that the bathtub places a code at the mean instant of the two
+data slicers, which sample 12.5 ps apart, and that the PI's measured phase steps range from 2.4
+to 17.6 ps a code over the scan (top axis).
+
+.. image:: plots/margin_scan.png
+
 Equaliser design
 ----------------
 

@@ -566,6 +566,13 @@ Logic outputs not reset before the first clock
    when ``rst_ni`` fell, and the PI encoders kept all four enables low until clocks ran. Fix: the
    model raises the synchronisers with two edges of each clock before it asserts the reset.
 
+Estimate at given codes counted the silent start
+   Cause: with ``--codes`` the estimate ran from the first word, but the far end is silent before
+   its first bit, so the first samples counted as errors. On the parameters measured at tt, at the
+   codes trained on 14 dB, ``ber_estimate`` read 2.5e-5 over 4,096 words and 1.6e-6 over 65,536,
+   falling as one over the length. No bench reads that figure. Fix: a lane at fixed codes runs 64
+   words before its estimate starts, and the same runs read 0.
+
 Model parameter decks
 ---------------------
 

@@ -302,6 +302,19 @@ instead. The PI codes that the model writes are in the lane bench's clock frame.
 (``--ppm``), sinusoidal jitter (``--sj-uipp``, ``--sj-mhz``), the pattern, the seed, planted
 slicer offsets (``--plant-offsets-mv``) and the lengths of each run.
 
+Two options write tables for plots, each a comment line, a header line of column names and then
+rows of numbers. ``--trace-out FILE`` follows training: a row at every status poll (129 words)
+with the words since the start, the sequencer's state, its done, locked and failed flags and every
+code on the logic's outputs. The trace reads nothing that training does not read already, so the
+run is the same with or without it. ``--bathtub-out FILE`` holds the trained (or given) codes and
+steps the data PI code over ±32 codes from their own. Each code gets a lane of its own, which runs
+64 words and then ``--words`` words with the estimate on. A row gives the code's offset, its phase
+from the PI table, the sampling instant in the bit, the mean and worst error-rate estimate and the
+decisions that missed. A lane at fixed codes, here and with ``--codes``, runs those 64 words
+before its estimate starts because the far end is silent before its first bit, and the first
+words' samples would count as errors. ``plots/training_trace.sh`` and ``plots/margin_scan.sh``
+draw both from the 14 dB run on the parameters measured at tt.
+
 Speed
 -----
 

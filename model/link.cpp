@@ -1,5 +1,6 @@
 #include "link.hpp"
 
+#include <cstdio>
 #include <sstream>
 #include <stdexcept>
 
@@ -72,7 +73,29 @@ std::string TrainingResult::failure_text() const
     return result;
 }
 
-TrainingResult train(Link& link, std::uint32_t control, long max_words)
+namespace {
+
+void write_trace_header(std::ostream& out)
+{
+    out << "word time_us state done locked failed ctle_code vga_gain thr_a thr_b trim_d0 trim_d1 trim_e0 trim_e1 "
+           "pi_code_d pi_code_m\n";
+}
+
+void write_trace_row(std::ostream& out, long words, std::uint32_t status, const LaneCodes& codes)
+{
+    char line[160];
+    std::snprintf(line, sizeof line, "%ld %.3f %u %d %d %d %d %d %d %d %d %d %d %d %d %d\n", words,
+                  words * word_period_ps * 1e-6, static_cast<unsigned>(status & registers::state_mask),
+                  (status & registers::done) ? 1 : 0, (status & registers::locked) ? 1 : 0,
+                  (status & registers::failed) ? 1 : 0, codes.ctle_code, codes.vga_gain, codes.thr_a, codes.thr_b,
+                  codes.trim[slicer_d0], codes.trim[slicer_d1], codes.trim[slicer_e0], codes.trim[slicer_e1],
+                  codes.pi_code_d, codes.pi_code_m);
+    out << line;
+}
+
+}  // namespace
+
+TrainingResult train(Link& link, std::uint32_t control, long max_words, std::ostream* trace)
 {
     // the logic's reset synchronisers release after two word clocks
     link.run(4);
@@ -84,9 +107,13 @@ TrainingResult train(Link& link, std::uint32_t control, long max_words)
     TrainingResult result;
     const long poll_words = 128;
     const long start = link.lane().words();
+    if (trace)
+        write_trace_header(*trace);
     while (link.lane().words() - start < max_words) {
         link.run(poll_words);
         result.status = link.read_register(registers::status);
+        if (trace)
+            write_trace_row(*trace, link.lane().words() - start, result.status, link.codes());
         if (result.status & registers::done)
             break;
     }

@@ -3,6 +3,7 @@
 
 #include <cstdint>
 #include <functional>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -50,8 +51,9 @@ struct TrainingResult {
     std::string failure_text() const;
 };
 
-// Start training, poll the status until done, read the codes back
-TrainingResult train(Link& link, std::uint32_t control, long max_words);
+// Start training, poll the status until done, read the codes back. A trace gets a header line
+// and then a row at every poll: words since the start, the sequencer's state and flags, the codes.
+TrainingResult train(Link& link, std::uint32_t control, long max_words, std::ostream* trace = nullptr);
 
 struct ErrorRun {
     ErrorRateEstimate estimate;

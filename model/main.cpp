@@ -39,6 +39,8 @@ struct Options {
     std::string codes_in;
     std::string codes_out;
     std::string eye_out;
+    std::string trace_out;
+    std::string bathtub_out;
     std::optional<double> centre_offset_ps;
     bool random = true;
     double rj_ps_rms = 2.0;
@@ -68,6 +70,7 @@ struct Options {
     std::cerr << "tristeq_model: " << message << "\n"
               << "usage: tristeq_model --params FILE [--channel-dir DIR] [--trace FILE] [--loss DB]\n"
               << "         [--jtol DB,DB,...] [--codes FILE | --codes-out FILE] [--centre-offset-ps PS] [--eye-out FILE]\n"
+              << "         [--trace-out FILE] [--bathtub-out FILE]\n"
               << "         [--no-random] [--rj-ps-rms PS] [--ppm PPM] [--sj-uipp UIPP] [--sj-mhz MHZ]\n"
               << "         [--pattern prbs7|prbs31] [--seed N]\n"
               << "         [--plant-offsets-mv D0,D1,E0,E1] [--clock-delay-ps PS] [--words N]\n"
@@ -129,6 +132,10 @@ Options parse_options(int argc, char** argv)
             options.codes_out = value();
         } else if (option == "--eye-out") {
             options.eye_out = value();
+        } else if (option == "--trace-out") {
+            options.trace_out = value();
+        } else if (option == "--bathtub-out") {
+            options.bathtub_out = value();
         } else if (option == "--centre-offset-ps") {
             options.centre_offset_ps = number(option, value());
         } else if (option == "--verbose") {
@@ -198,6 +205,8 @@ Options parse_options(int argc, char** argv)
         usage("--params is required");
     if (!options.codes_in.empty() && !options.codes_out.empty())
         usage("--codes and --codes-out exclude each other");
+    if (!options.codes_in.empty() && !options.trace_out.empty())
+        usage("--trace-out follows training, so it excludes --codes");
     if (!options.sent_path.empty() && options.centre_offset_ps)
         usage("--sent measures at the codes' own phase, so it excludes --centre-offset-ps");
     return options;
@@ -283,6 +292,66 @@ private:
     std::clock_t start_;
 };
 
+// A lane at fixed codes runs this long before its estimate starts, because the far end is silent
+// before its first bit and the samples of the first words would count as errors.
+constexpr long settle_words = 64;
+
+// The error-rate estimate with the data PI code stepped over +-32 codes from the codes' own, each
+// step on a lane of its own. A step's sampling instant is the codes' own mean data sample, from
+// the crossing that starts its bit, plus the step's phase.
+void write_bathtub(const Options& options, Toolbox& tools, const LinkPulses& pulses, const LinkConditions& conditions,
+                   const LaneCodes& codes)
+{
+    const int reach_codes = 32;
+    struct Step {
+        int offset_codes;
+        double offset_ps;
+        ErrorRateEstimate estimate;
+        std::uint64_t decision_errors;
+    };
+
+    std::vector<Step> steps;
+    double own_sample_ps = 0.0;
+    const double own_phase_ps = pi_phase_ps(tools.params, codes.pi_code_d);
+    for (int offset = -reach_codes; offset <= reach_codes; ++offset) {
+        LaneCodes stepped = codes;
+        stepped.pi_code_d = (codes.pi_code_d + offset + pi_code_count) % pi_code_count;
+        AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
+        {
+            const BitTimer timer(tools.bit_cpu_s);
+            for (long n = 0; n < settle_words; ++n)
+                lane.sample_word(stepped);
+            lane.set_measuring(true);
+            for (long n = 0; n < options.words; ++n)
+                lane.sample_word(stepped);
+        }
+        tools.bits += lane.bits();
+
+        double offset_ps = pi_phase_ps(tools.params, stepped.pi_code_d) - own_phase_ps;
+        offset_ps -= ck_d_period_ps * std::round(offset_ps / ck_d_period_ps);
+        if (offset == 0)
+            own_sample_ps = (lane.earliest_sample_ps() + lane.latest_sample_ps()) / 2.0;
+        steps.push_back({offset, offset_ps, lane.error_rate(), lane.decision_errors()});
+    }
+
+    std::ofstream file(options.bathtub_out);
+    if (!file)
+        throw std::runtime_error(options.bathtub_out + ": cannot write the bathtub");
+    file << "# model bathtub at " << tools.params.corner << ", " << options.loss_db << " dB, data PI code "
+         << codes.pi_code_d << ", " << options.words << " words a step, seed " << options.seed
+         << ", written by tristeq_model\n";
+    file << "offset_codes offset_ps sample_ps ber_estimate worst_probability decision_errors\n";
+    for (const Step& step : steps) {
+        char line[160];
+        std::snprintf(line, sizeof line, "%d %.2f %.2f %.3e %.3e %llu\n", step.offset_codes, step.offset_ps,
+                      own_sample_ps + step.offset_ps, step.estimate.mean(), step.estimate.worst_probability,
+                      static_cast<unsigned long long>(step.decision_errors));
+        file << line;
+    }
+    if (!file.flush())
+        throw std::runtime_error(options.bathtub_out + ": cannot write the bathtub");
+}
+
 // Training and figures on one channel, or the figures at given codes
 void figures_run(const Options& options, Toolbox& tools)
 {
@@ -295,9 +364,11 @@ void figures_run(const Options& options, Toolbox& tools)
     if (!options.codes_in.empty()) {
         codes = read_lane_codes(options.codes_in);
         AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
-        lane.set_measuring(true);
         {
             const BitTimer timer(tools.bit_cpu_s);
+            for (long n = 0; n < settle_words; ++n)
+                lane.sample_word(codes);
+            lane.set_measuring(true);
             for (long n = 0; n < options.words; ++n)
                 lane.sample_word(codes);
         }
@@ -308,13 +379,24 @@ void figures_run(const Options& options, Toolbox& tools)
         AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
         Link link(lane, logic);
         const std::uint32_t control = control_word(options.pattern, 0);
+        std::ofstream trace;
+        if (!options.trace_out.empty()) {
+            trace.open(options.trace_out);
+            if (!trace)
+                throw std::runtime_error(options.trace_out + ": cannot write the training trace");
+            trace << "# model training trace at " << tools.params.corner << ", " << options.loss_db << " dB, "
+                  << pattern_name(options.pattern) << ", " << options.ppm << " ppm, seed " << options.seed
+                  << ", written by tristeq_model\n";
+        }
         TrainingResult training;
         ErrorRun run;
         {
             const BitTimer timer(tools.bit_cpu_s);
-            training = train(link, control, options.train_words);
+            training = train(link, control, options.train_words, options.trace_out.empty() ? nullptr : &trace);
             run = measure_error_rate(link, control, options.words);
         }
+        if (!options.trace_out.empty() && !trace.flush())
+            throw std::runtime_error(options.trace_out + ": cannot write the training trace");
         if (training.failed)
             std::cerr << "tristeq_model: " << training.failure_text() << "\n";
         print("training_words", training.words, 0);
@@ -339,6 +421,8 @@ void figures_run(const Options& options, Toolbox& tools)
         }
     }
     print_codes(codes);
+    if (!options.bathtub_out.empty())
+        write_bathtub(options, tools, pulses, conditions, codes);
 
     EyeStimulus stimulus;
     LinkConditions eye_conditions = conditions;
