@@ -98,28 +98,37 @@ lane --corner C``):
    * - tt_27C_1v80
      - CTLE 11, VGA 0, thr_a 19, thr_b 9, trims 0, PI 39
      - 0 of 127
-     - 249.71 mV (256.65 mV, 2.78 %)
-     - 176.97 ps (198.77 ps, 12.32 %)
-     - −15.7 ps
+     - 249.82 mV (256.65 mV, 2.73 %)
+     - 178.30 ps (198.77 ps, 11.48 %)
+     - −15.2 ps
      - 17.20 pJ/bit (19.11 mA)
-     - 1057 s
+     - 812 s
    * - ss_105C_1v71
      - CTLE 4, VGA 0, thr_a 15, thr_b 6, trims +1 +1 −1 −1, PI 66
      - 1 of 127
-     - 109.58 mV (118.89 mV, 8.50 %)
-     - 16.36 ps (7.28 ps, 55.5 %)
-     - −17.9 ps
+     - 108.89 mV (114.19 mV, 4.87 %)
+     - 16.35 ps (6.48 ps, 60.37 %)
+     - −18.7 ps
      - 13.94 pJ/bit (16.3 mA)
-     - 969 s
+     - 690 s
+   * - ff_n40C_1v89
+     - CTLE 14, VGA 0, thr_a 27, thr_b 13, trims 0, PI 103
+     - 0 of 127
+     - 256.49 mV (267.73 mV, 4.38 %)
+     - 155.09 ps (164.75 ps, 6.23 %)
+     - −10.6 ps
+     - 21.38 pJ/bit (22.62 mA)
+     - 1012 s
 
 At ss the logic locked 5.9 ps from the eye's right edge in the model (its own error estimate
 4.9e-2), so the transistor lane ran at the edge too and missed one bit. The large relative margin
-error there is 9 ps on a 16 ps margin. The phase error is where the transistor lane samples in its eye less where the model samples in
+error there is 10 ps on a 16 ps margin. The phase error is where the transistor lane samples in its eye less where the model samples in
 its own, negative when the transistors sample earlier. At tt, 5.7 ps of it is the clock path: ck_d
 rose 653.4 ps after ck_i in the lane against 659.1 ps from ``clock_delay_ps`` (369.9 ps) and
 ``pi_phase_ps`` at code 39. The rest is the eye itself, which lies about 10 ps later in the
-transistors than in the model. The CPU column adds the block parameters (341 s at tt), training
-(3.5 s), the transistor lane (711 s) and the model's comparison (1.8 s).
+transistors than in the model. The CPU column adds the block parameters (234 s at tt), training
+(1.9 s), the operating point at 27 °C that seeds the corner's own (19 s), the transistor lane
+(556 s) and the model's comparison (1.0 s).
 
 Transistors, the first lane's CTLE arrays and the hand-chosen codes of ``codes/lane_codes.txt``
 (CTLE 15, PI 32), from ``signoff run signoff/rx.toml``:

@@ -462,9 +462,9 @@ Trained codes at ss sample at the eye's edge
    errors in 1,048,384 bits, error estimate 4.9e-2). The transistor lane ran at those codes and
    sampled 16.4 ps from the right edge, with 1 error in 127 bits, so ``prbs_errors`` misses at ss.
    The relative margin error is 55.5 % there (16.36 ps against the model's 7.28 ps), over the
-   20 % limit, though the 9 ps difference is smaller than at tt. This is the CDR's lock point near
-   an eye edge that the design review records (item 12). Fix: none on this branch; the lock point
-   is being reworked in the logic.
+   20 % limit, though the 9 ps difference is smaller than at tt. The rerun with the seeded
+   operating point gave the same codes, 1 error, 16.35 ps against 6.48 ps (60.37 %). This is the
+   CDR's lock point near an eye edge that the design review records (item 12). Fix: none yet.
 
 Lane logic
 ----------

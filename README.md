@@ -26,20 +26,20 @@ bias (50 µA in) ─ mirrors to every block, vcm        decap ≥ 100 pF on vdd
 Every figure below comes from transistors (the schematic netlists in `spice/`, with junction
 areas and marked wire estimates) and names the command that made it. The CTLE rows are from the
 binary-weighted arrays now in `spice/`. The lane rows give first the lane on these arrays with
-the codes that rx_logic trained on the model at the same corner (tt and ss run, ff not yet), then
+the codes that rx_logic trained on the model at the same corner, then
 in brackets the first lane's arrays with hand-chosen codes. The model's figures in the agreement
 rows are the model's, all others transistors. No figure comes from extracted layout yet.
 `signoff run signoff/rx.toml` holds them to the specification's limits.
 
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at tt, **1 of 127 at ss (missed)**, trained codes (first arrays: 0 at tt, ss and ff) | tt, ss | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 249.71 mV (tt), 109.58 mV (ss) (first arrays: 240.6, 219.1, 252.7 mV at ff) | tt, ss | same runs |
-| Sampling margin (smaller side) | | 176.97 ps (tt), 16.36 ps (ss) (first arrays: 202.3, 162.8, 186.3 ps at ff) | tt, ss | same runs |
-| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.20 pJ/bit (19.11 mA) at tt, 13.94 at ss (first arrays: 16.60, 13.87, 20.03 at ff) | tt, ss | same runs |
-| Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.78 % at tt (model 256.65 mV), 8.50 % at ss (model 118.89 mV) | tt, ss | same runs |
-| Model against transistors, sampling margin | ≤ 20 % | 12.32 % at tt (model 198.77 ps), **55.5 % at ss (missed**, model 7.28 ps against 16.36 ps) | tt, ss | same runs |
-| Sampling instant, transistors less model (information) | | −15.7 ps at tt, −17.9 ps at ss | tt, ss | same runs |
+| PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at tt and ff, **1 of 127 at ss (missed)**, trained codes (first arrays: 0 at tt, ss and ff) | all three | `signoff sim signoff/rx.toml lane --corner C` |
+| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 249.82 mV (tt), 108.89 mV (ss), 256.49 mV (ff) (first arrays: 240.6, 219.1, 252.7 mV) | all three | same runs |
+| Sampling margin (smaller side) | | 178.30 ps (tt), 16.35 ps (ss), 155.09 ps (ff) (first arrays: 202.3, 162.8, 186.3 ps) | all three | same runs |
+| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.20 pJ/bit (19.11 mA) at tt, 13.94 at ss, 21.38 at ff (first arrays: 16.60, 13.87, 20.03) | all three | same runs |
+| Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.73 % at tt (model 256.65 mV), 4.87 % at ss (model 114.19 mV), 4.38 % at ff (model 267.73 mV) | all three | same runs |
+| Model against transistors, sampling margin | ≤ 20 % | 11.48 % at tt (model 198.77 ps), 6.23 % at ff (model 164.75 ps), **60.37 % at ss (missed**, model 6.48 ps against 16.35 ps) | all three | same runs |
+| Sampling instant, transistors less model (information) | | −15.2 ps at tt, −18.7 ps at ss, −10.6 ps at ff | all three | same runs |
 | CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.47 dB at −40 °C, 16.06 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | First CTLE stage alone, boost at the top code | ≥ 7 dB | 7.89 dB at −40 °C, 8.20 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.47 ps worst of tt, ss and ff (at ff); 6.73 ps at tt, 6.96 ps at ss, 7.62 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C --at temp=T` |
