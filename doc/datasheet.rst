@@ -422,7 +422,8 @@ Training and the model
 ----------------------
 
 The logic (``rtl/``, top ``rx_logic``) trims the four slicers with the front end muted, searches
-the sixteen CTLE codes, trims again at the chosen code and locks the sign-sign Mueller-Muller CDR.
+the sixteen CTLE codes, trims again at the chosen code and locks the CDR, which votes from the
+monitor slicer at the crossing.
 Its registers, the training sequence, the CDR's numbers and the PI encoding are given in the Lane
 logic chapter below (sections Training sequence, Clock recovery and Registers). The bit-by-bit
 model around the Verilated logic is described in the Bit-by-bit link model chapter, and each of
@@ -432,8 +433,8 @@ jitter on every sampling edge and the random noise that the corner's decks measu
 input (front end and slicer together, 1.69 mV rms at tt).
 
 Model, parameters from the same corner's block decks, 10 MHz sinusoidal jitter with 200 ppm of
-frequency offset, trained on 14 dB (``signoff run signoff/rx.toml``, bench ``model``, in
-``.ci/run``):
+frequency offset, trained on 14 dB (``signoff sim signoff/rx.toml model --corner C``, one corner
+at a time, with the edge detector in the logic):
 
 .. list-table::
    :header-rows: 1
@@ -443,25 +444,22 @@ frequency offset, trained on 14 dB (``signoff run signoff/rx.toml``, bench ``mod
      - Jitter tolerance, 4 / 9 / 14 dB
      - Limit
    * - tt_27C_1v80
-     - CTLE 10, PI 41
-     - 0.000 / 0.000 / 0.275 UIpp
-     - 0.3 UIpp, missed
+     - CTLE 12, PI 104
+     - 0.600 / 0.575 / 0.550 UIpp
+     - 0.3 UIpp, met
    * - ss_105C_1v71
-     - CTLE 11, PI 101
-     - 0.000 / 0.000 / 0.000 UIpp
-     - 0.3 UIpp, missed
+     - CTLE 10, PI 99
+     - 0.675 / 0.600 / 0.500 UIpp
+     - 0.3 UIpp, met
    * - ff_n40C_1v89
-     - CTLE 14, PI 114
-     - 0.000 / 0.000 / 0.125 UIpp
-     - 0.3 UIpp, missed
+     - not run on this logic
+     - not run
+     - 0.3 UIpp
 
-Jitter tolerance is missed at every corner. The lock point of the sign-sign Mueller-Muller
-detector sits near an eye edge, because the limiting front end flattens the eye's top and on
-the short channels the neighbouring cursors stay near zero over most of the bit, so the votes
-carry little phase (design review item 12). The logic bench shows the same on the parameters
-measured at tt (cases step_search, lock, eye_scan and quadrants miss). The fix, a front end that
-stays linear at the chosen codes together with a look at the detector on short channels, is not
-built yet, and the row stands in ``signoff/pending`` with these figures.
+With the earlier sign-sign Mueller-Muller lock the row read 0.000 UIpp at every corner, because
+on the limiting front end the lock point drifted to an eye edge (design review item 12). The
+logic bench on the parameters measured at tt now misses only its step_search case. The row
+stays in ``signoff/pending`` until a whole run shows it at every corner.
 
 Equaliser design
 ----------------

@@ -127,10 +127,15 @@ yet and the case stands in ``signoff/pending``.
      - blocker
      - The model carries each stage's large-signal transfer and the slicer's noise. The logic
        bench reports the lock point in codes from each edge, and fewer than 17 codes, or a jitter
-       tolerance miss, makes the front end linear at the chosen codes.
+       tolerance miss, makes the front end linear at the chosen codes. Taken instead in the
+       logic: what-if parameter sets showed that a linear front end needs 13 to 30 dB less gain
+       and still leaves Mueller-Muller off centre on 9 dB, so the CDR votes with the monitor at
+       the crossing (bang-bang) and coasts while the monitor measures.
      - Logic-bench cases at ±200 ppm on 4, 9 and 14 dB printing the distance to each edge;
        jitter_tolerance at 4, 9 and 14 dB with the worst reported.
-     - to build
+     - model covered: 17.3 to 32.4 codes from each edge in all nine logic-bench runs (measured
+       tt set); jitter tolerance 0.600, 0.575 and 0.550 UIpp on 4, 9 and 14 dB at tt and 0.675,
+       0.600 and 0.500 at ss; ff and the transistor lane not run on this change
    * - 13
      - The step search scored each code by its inner eye at ±16 monitor codes. On a clipped eye
        both probes sit on the flat top, every clipping code reads about 125 mV, and the tie goes
@@ -141,7 +146,9 @@ yet and the case stands in ``signoff/pending``.
        narrower side scored.
      - Logic-bench step search on 4, 9 and 14 dB: the chosen code within one step of the code
        with the widest model eye.
-     - to build
+     - built, missing: the walks now run at threshold 0 from a centred, coasting phase and score
+       the sum of both sides, and 3 of 9 picks pass on the measured tt set; widths counted in PI
+       codes carry the PI's DNL, which is as large as the differences between the best codes
    * - 14
      - Switching stage 1's capacitor array with the 234 fF unit would take 15 units out at the
        top code and drop stage 1's top boost to about 6.1 dB at ss, and the cascade to about
@@ -188,7 +195,8 @@ yet and the case stands in ``signoff/pending``.
        around the lock phase, and jitter tolerance is run at 4, 9 and 14 dB with the worst
        reported.
      - Model jitter tolerance at three lengths; logic-bench step-search case on the 4 dB channel.
-     - to build
+     - the lock point no longer comes from Mueller-Muller (item 12); jitter tolerance 0.600 UIpp
+       on 4 dB at tt (model); the 4 dB step-search pick still misses
    * - 18
      - The demux-to-logic transfer had no agreed launch edge, so a hand-written input delay could
        show hold margin that does not exist.

@@ -497,20 +497,21 @@ Lock point wanders to the eye's edges
    linear made-up set 14 dB held 20 to 30 codes from both edges, but 4 and 9 dB still came 5.7 to
    16.2 codes from an edge. A one-off calculation on the pulse tables put the point where the two
    neighbouring cursors balance at about 75 to 105 ps into the bit on 4 dB at CTLE codes 3 and 8,
-   near the eye's left edge. Fix: not made; it needs the front end linear at the chosen codes, as
-   item 12 plans, and a look at the phase detector for the short channels. Run: case lock.
+   near the eye's left edge. Fix: the edge detector below (attempt 2 of "Lock point on the measured
+   tt set"). Run: case lock.
 
 Step search picks from a wandering lock point
    Cause: each code is scored by the narrower side of the monitor's walk from wherever the CDR
    sits, so with the wander above the scores jump between neighbouring codes (1 and 32 on 4 dB),
-   and on 14 dB the pick opened 324 to 392 ps against the widest 416 ps. Fix: follows the lock
-   point's fix. Run: case step_search.
+   and on 14 dB the pick opened 324 to 392 ps against the widest 416 ps. Fix: partly, attempt 3
+   below. Run: case step_search.
 
 Errors under 0.3 UIpp of jitter at 200 ppm
    Cause: trained with the jitter on, the 14 dB link chose CTLE code 6 (287 ps model eye against
    416 ps at code 13) and sat 10 codes off the centre of the scan's open region; the checker
    counted 379 errors in 1.0 million bits without a scan and 1174 in 4.5 million during it, so the
-   scan itself does not disturb the link. Fix: follows the lock point's fix. Run: case eye_scan.
+   scan itself does not disturb the link. Fix: the edge detector and the scan's centring between
+   points below; the case passes on the measured tt set. Run: case eye_scan.
 
 Quadrant crossings expected the wrong way
    Cause: the bench's first case 7 expected the code to walk up at +200 ppm, but a faster far end
@@ -529,6 +530,86 @@ Open region broken by the link's own errors
 Monitor offset read back too early
    Cause: the bench read the monitor offset 16 words after the scan, but the monitor PI returns
    from +32 codes at one code a word. Fix: 64 words.
+
+Lock point on the measured tt set
+   Runs in this entry are on ``tests/cases/model/params_tt_measured.txt`` (blocks measured on
+   transistors at tt, everything else model) or on what-if sets that
+   ``tests/cases/model/make_params_whatif.py`` derives from it by changing the front end alone
+   (``params_whatif_atten12.txt``, ``params_whatif_atten24.txt`` and
+   ``params_whatif_vga_clip4.txt`` beside it).
+   Lock distances are case lock's worst quarter, in PI codes, with the bench's frame fixed (next
+   entry). Jitter tolerance is ``tristeq_model --loss 14 --jtol 4,9,14``, as the model bench
+   runs it.
+
+   Cause: on the measured set the logic bench missed 4 of 8 cases (step_search, lock, eye_scan,
+   quadrants), the lock point came as close as 0.2 codes to an edge, and jitter tolerance read
+   0.000 UIpp (0.000 on 4 and 9 dB, 0.275 on 14 dB). The VGA's DC curve limits at ±129 mV and
+   the cascade is 1 dB compressed at about 82 mV at every CTLE code, while the pad carries about
+   ±360 mV at low frequency, so even code 15 (0 dB DC gain) would need about 13 dB less gain to
+   stay linear, and code 0 about 30 dB. Over the flat top the Mueller-Muller votes carry no
+   phase (design review, item 12).
+
+   Attempt 1, a linear front end (what-if, logic unchanged). Cause tested: limiting alone.
+   Result, per set (lock distance worst of the three offsets, jitter tolerance):
+
+   ============================  ===========  ===========  ===========  =====================
+   What-if set                   4 dB         9 dB         14 dB        Jitter tolerance
+   ============================  ===========  ===========  ===========  =====================
+   measured, unchanged           0.2 codes    6.2 codes    12.0 codes   0.000 / 0.000 / 0.275
+   12 dB ahead of the front end  1.5 codes    11.7 codes   21.5 codes   0.000 / 0.225 / 0.450
+   24 dB ahead of the front end  −1.1 codes   9.9 codes    3.1 codes    0.225 / 0.400 / 0.350
+   VGA clip level ×4             4.7 codes    6.8 codes    22.6 codes   0.000 / 0.000 / 0.450
+   ============================  ===========  ===========  ===========  =====================
+
+   With the front end linear 14 dB locks 21.5 to 28.9 codes from both edges (the 24 dB set's
+   3.1 codes came from CTLE code 7, which the search picked at 0 ppm), but 4 and 9 dB stay where
+   h(−1) and h(+1) balance, off the eye's centre, as the lost first attempt had found. Making the
+   front end linear needs 13 to 30 dB less gain or a VGA with three to four times the swing, and
+   it still would not settle the short channels, so we did not change the circuits. Fix: none
+   from this attempt.
+
+   Attempt 2, a bang-bang edge detector. Cause addressed: no phase information on the flat top,
+   and the Mueller-Muller balance point off centre. Fix: in the search's settling, the lock step
+   and mission mode the monitor sits half a UI (32 codes) after data slicer 0 at threshold 0,
+   and the CDR votes from its samples of the crossing (``rtl/edge_detector.sv``), with the
+   Mueller-Muller vote kept for the words while the monitor slews there. Result with the search
+   unchanged: jitter tolerance 0.625, 0.525 and 0.500 UIpp; quadrants passed and lock passed on
+   4 and 9 dB (14 dB read 12.2 to 17.8 codes before the frame fix), but the search still picked
+   from a wandering point (all nine picks missed) and during a scan the CDR fell back
+   to Mueller-Muller, which pulled the phase to its own balance point: 19,323 checker errors in
+   4.5 million bits during the scan with 0 before it (with the monitor offset at 36 codes).
+
+   Attempt 3, the search and the scan on the edge detector. Fix: each search code settles on the
+   edge detector, and the CDR coasts on its integral word while the monitor measures; the walks
+   run at threshold 0 and score the sum of the two sides, so the score no longer depends on where
+   the walk starts. The scan borrows the monitor only while a point is counted, returns it to
+   the crossing between points and waits for 32 words of edge votes, and the lock detector's
+   window is paused while the loop coasts (LOCKED had dropped during the scan). Result: logic
+   bench 1 of 8 cases missed (step_search), lock 17.3 to 32.4 codes from each edge in all nine
+   runs (the 17.3 is 14 dB at 0 ppm, where the search picked code 10), 0 checker errors in 6.3
+   million bits during the scan, and jitter tolerance 0.600, 0.575 and 0.550 UIpp on 4, 9 and
+   14 dB (``signoff sim signoff/rx.toml model --corner tt_27C_1v80``: the same 0.550 with the
+   block parameters measured again in that run, and 0.675, 0.600 and 0.500 UIpp at ss_105C_1v71).
+   Before the frame fix below the bench showed
+   14 dB 14.5 codes from its right edge, and we tried edge offsets of 34, 36 and 40 codes: 36
+   passed that bench but cost jitter tolerance (0.475) and put the stand-in's and the scan's
+   open region 4 and 7 codes off the data phase, and 40 lost lock on 4 dB. With the frame fixed,
+   32 codes (half a UI) is the right place and is kept.
+
+   What remains: the search's pick (case step_search) misses in 6 of 9 runs. A width counted in
+   PI codes carries the PI's DNL (steps of 2.4 to 17.6 ps at tt), which is as large as the
+   differences between the best codes on 4 and 9 dB, and at ±200 ppm the codes turn during each
+   measurement. Other corners and the transistor lane were not run on this change.
+
+Model eye in another frame than the samples
+   Cause: the bench's model eye placed bit k at the code-0 pulse peak, while the lane counts its
+   sample times from the chosen code's crossing after its sampling origin, so the eye sat
+   (sampling origin − code-0 peak) modulo a UI off the samples: −19, +33 and +85 ps on 4, 9 and
+   14 dB. Lock points on 14 dB looked up to 85 ps late, the scan map stood 11 codes off the
+   model's counts (404 of 528 points agreed), and the checker case placed its PI off the eye's
+   centre. Fix: the model eye takes the lane's own sampling origin, and the bench stops when a
+   probe of the eye and the lane's returned sample time differ by more than 0.5 ps. The scan map
+   then agreed at 528 of 528 points. Run: ``bash benches/logic.sh``.
 
 Bit-by-bit model
 ----------------

@@ -20,6 +20,8 @@ the eye on the monitor slicer and holds the registers. It is synthesisable Syste
      - 1:4 stage from clk250 to clk62
    * - rx_sequencer
      - offset trim, CTLE step search, trim at the chosen code, CDR lock
+   * - edge_detector
+     - bang-bang phase vote on the monitor at the crossing
    * - mm_detector
      - sign-sign Mueller-Muller phase vote on error slicer 1
    * - dlev_loop
@@ -118,26 +120,31 @@ its time-out sets STEP_TIMEOUT and records its state, and the sequence carries o
    there are more ones than half), and stop when the count crosses one half; the nearer of the
    last two codes is kept. A slicer that reaches -32 or +31 without crossing sets TRIM_FAIL and
    TRIM_SLICER (0 d0, 1 d1, 2 e0, 3 e1).
-2. Step search. Mute is released and the CDR runs at acquisition gain with the dLev loop. For each
-   CTLE code from 0 to 15 the loops settle (FirstSettleWords at code 0, CodeSettleWords after),
-   then:
+2. Step search. Mute is released and the dLev loop runs. For each CTLE code from 0 to 15 the
+   monitor goes to the crossing (threshold B at 0, offset EdgeOffset) and the CDR settles on the
+   edge detector, for FirstSettleWords at code 0 (acquisition gain for the first half, tracking
+   gain after) and CodeSettleWords at tracking gain after each later code. The CDR then coasts on
+   its integral word while the monitor measures:
 
-   * threshold B is raised from 0, one code per measurement of MeasWords words, until more than
-     HeightLimit of data slicer 0's data-1 samples read 0 on the monitor. That threshold is the
-     code's inner eye (SEARCH_EYE);
-   * threshold B is set to half the inner eye and the monitor offset is walked from +1 outward
-     until the monitor disagrees with data slicer 0 in more than WidthLimit samples, then from -1
-     outward the same way, each side to 32 codes at most. The last offset that passed is that
-     side's width, and the narrower side is the code's score (SEARCH_SCORE).
+   * threshold B is raised from 0 at offset 0, one code per measurement of MeasWords words, until
+     more than HeightLimit of data slicer 0's data-1 samples read 0 on the monitor. That
+     threshold is the code's inner eye (SEARCH_EYE);
+   * at threshold 0 the monitor offset is walked from +1 outward until the monitor disagrees
+     with data slicer 0 in more than WidthLimit samples, then from -1 outward the same way, each
+     side to 32 codes at most. The last offset that passed is that side's width, and the sum of
+     the two sides, held at 63, is the code's score (SEARCH_SCORE).
+
+   Coasting drifts the phase only by the integral word's residual error over the measurements,
+   and the sum of the two sides does not depend on where in the eye the walks started.
 
    The code with the highest score wins. Where equal best scores lie next to each other, the
    longest such run wins (the first of equal runs) and its middle code is taken, the lower one
    for an even run. A best score of 0 sets SEARCH_FAIL and still picks the middle of the run.
 3. Trim at the chosen code. The CTLE code changes the DC gain, so the trim of step 1 runs again
    from its present codes, with the CDR frozen.
-4. Lock. Mute is released, threshold B goes to half the chosen code's inner eye with the monitor
-   at offset 0, and the CDR runs at tracking gain until the lock detector declares lock, or
-   LockTimeoutWords pass, which sets LOCK_TIMEOUT.
+4. Lock. Mute is released, threshold B goes to 0 with the monitor at offset EdgeOffset (+32
+   codes), and the CDR runs on the edge detector at tracking gain until the lock detector
+   declares lock, or LockTimeoutWords pass, which sets LOCK_TIMEOUT.
 
 In mission mode the CDR stays at tracking gain, the dLev loop runs, and LOCKED follows the lock
 detector window by window.
@@ -187,12 +194,33 @@ one code a word, and a measurement does not start until the monitor has reached 
 Clock recovery
 --------------
 
-The phase detector is sign-sign Mueller-Muller on error slicer 1, which samples the odd bits at
-+dLev beside data slicer 1. Only odd bits k with data 1 and unequal neighbours vote, each with
-sign(e[k]) times (d[k-1] - d[k+1])/2, taking d as ±1. Its mean follows h(+1) - h(-1), so a positive
-vote means we sample early and the PI code goes up. The word's 15 odd bits from 1 to 29 are
-summed and the sign of the sum is the word's one vote (bit 31 is left out, because its later
-neighbour is in the next word).
+In the search's settling, the lock step and mission mode the phase detector is a bang-bang edge
+detector on the monitor. The monitor sits EdgeOffset (32 codes, half a UI) after data slicer 0 at
+threshold 0, so each even bit's monitor sample falls on the crossing into the odd bit after it.
+Where those two bits differ, a monitor sample that still shows the even bit means the crossing
+comes later than the loop thinks, so the bit votes +1 (we sample early, the PI code goes up), and
+otherwise -1. The 16 even bits of a word are summed and the sign of the sum is the word's vote.
+The loop settles with the even bits half a UI before the median crossing, which is the middle of
+the eye at threshold 0.
+
+We moved to this detector because sign-sign Mueller-Muller has no gain on a limited eye. The
+front end clips at about ±129 mV, so the eye's top is flat for about 300 ps, error slicer 1 at
++dLev reads noise there, and the lock point drifted to the end of the flat top (design review,
+item 12). The edge detector sees the crossings, which the limiting does not move, because the
+compression is odd and monotone.
+
+The Mueller-Muller detector stays for the moments the monitor is not at the crossing outside a
+measurement: the first words of each settling and of the lock step, while the monitor slews
+there, and any time the monitor is held by the override registers. It uses error slicer 1, which
+samples the odd bits at +dLev beside data slicer 1. Only odd bits k with data 1 and unequal
+neighbours vote, each with sign(e[k]) times (d[k-1] - d[k+1])/2, taking d as ±1. Its mean follows
+h(+1) - h(-1), with the same sign convention. The word's 15 odd bits from 1 to 29 are summed (bit
+31 is left out, because its later neighbour is in the next word).
+
+The edge vote counts only once the monitor has sat at its place for 4 words, so the words still
+in flight from its old place do not vote. While the search measures, or the eye scan has the
+monitor at a point, the loop coasts: its vote is 0, so the phase advances by the integral word
+alone, and the lock detector's window is paused.
 
 .. list-table:: CDR figures
    :header-rows: 1
@@ -221,7 +249,10 @@ neighbour is in the next word).
      - 1024 words
    * - lock rule
      - \|sum of votes\| × 10 ≤ non-zero votes, at least 256 non-zero votes, integral word moved
-       by at most 2048 LSB (15 ppm), and neither limit hit within the window
+       by at most 2048 LSB (15 ppm), and neither limit hit within the window; coasting words do
+       not count toward the window
+   * - edge place
+     - monitor at EdgeOffset = +32 codes, threshold B at 0
 
 The integral word reaches the phase one word after it changes. Lock is judged on the votes and
 the integral word rather than the PI code, because at 200 ppm the code never stands still. A
@@ -292,7 +323,7 @@ x\ :sup:`28` + 1, with bit 0 of a word first. From a state of all ones PRBS7 beg
 Eye scan
 --------
 
-The scan runs only while the sequencer is idle or in mission mode, and the CDR and dLev loop keep
+The scan runs only while the sequencer is idle or in mission mode, and the dLev loop keeps
 running throughout. It latches the grid when started. Offsets are held to ±32 codes and a step
 of 0 counts as 1. For each threshold from its start to its stop, and within it each offset from
 its start to its stop, the scan sets threshold B and the monitor offset, waits for the monitor PI
@@ -301,6 +332,13 @@ over the set number of words (16 samples a word). The count is then held with it
 until SCAN_COUNT is read, which acknowledges the point and starts the next. When the grid is done
 SCAN_DONE is set, and threshold B and the monitor offset return to their trained values. Writing
 TRAIN_START or SCAN_ABORT stops a scan.
+
+When the CDR runs on the edge detector it only coasts while the monitor is away, so the scan
+borrows the monitor only while a point is counted. Between points (and while a count waits to be
+read) the monitor goes back to the crossing, and the next point starts after 32 words of edge
+votes. A scan of the logic bench's grid (528 points of 256 words) then took 198,036 words on the
+model at tt, against 141,000 with the monitor kept throughout. Without training, or with the monitor overridden, the scan keeps the monitor
+from start to end as before.
 
 A test program reads a map like this: start the scan, then for each point poll SCAN_POINT until
 SCAN_READY is set, note the offset and threshold, and read SCAN_COUNT.
@@ -582,8 +620,8 @@ writes to read-only registers are ignored. Codes are two's complement where the 
      - 5:0 of each byte
      - RO
      - 0
-     - narrower side of each CTLE code in the last search, in PI codes; code 4n+b in byte b of
-       word 0x20+n
+     - sum of the two widths of each CTLE code at threshold 0 in the last search, in PI codes,
+       held at 63; code 4n+b in byte b of word 0x20+n
    * - 0x24 to 0x27
      - SEARCH_EYE
      - one byte a code
@@ -616,8 +654,8 @@ These runs are RTL only, in Icarus Verilog 13, Verilator 5.046 and Yosys 0.69 wi
    * - ``tests/logic/lint.sh``
      - ``verilator --lint-only -Wall`` on the top; Yosys ``check`` for latches and loops and
        ``synth -top rx_logic``
-     - no warning, no latch, 9,716 generic cells with 1,314 flops; 7,760 cells and
-       73,877 µm² mapped to sky130_fd_sc_hd at tt before placement
+     - no warning, no latch, 9,870 generic cells with 1,325 flops; 8,038 cells and
+       75,431 µm² mapped to sky130_fd_sc_hd at tt before placement
    * - ``tests/logic/lint_planted.sh``
      - a copy with a latch planted in the PI encoder
      - caught by both Verilator and Yosys
@@ -625,12 +663,13 @@ These runs are RTL only, in Icarus Verilog 13, Verilator 5.046 and Yosys 0.69 wi
      - known answers of the small modules in Icarus: PRBS7 and PRBS31 words against a serial
        LFSR and fixed words, exact counts of planted errors, losses and re-alignment, no
        alignment on a dead or random line; every PI code up and down against the table above
-       with one line a step; 1:4 byte order; votes of constructed words; dLev steps and limits;
-       exact CDR gains, integral limit, one code a word, freeze and override; lock at 10 % and
-       not at 10.2 %; scan grid order, held counts and limits; register access and latency; the
-       sequencer on a lane with set trims, inner eyes and widths (the pick rule on runs of four
-       and three, the 32-code and 63-code limits, a saturated trim, a closed eye, no lock, and
-       every step timed out)
+       with one line a step; 1:4 byte order; Mueller-Muller and edge votes of constructed words;
+       dLev steps and limits; exact CDR gains, integral limit, one code a word, freeze and
+       override; lock at 10 % and not at 10.2 %, and no window ended by coasting words; scan grid
+       order, held counts and limits, and a point that waits for 32 words of edge votes; register
+       access and latency; the sequencer on a lane with set trims, inner eyes and widths (the pick
+       rule on runs of four and three, the 32-code and 63-code limits, a saturated trim, a closed
+       eye, no lock, every step timed out, and the monitor at the crossing after training)
      - no failures
    * - ``tests/logic/standin.sh``
      - the top in Verilator on a behavioural stand-in lane (Gaussian pulse, ISI that grows away
@@ -652,12 +691,12 @@ judges it case by case. ``bash benches/logic.sh [PARAMS]`` runs the Icarus reset
 then ``logic_bench``, and prints ``reset_unknown_outputs``, ``failures`` and ``cases``. It builds
 nothing and stops if the binaries are missing or older than the sources, so ``make build`` comes
 first. In sign-off it is the command bench ``logic``, which runs once because no corner bears on
-it (``signoff sim signoff/rx.toml logic``). The parameter file is the script's argument. Until the
-block benches write one at tt, it is the made-up set in ``tests/cases/model/params_example.txt``,
-whose front end limits as the first lane's does.
+it (``signoff sim signoff/rx.toml logic``). The parameter file is the script's argument, by
+default the set measured from the transistor decks at tt
+(``tests/cases/model/params_tt_measured.txt``).
 
-The random terms are the parameter file's slicer noise on every slicer (1.2 mV rms in the made-up
-set) and 2 ps rms on every sampling edge, drawn from a fixed seed for each run. The seeds are
+The random terms are the parameter file's slicer noise on every slicer (1.69 mV rms in the
+measured tt set) and 2 ps rms on every sampling edge, drawn from a fixed seed for each run. The seeds are
 printed with each run.
 
 Several cases compare the logic with the model's own eye. We take it as the horizontal opening of
@@ -730,11 +769,11 @@ The model's count at a scan point (case 6) is the expected number of monitor dis
 data slicer 0 on the model's static PRBS31 waveform, sampled where the lane placed data slicer 0
 and the monitor during that point, with the slicers' offsets, threshold B, noise and jitter.
 
-The results below are from ``bash benches/logic.sh`` on the made-up parameter set (model, not
-transistors), and ``signoff sim signoff/rx.toml logic`` gave the same figures. The bench took 58
-CPU seconds, the reset test included.
+The results below are from ``bash benches/logic.sh`` on the block parameters measured at tt
+(``tests/cases/model/params_tt_measured.txt``, model with transistor-measured blocks, not the
+transistor lane). The bench took 30.7 CPU seconds, the reset test not counted.
 
-.. list-table:: Results, model, made-up parameters
+.. list-table:: Results, model, measured tt parameters
    :header-rows: 1
    :widths: 4 14 8 74
 
@@ -745,8 +784,8 @@ CPU seconds, the reset test included.
    * - 1
      - trim_offsets
      - pass
-     - residuals −0.1, −0.4, +0.6 and −0.8 mV (4 dB) and −0.1, −0.4, +0.6 and +0.8 mV (14 dB)
-       after both trims, against 2.4 mV
+     - residuals −0.90, +1.37, −2.85 and −2.73 mV on 4 and 14 dB after both trims, against
+       4.57 mV
    * - 2
      - trim_fail
      - pass
@@ -755,15 +794,17 @@ CPU seconds, the reset test included.
    * - 3
      - step_search
      - miss
-     - widest model eye at code 6 (4 dB), 11 (9 dB) and 13 (14 dB); chosen 4, 3 and 9 on 4 dB,
-       1, 12 and 5 on 9 dB, 11, 8 and 9 on 14 dB (−200, 0, +200 ppm). On 4 dB every code is
-       within 10 ps of the widest 481 ps, but on 14 dB code 8 opens 324 ps against 416 ps
+     - widest model eye at code 15 (4 dB), 13 (9 dB) and 15 (14 dB); chosen 10, 12 and 0 on 4 dB,
+       10, 10 and 12 on 9 dB, 14, 10 and 15 on 14 dB (−200, 0, +200 ppm). On 4 dB every code
+       opens within 16 ps of the widest 487 ps and on 9 dB codes 10 to 15 within 16 ps of 459 ps,
+       about two PI codes, while the PI's own steps run from 2.4 to 17.6 ps. On 14 dB at 0 ppm
+       code 10 opens 336 ps against 424 ps
    * - 4
      - lock
-     - miss
-     - all nine locked at the first lock window (1024 words) with no decision error, but the
-       lock point came 5.6 to 13.8 codes from an edge in eight runs; only 14 dB at −200 ppm kept
-       17 (25.6 and 18.8 codes). The PI code wandered 14 to 43 codes peak to peak about its ramp
+     - pass
+     - all nine locked with no decision error after lock; the lock point 17.3 to 31.6 codes from
+       the left edge and 25.4 to 32.4 from the right (table below), PI code 1 to 3 codes peak to
+       peak about its ramp at 0 ppm and 11 to 12 at ±200 ppm
    * - 5
      - out_of_range
      - pass
@@ -771,10 +812,10 @@ CPU seconds, the reset test included.
        checker kept counting
    * - 6
      - eye_scan
-     - miss
-     - CTLE code 6 chosen, locked; 1174 errors in 4.5 million bits during the scan, and 379 in
-       1.0 million bits on the same link before it with no scan running; open region −26 to +6,
-       centred −10 codes from the data phase; 528 of 528 points within the model's count
+     - pass
+     - CTLE code 13 chosen, locked; 0 errors in 1.0 million bits before the scan and 0 in 6.3
+       million bits during it; open region −16 to +20, centred +2 codes from the data phase; 528
+       of 528 points within the model's count
    * - 7
      - quadrants
      - pass
@@ -784,23 +825,57 @@ CPU seconds, the reset test included.
      - pass
      - 109 counted of 109 planted, PRBS7 and PRBS31
 
-The three misses come from one cause, which the design review foresaw (item 12). On a front end
-that limits, the Mueller-Muller votes are nearly random over the eye's flat top, so the lock point
-wanders tens of codes and stays wherever it drifted. The search scores each code from that
-wandering point, so its scores say little about the eye, and on 14 dB it picks codes with 6 to
-22 % less opening. The scan case shows the same thing under jitter: the data phase sits 10 codes
-off the open region's centre, and the errors come from the link itself at the chosen code, at
-the same rate with and without the scan. On the linear made-up set
-(``logic_bench --params tests/cases/model/params_linear_example.txt --case lock``) 14 dB stays 20
-to 30 codes from both edges and wanders 6 to 7 codes, while 4 and 9 dB still wander 29 to 52
-codes and come 5.7 to 16.2 codes from an edge, so a linear front end alone does not settle the
-short channels in the model.
+.. list-table:: Lock point, model, measured tt parameters (case 4)
+   :header-rows: 1
 
-With the Mueller-Muller vote's sign reversed in a copy (``tests/faults/logic_vote_sign.patch``,
-``make build``), six of the eight cases fail: training ends locked while the data sit on a
-crossing, the search reports SEARCH_FAIL on every channel, 600 ppm claims lock, and the checker
-loses alignment. That run was on the made-up parameters. The patch is not yet a [[fault]] of
-the sign-off, because the bench already misses cases on the clean tree (``signoff/pending``).
+   * - Channel
+     - Offset
+     - CTLE
+     - Model eye (ps into the bit)
+     - Lock point from the eye centre
+     - Left edge
+     - Right edge
+   * - 4 dB
+     - −200 / 0 / +200 ppm
+     - 10 / 12 / 0
+     - 1.9..487.1 / 2.3..488.8 / 16.4..488.4
+     - +5.7 / −9.7 / +5.0 ps
+     - 31.6 / 29.9 / 30.7 codes
+     - 30.2 / 32.4 / 29.4 codes
+   * - 9 dB
+     - −200 / 0 / +200 ppm
+     - 10 / 10 / 12
+     - 3.0..446.4 / 3.0..446.4 / 3.0..458.7
+     - +3.6 / −21.6 / +6.6 ps
+     - 28.8 / 25.6 / 29.9 codes
+     - 27.8 / 31.1 / 28.2 codes
+   * - 14 dB
+     - −200 / 0 / +200 ppm
+     - 14 / 10 / 15
+     - 3.2..423.9 / 494.4..830.1 / 14.0..438.4
+     - +11.4 / −32.5 / +12.2 ps
+     - 28.3 / 17.3 / 28.5 codes
+     - 25.4 / 25.6 / 25.4 codes
+
+The one miss is the search's pick. Its scores are now taken from a centred, coasting phase and
+no longer jump by tens of codes, but a width counted in PI codes carries the PI's nonlinearity
+(1.25 LSB of DNL at tt), which is as large as the differences between the best codes on 4 and
+9 dB. On 14 dB at 0 ppm it costs real opening, and the lock point there is the closest to an edge
+(17.3 codes). At ±200 ppm the codes turn round the circle during each measurement and the scores
+scatter by several codes.
+
+The bench's model eye was first taken in a frame that was off the lane's sample frame by the
+sampling origin less the code-0 pulse peak, modulo a UI: −19, +33 and +85 ps on 4, 9 and 14 dB.
+That made the lock points look late on 14 dB and put the scan map 11 codes off the model's
+counts. The bench now takes the eye in the lane's frame and stops if the two differ by more than
+0.5 ps.
+
+With the edge vote's sign reversed in a copy (``tests/faults/logic_vote_sign.patch``,
+``make build``), five of the eight cases fail on the measured tt set: training still ends
+locked, but the data sit on the crossing with decision errors after lock on every channel, the
+search reports SEARCH_FAIL, the checker loses alignment, and the scan sees errors. The patch is
+not yet a [[fault]] of the sign-off, because the bench still misses step_search on the clean
+tree (``signoff/pending``).
 
 ctest runs three short cases (``logic_bench_quick``: trim_fail, out_of_range and
 checker_count, about 9 s), known answers of the bench's measurements (``logic_bench_measure``),

@@ -5,7 +5,8 @@
 // integral word moved by at most FreqSteady across the window, and neither the integral clamp nor
 // the phase lead limit was hit. The PI code itself is not judged, because at 200 ppm it never
 // stands still. The verdict is renewed at the end of every window. The inputs are registered
-// first, because the vote arrives late in the word.
+// first, because the vote arrives late in the word. Words in which the loop coasts (hold_i) do
+// not count, so a window spans only words with a working detector.
 module cdr_lock #(
   parameter int unsigned WindowWords = 1024,
   parameter int unsigned MinVotes    = 256,
@@ -15,6 +16,7 @@ module cdr_lock #(
   input  logic                        clk_i,
   input  logic                        rst_ni,
   input  logic                        restart_i,
+  input  logic                        hold_i,
   input  logic signed [1:0]           vote_i,
   input  logic signed [FreqWidth-1:0] freq_i,
   input  logic                        freq_sat_i,
@@ -28,6 +30,7 @@ module cdr_lock #(
   logic signed [1:0]           vote_q;
   logic signed [FreqWidth-1:0] freq_q;
   logic                        sat_q;
+  logic                        hold_q;
   logic [CountWidth-1:0]       count_q;
   logic signed [SumWidth-1:0]  sum_q, sum_d;
   logic [SumWidth-1:0]         votes_q, votes_d;
@@ -47,10 +50,12 @@ module cdr_lock #(
       vote_q <= '0;
       freq_q <= '0;
       sat_q  <= 1'b0;
+      hold_q <= 1'b0;
     end else begin
       vote_q <= vote_i;
       freq_q <= freq_i;
       sat_q  <= freq_sat_i || lead_sat_i;
+      hold_q <= hold_i;
     end
   end
 
@@ -84,6 +89,8 @@ module cdr_lock #(
       freq_start_q <= freq_q;
       saturated_q  <= 1'b0;
       locked_q     <= 1'b0;
+    end else if (hold_q) begin
+      // window paused
     end else if (window_end) begin
       count_q      <= '0;
       sum_q        <= '0;

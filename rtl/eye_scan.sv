@@ -4,12 +4,15 @@
 // the offset in the inner loop. At each point it waits for the monitor PI to reach the offset,
 // lets SettleWords words pass, and counts the monitor's disagreements with data slicer 0 over
 // the set number of words. The count is held with a ready flag until the register read
-// acknowledges it, so the map is built by whoever reads it. The CDR and dLev loop are not
-// touched, and the monitor returns to its trained values when the scan ends.
+// acknowledges it, so the map is built by whoever reads it. Where the CDR runs on the edge
+// detector the monitor is borrowed only while a point is measured, because the CDR coasts while
+// the monitor is away. Between points it goes back to its trained place, and the next point waits
+// until CentreWords edge votes have been cast.
 module eye_scan
   import rx_pkg::*;
 #(
-  parameter int unsigned SettleWords = 4
+  parameter int unsigned SettleWords = 4,
+  parameter int unsigned CentreWords = 32
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -26,8 +29,11 @@ module eye_scan
   input  logic [31:0] word_data_i,
   input  logic [31:0] word_err_i,
   input  logic        offset_reached_i,
+  input  logic        edge_wanted_i,
+  input  logic        edge_ready_i,
   input  logic        ack_i,
   output logic        active_o,
+  output logic        borrow_o,
   output logic [6:0]  offset_o,
   output logic [6:0]  thr_o,
   output logic        ready_o,
@@ -39,7 +45,8 @@ module eye_scan
   typedef enum logic [1:0] {
     ScanIdle,
     ScanMeasure,
-    ScanHold
+    ScanHold,
+    ScanCentre
   } scan_state_e;
 
   localparam logic signed [7:0] OffsetLimit = 8'sd32;
@@ -54,6 +61,7 @@ module eye_scan
   logic [23:0]       count_q;
   logic              done_q, done_d, refused_q, refused_d;
   logic              meas_restart;
+  logic [5:0]        centre_words_q;
 
   // grid, offsets limited to +-32 codes and steps of at least one
   logic signed [7:0] offset_start_limited, offset_stop_limited;
@@ -97,6 +105,17 @@ module eye_scan
     end
   end
 
+  // edge votes between points
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      centre_words_q <= '0;
+    end else if ((state_q != ScanCentre) || !edge_ready_i) begin
+      centre_words_q <= '0;
+    end else if (32'(centre_words_q) < CentreWords) begin
+      centre_words_q <= centre_words_q + 6'd1;
+    end
+  end
+
   // next grid point
   logic signed [7:0] offset_next;
   logic signed [8:0] thr_next;
@@ -124,7 +143,7 @@ module eye_scan
       ScanHold: begin
         if (ack_i) begin
           meas_restart = 1'b1;
-          state_d      = ScanMeasure;
+          state_d      = ScanCentre;
           if (offset_next <= offset_stop_q) begin
             offset_d = offset_next;
           end else if (thr_next <= 9'(thr_stop_q)) begin
@@ -134,6 +153,13 @@ module eye_scan
             done_d  = 1'b1;
             state_d = ScanIdle;
           end
+        end
+      end
+
+      ScanCentre: begin
+        meas_restart = 1'b1;
+        if (!edge_wanted_i || (32'(centre_words_q) >= CentreWords)) begin
+          state_d = ScanMeasure;
         end
       end
 
@@ -187,6 +213,7 @@ module eye_scan
   end
 
   assign active_o  = (state_q != ScanIdle);
+  assign borrow_o  = (state_q == ScanMeasure) || ((state_q != ScanIdle) && !edge_wanted_i);
   assign offset_o  = offset_q[6:0];
   assign thr_o     = thr_q[6:0];
   assign ready_o   = (state_q == ScanHold);

@@ -4,6 +4,7 @@ rtl/rx_deser.sv
 rtl/prbs_gen.sv
 rtl/prbs_check.sv
 rtl/mm_detector.sv
+rtl/edge_detector.sv
 rtl/dlev_loop.sv
 rtl/cdr_loop.sv
 rtl/cdr_lock.sv

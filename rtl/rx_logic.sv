@@ -44,9 +44,10 @@ module rx_logic
   output logic [3:0]  quad_m_o
 );
 
-  localparam logic [3:0] CtleResetCode = 4'd8;
-  localparam logic [6:0] ThrAReset     = 7'd8;
-  localparam int         FreqWidth     = 18;
+  localparam logic [3:0] CtleResetCode   = 4'd8;
+  localparam logic [6:0] ThrAReset       = 7'd8;
+  localparam int         FreqWidth       = 18;
+  localparam int         EdgeSettleWords = 4;
 
   //////////////////////
   // Resets and words //
@@ -100,7 +101,7 @@ module rx_logic
   // Sequencer        //
   //////////////////////
 
-  logic        seq_mute, seq_freeze, seq_track, seq_lock_restart;
+  logic        seq_mute, seq_freeze, seq_track, seq_lock_restart, seq_edge, seq_coast;
   logic [3:0]  seq_ctle, seq_state, timeout_state;
   logic [6:0]  seq_thr_b, seq_offset;
   logic [5:0]  seq_trim_d0, seq_trim_d1, seq_trim_e0, seq_trim_e1;
@@ -128,6 +129,8 @@ module rx_logic
     .cdr_freeze_o     (seq_freeze),
     .cdr_track_o      (seq_track),
     .lock_restart_o   (seq_lock_restart),
+    .edge_o           (seq_edge),
+    .coast_o          (seq_coast),
     .ctle_o           (seq_ctle),
     .thr_b_o          (seq_thr_b),
     .offset_o         (seq_offset),
@@ -165,7 +168,7 @@ module rx_logic
     .thr_o       (dlev_thr)
   );
 
-  logic signed [1:0]           vote;
+  logic signed [1:0]           vote, mm_vote, edge_vote;
   logic [2:0][6:0]             cdr_targets;
   logic [1:0]                  cdr_pick, step_d;
   logic [6:0]                  code_d, code_m;
@@ -176,8 +179,47 @@ module rx_logic
   mm_detector u_detector (
     .word_data_i (word_data),
     .word_err_i  (word_err),
-    .vote_o      (vote)
+    .vote_o      (mm_vote)
   );
+
+  edge_detector u_edge_detector (
+    .word_data_i (word_data),
+    .word_err_i  (word_err),
+    .vote_o      (edge_vote)
+  );
+
+  // The edge vote needs the monitor at its trained place, and it counts only after the monitor
+  // has sat there for EdgeSettleWords, so the words still in flight from its old place do not
+  // vote. While the search or the eye scan has the monitor elsewhere the loop coasts on its
+  // integral word. Mueller-Muller votes while the monitor slews to its place and whenever the
+  // override registers hold the monitor.
+  logic                       scan_active, scan_borrow;
+  logic                       edge_wanted, edge_place, edge_ready, coast;
+  logic [EdgeSettleWords-1:0] edge_history_q;
+
+  assign edge_wanted = seq_edge && !ovr_pi_m && !ovr_thr_b;
+  assign edge_place  = edge_wanted && !scan_borrow && offset_reached;
+  assign edge_ready  = edge_place && (&edge_history_q);
+
+  assign coast = seq_coast || (edge_wanted && scan_active && !edge_ready);
+
+  always_comb begin
+    if (coast) begin
+      vote = 2'sd0;
+    end else if (edge_ready) begin
+      vote = edge_vote;
+    end else begin
+      vote = mm_vote;
+    end
+  end
+
+  always_ff @(posedge clk62_i or negedge rst62_n) begin
+    if (!rst62_n) begin
+      edge_history_q <= '0;
+    end else begin
+      edge_history_q <= {edge_history_q[EdgeSettleWords-2:0], edge_place};
+    end
+  end
 
   cdr_loop #(
     .FracBits  (16),
@@ -206,6 +248,7 @@ module rx_logic
     .clk_i      (clk62_i),
     .rst_ni     (rst62_n),
     .restart_i  (seq_lock_restart || seq_freeze || ovr_pi_d),
+    .hold_i     (coast),
     .vote_i     (vote),
     .freq_i     (cdr_freq),
     .freq_sat_i (freq_sat),
@@ -217,10 +260,9 @@ module rx_logic
   // Phase encoders   //
   //////////////////////
 
-  logic       scan_active;
   logic [6:0] scan_offset, scan_thr, monitor_offset;
 
-  assign monitor_offset = ovr_pi_m ? ovr_offset : scan_active ? scan_offset : seq_offset;
+  assign monitor_offset = ovr_pi_m ? ovr_offset : scan_borrow ? scan_offset : seq_offset;
 
   pi_encoder u_pi_data (
     .clk_i     (clk62_i),
@@ -277,8 +319,11 @@ module rx_logic
     .word_data_i      (word_data),
     .word_err_i       (word_err),
     .offset_reached_i (offset_reached),
+    .edge_wanted_i    (edge_wanted),
+    .edge_ready_i     (edge_ready),
     .ack_i            (scan_ack),
     .active_o         (scan_active),
+    .borrow_o         (scan_borrow),
     .offset_o         (scan_offset),
     .thr_o            (scan_thr),
     .ready_o          (scan_ready),
@@ -332,7 +377,7 @@ module rx_logic
       vga_q   <= (vga_gain > 3'd6) ? 3'd6 : vga_gain;
       mute_q  <= seq_mute;
       thr_a_q <= ovr_thr_a ? ovr_thr_a_code : seq_mute ? 7'd0 : dlev_thr;
-      thr_b_q <= ovr_thr_b ? ovr_thr_b_code : scan_active ? scan_thr : seq_thr_b;
+      thr_b_q <= ovr_thr_b ? ovr_thr_b_code : scan_borrow ? scan_thr : seq_thr_b;
       trims_q <= ovr_trim ? ovr_trim_codes :
                             {seq_trim_e1, seq_trim_e0, seq_trim_d1, seq_trim_d0};
     end

@@ -27,6 +27,9 @@ package rx_pkg;
 
   localparam logic [31:0] LogicId = 32'h5451_0001;
 
+  // monitor offset in the lock step and mission mode, half a UI after data slicer 0
+  localparam logic [6:0] EdgeOffset = 7'd32;
+
   // sequencer states as reported in the status register
   typedef enum logic [3:0] {
     SeqIdle    = 4'd0,

@@ -2,11 +2,11 @@
 //
 // Every step counts the sequencer's own slicer statistics over whole words: ones per slicer
 // while muted, and the monitor against data slicer 0 during the search. The trim walks every
-// slicer's code until its ones cross one half. The search lets the CDR and dLev loop acquire at
-// each CTLE code, measures the inner eye with threshold B, then walks the monitor offset out
-// on both sides at half that height; the code with the widest narrower side wins, and a run of
-// equal best scores resolves to its middle. Every step has a time-out, a failure leaves its
-// cause in the status, and training always ends in mission mode.
+// slicer's code until its ones cross one half. The search lets the CDR settle on the edge
+// detector at each CTLE code, then has it coast while the monitor measures the inner eye with
+// threshold B and walks out on both sides at threshold 0; the code with the widest sum of the two
+// sides wins, and a run of equal best scores resolves to its middle. Every step has a time-out, a
+// failure leaves its cause in the status, and training always ends in mission mode.
 module rx_sequencer
   import rx_pkg::*;
 #(
@@ -35,6 +35,8 @@ module rx_sequencer
   output logic          cdr_freeze_o,
   output logic          cdr_track_o,
   output logic          lock_restart_o,
+  output logic          edge_o,
+  output logic          coast_o,
   output logic [3:0]    ctle_o,
   output logic [6:0]    thr_b_o,
   output logic [6:0]    offset_o,
@@ -255,11 +257,11 @@ module rx_sequencer
   // Main state       //
   //////////////////////
 
-  logic [5:0] left_width, eye_now;
-
-  assign eye_now    = eye_q[ctle_q];
+  logic [5:0] left_width;
+  logic [6:0] width_sum;
 
   assign left_width = ((32'(disagree_q) > WidthLimit) ? 6'(-offset_q) - 6'd1 : 6'(-offset_q));
+  assign width_sum  = {1'b0, left_width} + {1'b0, right_q};
 
   always_comb begin
     state_d         = state_q;
@@ -310,10 +312,12 @@ module rx_sequencer
           step_restart = 1'b1;
           meas_restart = 1'b1;
           if (state_q == SeqTrim) begin
-            ctle_d  = '0;
-            state_d = SeqSettle;
+            ctle_d   = '0;
+            offset_d = EdgeOffset;
+            state_d  = SeqSettle;
           end else begin
-            thr_b_d        = {1'b0, eye_now} >> 1;
+            thr_b_d        = '0;
+            offset_d       = EdgeOffset;
             lock_restart_o = 1'b1;
             state_d        = SeqLock;
           end
@@ -323,7 +327,8 @@ module rx_sequencer
       SeqSettle: begin
         meas_restart = 1'b1;
         if (32'(step_words_q) >= ((ctle_q == '0) ? FirstSettleWords : CodeSettleWords)) begin
-          state_d = SeqHeight;
+          offset_d = '0;
+          state_d  = SeqHeight;
         end
       end
 
@@ -337,7 +342,7 @@ module rx_sequencer
               score_d[ctle_q] = '0;
               state_d         = SeqNext;
             end else begin
-              thr_b_d  = {2'b0, thr_b_q[5:1]};
+              thr_b_d  = '0;
               offset_d = 7'd1;
               state_d  = SeqRight;
             end
@@ -365,7 +370,7 @@ module rx_sequencer
         if (meas_done) begin
           meas_restart = 1'b1;
           if ((32'(disagree_q) > WidthLimit) || (offset_q == -OffsetMax)) begin
-            score_d[ctle_q] = (left_width < right_q) ? left_width : right_q;
+            score_d[ctle_q] = width_sum[6] ? 6'd63 : width_sum[5:0];
             state_d         = SeqNext;
           end else begin
             offset_d = offset_q - 7'd1;
@@ -377,7 +382,7 @@ module rx_sequencer
         meas_restart    = 1'b1;
         step_restart    = 1'b1;
         thr_b_d         = '0;
-        offset_d        = '0;
+        offset_d        = EdgeOffset;
         if (ctle_q == 4'd15) begin
           pick_d  = '0;
           state_d = SeqPick;
@@ -504,7 +509,11 @@ module rx_sequencer
 
   assign mute_o       = trimming;
   assign cdr_freeze_o = trimming;
-  assign cdr_track_o  = (state_q == SeqLock) || (state_q == SeqMission);
+  assign cdr_track_o  = (state_q == SeqLock) || (state_q == SeqMission) ||
+                        ((state_q == SeqSettle) && (ctle_q != '0 ||
+                                                    32'(step_words_q) >= FirstSettleWords / 2));
+  assign edge_o       = (state_q == SeqSettle) || (state_q == SeqLock) || (state_q == SeqMission);
+  assign coast_o      = (state_q == SeqHeight) || (state_q == SeqRight) || (state_q == SeqLeft);
   assign ctle_o       = ctle_q;
   assign thr_b_o      = thr_b_q;
   assign offset_o     = offset_q;

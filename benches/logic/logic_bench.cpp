@@ -137,20 +137,22 @@ public:
         : codes_(codes), lane_(bench.params, bench.pulses(loss_db), bench.front_end, quiet())
     {
         codes_.mute = false;
-        reference_ps_ = bench.pulses(loss_db).victim(0, 0).peak_time_ps();
+        origin_ps_ = sampling_origin_ps(bench.params, quiet());
         crossing_ps_ = bench.pulses(loss_db).victim(codes.ctle_code, codes.vga_gain).crossing_time_ps();
     }
 
-    // x ps into bit k; bits must be visited roughly in order
+    // x ps into bit k, in the lane's own frame (from the crossing that starts the bit); the lane
+    // adds the sampling origin to the receiver time, so it is taken off here. Bits must be
+    // visited roughly in order.
     AnalogLane::SlicerInput at(long bit, double into_bit_ps)
     {
-        return lane_.slicer_input(crossing_ps_ + bit * ui_ps + into_bit_ps - reference_ps_, codes_);
+        return lane_.slicer_input(crossing_ps_ + bit * ui_ps + into_bit_ps - origin_ps_, codes_);
     }
 
     // where code c samples data slicer 0's bits at 0 ppm, as a time into the bit
     double into_bit_ps(const ModelParams& params, int pi_code) const
     {
-        return wrap_ui(pi_phase_ps(params, pi_code) + reference_ps_ - crossing_ps_);
+        return wrap_ui(pi_phase_ps(params, pi_code) + origin_ps_ - crossing_ps_);
     }
 
     // settled far end: the pulse tails need a few hundred bits after the silent start
@@ -169,7 +171,7 @@ private:
 
     LaneCodes codes_;
     AnalogLane lane_;
-    double reference_ps_ = 0.0;
+    double origin_ps_ = 0.0;
     double crossing_ps_ = 0.0;
 };
 
@@ -191,6 +193,13 @@ const ModelEye& Bench::eye(int loss_db, int ctle_code, int vga_gain)
     constexpr int steps = 100;
     constexpr double step_ps = ui_ps / steps;
     std::vector<double> phases;
+
+    // The eye's times and the lane's sample times must share one frame.
+    const double probe_ps = 0.3 * ui_ps;
+    const double frame_error_ps = circular_ps(wave.at(StaticWave::first_bit, probe_ps).into_bit_ps - probe_ps);
+    if (std::abs(frame_error_ps) > 0.5)
+        throw std::logic_error("model eye frame " + std::to_string(frame_error_ps) + " ps off the lane's sample frame");
+
     double previous = wave.at(StaticWave::first_bit, 0.0).v_mv;
     for (long k = StaticWave::first_bit; k < StaticWave::first_bit + bits; ++k) {
         for (int n = 1; n <= steps; ++n) {
@@ -893,8 +902,10 @@ void case_eye_scan(Bench& bench, CaseReport& report)
     const std::uint64_t scan_bits = run.checker_bits() - bits_before;
     const std::uint32_t check = link.read_register(reg::check_status);
     const std::uint32_t status = link.read_register(reg::status);
-    link.run(64);
+    // the monitor slews back to its trained place at one code a word, up to 64 codes
+    link.run(96);
     const LaneCodes after = link.codes();
+    const int offset_before = code_step(before.pi_code_d, before.pi_code_m);
     const int offset_after = code_step(after.pi_code_d, after.pi_code_m);
 
     // the map, one row a threshold: '.' for 0, else the count's decade (1: 1-9, 2: 10-99 ...)
@@ -932,8 +943,8 @@ void case_eye_scan(Bench& bench, CaseReport& report)
                 open.left, open.right, centre);
     report.line("checker during the scan: %u errors in %llu bits, aligned %d before and %u after, losses %u", scan_errors,
                 static_cast<unsigned long long>(scan_bits), aligned ? 1 : 0, check & 1u, (check >> 8) & 0xffu);
-    report.line("after the scan: %s; thr_b %d (trained %d), monitor offset %+d", status_text(status).c_str(), after.thr_b,
-                before.thr_b, offset_after);
+    report.line("after the scan: %s; thr_b %d (trained %d), monitor offset %+d (trained %+d)", status_text(status).c_str(),
+                after.thr_b, before.thr_b, offset_after, offset_before);
 
     // the map against the model: every point printed in the comparison is judged
     auto tolerance = [](double expected) { return 4.0 + 0.2 * expected + 3.0 * std::sqrt(expected); };
@@ -969,7 +980,7 @@ void case_eye_scan(Bench& bench, CaseReport& report)
     report.expect(scan_bits >= static_cast<std::uint64_t>(scan_words - 16) * 32, "the checker did not count through the scan");
     report.expect(std::abs(centre) <= 2.0, "open region not within 2 codes of the data phase");
     report.expect(status & reg::locked, "lock lost during the scan");
-    report.expect(after.thr_b == before.thr_b && offset_after == 0, "threshold B or the monitor offset did not return");
+    report.expect(after.thr_b == before.thr_b && offset_after == offset_before, "threshold B or the monitor offset did not return");
 }
 
 // 7. The data PI code walks round the circle at -200 and +200 ppm; every quadrant boundary must

@@ -443,6 +443,7 @@ void case_scan()
     TrainResult result = train_and_report(bench, setup, 400000);
     expect(result.words > 0 && (result.status & 0x40), "scan: training did not lock");
     uint32_t codes_before = bench.read(kCodes);
+    int offset_before = ((bench.code_m() - bench.code_d() + 64 + 128) % 128) - 64;
     bench.write(kControl, 0x30 | 0x8);
     bench.run(64);
 
@@ -493,15 +494,17 @@ void case_scan()
                 points, centre);
     expect(points == 33 * 4, "scan: " + std::to_string(points) + " points, expected 132");
     expect(std::fabs(centre) <= 2.0, "scan: open region not centred on the data phase");
-    bench.run(64);
+    // the monitor slews back to its trained place at one code a word
+    bench.run(96);
     uint32_t codes_after = bench.read(kCodes);
     uint32_t errors = bench.read(kCheckErrors);
     int offset_after = ((bench.code_m() - bench.code_d() + 64 + 128) % 128) - 64;
-    std::printf("scan: %u PRBS errors during the scan, thr_b %d after (trained %d), offset %d\n",
+    std::printf("scan: %u PRBS errors during the scan, thr_b %d after (trained %d), offset %d "
+                "(trained %d)\n",
                 errors, signed_field(codes_after >> 16, 7), signed_field(codes_before >> 16, 7),
-                offset_after);
+                offset_after, offset_before);
     expect(errors == 0, "scan: PRBS errors during the scan");
-    expect(((codes_after >> 16) & 0x7f) == ((codes_before >> 16) & 0x7f) && offset_after == 0,
+    expect(((codes_after >> 16) & 0x7f) == ((codes_before >> 16) & 0x7f) && offset_after == offset_before,
            "scan: threshold B or the monitor offset did not return");
 }
 

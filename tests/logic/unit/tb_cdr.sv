@@ -57,7 +57,7 @@ module tb_cdr;
   );
 
   // lock detector on its own inputs
-  logic               lock_restart, lock_freq_sat, locked;
+  logic               lock_restart, lock_hold, lock_freq_sat, locked;
   logic signed [1:0]  lock_vote;
   logic signed [17:0] lock_freq;
 
@@ -69,6 +69,7 @@ module tb_cdr;
     .clk_i      (clk),
     .rst_ni     (rst_n),
     .restart_i  (lock_restart),
+    .hold_i     (lock_hold),
     .vote_i     (lock_vote),
     .freq_i     (lock_freq),
     .freq_sat_i (lock_freq_sat),
@@ -111,6 +112,7 @@ module tb_cdr;
     manual        = 1'b0;
     manual_code   = '0;
     lock_restart  = 1'b0;
+    lock_hold     = 1'b0;
     lock_vote     = 2'sd0;
     lock_freq     = '0;
     lock_freq_sat = 1'b0;
@@ -215,6 +217,15 @@ module tb_cdr;
     expect_true(!locked, "integral word moved by 3000: locked");
     lock_window(1, 1, 0);
     expect_true(locked, "steady again: not locked");
+    // coasting words with no votes end no window
+    lock_hold = 1'b1;
+    lock_vote = 2'sd0;
+    repeat (3000) @(posedge clk);
+    #1;
+    lock_hold = 1'b0;
+    expect_true(locked, "held words ended a window");
+    lock_window(1, 1, 0);
+    expect_true(locked, "after the hold: not locked");
     lock_restart = 1'b1;
     @(posedge clk); #1;
     lock_restart = 1'b0;

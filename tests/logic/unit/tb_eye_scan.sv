@@ -1,4 +1,5 @@
-// Eye scan: grid order, counts held until acknowledged, limits, refusal and abort
+// Eye scan: grid order, counts held until acknowledged, limits, centring between points, refusal
+// and abort
 `timescale 1ns / 1ps
 module tb_eye_scan;
 
@@ -15,7 +16,7 @@ module tb_eye_scan;
     end
   endtask
 
-  logic        start, abort, allowed, reached, ack;
+  logic        start, abort, allowed, reached, ack, edge_wanted, edge_ready, borrow;
   logic [6:0]  offset_start, offset_stop, thr_start, thr_stop, thr_step;
   logic [5:0]  offset_step;
   logic [15:0] words;
@@ -40,8 +41,11 @@ module tb_eye_scan;
     .word_data_i      (word_data),
     .word_err_i       (word_err),
     .offset_reached_i (reached),
+    .edge_wanted_i    (edge_wanted),
+    .edge_ready_i     (edge_ready),
     .ack_i            (ack),
     .active_o         (active),
+    .borrow_o         (borrow),
     .offset_o         (offset),
     .thr_o            (thr),
     .ready_o          (ready),
@@ -129,6 +133,8 @@ module tb_eye_scan;
     allowed = 1'b1;
     reached = 1'b1;
     ack     = 1'b0;
+    edge_wanted = 1'b0;
+    edge_ready  = 1'b0;
     #1;
     expect_true(!active && !ready && !done && count == 0, "scan not idle in reset");
     #20 rst_n = 1'b1;
@@ -170,6 +176,39 @@ module tb_eye_scan;
       run_scan("offset not reached");
       begin repeat (6) @(posedge clk); #1; reached = 1'b0; repeat (3) @(posedge clk); #1; reached = 1'b1; end
     join
+
+    // with the edge detector wanted, the next point waits for 32 words of edge votes and the
+    // monitor is borrowed only while a point is measured
+    offset_start = 7'sd0;
+    offset_stop  = 7'sd1;
+    offset_step  = 6'd1;
+    thr_start    = 7'sd0;
+    thr_stop     = 7'sd0;
+    words        = 16'd2;
+    edge_wanted  = 1'b1;
+    pulse_start();
+    while (!ready) begin @(posedge clk); #1; end
+    expect_true(!borrow, "centring: monitor borrowed while the count is held");
+    pulse_ack();
+    repeat (100) @(posedge clk);
+    #1;
+    expect_true(active && !ready && !borrow, "centring: next point measured without edge votes");
+    edge_ready = 1'b1;
+    repeat (32) @(posedge clk);
+    #1;
+    expect_true(!borrow, "centring: measured before 32 edge-vote words");
+    repeat (2) @(posedge clk);
+    #1;
+    expect_true(borrow, "centring: not measuring after 32 edge-vote words");
+    while (!ready) begin @(posedge clk); #1; end
+    expect_true($signed(offset) == 1 && count == 2 * disagreements(offset, thr),
+                $sformatf("centring: point at offset %0d count %0d", $signed(offset), count));
+    pulse_ack();
+    repeat (40) @(posedge clk);
+    #1;
+    expect_true(done && !active, "centring: scan not done");
+    edge_wanted = 1'b0;
+    edge_ready  = 1'b0;
 
     // refused while training, and an abort leaves the scan idle
     allowed = 1'b0;

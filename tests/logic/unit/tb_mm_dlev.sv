@@ -1,4 +1,4 @@
-// Phase votes on known words, and the dLev loop's steps and limits
+// Phase votes on known words (Mueller-Muller and edge), and the dLev loop's steps and limits
 `timescale 1ns / 1ps
 module tb_mm_dlev;
 
@@ -16,7 +16,7 @@ module tb_mm_dlev;
   endtask
 
   logic [31:0]       word_data, word_err;
-  logic signed [1:0] vote;
+  logic signed [1:0] vote, edge_vote;
   logic              dlev_enable;
   logic [6:0]        thr;
 
@@ -24,6 +24,12 @@ module tb_mm_dlev;
     .word_data_i (word_data),
     .word_err_i  (word_err),
     .vote_o      (vote)
+  );
+
+  edge_detector u_edge_detector (
+    .word_data_i (word_data),
+    .word_err_i  (word_err),
+    .vote_o      (edge_vote)
   );
 
   dlev_loop #(
@@ -47,6 +53,15 @@ module tb_mm_dlev;
     #1;
     expect_true(int'(vote) == expected, $sformatf("%s: vote %0d, expected %0d", name, vote,
                                                   expected));
+  endtask
+
+  task automatic expect_edge_vote(input logic [31:0] data, input logic [31:0] err,
+                                  input int expected, input string name);
+    word_data = data;
+    word_err  = err;
+    #1;
+    expect_true(int'(edge_vote) == expected, $sformatf("%s: edge vote %0d, expected %0d", name,
+                                                       edge_vote, expected));
   endtask
 
   task automatic words(input int count);
@@ -73,6 +88,20 @@ module tb_mm_dlev;
     expect_vote(32'b0110_0110_0011, 32'b0010_0000_0010 | 32'b0100_0000_0000, 1, "two to one");
     expect_vote(32'b011_0110_0110_0011, 32'b0000_0010_0000_0010 | 32'b0100_0000_0000, 0,
                 "two to two");
+
+    // edge: the monitor bit of an even bit against that bit, where the odd bit after it differs
+    expect_edge_vote(32'b01, 32'b01, 1, "1 then 0, edge reads 1");
+    expect_edge_vote(32'b01, 32'b00, -1, "1 then 0, edge reads 0");
+    expect_edge_vote(32'b10, 32'b00, 1, "0 then 1, edge reads 0");
+    expect_edge_vote(32'b10, 32'b01, -1, "0 then 1, edge reads 1");
+    expect_edge_vote(32'b11, 32'b00, 0, "no transition");
+    expect_edge_vote(32'b00, 32'b01, 0, "no transition, edge reads 1");
+    expect_edge_vote(32'b01 << 30, 32'b01 << 30, 1, "bits 30 and 31");
+    expect_edge_vote(32'b0011, 32'b0101, 0, "odd to even crossing left out");
+    expect_edge_vote(32'b01, 32'b01 | 32'haaaa_aaaa, 1, "error slicer 1 bits ignored");
+    // two early against one late, then two against two
+    expect_edge_vote(32'b0001_0001_0001, 32'b0001_0001_0000, 1, "edge two to one");
+    expect_edge_vote(32'b0001_0001_0001_0001, 32'b0001_0001_0000_0000, 0, "edge two to two");
 
     // dLev: every odd bit data 1 and above dLev counts 16 a word, one step per two words
     #20 rst_n = 1'b1;

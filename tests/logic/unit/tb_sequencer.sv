@@ -42,7 +42,7 @@ module tb_sequencer;
   // sequencer under test, with short steps
   logic        start, locked;
   logic [31:0] word_data, word_err;
-  logic        mute, freeze, track, lock_restart, busy, done;
+  logic        mute, freeze, track, lock_restart, edge_mode, coast, busy, done;
   logic [3:0]  ctle, state, timeout_state;
   logic [6:0]  thr_b, offset;
   logic [5:0]  trim_d0, trim_d1, trim_e0, trim_e1;
@@ -72,6 +72,8 @@ module tb_sequencer;
     .cdr_freeze_o     (freeze),
     .cdr_track_o      (track),
     .lock_restart_o   (lock_restart),
+    .edge_o           (edge_mode),
+    .coast_o          (coast),
     .ctle_o           (ctle),
     .thr_b_o          (thr_b),
     .offset_o         (offset),
@@ -132,6 +134,8 @@ module tb_sequencer;
     .cdr_freeze_o     (),
     .cdr_track_o      (),
     .lock_restart_o   (),
+    .edge_o           (),
+    .coast_o          (),
     .ctle_o           (ctle_short),
     .thr_b_o          (),
     .offset_o         (),
@@ -185,17 +189,17 @@ module tb_sequencer;
     return (sum == 0) || (sum == 1);
   endfunction
 
-  // the lane's widths for run_scores, the narrower side on alternate sides
+  // the lane's two widths sum to run_scores, the narrower side on alternate sides
   int run_scores [16];
 
   task automatic set_codes(input int height);
     for (int c = 0; c < 16; c++) begin
       eye[c]   = height;
-      left[c]  = run_scores[c] + 1 + (c % 3);
-      right[c] = run_scores[c];
+      left[c]  = run_scores[c] - run_scores[c] / 3;
+      right[c] = run_scores[c] / 3;
       if (c % 2 == 1) begin
-        left[c]  = run_scores[c];
-        right[c] = run_scores[c] + 2;
+        left[c]  = run_scores[c] / 3;
+        right[c] = run_scores[c] - run_scores[c] / 3;
       end
     end
   endtask
@@ -225,8 +229,9 @@ module tb_sequencer;
                   $sformatf("code %0d: score %0d eye %0d, expected %0d 10", c, scores[6*c +: 6],
                             eyes[6*c +: 6], run_scores[c]));
     end
-    expect_true(thr_b == 7'd5 && offset == 0, $sformatf("trained thr_b %0d offset %0d", thr_b,
-                                                         offset));
+    // the lock step puts the monitor on the crossing for the edge detector
+    expect_true(thr_b == 7'd0 && offset == rx_pkg::EdgeOffset && edge_mode,
+                $sformatf("trained thr_b %0d offset %0d edge %0d", thr_b, offset, edge_mode));
     expect_true(!trim_fail && !search_fail && !lock_timeout && !step_timeout && track,
                 "longest run: a failure flag is set");
 
@@ -235,12 +240,12 @@ module tb_sequencer;
     set_codes(10);
     train("best run of three", 14);
 
-    // a wide eye: the walks stop at 32 codes, and the inner eye at 63
-    run_scores = '{40, 40, 40, 40, 40, 40, 40, 40, 40, 40, 40, 40, 40, 40, 40, 40};
+    // a wide eye: the walks stop at 32 codes, their sum at 63, and the inner eye at 63
+    run_scores = '{100, 100, 100, 100, 100, 100, 100, 100, 100, 100, 100, 100, 100, 100, 100, 100};
     set_codes(70);
     train("wide eye", 7);
-    expect_true(scores[6*7 +: 6] == 6'd32 && eyes[6*7 +: 6] == 6'd63,
-                $sformatf("wide eye: score %0d eye %0d, expected 32 63", scores[6*7 +: 6],
+    expect_true(scores[6*7 +: 6] == 6'd63 && eyes[6*7 +: 6] == 6'd63,
+                $sformatf("wide eye: score %0d eye %0d, expected 63 63", scores[6*7 +: 6],
                           eyes[6*7 +: 6]));
 
     // a closed eye everywhere, no lock, and a trim that saturates

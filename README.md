@@ -117,9 +117,10 @@ Every block of the data path is a first-cut transistor design. The training logi
 step search, CDR, PRBS checkers, eye scan, registers) passes its own RTL tests and trains the
 bit-by-bit model, and the lane bench runs the transistor lane at each corner with the codes that
 the logic found on the model. The lane carries PRBS7 with no error at tt but misses one bit in
-127 at ss, and jitter tolerance is missed at every corner, both because the sign-sign
-Mueller-Muller lock point sits near an eye edge on the limiting front end (design review item
-12). That fix, the logic's flow and the drawn first CTLE stage come next. Everything not built or
+127 at ss, because the sign-sign Mueller-Muller lock point of that run sat near an eye edge on
+the limiting front end (design review item 12). The CDR now votes from the monitor at the
+crossing, and the model's jitter tolerance reads 0.550 UIpp at tt and 0.500 at ss; the lane and
+ff have not been run on it yet. The logic's flow and the drawn first CTLE stage come next. Everything not built or
 not met stands in `signoff/pending` with its reason and figure.
 
 Known misses among our own tests, kept in and not failing the build:
@@ -127,7 +128,4 @@ Known misses among our own tests, kept in and not failing the build:
 | Test | What misses |
 |---|---|
 | `eqdesign.known_optimum_narrow_band` | on a raised-cosine channel with roll-off 0.5 the fit finds the stage-2 zero and pole 3.0 % and 4.0 % away from the known optimum, against a 3 % tolerance |
-| logic bench `step_search` | on the block parameters measured at tt the chosen CTLE code misses the widest model eye by more than one step in most of the nine trainings |
-| logic bench `lock` | on the measured tt parameters the lock point comes within 17 codes of an eye edge on 4, 9 and 14 dB, and on 4 dB the samples spread over the whole bit with errors |
-| logic bench `eye_scan` | at 200 ppm with 0.3 UIpp of jitter on 14 dB the checker counts errors with and without the scan |
-| logic bench `quadrants` | on 4 dB at ±200 ppm the checker loses alignment while the code crosses the quadrants |
+| logic bench `step_search` | on the block parameters measured at tt the chosen CTLE code misses the widest model eye by more than one step in 6 of the 9 trainings |
