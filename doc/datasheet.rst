@@ -461,14 +461,13 @@ at a time, with the edge detector in the logic):
      - 0.675 / 0.600 / 0.500 UIpp
      - 0.3 UIpp, met
    * - ff_n40C_1v89
-     - not run on this logic
-     - not run
-     - 0.3 UIpp
+     - CTLE 13, PI 106
+     - 0.600 / 0.600 / 0.575 UIpp
+     - 0.3 UIpp, met
 
 With the earlier sign-sign Mueller-Muller lock the row read 0.000 UIpp at every corner, because
 on the limiting front end the lock point drifted to an eye edge (design review item 12). The
-logic bench on the parameters measured at tt now misses only its step_search case. The row
-stays in ``signoff/pending`` until a whole run shows it at every corner.
+logic bench on the parameters measured at tt now misses only its step_search case.
 
 The two figures below come from one model run on the parameters measured at tt (the set that
 ``benches/model_params.sh`` wrote at tt_27C_1v80), on the 14 dB channel in the lane bench's
