@@ -432,7 +432,9 @@ Training and the model
 
 The logic (``rtl/``, top ``rx_logic``) trims the four slicers with the front end muted, searches
 the sixteen CTLE codes, trims again at the chosen code and locks the CDR, which votes from the
-monitor slicer at the crossing.
+monitor slicer at the crossing. The specification's sign-sign Mueller-Muller detector can be
+selected for mission mode with CDR_MM in the control register (reset 0), but on this front end
+it gives 0.000 UIpp of jitter tolerance on the model at tt (Lane logic, Clock recovery).
 Its registers, the training sequence, the CDR's numbers and the PI encoding are given in the Lane
 logic chapter below (sections Training sequence, Clock recovery and Registers). The bit-by-bit
 model around the Verilated logic is described in the Bit-by-bit link model chapter, and each of

@@ -629,6 +629,21 @@ Model eye in another frame than the samples
    probe of the eye and the lane's returned sample time differ by more than 0.5 ps. The scan map
    then agreed at 528 of 528 points. Run: ``bash benches/logic.sh``.
 
+Mueller-Muller mode on the measured tt set
+   Cause: the specification's sign-sign Mueller-Muller detector is now a mode (CDR_MM in the
+   control register, after training), and on the limiting front end it still carries no phase over
+   the eye's flat top. Trained on the edge detector and handed to Mueller-Muller for 16,384 words,
+   the model's jitter tolerance reads 0.000, 0.000 and 0.000 UIpp on 4, 9 and 14 dB, against 0.600,
+   0.575 and 0.550 UIpp with the field at 0. Already at the smallest step (0.025 UIpp) the data
+   samples spread over the whole UI (0.0 to 499.9 ps), so the loop slips instead of tracking.
+   Without jitter at 0 ppm the same run counts no errors in 1,048,576 decisions, with the lock
+   point 36.7 ps from the eye's centre against 21.3 ps. Fix: none, the edge detector stays the
+   reset value and the mode is left for a linear front end. Run: ``tristeq_model --params
+   tests/cases/model/params_tt_measured.txt --channel-dir benches/channel --trace
+   channel/board_trace.txt --loss 14 --jtol 4,9,14 --cdr-mm --verbose`` (model, not transistors).
+   With ``--far-end-edges smooth --first-bit-ps 100`` it reads 0.000, 0.025 and 0.000 UIpp against
+   0.675, 0.600 and 0.575.
+
 Bit-by-bit model
 ----------------
 

@@ -222,6 +222,41 @@ in flight from its old place do not vote. While the search measures, or the eye 
 monitor at a point, the loop coasts: its vote is 0, so the phase advances by the integral word
 alone, and the lock detector's window is paused.
 
+The specification names a sign-sign Mueller-Muller detector, so it can be selected with
+CDR_MM in the control register. The field acts only in mission mode, which training reaches once
+the lock step ends, and training itself always runs on the edge detector. With CDR_MM set the
+CDR takes every vote from the Mueller-Muller detector, the monitor returns to offset 0 (threshold
+B stays at 0), and an eye scan borrows the monitor for its whole run without making the loop
+coast. Clearing the field sends the monitor back to the crossing, and the edge vote takes over
+again 4 words after the monitor arrives. Note that on this lane's limiting front end the mode
+gives 0.000 UIpp of jitter tolerance on the model (table below), against 0.600, 0.575 and
+0.550 UIpp with the edge detector, so the field stays 0 unless the front end ahead of the logic
+is linear.
+
+.. list-table:: Jitter tolerance by detector (model, 10 MHz at 200 ppm, trained on 14 dB)
+   :header-rows: 1
+
+   * - Detector in mission mode
+     - 4 dB
+     - 9 dB
+     - 14 dB
+   * - edge (CDR_MM = 0)
+     - 0.600 UIpp
+     - 0.575 UIpp
+     - 0.550 UIpp
+   * - Mueller-Muller (CDR_MM = 1)
+     - 0.000 UIpp
+     - 0.000 UIpp
+     - 0.000 UIpp
+
+Both rows come from ``tristeq_model --params tests/cases/model/params_tt_measured.txt
+--channel-dir benches/channel --trace channel/board_trace.txt --loss 14 --jtol 4,9,14``, the
+model bench's options on the block parameters measured at tt, with ``--cdr-mm`` added for the
+second row. That option sets CDR_MM through the register port after training and runs 16,384
+words before any figure. In the lane bench's frame (``--far-end-edges smooth --first-bit-ps
+100``) the rows read 0.675, 0.600 and 0.575 UIpp against 0.000, 0.025 and 0.000 UIpp. These are
+model figures, and the mode was not run on transistors.
+
 .. list-table:: CDR figures
    :header-rows: 1
 
@@ -409,6 +444,14 @@ writes to read-only registers are ignored. Codes are two's complement where the 
      - RW
      - 0
      - 0 checks PRBS7, 1 PRBS31
+   * -
+     -
+     - CDR_MM
+     - 6
+     - RW
+     - 0
+     - 1 hands the CDR to the Mueller-Muller vote in mission mode and moves the monitor to
+       offset 0; training keeps the edge detector
    * -
      -
      - VGA_GAIN
@@ -654,8 +697,8 @@ These runs are RTL only, in Icarus Verilog 13, Verilator 5.046 and Yosys 0.69 wi
    * - ``tests/logic/lint.sh``
      - ``verilator --lint-only -Wall`` on the top; Yosys ``check`` for latches and loops and
        ``synth -top rx_logic``
-     - no warning, no latch, 9,870 generic cells with 1,325 flops; 8,038 cells and
-       75,431 µm² mapped to sky130_fd_sc_hd at tt before placement
+     - no warning, no latch, 9,968 generic cells with 1,326 flops; 7,887 cells and
+       75,925 µm² mapped to sky130_fd_sc_hd at tt before placement
    * - ``tests/logic/lint_planted.sh``
      - a copy with a latch planted in the PI encoder
      - caught by both Verilator and Yosys
@@ -667,9 +710,10 @@ These runs are RTL only, in Icarus Verilog 13, Verilator 5.046 and Yosys 0.69 wi
        dLev steps and limits; exact CDR gains, integral limit, one code a word, freeze and
        override; lock at 10 % and not at 10.2 %, and no window ended by coasting words; scan grid
        order, held counts and limits, and a point that waits for 32 words of edge votes; register
-       access and latency; the sequencer on a lane with set trims, inner eyes and widths (the pick
-       rule on runs of four and three, the 32-code and 63-code limits, a saturated trim, a closed
-       eye, no lock, every step timed out, and the monitor at the crossing after training)
+       access and latency; the CDR and monitor offset following CDR_MM in mission mode and the edge
+       vote kept in the lock step; the sequencer on a lane with set trims, inner eyes and widths
+       (the pick rule on runs of four and three, the 32-code and 63-code limits, a saturated trim,
+       a closed eye, no lock, every step timed out, and the monitor at the crossing after training)
      - no failures
    * - ``tests/logic/standin.sh``
      - the top in Verilator on a behavioural stand-in lane (Gaussian pulse, ISI that grows away

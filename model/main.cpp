@@ -24,6 +24,7 @@
 #include "logic_port.hpp"
 #include "model_params.hpp"
 #include "pulse_response.hpp"
+#include "registers.hpp"
 #include "stimulus.hpp"
 
 using namespace tristeq;
@@ -62,6 +63,7 @@ struct Options {
     long jtol_settle_words = 1024;
     long jtol_words = 8192;
     double ber_target = 1e-12;
+    bool cdr_mm = false;
     bool verbose = false;
 };
 
@@ -75,7 +77,8 @@ struct Options {
               << "         [--pattern prbs7|prbs31] [--seed N]\n"
               << "         [--plant-offsets-mv D0,D1,E0,E1] [--clock-delay-ps PS] [--words N]\n"
               << "         [--ck-i-rise-ps PS] [--first-bit-ps PS] [--far-end-edges linear|smooth] [--sent FILE]\n"
-              << "         [--train-words N] [--jtol-words N] [--jtol-settle-words N] [--jtol-step-uipp X] [--verbose]\n";
+              << "         [--train-words N] [--jtol-words N] [--jtol-settle-words N] [--jtol-step-uipp X] [--cdr-mm]\n"
+              << "         [--verbose]\n";
     std::exit(2);
 }
 
@@ -138,6 +141,8 @@ Options parse_options(int argc, char** argv)
             options.bathtub_out = value();
         } else if (option == "--centre-offset-ps") {
             options.centre_offset_ps = number(option, value());
+        } else if (option == "--cdr-mm") {
+            options.cdr_mm = true;
         } else if (option == "--verbose") {
             options.verbose = true;
         } else if (option == "--no-random") {
@@ -292,6 +297,20 @@ private:
     std::clock_t start_;
 };
 
+// With --cdr-mm the CDR is handed to the Mueller-Muller vote once training is done, and the lane
+// runs this long before any figure so that the loop has moved to its own lock point.
+constexpr long cdr_mm_settle_words = 16384;
+
+std::uint32_t enter_cdr_mode(const Options& options, Link& link, std::uint32_t control)
+{
+    if (!options.cdr_mm)
+        return control;
+    control |= registers::cdr_mm;
+    link.write_register(registers::control, control);
+    link.run(cdr_mm_settle_words);
+    return control;
+}
+
 // A lane at fixed codes runs this long before its estimate starts, because the far end is silent
 // before its first bit and the samples of the first words would count as errors.
 constexpr long settle_words = 64;
@@ -378,7 +397,7 @@ void figures_run(const Options& options, Toolbox& tools)
         LogicPort logic;
         AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
         Link link(lane, logic);
-        const std::uint32_t control = control_word(options.pattern, 0);
+        std::uint32_t control = control_word(options.pattern, 0);
         std::ofstream trace;
         if (!options.trace_out.empty()) {
             trace.open(options.trace_out);
@@ -393,6 +412,7 @@ void figures_run(const Options& options, Toolbox& tools)
         {
             const BitTimer timer(tools.bit_cpu_s);
             training = train(link, control, options.train_words, options.trace_out.empty() ? nullptr : &trace);
+            control = enter_cdr_mode(options, link, control);
             run = measure_error_rate(link, control, options.words);
         }
         if (!options.trace_out.empty() && !trace.flush())
@@ -402,6 +422,10 @@ void figures_run(const Options& options, Toolbox& tools)
         print("training_words", training.words, 0);
         print("training_failed", training.failed ? 1 : 0, 0);
         print("cdr_locked", training.locked ? 1 : 0, 0);
+        if (options.cdr_mm) {
+            print("cdr_mm", 1, 0);
+            print("cdr_locked_mm", (link.read_register(registers::status) & registers::locked) ? 1 : 0, 0);
+        }
 
         estimate = run.estimate;
         print("model_bit_errors", static_cast<double>(run.decision_errors), 0);
@@ -484,9 +508,11 @@ ToleranceResult jitter_tolerance(const Options& options, Toolbox& tools, int los
     LogicPort logic;
     AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
     Link link(lane, logic);
-    const std::uint32_t control = control_word(Pattern::prbs31, 0);
+    std::uint32_t control = control_word(Pattern::prbs31, 0);
     const BitTimer timer(tools.bit_cpu_s);
     const TrainingResult training = train(link, control, options.train_words);
+    if (!training.failed)
+        control = enter_cdr_mode(options, link, control);
 
     ToleranceResult result;
     result.locked = !training.failed;

@@ -27,6 +27,7 @@ constexpr std::uint32_t train_start = 1u << 0;
 constexpr std::uint32_t check_clear = 1u << 3;
 constexpr std::uint32_t check_enable = 1u << 4;
 constexpr std::uint32_t prbs31 = 1u << 5;
+constexpr std::uint32_t cdr_mm = 1u << 6;
 constexpr int vga_gain_shift = 8;
 constexpr std::uint32_t ovr_ctle = 1u << 16;
 constexpr std::uint32_t ovr_thr_a = 1u << 17;

@@ -88,6 +88,7 @@ module rx_logic
   //////////////////////
 
   logic        train_start, scan_start, scan_abort, scan_ack, check_clear, check_enable, prbs31;
+  logic        cdr_mm;
   logic [2:0]  vga_gain;
   logic        ovr_ctle, ovr_thr_a, ovr_thr_b, ovr_trim, ovr_pi_d, ovr_pi_m;
   logic [3:0]  ovr_ctle_code;
@@ -192,12 +193,14 @@ module rx_logic
   // has sat there for EdgeSettleWords, so the words still in flight from its old place do not
   // vote. While the search or the eye scan has the monitor elsewhere the loop coasts on its
   // integral word. Mueller-Muller votes while the monitor slews to its place and whenever the
-  // override registers hold the monitor.
+  // override registers hold the monitor. In mission mode the control register can hand the vote
+  // back to Mueller-Muller, which frees the monitor for the eye scan at the data phase.
   logic                       scan_active, scan_borrow;
-  logic                       edge_wanted, edge_place, edge_ready, coast;
+  logic                       mm_mission, edge_wanted, edge_place, edge_ready, coast;
   logic [EdgeSettleWords-1:0] edge_history_q;
 
-  assign edge_wanted = seq_edge && !ovr_pi_m && !ovr_thr_b;
+  assign mm_mission  = cdr_mm && (seq_state == SeqMission);
+  assign edge_wanted = seq_edge && !mm_mission && !ovr_pi_m && !ovr_thr_b;
   assign edge_place  = edge_wanted && !scan_borrow && offset_reached;
   assign edge_ready  = edge_place && (&edge_history_q);
 
@@ -262,7 +265,9 @@ module rx_logic
 
   logic [6:0] scan_offset, scan_thr, monitor_offset;
 
-  assign monitor_offset = ovr_pi_m ? ovr_offset : scan_borrow ? scan_offset : seq_offset;
+  assign monitor_offset = ovr_pi_m    ? ovr_offset  :
+                          scan_borrow ? scan_offset :
+                          mm_mission  ? '0          : seq_offset;
 
   pi_encoder u_pi_data (
     .clk_i     (clk62_i),
@@ -408,6 +413,7 @@ module rx_logic
     .check_clear_o       (check_clear),
     .check_enable_o      (check_enable),
     .prbs31_o            (prbs31),
+    .cdr_mm_o            (cdr_mm),
     .vga_gain_o          (vga_gain),
     .ovr_ctle_o          (ovr_ctle),
     .ovr_thr_a_o         (ovr_thr_a),

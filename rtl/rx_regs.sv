@@ -19,6 +19,7 @@ module rx_regs
   output logic        check_clear_o,
   output logic        check_enable_o,
   output logic        prbs31_o,
+  output logic        cdr_mm_o,
   output logic [2:0]  vga_gain_o,
   output logic        ovr_ctle_o,
   output logic        ovr_thr_a_o,
@@ -86,7 +87,7 @@ module rx_regs
   logic [31:0] rdata_q;
 
   // Writable bits of each register; the pulse bits of the control register are not stored.
-  localparam logic [31:0] ControlMask    = 32'h003f_0730;
+  localparam logic [31:0] ControlMask    = 32'h003f_0770;
   localparam logic [31:0] OvrCodesMask   = 32'h7f7f_7f0f;
   localparam logic [31:0] OvrTrimMask    = 32'h3f3f_3f3f;
   localparam logic [31:0] OvrPiMask      = 32'h0000_007f;
@@ -221,6 +222,7 @@ module rx_regs
   assign check_clear_o       = check_clear_q;
   assign check_enable_o      = control_q[4];
   assign prbs31_o            = control_q[5];
+  assign cdr_mm_o            = control_q[6];
   assign vga_gain_o          = control_q[10:8];
   assign ovr_ctle_o          = control_q[16];
   assign ovr_thr_a_o         = control_q[17];

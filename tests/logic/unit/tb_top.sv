@@ -1,4 +1,4 @@
-// Logic top: registers, overrides, scan handshake and the CDR latency from word to weights
+// Logic top: registers, overrides, scan handshake, CDR latency and the mission-mode vote select
 `timescale 1ns / 1ps
 module tb_top;
 
@@ -82,6 +82,35 @@ module tb_top;
     data8 <= next_data8;
     err8  <= next_err8;
   end
+
+  // Set the cdr_mm field and let the monitor slew to its place on voteless words, then check the
+  // monitor offset and the sign of the CDR's integral word over 16 words of both votes. Every
+  // byte holds an odd 1 between 1 and 0 seen above dLev (an early Mueller-Muller vote) and an
+  // even 1 before a 0 whose monitor sample reads 0 (a late edge vote).
+  task automatic expect_cdr_mode(input logic mm, input int offset, input int direction,
+                                 input string name);
+    logic [31:0] pi_codes, freq_before, freq_after;
+    int          moved;
+
+    write_reg(8'h01, mm ? 32'h0000_0050 : 32'h0000_0010);
+    next_data8 = 8'h00;
+    next_err8  = 8'h00;
+    words(120);
+    read_reg(8'h0a, pi_codes);
+    expect_true(7'(pi_codes[14:8] - pi_codes[6:0]) == 7'(offset),
+                $sformatf("%s: monitor offset %0d, expected %0d", name,
+                          7'(pi_codes[14:8] - pi_codes[6:0]), offset));
+    next_data8 = 8'h13;
+    next_err8  = 8'h02;
+    words(4);
+    read_reg(8'h0b, freq_before);
+    words(16);
+    read_reg(8'h0b, freq_after);
+    moved = int'($signed(freq_after)) - int'($signed(freq_before));
+    expect_true((direction > 0) ? (moved > 0) : (moved < 0),
+                $sformatf("%s: integral word moved %0d, expected sign %0d", name, moved,
+                          direction));
+  endtask
 
   logic [31:0] value;
   int          edge_count = 0;
@@ -201,6 +230,27 @@ module tb_top;
     expect_true(weight_first == 32'h1 && quad_first == 4'b1001,
                 $sformatf("weights %h enables %b after one late vote", weight_first, quad_first));
     $display("cdr_latency_words = %0d", weight_edge - word_edge);
+
+    // mission-mode vote select with the sequencer's mission outputs forced
+    force dut.seq_state  = 4'd10;
+    force dut.seq_edge   = 1'b1;
+    force dut.seq_offset = 7'd32;
+    expect_cdr_mode(1'b0, 32, -1, "edge vote in mission mode");
+    expect_cdr_mode(1'b1, 0, 1, "cdr_mm set in mission mode");
+    read_reg(8'h01, value);
+    expect_true(value == 32'h0000_0050, $sformatf("control with cdr_mm %h", value));
+    expect_cdr_mode(1'b0, 32, -1, "cdr_mm cleared again");
+
+    // the lock step keeps the edge vote with the field set
+    force dut.seq_state = 4'd9;
+    expect_cdr_mode(1'b1, 32, -1, "cdr_mm set in the lock step");
+    release dut.seq_state;
+    release dut.seq_edge;
+    release dut.seq_offset;
+    write_reg(8'h01, 32'h0000_0010);
+    rst_n = 1'b0;
+    #40 rst_n = 1'b1;
+    words(4);
 
     // training starts with the mute and the trim
     write_reg(8'h01, 32'h0000_0011);
