@@ -96,39 +96,41 @@ lane --corner C``):
      - Energy
      - CPU
    * - tt_27C_1v80
-     - CTLE 11, VGA 0, thr_a 19, thr_b 9, trims 0, PI 39
+     - CTLE 12, VGA 0, thr_a 19, thr_b 0, trims 0, PI 103
      - 0 of 127
-     - 249.82 mV (256.65 mV, 2.73 %)
-     - 178.30 ps (198.77 ps, 11.48 %)
-     - −15.2 ps
-     - 17.20 pJ/bit (19.11 mA)
-     - 812 s
+     - 251.04 mV (256.58 mV, 2.21 %)
+     - 160.77 ps (178.63 ps, 11.11 %)
+     - −15.7 ps
+     - 17.41 pJ/bit (19.34 mA)
+     - 806 s
    * - ss_105C_1v71
-     - CTLE 4, VGA 0, thr_a 15, thr_b 6, trims +1 +1 −1 −1, PI 66
-     - 1 of 127
-     - 108.89 mV (114.19 mV, 4.87 %)
-     - 16.35 ps (6.48 ps, 60.37 %)
-     - −18.7 ps
-     - 13.94 pJ/bit (16.3 mA)
-     - 690 s
-   * - ff_n40C_1v89
-     - CTLE 14, VGA 0, thr_a 27, thr_b 13, trims 0, PI 103
+     - CTLE 13, VGA 0, thr_a 14, thr_b 0, trims +1 +1 −1 −1, PI 92
      - 0 of 127
-     - 256.49 mV (267.73 mV, 4.38 %)
-     - 155.09 ps (164.75 ps, 6.23 %)
-     - −10.6 ps
-     - 21.38 pJ/bit (22.62 mA)
-     - 1012 s
+     - 234.60 mV (242.51 mV, 3.37 %)
+     - 176.25 ps (184.21 ps, 4.52 %)
+     - −10.2 ps
+     - 14.15 pJ/bit (16.55 mA)
+     - 739 s
+   * - ff_n40C_1v89
+     - CTLE 14, VGA 0, thr_a 26, thr_b 0, trims 0, PI 104
+     - 0 of 127
+     - 258.04 mV (267.68 mV, 3.74 %)
+     - 163.50 ps (162.45 ps, 0.64 %)
+     - −1.5 ps
+     - 21.50 pJ/bit (22.75 mA)
+     - 1175 s
 
-At ss the logic locked 5.9 ps from the eye's right edge in the model (its own error estimate
-4.9e-2), so the transistor lane ran at the edge too and missed one bit. The large relative margin
-error there is 10 ps on a 16 ps margin. The phase error is where the transistor lane samples in its eye less where the model samples in
-its own, negative when the transistors sample earlier. At tt, 5.7 ps of it is the clock path: ck_d
-rose 653.4 ps after ck_i in the lane against 659.1 ps from ``clock_delay_ps`` (369.9 ps) and
-``pi_phase_ps`` at code 39. The rest is the eye itself, which lies about 10 ps later in the
-transistors than in the model. The CPU column adds the block parameters (234 s at tt), training
-(1.9 s), the operating point at 27 °C that seeds the corner's own (19 s), the transistor lane
-(556 s) and the model's comparison (1.0 s).
+The CDR votes from the monitor at the crossing (see Lane logic). With the earlier sign-sign
+Mueller-Muller lock the ss run trained to CTLE 4 and PI 66, 5.9 ps from the eye's right edge in
+the model, and the transistor lane missed 1 bit of 127 there with 16.35 ps of margin. The phase
+error is where the transistor lane samples in its eye less where the model samples in its own,
+negative when the transistors sample earlier. At tt, 4.7 ps of it is the clock path: ck_d rose
+122.1 ps after ck_i in the lane against 126.8 ps from ``clock_delay_ps`` and ``pi_phase_ps`` at
+code 103. The rest is the eye itself, which lies about 10 ps later in the transistors than in the
+model. The CPU column adds the block parameters (215 s at tt), training (2.0 s), the operating
+point at 27 °C that seeds the corner's own (15 s), the transistor lane (572 s) and the model's
+comparison (1.1 s). The three runs shared the machine's 8 cores with up to six other jobs,
+which raises CPU times.
 
 Transistors, the first lane's CTLE arrays and the hand-chosen codes of ``codes/lane_codes.txt``
 (CTLE 15, PI 32), from ``signoff run signoff/rx.toml``:

@@ -28,18 +28,20 @@ areas and marked wire estimates) and names the command that made it. The CTLE ro
 binary-weighted arrays now in `spice/`. The lane rows give first the lane on these arrays with
 the codes that rx_logic trained on the model at the same corner, then
 in brackets the first lane's arrays with hand-chosen codes. The model's figures in the agreement
-rows are the model's, all others transistors. No figure comes from extracted layout yet.
+rows and the jitter tolerance are the model's (with the block parameters measured on transistors
+in the same run), all others transistors. No figure comes from extracted layout yet.
 `signoff run signoff/rx.toml` holds them to the specification's limits.
 
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at tt and ff, **1 of 127 at ss (missed)**, trained codes (first arrays: 0 at tt, ss and ff) | all three | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 249.82 mV (tt), 108.89 mV (ss), 256.49 mV (ff) (first arrays: 240.6, 219.1, 252.7 mV) | all three | same runs |
-| Sampling margin (smaller side) | | 178.30 ps (tt), 16.35 ps (ss), 155.09 ps (ff) (first arrays: 202.3, 162.8, 186.3 ps) | all three | same runs |
-| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.20 pJ/bit (19.11 mA) at tt, 13.94 at ss, 21.38 at ff (first arrays: 16.60, 13.87, 20.03) | all three | same runs |
-| Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.73 % at tt (model 256.65 mV), 4.87 % at ss (model 114.19 mV), 4.38 % at ff (model 267.73 mV) | all three | same runs |
-| Model against transistors, sampling margin | ≤ 20 % | 11.48 % at tt (model 198.77 ps), 6.23 % at ff (model 164.75 ps), **60.37 % at ss (missed**, model 6.48 ps against 16.35 ps) | all three | same runs |
-| Sampling instant, transistors less model (information) | | −15.2 ps at tt, −18.7 ps at ss, −10.6 ps at ff | all three | same runs |
+| PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at tt, ss and ff, trained codes (first arrays: 0 at tt, ss and ff) | all three | `signoff sim signoff/rx.toml lane --corner C` |
+| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 251.04 mV (tt), 234.60 mV (ss), 258.04 mV (ff) (first arrays: 240.6, 219.1, 252.7 mV) | all three | same runs |
+| Sampling margin (smaller side) | | 160.77 ps (tt), 176.25 ps (ss), 163.50 ps (ff) (first arrays: 202.3, 162.8, 186.3 ps) | all three | same runs |
+| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.41 pJ/bit (19.34 mA) at tt, 14.15 at ss, 21.50 at ff (first arrays: 16.60, 13.87, 20.03) | all three | same runs |
+| Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.21 % at tt (model 256.58 mV), 3.37 % at ss (model 242.51 mV), 3.74 % at ff (model 267.68 mV) | all three | same runs |
+| Model against transistors, sampling margin | ≤ 20 % | 11.11 % at tt (model 178.63 ps), 4.52 % at ss (model 184.21 ps), 0.64 % at ff (model 162.45 ps) | all three | same runs |
+| Sampling instant, transistors less model (information) | | −15.7 ps at tt, −10.2 ps at ss, −1.5 ps at ff | all three | same runs |
+| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model) | ≥ 0.3 UIpp | 0.550 UIpp (tt), 0.500 (ss), 0.575 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
 | CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.47 dB at −40 °C, 16.06 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | First CTLE stage alone, boost at the top code | ≥ 7 dB | 7.89 dB at −40 °C, 8.20 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.47 ps worst of tt, ss and ff (at ff); 6.73 ps at tt, 6.96 ps at ss, 7.62 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C --at temp=T` |
@@ -116,12 +118,14 @@ Other targets:
 Every block of the data path is a first-cut transistor design. The training logic (offset trim,
 step search, CDR, PRBS checkers, eye scan, registers) passes its own RTL tests and trains the
 bit-by-bit model, and the lane bench runs the transistor lane at each corner with the codes that
-the logic found on the model. The lane carries PRBS7 with no error at tt but misses one bit in
-127 at ss, because the sign-sign Mueller-Muller lock point of that run sat near an eye edge on
-the limiting front end (design review item 12). The CDR now votes from the monitor at the
-crossing, and the model's jitter tolerance reads 0.550 UIpp at tt and 0.500 at ss; the lane and
-ff have not been run on it yet. The logic's flow and the drawn first CTLE stage come next. Everything not built or
-not met stands in `signoff/pending` with its reason and figure.
+the logic found on the model. The lane carries PRBS7 with no error at tt, ss and ff, and the
+model's jitter tolerance is 0.550, 0.500 and 0.575 UIpp there. The CDR votes from the monitor
+slicer at the crossing (a bang-bang detector), because on the limiting front end the sign-sign
+Mueller-Muller vote that the specification names carries no phase over the eye's flat top
+(design review item 12). The Mueller-Muller detector can still be selected through the CDR_MM
+bit of the control register, and that departure from the specification is listed in
+`signoff/pending`. The logic's flow and the drawn first CTLE stage come next. Everything not
+built or not met stands in `signoff/pending` with its reason and figure.
 
 Known misses among our own tests, kept in and not failing the build:
 
