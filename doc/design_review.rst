@@ -135,7 +135,8 @@ yet and the case stands in ``signoff/pending``.
        jitter_tolerance at 4, 9 and 14 dB with the worst reported.
      - model covered: 17.3 to 32.4 codes from each edge in all nine logic-bench runs (measured
        tt set); jitter tolerance 0.600, 0.575 and 0.550 UIpp on 4, 9 and 14 dB at tt and 0.675,
-       0.600 and 0.500 at ss; ff and the transistor lane not run on this change
+       0.600 and 0.500 at ss, 0.600, 0.600 and 0.575 at ff; transistor lane with the codes
+       trained on it: 0 errors in 127 bits at tt, ss and ff, margin 160.8 to 176.3 ps
    * - 13
      - The step search scored each code by its inner eye at ±16 monitor codes. On a clipped eye
        both probes sit on the flat top, every clipping code reads about 125 mV, and the tie goes

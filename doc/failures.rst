@@ -464,7 +464,10 @@ Trained codes at ss sample at the eye's edge
    The relative margin error is 55.5 % there (16.36 ps against the model's 7.28 ps), over the
    20 % limit, though the 9 ps difference is smaller than at tt. The rerun with the seeded
    operating point gave the same codes, 1 error, 16.35 ps against 6.48 ps (60.37 %). This is the
-   CDR's lock point near an eye edge that the design review records (item 12). Fix: none yet.
+   CDR's lock point near an eye edge that the design review records (item 12). Fix: the edge
+   detector (Lock point on the measured tt set, attempts 2 and 3). The lane at ss then trained to
+   CTLE 13 and PI 92 and gave 0 errors in 127 bits with 176.25 ps of margin against the model's
+   184.21 ps (4.52 %).
 
 Lane logic
 ----------
