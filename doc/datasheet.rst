@@ -443,7 +443,8 @@ input (front end and slicer together, 1.69 mV rms at tt).
 
 Model, parameters from the same corner's block decks, 10 MHz sinusoidal jitter with 200 ppm of
 frequency offset, trained on 14 dB (``signoff sim signoff/rx.toml model --corner C``, one corner
-at a time, with the edge detector in the logic):
+at a time, with the edge detector in the logic). The ss row was run before the step search
+moved from walks to bisection:
 
 .. list-table::
    :header-rows: 1
@@ -453,8 +454,8 @@ at a time, with the edge detector in the logic):
      - Jitter tolerance, 4 / 9 / 14 dB
      - Limit
    * - tt_27C_1v80
-     - CTLE 12, PI 104
-     - 0.600 / 0.575 / 0.550 UIpp
+     - CTLE 10, PI 106
+     - 0.625 / 0.625 / 0.550 UIpp
      - 0.3 UIpp, met
    * - ss_105C_1v71
      - CTLE 10, PI 99

@@ -133,8 +133,8 @@ yet and the case stands in ``signoff/pending``.
        the crossing (bang-bang) and coasts while the monitor measures.
      - Logic-bench cases at ±200 ppm on 4, 9 and 14 dB printing the distance to each edge;
        jitter_tolerance at 4, 9 and 14 dB with the worst reported.
-     - model covered: 17.3 to 32.4 codes from each edge in all nine logic-bench runs (measured
-       tt set); jitter tolerance 0.600, 0.575 and 0.550 UIpp on 4, 9 and 14 dB at tt and 0.675,
+     - model covered: 21.0 to 32.8 codes from each edge in all nine logic-bench runs (measured
+       tt set); jitter tolerance 0.625, 0.625 and 0.550 UIpp on 4, 9 and 14 dB at tt and 0.675,
        0.600 and 0.500 at ss; ff and the transistor lane not run on this change
    * - 13
      - The step search scored each code by its inner eye at ±16 monitor codes. On a clipped eye
@@ -146,9 +146,10 @@ yet and the case stands in ``signoff/pending``.
        narrower side scored.
      - Logic-bench step search on 4, 9 and 14 dB: the chosen code within one step of the code
        with the widest model eye.
-     - built, missing: the walks now run at threshold 0 from a centred, coasting phase and score
-       the sum of both sides, and 3 of 9 picks pass on the measured tt set; widths counted in PI
-       codes carry the PI's DNL, which is as large as the differences between the best codes
+     - built, missing: each side is now bisected at threshold 0 from a centred, coasting phase,
+       the sides in turn, and the sum of both sides is scored; 5 of 9 picks pass on the measured
+       tt set. At 0 ppm a width counted in PI codes still carries the PI's nonlinearity, which
+       is larger than the differences between the best codes
    * - 14
      - Switching stage 1's capacitor array with the 234 fF unit would take 15 units out at the
        top code and drop stage 1's top boost to about 6.1 dB at ss, and the cascade to about

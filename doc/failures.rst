@@ -522,7 +522,8 @@ Step search picks from a wandering lock point
    Cause: each code is scored by the narrower side of the monitor's walk from wherever the CDR
    sits, so with the wander above the scores jump between neighbouring codes (1 and 32 on 4 dB),
    and on 14 dB the pick opened 324 to 392 ps against the widest 416 ps. Fix: partly, attempt 3
-   below. Run: case step_search.
+   of "Lock point on the measured tt set" and the bisection of "Step search on the measured tt
+   set" below. Run: case step_search.
 
 Errors under 0.3 UIpp of jitter at 200 ppm
    Cause: trained with the jitter on, the 14 dB link chose CTLE code 6 (287 ps model eye against
@@ -555,9 +556,9 @@ Lock point on the measured tt set
    ``tests/cases/model/make_params_whatif.py`` derives from it by changing the front end alone
    (``params_whatif_atten12.txt``, ``params_whatif_atten24.txt`` and
    ``params_whatif_vga_clip4.txt`` beside it).
-   Lock distances are case lock's worst quarter, in PI codes, with the bench's frame fixed (next
-   entry). Jitter tolerance is ``tristeq_model --loss 14 --jtol 4,9,14``, as the model bench
-   runs it.
+   Lock distances are case lock's worst quarter, in PI codes, with the bench's frame fixed ("Model
+   eye in another frame than the samples" below). Jitter tolerance is
+   ``tristeq_model --loss 14 --jtol 4,9,14``, as the model bench runs it.
 
    Cause: on the measured set the logic bench missed 4 of 8 cases (step_search, lock, eye_scan,
    quadrants), the lock point came as close as 0.2 codes to an edge, and jitter tolerance read
@@ -614,10 +615,77 @@ Lock point on the measured tt set
    open region 4 and 7 codes off the data phase, and 40 lost lock on 4 dB. With the frame fixed,
    32 codes (half a UI) is the right place and is kept.
 
-   What remains: the search's pick (case step_search) misses in 6 of 9 runs. A width counted in
-   PI codes carries the PI's DNL (steps of 2.4 to 17.6 ps at tt), which is as large as the
-   differences between the best codes on 4 and 9 dB, and at ±200 ppm the codes turn during each
-   measurement. Other corners and the transistor lane were not run on this change.
+   What remains: the search's pick (case step_search) missed in 6 of 9 runs, which the next
+   entry takes up. Other corners and the transistor lane were not run on this change.
+
+Step search on the measured tt set
+   Runs in this entry are the logic bench on ``tests/cases/model/params_tt_measured.txt`` (model,
+   with the blocks measured on transistors at tt), cases step_search and lock, one seed a run as
+   the bench sets it. A pick passes when it lies within one code of the widest model eye (code 15
+   on 4 dB, 13 on 9 dB, 15 on 14 dB). Before this entry 3 of 9 picks passed.
+
+   Cause: two effects move a width counted in PI codes by more than the best codes differ. The
+   monitor PI's steps at tt run from 2.4 to 17.6 ps (``pi_phase_ps``), fine in the middle of each
+   quadrant and coarse at its ends. From that table, a 424 ps window spans 44 to 61 codes depending
+   on where it lies on the circle, and a 389 ps window 41 to 58. At 0 ppm each CTLE code's eye sits
+   still at its own place on the circle, so on 14 dB code 15 (424 ps) scored 44 and code 10 (336
+   ps) 50. At ±200 ppm the CDR coasts for the whole walk (some 60 measurements of 36 words a code),
+   and the integral word, caught anywhere in the bang-bang loop's swing (11 to 12 codes peak to
+   peak at ±200 ppm), carries the data phase away between the right walk and the left one. On 4 dB,
+   where every code is within 15.5 ps of the others, the scores then ran from 34 to 58.
+
+   Attempt 1, the walk counted over 128 words a measurement with limits of 8 (the same
+   disagreement rate). Result: 0 of 9 picks, scores of 0 to 23 at most codes, and the lock case
+   missed on 14 dB at 0 ppm (11.1 codes from the left edge at code 4). The coast grows to about
+   10,000 words a code and the data slicer drifts out of the eye. Not kept.
+
+   Attempt 2, bisection with the sides in turn (kept). Each side is bisected between offset 0
+   and 33, and the measurements alternate between the later and the earlier side, so each code
+   needs 11 or 12 measurements and both sides are measured at about the same time. Result: 5 of
+   9 picks pass. The misses are 4 dB at −200 ppm (code 4, 477.4 ps against 487.5 ps), 4 dB at
+   +200 ppm (code 7, 481.2 ps), 9 dB at 0 ppm (code 10, 443.3 ps against 459.4 ps) and 14 dB at
+   0 ppm (code 12, 388.9 ps against 424.4 ps). Lock sits 21.0 to 32.8 codes from each edge, the
+   full bench misses only step_search, training takes 48,969 to 53,129 words (59,793 to 74,137
+   before), and ``signoff sim signoff/rx.toml model --corner tt_27C_1v80`` gives jitter
+   tolerance 0.625, 0.625 and 0.550 UIpp on 4, 9 and 14 dB with CTLE code 10 trained on 14 dB.
+
+   Attempt 3, bisection over 128 words a measurement. Result: 0 of 9 picks. Even the inner eye,
+   measured at offset 0 before each code's bisection, fell from 19 to as low as 7 threshold
+   codes at the higher CTLE codes. We did not find why, because the same height walk held 19
+   codes in attempt 4 with 128 words. Not kept.
+
+   Attempt 4, the CDR re-centred on the edge detector before every bisection measurement, for
+   as long as one measurement. Result: 2 of 9 picks with 32 words and 2 of 9 with 128 words.
+   The drift within a measurement is gone, but each side now starts from a freshly centred
+   phase that the loop has left anywhere in its swing, and the difference between the two
+   starts enters the sum. On 4 dB the scores still ran from 50 to 61. Not kept.
+
+   Attempt 5, attempt 2 with the CDR coasting on a running mean of its integral word (over 256
+   words of tracking) instead of the word itself. Result: 3 of 9 picks, and the 4 dB scores at
+   ±200 ppm narrowed to 52 to 58 and 55 to 58. The misses were 2 to 6 codes off (14 dB at 0 ppm
+   again code 12), the full bench missed only step_search, and the model bench gave 0.650, 0.625
+   and 0.500 UIpp with CTLE code 11 on 14 dB. With 128 words a measurement it gave 0 of 9 picks
+   and the lock case missed on 14 dB, so the mean does not hold the phase over thousands of
+   words either. Not kept, because it changes the CDR and the scan's coast for no better pick on
+   these runs.
+
+   Attempt 6, a pick from scores smoothed over three or five neighbouring codes, worked out
+   offline with a short script on the scores of the runs before this entry and of attempts 2, 4
+   and 5. Result: 1 to 5 of 9 picks, against 2 to 5 for the plain pick on the same scores. Not
+   built.
+
+   What remains: the case misses 4 of 9 picks. At 0 ppm the PI's nonlinearity decides the order
+   of the best codes, and no averaging in time removes it, because the eye does not move on the
+   circle. Scoring in time needs the PI's table (or a calibration of it) in the logic. We also
+   think the reference is too strict on 4 and 9 dB. The bench takes the widest eye from the
+   noiseless PRBS31 crossings at 0 ppm. On 4 dB every code lies within 15.5 ps of the widest and
+   codes 12 to 15 within 1.0 ps, and on 9 dB codes 12 to 15 lie within 3.7 ps, less than half a
+   PI step. On 4 dB code 12 (486.5 ps) is a miss against code 15 (487.5 ps), so the criterion
+   asks the logic to tell apart eyes that differ by much less than one PI step (7.8 ps on
+   average). A tolerance
+   in time (for example within a few picoseconds of the widest eye) would be a fairer reference
+   on those channels, but the criterion was left unchanged. Other corners and the transistor
+   lane were not run on this change.
 
 Model eye in another frame than the samples
    Cause: the bench's model eye placed bit k at the code-0 pulse peak, while the lane counts its

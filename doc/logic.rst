@@ -129,13 +129,21 @@ its time-out sets STEP_TIMEOUT and records its state, and the sequence carries o
    * threshold B is raised from 0 at offset 0, one code per measurement of MeasWords words, until
      more than HeightLimit of data slicer 0's data-1 samples read 0 on the monitor. That
      threshold is the code's inner eye (SEARCH_EYE);
-   * at threshold 0 the monitor offset is walked from +1 outward until the monitor disagrees
-     with data slicer 0 in more than WidthLimit samples, then from -1 outward the same way, each
-     side to 32 codes at most. The last offset that passed is that side's width, and the sum of
-     the two sides, held at 63, is the code's score (SEARCH_SCORE).
+   * at threshold 0 each side's width is found by bisection. A monitor offset passes when the
+     monitor disagrees with data slicer 0 in at most WidthLimit samples. Each side starts with
+     offset 0 known to pass and offset 33 taken as failing, measures the middle of the two and
+     narrows the pair until they are one code apart, so the widest passing offset (0 to 32) is
+     that side's width. The measurements alternate between the later side (+16, then the next
+     middle) and the earlier side (-16, ...), five or six on each side. The sum of the two
+     sides, held at 63, is the code's score (SEARCH_SCORE).
 
-   Coasting drifts the phase only by the integral word's residual error over the measurements,
-   and the sum of the two sides does not depend on where in the eye the walks started.
+   Coasting drifts the phase by the integral word's residual error, and that drift enters the
+   score as the change of the data phase between the two sides' measurements. Bisection takes
+   11 or 12 measurements a code instead of about 60 for a walk, and alternating the sides puts
+   both at about the same time, so most of the drift cancels in the sum. For example, a side
+   that passes at +16, fails at +24, passes at +20 and +22 and fails at +23 has a width of 22
+   codes. Where noise makes passing and failing offsets interleave near an edge, bisection
+   settles on one of the passing offsets there.
 
    The code with the highest score wins. Where equal best scores lie next to each other, the
    longest such run wins (the first of equal runs) and its middle code is taken, the lower one

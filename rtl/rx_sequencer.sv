@@ -4,9 +4,10 @@
 // while muted, and the monitor against data slicer 0 during the search. The trim walks every
 // slicer's code until its ones cross one half. The search lets the CDR settle on the edge
 // detector at each CTLE code, then has it coast while the monitor measures the inner eye with
-// threshold B and walks out on both sides at threshold 0; the code with the widest sum of the two
-// sides wins, and a run of equal best scores resolves to its middle. Every step has a time-out, a
-// failure leaves its cause in the status, and training always ends in mission mode.
+// threshold B and finds both sides at threshold 0 by bisection, alternating between the sides so
+// that a drift of the coasting phase largely cancels in their sum. The code with the widest sum of
+// the two sides wins, and a run of equal best scores resolves to its middle. Every step has a
+// time-out, a failure leaves its cause in the status, and training always ends in mission mode.
 module rx_sequencer
   import rx_pkg::*;
 #(
@@ -66,7 +67,8 @@ module rx_sequencer
   localparam logic [CountWidth-1:0] TrimHalf  = CountWidth'(TrimWords * 8);
   localparam logic [5:0]            TrimMin   = 6'b100000;
   localparam logic [5:0]            TrimMax   = 6'b011111;
-  localparam logic [6:0]            OffsetMax = 7'sd32;
+  localparam logic [5:0]            SideOpen  = 6'd0;
+  localparam logic [5:0]            SideShut  = 6'd33;
 
   seq_state_e state_q, state_d;
 
@@ -83,7 +85,8 @@ module rx_sequencer
   logic [3:0][CountWidth-1:0] trim_prev_q, trim_prev_d;
 
   // search
-  logic [5:0]       right_q, right_d;
+  logic [5:0]       right_open_q, right_open_d, right_shut_q, right_shut_d;
+  logic [5:0]       left_open_q, left_open_d, left_shut_q, left_shut_d;
   logic [15:0][5:0] score_q, score_d;
   logic [15:0][5:0] eye_q, eye_d;
   logic [3:0]       pick_q, pick_d;
@@ -257,11 +260,42 @@ module rx_sequencer
   // Main state       //
   //////////////////////
 
-  logic [5:0] left_width;
+  // Each side keeps the widest offset seen open and the narrowest seen shut, and its width is
+  // found when the two are one code apart. A side of 32 codes or more reads as 32.
+  logic       side_shut;
+  logic [5:0] right_open, right_shut, left_open, left_shut;
+  logic       right_found, left_found;
+  logic [5:0] right_middle, left_middle;
   logic [6:0] width_sum;
 
-  assign left_width = ((32'(disagree_q) > WidthLimit) ? 6'(-offset_q) - 6'd1 : 6'(-offset_q));
-  assign width_sum  = {1'b0, left_width} + {1'b0, right_q};
+  assign side_shut = 32'(disagree_q) > WidthLimit;
+
+  always_comb begin
+    right_open = right_open_q;
+    right_shut = right_shut_q;
+    left_open  = left_open_q;
+    left_shut  = left_shut_q;
+    if (state_q == SeqRight) begin
+      if (side_shut) begin
+        right_shut = 6'(offset_q);
+      end else begin
+        right_open = 6'(offset_q);
+      end
+    end
+    if (state_q == SeqLeft) begin
+      if (side_shut) begin
+        left_shut = 6'(-offset_q);
+      end else begin
+        left_open = 6'(-offset_q);
+      end
+    end
+  end
+
+  assign right_found  = (right_shut - right_open) == 6'd1;
+  assign left_found   = (left_shut - left_open) == 6'd1;
+  assign right_middle = 6'((7'(right_open) + 7'(right_shut)) >> 1);
+  assign left_middle  = 6'((7'(left_open) + 7'(left_shut)) >> 1);
+  assign width_sum    = {1'b0, right_open} + {1'b0, left_open};
 
   always_comb begin
     state_d         = state_q;
@@ -273,7 +307,10 @@ module rx_sequencer
     trim_first_d    = trim_first_q;
     trim_high_d     = trim_high_q;
     trim_prev_d     = trim_prev_q;
-    right_d         = right_q;
+    right_open_d    = right_open_q;
+    right_shut_d    = right_shut_q;
+    left_open_d     = left_open_q;
+    left_shut_d     = left_shut_q;
     score_d         = score_q;
     eye_d           = eye_q;
     pick_d          = pick_q;
@@ -342,9 +379,13 @@ module rx_sequencer
               score_d[ctle_q] = '0;
               state_d         = SeqNext;
             end else begin
-              thr_b_d  = '0;
-              offset_d = 7'd1;
-              state_d  = SeqRight;
+              thr_b_d      = '0;
+              right_open_d = SideOpen;
+              right_shut_d = SideShut;
+              left_open_d  = SideOpen;
+              left_shut_d  = SideShut;
+              offset_d     = 7'((SideOpen + SideShut) >> 1);
+              state_d      = SeqRight;
             end
           end else begin
             thr_b_d = thr_b_q + 7'd1;
@@ -352,28 +393,24 @@ module rx_sequencer
         end
       end
 
-      // walk the monitor later, then earlier, until it disagrees with data slicer 0
-      SeqRight: begin
+      // bisect the monitor's offset on each side, later and earlier in turn, for the last offset
+      // where it still agrees with data slicer 0
+      SeqRight, SeqLeft: begin
         if (meas_done) begin
           meas_restart = 1'b1;
-          if ((32'(disagree_q) > WidthLimit) || (offset_q == OffsetMax)) begin
-            right_d  = (32'(disagree_q) > WidthLimit) ? 6'(offset_q) - 6'd1 : 6'(offset_q);
-            offset_d = 7'h7f;
-            state_d  = SeqLeft;
-          end else begin
-            offset_d = offset_q + 7'd1;
-          end
-        end
-      end
-
-      SeqLeft: begin
-        if (meas_done) begin
-          meas_restart = 1'b1;
-          if ((32'(disagree_q) > WidthLimit) || (offset_q == -OffsetMax)) begin
+          right_open_d = right_open;
+          right_shut_d = right_shut;
+          left_open_d  = left_open;
+          left_shut_d  = left_shut;
+          if (right_found && left_found) begin
             score_d[ctle_q] = width_sum[6] ? 6'd63 : width_sum[5:0];
             state_d         = SeqNext;
+          end else if (left_found || ((state_q == SeqLeft) && !right_found)) begin
+            offset_d = 7'(right_middle);
+            state_d  = SeqRight;
           end else begin
-            offset_d = offset_q - 7'd1;
+            offset_d = -7'(left_middle);
+            state_d  = SeqLeft;
           end
         end
       end
@@ -454,7 +491,10 @@ module rx_sequencer
       trim_first_q    <= '1;
       trim_high_q     <= '0;
       trim_prev_q     <= '0;
-      right_q         <= '0;
+      right_open_q    <= '0;
+      right_shut_q    <= '0;
+      left_open_q     <= '0;
+      left_shut_q     <= '0;
       score_q         <= '0;
       eye_q           <= '0;
       pick_q          <= '0;
@@ -481,7 +521,10 @@ module rx_sequencer
       trim_first_q    <= trim_first_d;
       trim_high_q     <= trim_high_d;
       trim_prev_q     <= trim_prev_d;
-      right_q         <= right_d;
+      right_open_q    <= right_open_d;
+      right_shut_q    <= right_shut_d;
+      left_open_q     <= left_open_d;
+      left_shut_q     <= left_shut_d;
       score_q         <= score_d;
       eye_q           <= eye_d;
       pick_q          <= pick_d;
