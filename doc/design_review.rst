@@ -135,7 +135,8 @@ yet and the case stands in ``signoff/pending``.
        jitter_tolerance at 4, 9 and 14 dB with the worst reported.
      - model covered: 21.0 to 32.8 codes from each edge in all nine logic-bench runs (measured
        tt set); jitter tolerance 0.625, 0.625 and 0.550 UIpp on 4, 9 and 14 dB at tt and 0.675,
-       0.600 and 0.500 at ss; ff and the transistor lane not run on this change
+       0.600 and 0.500 at ss (before the search's bisection); ff and the transistor lane not run
+       on this change
    * - 13
      - The step search scored each code by its inner eye at ±16 monitor codes. On a clipped eye
        both probes sit on the flat top, every clipping code reads about 125 mV, and the tie goes
