@@ -487,31 +487,32 @@ frame, PRBS31 at 0 ppm:
 ``plots/training_trace.sh`` runs it, and ``plots/margin_scan.sh`` runs it again with
 ``--bathtub-out`` in place of ``--trace-out`` (``make plots`` runs both). The ck_i rise is the
 model's default of 25 ps, as in the logic bench. The model assumes 2.00 ps rms of random jitter
-and 1.69 mV rms of noise at the slicer input. Training took 48,762 words (780 µs), and with the
-32,768-word error-rate run after it the run simulated 2,609,344 bits. The bathtub adds 32,768
-words at each of 65 PI codes, 70,899,904 bits in all. Every figure here is from the model, not
+and 1.69 mV rms of noise at the slicer input. Training took 49,149 words (786 µs), and with the
+32,768-word error-rate run after it the run simulated 2,621,728 bits. The bathtub adds 32,768
+words at each of 65 PI codes, 70,912,288 bits in all. Every figure here is from the model, not
 from transistors.
 
 Training trims the slicers with the front end muted (all four trims end at 0), settles for 8,192
-words and then steps the CTLE through its sixteen codes, measuring the height and both sides of
-the eye at each. It picks code 12 and retrims. The lock step then runs 1,032 words, in which the
-data PI code climbs from 84 to 116, and lock is declared at 116. Threshold A (dLev) settles at 18
-and 19, that is 121 to 128 mV, which is the flat top of the limiting front end. The checker then
-counts no errors in 1,048,384 bits.
+words and then steps the CTLE through its sixteen codes. At each code the CDR settles on the edge
+detector, then coasts while the monitor bisects the two sides of the eye, so the data PI code
+drifts down by about 25 codes over the search as the eye moves with the code. The search picks
+code 12 and retrims. The lock step then returns the monitor to the crossing, the data PI code
+settles at 102 to 103 within two status polls, and lock is declared at 103. Threshold A (dLev)
+sits at 18 to 20, that is about 121 to 134 mV, which is the flat top of the limiting front end.
+The checker then counts no errors in 1,048,384 bits.
 
 .. image:: plots/training_trace.png
 
 The bathtub holds the trained codes and steps the data PI code over ±32 codes, each code on a lane
 of its own, and draws the estimate against the sampling instant in the bit. The estimate stays
-below 1e-12 from 19 to 363 ps. The CDR ends the run at code 104, which samples at 174 ps, 24.8
-codes from the left edge at 1e-12 and 15.0 codes from the right one (the logic bench asks for 17
-codes to each edge of the eye it measures). Over the error-rate run after training, though, the
-data samples fell anywhere between 111 and 359 ps, so the latest came within about 10 ps of the
-right edge. At 0 ppm the lock point wanders over most of the open eye and reaches its late edge.
-This is the Mueller-Muller lock-point problem of design review item 12, seen here on the
-parameters measured at tt. Note that the bathtub places a code at the mean instant of the two
-data slicers, which sample 12.5 ps apart, and that the PI's measured phase steps range from 2.4
-to 17.6 ps a code over the scan (top axis).
+below 1e-12 from 19.2 to 363.1 ps. The CDR ends the run at code 104, which samples at 173.6 ps,
+24.8 codes from the left edge at 1e-12 and 15.0 codes from the right one, because the PI's steps
+are wider there (its measured phase steps range from 2.4 to 17.6 ps a code over the scan, top
+axis). In picoseconds the right side is the wider one, 189.5 ps against 154.4 ps. Over the
+error-rate run after training the data samples stayed between 140.6 and 194.1 ps. The logic bench
+counts its 17 codes on the eye that it measures without random jitter, where this lock passes.
+Note that the bathtub places a code at the mean instant of the two data slicers, which sample
+12.5 ps apart.
 
 .. image:: plots/margin_scan.png
 
