@@ -721,6 +721,15 @@ Bit-by-bit model
 Runs below are the model (``tristeq_model``) on the made-up parameter sets in
 ``tests/cases/model``.
 
+Verilated library stale after an RTL change
+   Cause: after the step search's change the incremental ``make build`` failed to link
+   (``Vrx_logic___024root___eval`` undefined) and a second ``make build`` failed the same way. A
+   clean build links, so the likely cause is that the list of generated files that ``verilate()``
+   compiles is read when CMake configures, before Verilator has written the new set; this was not
+   traced further. Fix: none in the build yet; after an RTL change that
+   alters the generated files, remove ``build/cmake`` and build again. CI always builds from an
+   empty ``build``.
+
 Slow tail wrapped into the precursors
    Cause: on a 65 ns transform the 14 dB channel's skin and dielectric tail (still 3.6 mV of a
    2 V pulse 22 ns after the peak at CTLE code 0) wrapped round into negative time, and the
