@@ -923,11 +923,11 @@ counts. The bench now takes the eye in the lane's frame and stops if the two dif
 0.5 ps.
 
 With the edge vote's sign reversed in a copy (``tests/faults/logic_vote_sign.patch``,
-``make build``), five of the eight cases fail on the measured tt set: training still ends
-locked, but the data sit on the crossing with decision errors after lock on every channel, the
-search reports SEARCH_FAIL, the checker loses alignment, and the scan sees errors. The patch is
-not yet a [[fault]] of the sign-off, because the bench still misses step_search on the clean
-tree (``signoff/pending``).
+``make build``), the lock studies put the data on the crossing with decision errors after lock
+on every channel, the checker loses alignment and the scan sees errors. The sign-off lists the
+patch as a [[fault]] whose check runs the bench's seven cases other than step_search, which
+still misses on the clean tree (``signoff/pending``). In a copy of this tree with the patch, four
+of those seven failed (trim_fail, lock, eye_scan and quadrants), and on the clean tree none.
 
 ctest runs three short cases (``logic_bench_quick``: trim_fail, out_of_range and
 checker_count, about 9 s), known answers of the bench's measurements (``logic_bench_measure``),
