@@ -447,8 +447,7 @@ input (front end and slicer together, 1.69 mV rms at tt).
 
 Model, parameters from the same corner's block decks, 10 MHz sinusoidal jitter with 200 ppm of
 frequency offset, trained on 14 dB (``signoff sim signoff/rx.toml model --corner C``, one corner
-at a time, with the edge detector in the logic). The ss row was run before the step search
-moved from walks to bisection:
+at a time, with the edge detector and the bisecting step search in the logic):
 
 .. list-table::
    :header-rows: 1
@@ -462,12 +461,12 @@ moved from walks to bisection:
      - 0.625 / 0.625 / 0.550 UIpp
      - 0.3 UIpp, met
    * - ss_105C_1v71
-     - CTLE 10, PI 99
-     - 0.675 / 0.600 / 0.500 UIpp
+     - CTLE 11, PI 98
+     - 0.675 / 0.600 / 0.550 UIpp
      - 0.3 UIpp, met
    * - ff_n40C_1v89
-     - CTLE 13, PI 106
-     - 0.600 / 0.600 / 0.575 UIpp
+     - CTLE 14, PI 105
+     - 0.650 / 0.600 / 0.400 UIpp
      - 0.3 UIpp, met
 
 With the earlier sign-sign Mueller-Muller lock the row read 0.000 UIpp at every corner, because

@@ -41,7 +41,7 @@ in the same run), all others transistors. No figure comes from extracted layout 
 | Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.21 % at tt (model 256.58 mV), 3.37 % at ss (model 242.51 mV), 3.74 % at ff (model 267.68 mV) | all three | same runs |
 | Model against transistors, sampling margin | ≤ 20 % | 11.11 % at tt (model 178.63 ps), 4.52 % at ss (model 184.21 ps), 0.64 % at ff (model 162.45 ps) | all three | same runs |
 | Sampling instant, transistors less model (information) | | −15.7 ps at tt, −10.2 ps at ss, −1.5 ps at ff | all three | same runs |
-| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model) | ≥ 0.3 UIpp | 0.550 UIpp (tt), 0.500 (ss), 0.575 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
+| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model) | ≥ 0.3 UIpp | 0.550 UIpp (tt), 0.550 (ss), 0.400 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
 | CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.47 dB at −40 °C, 16.06 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | First CTLE stage alone, boost at the top code | ≥ 7 dB | 7.89 dB at −40 °C, 8.20 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.47 ps worst of tt, ss and ff (at ff); 6.73 ps at tt, 6.96 ps at ss, 7.62 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C --at temp=T` |
@@ -119,7 +119,7 @@ Every block of the data path is a first-cut transistor design. The training logi
 step search, CDR, PRBS checkers, eye scan, registers) passes its own RTL tests and trains the
 bit-by-bit model, and the lane bench runs the transistor lane at each corner with the codes that
 the logic found on the model. The lane carries PRBS7 with no error at tt, ss and ff, and the
-model's jitter tolerance is 0.550, 0.500 and 0.575 UIpp there. The CDR votes from the monitor
+model's jitter tolerance is 0.550, 0.550 and 0.400 UIpp there. The CDR votes from the monitor
 slicer at the crossing (a bang-bang detector), because on the limiting front end the sign-sign
 Mueller-Muller vote that the specification names carries no phase over the eye's flat top
 (design review item 12). The Mueller-Muller detector can still be selected through the CDR_MM
