@@ -96,40 +96,41 @@ lane --corner C``):
      - Energy
      - CPU
    * - tt_27C_1v80
-     - CTLE 12, VGA 0, thr_a 19, thr_b 0, trims 0, PI 103
+     - CTLE 12, VGA 0, thr_a 18, thr_b 0, trims 0, PI 103
      - 0 of 127
-     - 251.04 mV (256.58 mV, 2.21 %)
-     - 160.77 ps (178.63 ps, 11.11 %)
-     - −15.7 ps
+     - 250.99 mV (256.58 mV, 2.23 %)
+     - 160.46 ps (178.63 ps, 11.32 %)
+     - −15.5 ps
      - 17.41 pJ/bit (19.34 mA)
-     - 806 s
+     - 706 s
    * - ss_105C_1v71
-     - CTLE 13, VGA 0, thr_a 14, thr_b 0, trims +1 +1 −1 −1, PI 92
+     - CTLE 11, VGA 0, thr_a 14, thr_b 0, trims +1 +1 −1 −1, PI 98
      - 0 of 127
-     - 234.60 mV (242.51 mV, 3.37 %)
-     - 176.25 ps (184.21 ps, 4.52 %)
-     - −10.2 ps
-     - 14.15 pJ/bit (16.55 mA)
-     - 739 s
+     - 238.89 mV (244.09 mV, 2.18 %)
+     - 158.90 ps (188.53 ps, 18.65 %)
+     - −22.6 ps
+     - 14.08 pJ/bit (16.47 mA)
+     - 613 s
    * - ff_n40C_1v89
-     - CTLE 14, VGA 0, thr_a 26, thr_b 0, trims 0, PI 104
+     - CTLE 14, VGA 0, thr_a 27, thr_b 0, trims 0, PI 105
      - 0 of 127
-     - 258.04 mV (267.68 mV, 3.74 %)
-     - 163.50 ps (162.45 ps, 0.64 %)
-     - −1.5 ps
-     - 21.50 pJ/bit (22.75 mA)
-     - 1175 s
+     - 258.62 mV (267.85 mV, 3.57 %)
+     - 171.34 ps (184.04 ps, 7.41 %)
+     - −13.7 ps
+     - 21.64 pJ/bit (22.90 mA)
+     - 1076 s
 
 The CDR votes from the monitor at the crossing (see Lane logic). With the earlier sign-sign
 Mueller-Muller lock the ss run trained to CTLE 4 and PI 66, 5.9 ps from the eye's right edge in
 the model, and the transistor lane missed 1 bit of 127 there with 16.35 ps of margin. The phase
 error is where the transistor lane samples in its eye less where the model samples in its own,
-negative when the transistors sample earlier. At tt, 4.7 ps of it is the clock path: ck_d rose
-122.1 ps after ck_i in the lane against 126.8 ps from ``clock_delay_ps`` and ``pi_phase_ps`` at
-code 103. The rest is the eye itself, which lies about 10 ps later in the transistors than in the
-model. The CPU column adds the block parameters (215 s at tt), training (2.0 s), the operating
-point at 27 °C that seeds the corner's own (15 s), the transistor lane (572 s) and the model's
-comparison (1.1 s). The three runs shared the machine's 8 cores with up to six other jobs,
+negative when the transistors sample earlier. At tt, 4.6 ps of it is the clock path: ck_d rose
+122.2 ps after ck_i in the lane against 126.8 ps from ``clock_delay_ps`` and ``pi_phase_ps`` at
+code 103, and at ss 5.2 ps (160.8 against 166.0 ps). The rest is the eye itself, which lies
+about 10 ps later in the transistors than in the model at tt and about 17 ps later at ss, where
+the margin's difference (18.65 %) comes close to the specification's 20 %. The CPU column adds
+the block parameters (178 s at tt), training, the operating point at 27 °C that seeds the
+corner's own (16 s), the transistor lane (508 s) and the model's comparison. The three runs shared the machine's 8 cores with up to six other jobs,
 which raises CPU times.
 
 Transistors, the first lane's CTLE arrays and the hand-chosen codes of ``codes/lane_codes.txt``

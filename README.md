@@ -35,12 +35,12 @@ in the same run), all others transistors. No figure comes from extracted layout 
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at tt, ss and ff, trained codes (first arrays: 0 at tt, ss and ff) | all three | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 251.04 mV (tt), 234.60 mV (ss), 258.04 mV (ff) (first arrays: 240.6, 219.1, 252.7 mV) | all three | same runs |
-| Sampling margin (smaller side) | | 160.77 ps (tt), 176.25 ps (ss), 163.50 ps (ff) (first arrays: 202.3, 162.8, 186.3 ps) | all three | same runs |
-| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.41 pJ/bit (19.34 mA) at tt, 14.15 at ss, 21.50 at ff (first arrays: 16.60, 13.87, 20.03) | all three | same runs |
-| Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.21 % at tt (model 256.58 mV), 3.37 % at ss (model 242.51 mV), 3.74 % at ff (model 267.68 mV) | all three | same runs |
-| Model against transistors, sampling margin | ≤ 20 % | 11.11 % at tt (model 178.63 ps), 4.52 % at ss (model 184.21 ps), 0.64 % at ff (model 162.45 ps) | all three | same runs |
-| Sampling instant, transistors less model (information) | | −15.7 ps at tt, −10.2 ps at ss, −1.5 ps at ff | all three | same runs |
+| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 250.99 mV (tt), 238.89 mV (ss), 258.62 mV (ff) (first arrays: 240.6, 219.1, 252.7 mV) | all three | same runs |
+| Sampling margin (smaller side) | | 160.46 ps (tt), 158.90 ps (ss), 171.34 ps (ff) (first arrays: 202.3, 162.8, 186.3 ps) | all three | same runs |
+| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.41 pJ/bit (19.34 mA) at tt, 14.08 at ss, 21.64 at ff (first arrays: 16.60, 13.87, 20.03) | all three | same runs |
+| Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.23 % at tt (model 256.58 mV), 2.18 % at ss (model 244.09 mV), 3.57 % at ff (model 267.85 mV) | all three | same runs |
+| Model against transistors, sampling margin | ≤ 20 % | 11.32 % at tt (model 178.63 ps), 18.65 % at ss (model 188.53 ps), 7.41 % at ff (model 184.04 ps) | all three | same runs |
+| Sampling instant, transistors less model (information) | | −15.5 ps at tt, −22.6 ps at ss, −13.7 ps at ff | all three | same runs |
 | Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model) | ≥ 0.3 UIpp | 0.550 UIpp (tt), 0.550 (ss), 0.400 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
 | CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.47 dB at −40 °C, 16.06 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
 | First CTLE stage alone, boost at the top code | ≥ 7 dB | 7.89 dB at −40 °C, 8.20 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
