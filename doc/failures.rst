@@ -467,7 +467,8 @@ Trained codes at ss sample at the eye's edge
    CDR's lock point near an eye edge that the design review records (item 12). Fix: the edge
    detector (Lock point on the measured tt set, attempts 2 and 3). The lane at ss then trained to
    CTLE 13 and PI 92 and gave 0 errors in 127 bits with 176.25 ps of margin against the model's
-   184.21 ps (4.52 %).
+   184.21 ps (4.52 %), and with the bisecting step search to CTLE 11 and PI 98, 0 errors, 158.90
+   ps against 188.53 ps (18.65 %).
 
 Lane logic
 ----------
