@@ -132,4 +132,4 @@ Known misses among our own tests, kept in and not failing the build:
 | Test | What misses |
 |---|---|
 | `eqdesign.known_optimum_narrow_band` | on a raised-cosine channel with roll-off 0.5 the fit finds the stage-2 zero and pole 3.0 % and 4.0 % away from the known optimum, against a 3 % tolerance |
-| logic bench `step_search` | on the block parameters measured at tt the chosen CTLE code misses the widest model eye by more than one step in 6 of the 9 trainings |
+| logic bench `step_search` | on the block parameters measured at tt the chosen CTLE code misses the widest model eye by more than one step in 4 of the 9 trainings (4 dB at −200 and +200 ppm, 9 and 14 dB at 0 ppm) |
