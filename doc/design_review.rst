@@ -175,7 +175,9 @@ yet and the case stands in ``signoff/pending``.
        ``.ci/run`` under 180 CPU minutes, printed at its end.
      - ``.ci/run``'s own CPU printout; a before-and-after lane run at one corner with the same
        codes.
-     - to build
+     - covered: ``.ci/run`` on a clean clone with an empty HOME printed 97.3 CPU minutes, both
+       faults included, and took 24.5 minutes on 8 cores; the ff lane's transistor part still
+       reads 13 to 15 CPU minutes
    * - 16
      - One-hot quadrant selects. At a quadrant boundary the phase that keeps all the weight changes
        its select line, and if the old line falls before the new one rises that phase is briefly

@@ -78,8 +78,11 @@ make lane
 
 `make test` builds the C++ tools and runs every test with ctest; the logic's tests use Icarus
 Verilog, Verilator and Yosys from the machine image. `make lane` runs the transistor lane at
-tt_27C_1v80 (about 11 CPU minutes on a loaded machine, printed as `cpu_s`). `.ci/run` installs, builds, tests and runs
-`signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+tt_27C_1v80: block parameters, training on the model and the transistor lane take about 12 CPU
+minutes there (printed as `cpu_s_total`). `.ci/run` installs, builds, tests and runs `signoff run`
+on every configuration in `signoff/`, then prints `signoff/pending` and its own CPU time. On a
+clean clone with an empty HOME it ended with both configurations SIGNOFF OPEN, after 97.3 CPU
+minutes and 24.5 minutes on 8 cores.
 
 Other targets:
 
