@@ -705,8 +705,8 @@ These runs are RTL only, in Icarus Verilog 13, Verilator 5.046 and Yosys 0.69 wi
    * - ``tests/logic/lint.sh``
      - ``verilator --lint-only -Wall`` on the top; Yosys ``check`` for latches and loops and
        ``synth -top rx_logic``
-     - no warning, no latch, 9,968 generic cells with 1,326 flops; 7,887 cells and
-       75,925 µm² mapped to sky130_fd_sc_hd at tt before placement
+     - no warning, no latch, 10,329 generic cells with 1,344 flops; 8,132 cells and
+       77,597 µm² mapped to sky130_fd_sc_hd at tt before placement
    * - ``tests/logic/lint_planted.sh``
      - a copy with a latch planted in the PI encoder
      - caught by both Verilator and Yosys

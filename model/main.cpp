@@ -315,6 +315,20 @@ std::uint32_t enter_cdr_mode(const Options& options, Link& link, std::uint32_t c
 // before its first bit and the samples of the first words would count as errors.
 constexpr long settle_words = 64;
 
+// Settle a lane at fixed codes, then measure it over the given words
+void run_at_codes(Toolbox& tools, AnalogLane& lane, const LaneCodes& codes, long words)
+{
+    {
+        const BitTimer timer(tools.bit_cpu_s);
+        for (long n = 0; n < settle_words; ++n)
+            lane.sample_word(codes);
+        lane.set_measuring(true);
+        for (long n = 0; n < words; ++n)
+            lane.sample_word(codes);
+    }
+    tools.bits += lane.bits();
+}
+
 // The error-rate estimate with the data PI code stepped over +-32 codes from the codes' own, each
 // step on a lane of its own. A step's sampling instant is the codes' own mean data sample, from
 // the crossing that starts its bit, plus the step's phase.
@@ -336,15 +350,7 @@ void write_bathtub(const Options& options, Toolbox& tools, const LinkPulses& pul
         LaneCodes stepped = codes;
         stepped.pi_code_d = (codes.pi_code_d + offset + pi_code_count) % pi_code_count;
         AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
-        {
-            const BitTimer timer(tools.bit_cpu_s);
-            for (long n = 0; n < settle_words; ++n)
-                lane.sample_word(stepped);
-            lane.set_measuring(true);
-            for (long n = 0; n < options.words; ++n)
-                lane.sample_word(stepped);
-        }
-        tools.bits += lane.bits();
+        run_at_codes(tools, lane, stepped, options.words);
 
         double offset_ps = pi_phase_ps(tools.params, stepped.pi_code_d) - own_phase_ps;
         offset_ps -= ck_d_period_ps * std::round(offset_ps / ck_d_period_ps);
@@ -383,16 +389,8 @@ void figures_run(const Options& options, Toolbox& tools)
     if (!options.codes_in.empty()) {
         codes = read_lane_codes(options.codes_in);
         AnalogLane lane(tools.params, pulses, tools.front_end, conditions);
-        {
-            const BitTimer timer(tools.bit_cpu_s);
-            for (long n = 0; n < settle_words; ++n)
-                lane.sample_word(codes);
-            lane.set_measuring(true);
-            for (long n = 0; n < options.words; ++n)
-                lane.sample_word(codes);
-        }
+        run_at_codes(tools, lane, codes, options.words);
         estimate = lane.error_rate();
-        tools.bits += lane.bits();
     } else {
         LogicPort logic;
         AnalogLane lane(tools.params, pulses, tools.front_end, conditions);

@@ -28,14 +28,6 @@ module mm_detector
   assign early_count = popcount16({1'b0, early});
   assign late_count  = popcount16({1'b0, late});
 
-  always_comb begin
-    if (early_count > late_count) begin
-      vote_o = 2'sd1;
-    end else if (early_count < late_count) begin
-      vote_o = -2'sd1;
-    end else begin
-      vote_o = 2'sd0;
-    end
-  end
+  assign vote_o = vote_of(early_count, late_count);
 
 endmodule

@@ -71,6 +71,14 @@ package rx_pkg;
     return {1'b0, low} + {1'b0, high};
   endfunction
 
+  // a word's phase vote from its early and late counts, +1 when early wins
+  function automatic logic signed [1:0] vote_of(input logic [4:0] early_count,
+                                               input logic [4:0] late_count);
+    if (early_count > late_count) return 2'sd1;
+    if (early_count < late_count) return -2'sd1;
+    return 2'sd0;
+  endfunction
+
   function automatic logic [5:0] popcount32(input logic [31:0] bits);
     return {1'b0, popcount16(bits[15:0])} + {1'b0, popcount16(bits[31:16])};
   endfunction
