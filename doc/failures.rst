@@ -714,7 +714,9 @@ Mueller-Muller mode on the measured tt set
    tests/cases/model/params_tt_measured.txt --channel-dir benches/channel --trace
    channel/board_trace.txt --loss 14 --jtol 4,9,14 --cdr-mm --verbose`` (model, not transistors).
    With ``--far-end-edges smooth --first-bit-ps 100`` it reads 0.000, 0.025 and 0.000 UIpp against
-   0.675, 0.600 and 0.575.
+   0.675, 0.600 and 0.575. These runs were before the step search moved to bisection; after it the
+   same two commands read 0.000, 0.025 and 0.000 UIpp against 0.625, 0.625 and 0.550 (bench
+   options) and 0.000, 0.025 and 0.000 against 0.675, 0.625 and 0.550 (lane frame).
 
 Bit-by-bit model
 ----------------

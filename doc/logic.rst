@@ -249,12 +249,12 @@ is linear.
      - 9 dB
      - 14 dB
    * - edge (CDR_MM = 0)
-     - 0.600 UIpp
-     - 0.575 UIpp
+     - 0.625 UIpp
+     - 0.625 UIpp
      - 0.550 UIpp
    * - Mueller-Muller (CDR_MM = 1)
      - 0.000 UIpp
-     - 0.000 UIpp
+     - 0.025 UIpp
      - 0.000 UIpp
 
 Both rows come from ``tristeq_model --params tests/cases/model/params_tt_measured.txt
@@ -262,8 +262,9 @@ Both rows come from ``tristeq_model --params tests/cases/model/params_tt_measure
 model bench's options on the block parameters measured at tt, with ``--cdr-mm`` added for the
 second row. That option sets CDR_MM through the register port after training and runs 16,384
 words before any figure. In the lane bench's frame (``--far-end-edges smooth --first-bit-ps
-100``) the rows read 0.675, 0.600 and 0.575 UIpp against 0.000, 0.025 and 0.000 UIpp. These are
-model figures, and the mode was not run on transistors.
+100``) the rows read 0.675, 0.625 and 0.550 UIpp against 0.000, 0.025 and 0.000 UIpp. These are
+model figures on the logic with the bisecting step search, and the mode was not run on
+transistors.
 
 .. list-table:: CDR figures
    :header-rows: 1
