@@ -4,7 +4,7 @@ BIN    := $(BUILD)/tools
 CORNER ?= tt_27C_1v80
 JOBS   ?= 4
 
-.PHONY: all build test channels arrays eq-cases lane signoff plots review crossed pi-codes clean \
+.PHONY: all build layout test channels arrays eq-cases lane signoff plots review crossed pi-codes clean \
         logic-tests logic-reset logic-lint logic-unit logic-standin logic-bench
 
 all: build
@@ -29,7 +29,7 @@ channels: build
 arrays: build
 	$(BIN)/eqdesign/eqdesign --stage eq/ctle_stage.txt \
 	  --check-stage eq/ctle_stage_tt.txt --check-stage eq/ctle_stage_ff.txt \
-	  --delay-step-ps 12 --min-gain-db 17 \
+	  --delay-step-ps 12 --min-gain-db 17 --drawn-stage 1 \
 	  $(foreach loss,04 09 14 16,--channel benches/channel/chan_$(loss)db_s21.txt) \
 	  --output-dir spice --summary eq/design_summary.txt
 
@@ -37,6 +37,14 @@ eq-cases: build
 	for loss in 4 9 14 16; do \
 	  $(BIN)/eqdesign/eqdesign_line_case $$loss tests/cases/eqdesign/line_$${loss}db_s21.txt; \
 	done
+
+# The drawn first CTLE stage. Magic runs in build/layout, where it leaves its .mag files and the GDS
+# of ctle1 and of both arrays.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	cd build/layout && rm -f *.mag *.gds && $(MAGIC) $(CURDIR)/layout/ctle1.tcl </dev/null >magic.log 2>&1 || { tail -30 magic.log; exit 1; }
+	@for cell in ctle1 ctle1_rdeg ctle1_cdeg; do test -s build/layout/$$cell.gds || { echo "no $$cell.gds"; tail -30 build/layout/magic.log; exit 1; }; done
 
 # one bench at one corner while designing
 lane: build

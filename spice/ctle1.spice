@@ -13,8 +13,6 @@
 * loads
 xload_p vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=3.29      $ 259 ohm with its heads, 1.9 mA drops 0.27*vdd
 xload_n vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=3.29      $ 259 ohm with its heads, 1.9 mA drops 0.27*vdd
-cwire_out_p out_p vss 10f      $ est. wire
-cwire_out_n out_n vss 10f      $ est. wire
 
 * input pair
 xswitch_p out_n mute_b mid_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ cascode, saturated down to the lowest output at ss and -40 C
@@ -23,8 +21,6 @@ xinput_p mid_p in_p sa vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as
 xinput_n mid_n in_n sb vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8      $ 1.9 mA with 0.25 V left for the tail at ss and -40 C
 xtail_p sa tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 1.9 mA, saturated down to 0.25 V
 xtail_n sb tail_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18      $ 1.9 mA, saturated down to 0.25 V
-cwire_sa sa vss 5f      $ est. wire
-cwire_sb sb vss 5f      $ est. wire
 
 * degeneration
 xresistors sa sb code0 code1 code2 code3 cb0 cb1 cb2 cb3 vss ctle1_rdeg
@@ -105,9 +101,6 @@ xamp_ref amp_mirror reference amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=
 xamp_replica tail_gate replica amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 11 uA, matched pair
 xamp_diode amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 11 uA, Vgs close to the tail gate
 xamp_load tail_gate amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ copy of the diode
-cwire_reference reference vss 5f      $ est. wire
-cwire_replica replica vss 5f      $ est. wire
-cwire_tail_gate tail_gate vss 20f      $ est. wire
 
 .ends ctle1_bias
 

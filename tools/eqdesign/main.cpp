@@ -1,6 +1,7 @@
 #include "design.hpp"
 #include "netlist.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -39,6 +40,8 @@ options:
   --realise-tolerance X     relative Rs, Cs error that the arrays must meet (0.05)
   --max-legs N              resistor legs in one array, base included (400)
   --max-side-cap-pf X       capacitance of one array on sa or on sb, pF (6)
+  --drawn-stage N           stage N (1 or 2) is drawn, so its array netlists
+                            carry no estimated wire loads (repeatable)
   --half-leg-units N        units in series on each side of a leg switch (0: the
                             fewest that keep the unit within its drawable length)
   --iterations N            most LP iterations in each fit (300)
@@ -78,6 +81,7 @@ int main(int argc, char** argv)
     try {
         std::string stagePath, outputDir, summaryPath;
         std::vector<std::string> channelPaths, checkPaths;
+        std::vector<int> drawnStages;
         DesignSettings settings;
         settings.fit.topStageBoostDb = 8.0;
         bool verbose = false;
@@ -134,6 +138,11 @@ int main(int argc, char** argv)
                 settings.maxLegs = numberOption(option, value());
             } else if (option == "--max-side-cap-pf") {
                 settings.maxSideCap = numberOption(option, value()) * 1e-12;
+            } else if (option == "--drawn-stage") {
+                const int stage = static_cast<int>(numberOption(option, value()));
+                if (stage < 1 || stage > stageCount)
+                    throw InputError("option --drawn-stage: 1 or 2");
+                drawnStages.push_back(stage);
             } else if (option == "--half-leg-units") {
                 settings.halfLegUnits = static_cast<int>(numberOption(option, value()));
                 if (settings.halfLegUnits < 0 || settings.halfLegUnits > 64)
@@ -193,8 +202,11 @@ int main(int argc, char** argv)
         for (int s = 0; s < stageCount; ++s) {
             const std::string prefix = "ctle" + std::to_string(s + 1);
             const ArrayDesign& design = outcome.rounding.best.designs[s];
-            netlists.emplace_back(prefix + "_rdeg", resistorArrayNetlist(prefix + "_rdeg", design, stages.array, origin));
-            netlists.emplace_back(prefix + "_cdeg", capacitorArrayNetlist(prefix + "_cdeg", design, stages.array, origin));
+            const bool drawn = std::find(drawnStages.begin(), drawnStages.end(), s + 1) != drawnStages.end();
+            netlists.emplace_back(prefix + "_rdeg",
+                                  resistorArrayNetlist(prefix + "_rdeg", design, stages.array, origin, drawn));
+            netlists.emplace_back(prefix + "_cdeg",
+                                  capacitorArrayNetlist(prefix + "_cdeg", design, stages.array, origin, drawn));
         }
         for (const auto& [name, text] : netlists) {
             const std::string problem = binaryNetlistProblem(readArrayBits(text, name));

@@ -58,11 +58,13 @@ std::string header(const std::string& name, const std::string& origin)
     return out.str();
 }
 
-std::string footer(const std::string& name, const ArrayParams& array)
+std::string footer(const std::string& name, const ArrayParams& array, bool drawn)
 {
     std::ostringstream out;
-    out << "\ncwire_a sa vss " << number(array.wireCap) << " $ est. wire\n";
-    out << "cwire_b sb vss " << number(array.wireCap) << " $ est. wire\n";
+    if (!drawn) {
+        out << "\ncwire_a sa vss " << number(array.wireCap) << " $ est. wire\n";
+        out << "cwire_b sb vss " << number(array.wireCap) << " $ est. wire\n";
+    }
     out << ".ends " << name << "\n";
     return out.str();
 }
@@ -78,7 +80,7 @@ std::string arrayPorts()
 // so the switch sits at the source-node common mode and sees the same Vgs
 // from either side. Bit k has 2^k such legs.
 std::string resistorArrayNetlist(const std::string& name, const ArrayDesign& design, const ArrayParams& array,
-                                 const std::string& origin)
+                                 const std::string& origin, bool drawn)
 {
     std::ostringstream out;
     out << header(name, origin);
@@ -122,7 +124,7 @@ std::string resistorArrayNetlist(const std::string& name, const ArrayDesign& des
         }
     }
 
-    out << footer(name, array);
+    out << footer(name, array, drawn);
     return out.str();
 }
 
@@ -130,7 +132,7 @@ std::string resistorArrayNetlist(const std::string& name, const ArrayDesign& des
 // and sb and are switched to vss below them, so the switch source stays at
 // vss and its gate drive is the full supply.
 std::string capacitorArrayNetlist(const std::string& name, const ArrayDesign& design, const ArrayParams& array,
-                                  const std::string& origin)
+                                  const std::string& origin, bool drawn)
 {
     std::ostringstream out;
     out << header(name, origin);
@@ -166,7 +168,7 @@ std::string capacitorArrayNetlist(const std::string& name, const ArrayDesign& de
         }
     }
 
-    out << footer(name, array);
+    out << footer(name, array, drawn);
     return out.str();
 }
 

@@ -9,10 +9,12 @@
 namespace eqdesign {
 
 std::string arrayPorts();
+// A drawn stage's arrays leave out the estimated wire loads, which its
+// extraction replaces.
 std::string resistorArrayNetlist(const std::string& name, const ArrayDesign& design, const ArrayParams& array,
-                                 const std::string& origin);
+                                 const std::string& origin, bool drawn = false);
 std::string capacitorArrayNetlist(const std::string& name, const ArrayDesign& design, const ArrayParams& array,
-                                  const std::string& origin);
+                                  const std::string& origin, bool drawn = false);
 
 // What each code bit of an array netlist switches, read back from its
 // devices: identical legs between sa and sb for a resistor array, identical
