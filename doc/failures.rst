@@ -871,3 +871,12 @@ VGA clip level at 1.89 V and −40 °C
    ±600 mV at ±64 codes, so it still covers the swing. Fix: none here, because a lower load moves
    every lane eye and needs the transistor lane run again. Run: ``signoff sim signoff/rx.toml
    vga_ac --corner ss_105C_1v71 --at temp=-40 --at vdd=1.89``.
+
+Drawn first CTLE stage
+----------------------
+
+Metal1 gap beside the bottom dummy resistor
+   Cause: in ``ctle1_rdeg`` the strap that ties the inner end of a bottom dummy resistor to the
+   vss ring was 0.05 um narrower than the resistor's contact pad, which left a 0.02 um metal1
+   notch against the ring (met1.2 in the kit's KLayout deck and in Magic). Fix: the strap takes
+   the pad's full width (``signoff run signoff/ctle1.toml --only drc,lvs``).
