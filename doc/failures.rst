@@ -871,3 +871,13 @@ VGA clip level at 1.89 V and −40 °C
    ±600 mV at ±64 codes, so it still covers the swing. Fix: none here, because a lower load moves
    every lane eye and needs the transistor lane run again. Run: ``signoff sim signoff/rx.toml
    vga_ac --corner ss_105C_1v71 --at temp=-40 --at vdd=1.89``.
+
+Drawn first CTLE stage
+----------------------
+
+Unused gate contact of the capacitor array's switches
+   Cause: the nfet generator puts a poly contact at both ends of the gate, and ``ctle1_cdeg``
+   wires each switch at its top contact only. The bottom contact's metal1 (0.067 um²) failed
+   the 0.083 um² minimum area in both decks, 30 times in KLayout and 90 in Magic.
+   Fix: ``layout/ctle1_cdeg.tcl`` grows that metal1 downwards to 0.15 um².
+   Run: ``signoff run signoff/ctle1.toml --only drc,lvs``.
