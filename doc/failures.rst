@@ -880,3 +880,10 @@ Metal1 gap beside the bottom dummy resistor
    vss ring was 0.05 um narrower than the resistor's contact pad, which left a 0.02 um metal1
    notch against the ring (met1.2 in the kit's KLayout deck and in Magic). Fix: the strap takes
    the pad's full width (``signoff run signoff/ctle1.toml --only drc,lvs``).
+
+Unused gate contact of the capacitor array's switches
+   Cause: the nfet generator puts a poly contact at both ends of the gate, and ``ctle1_cdeg``
+   wires each switch at its top contact only. The bottom contact's metal1 (0.067 um²) failed
+   the 0.083 um² minimum area in both decks, 30 times in KLayout and 90 in Magic.
+   Fix: ``layout/ctle1_cdeg.tcl`` grows that metal1 downwards to 0.15 um².
+   Run: ``signoff run signoff/ctle1.toml --only drc,lvs``.
