@@ -887,3 +887,23 @@ Unused gate contact of the capacitor array's switches
    the 0.083 um² minimum area in both decks, 30 times in KLayout and 90 in Magic.
    Fix: ``layout/ctle1_cdeg.tcl`` grows that metal1 downwards to 0.15 um².
    Run: ``signoff run signoff/ctle1.toml --only drc,lvs``.
+
+Resistor implant lost in the arrays placed in the stage
+   Cause: Magic writes the RPM implant (86/20) of a cell only at its first GDS write in a
+   session. The array scripts write their own GDS before ``ctle1.tcl`` writes the stage, so the
+   resistor units inside both ``ctle1_rdeg`` instances lost their implant, and the kit's KLayout
+   deck found 82 rpm.1a errors in ``ctle1`` while the arrays alone were clean.
+   Fix: ``ctle1.tcl`` reads the array cells and their devices back from disk before drawing.
+   Run: ``signoff run signoff/ctle1.toml --only drc,lvs``.
+
+in_p shorted to vss in the stage
+   Cause: the input pair's gate tracks were drawn over the switch row's vss track, because the
+   vertical cursor was not moved past that track, and LVS reported in_p and vss shorted.
+   Fix: the cursor steps over every row's vss track. Run: as above.
+
+Metal notches in the stage's own wiring
+   Cause: a via2 on a tail piece's source band was 0.01 um wider than the band, which left a
+   notch against the ring tie (met2.2, 128 errors in Magic); the bottom strip's vdd and vss
+   tracks were 0.2 um apart (met3.2); a divider head's riser started 0.07 um above its via.
+   Fix: bands end 0.15 um past the outer columns, the supply tracks are 0.4 um apart, and risers
+   start at their via's centre. Run: as above.

@@ -106,19 +106,16 @@ proc stack {from to x1 y1 x2 y2 {along v}} {
     }
 }
 
-# vertical and horizontal wires by centre line
+# vertical wire by its centre line
 proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-proc hwire {layer y x1 x2 width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
+# Generated devices. Each one is made at a spot of its own off to the side, because Magic refuses a
+# second copy of a cell on top of the first. Its cell is saved and read back for the terminal
+# shapes, and later it is moved so that its own origin lands on the wanted centre.
 set device(count) 0
 
-# Generated devices. Each one is made at the origin, its cell is saved and read back for the
-# terminal shapes, and then it is moved so that its own origin lands on the wanted centre.
 proc mag_shapes {cell} {
     set shapes [dict create]
     set file [open $cell.mag]
@@ -146,7 +143,6 @@ proc device {name generator args} {
     lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
     set device($name,x) [expr {$spot - $x1 / 200.0}]
     set device($name,y) [expr {-$y1 / 200.0}]
-    set device($name,half) [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
 proc place {name x y} {
@@ -302,8 +298,8 @@ proc ring_tie {name track_y1 track_y2 {spots 3}} {
 
 # A dummy is shorted to its ring on met1, which carries vss.
 proc dummy_fill {name} {
-    lassign [ring_bar $name top] tx1 ty1 tx2 ty2
-    lassign [ring_bar $name bottom] bx1 by1 bx2 by2
+    lassign [ring_bar $name top] - - - ty2
+    lassign [ring_bar $name bottom] bx1 by1 bx2 -
     rect m1 $bx1 [expr {$by1 - 0.03}] $bx2 [expr {$ty2 + 0.03}]
 }
 
@@ -334,8 +330,6 @@ proc pin_at {pins name x y} {
 set code_pins {c0 c1 c2 c3 cb0 cb1 cb2 cb3}
 set rdeg_pins [array_pins ctle1_rdeg [concat sa sb vss $code_pins]]
 set cdeg_pins [array_pins ctle1_cdeg [concat sa sb vss $code_pins]]
-puts "rdeg pins $rdeg_pins"
-puts "cdeg pins $cdeg_pins"
 
 load ctle1 -force
 box values 0 0 0 0
@@ -406,7 +400,7 @@ set channel_nets {
     code0 code1 code2 code3 cb0 cb1 cb2 cb3 mute mute_b
     ibias pbias amp_tail reference amp_mirror tail_gate replica_drain replica_top replica
 }
-set strip_gap 2.4
+set strip_gap 2.0
 set strip_width 0.0
 set strip_half_height 0.0
 foreach {name drain source gate} $strip {
@@ -431,15 +425,15 @@ for {set bit 0} {$bit < 8} {incr bit} {
 }
 set mute_x [expr {[lindex $code_x end] - 1.0}]
 set mute_b_x [expr {$mute_x - 1.0}]
-set vdd_left [expr {$mute_b_x - 2.0}]
-set vss_left [expr {$vdd_left - 3.0}]
+set vdd_left [expr {$mute_b_x - 2.5}]
+set vss_left [expr {$vdd_left - 4.0}]
 set strip_left [expr {-$cal_x + 1.0}]
 set strip_right [expr {$strip_left + $strip_width}]
 set tail_gate_x [expr {max($cal_x + 1.6, $strip_right + 1.0)}]
-set vdd_right [expr {$tail_gate_x + 2.5}]
-set vss_right [expr {$vdd_right + 3.0}]
-set edge_left [expr {$vss_left - 2.0}]
-set edge_right [expr {$vss_right + 2.0}]
+set vdd_right [expr {$tail_gate_x + 3.0}]
+set vss_right [expr {$vdd_right + 4.0}]
+set edge_left [expr {$vss_left - 2.5}]
+set edge_right [expr {$vss_right + 2.5}]
 
 # a via2 or via3 of one track's height, less a margin, centred on x
 proc track_via {type x track {width 0.28}} {
@@ -455,9 +449,9 @@ proc track {layer track x1 x2} {
 # vss track under a row, tied to both side trunks
 proc vss_track {track} {
     global vss_left vss_right
-    track m3 $track [expr {$vss_left - 1.0}] [expr {$vss_right + 1.0}]
-    track_via via3 $vss_left $track 1.4
-    track_via via3 $vss_right $track 1.4
+    track m3 $track [expr {$vss_left - 1.6}] [expr {$vss_right + 1.6}]
+    track_via via3 $vss_left $track 2.6
+    track_via via3 $vss_right $track 2.6
 }
 
 # loads under the vdd strap
@@ -472,13 +466,13 @@ foreach r [lsort -real -index 0 [shapes loads viali]] {
 }
 lassign [bounds $top_heads] - vdd_y1 - vdd_y2
 set vdd_strap [list [expr {$vdd_y1 - 0.1}] [expr {$vdd_y2 + 0.1}]]
-track m3 $vdd_strap [expr {$vdd_left - 1.0}] [expr {$vdd_right + 1.0}]
+track m3 $vdd_strap [expr {$vdd_left - 1.6}] [expr {$vdd_right + 1.6}]
 foreach r $top_heads {
     lassign $r x1 y1 x2 y2
     stack m1 m3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 foreach x [list $vdd_left $vdd_right] {
-    track_via via3 $x $vdd_strap 1.4
+    track_via via3 $x $vdd_strap 2.6
 }
 box values [um -2] [um [lindex $vdd_strap 0]] [um 2] [um [lindex $vdd_strap 1]]
 label vdd c m3
@@ -658,10 +652,10 @@ proc code_channel {pins x0 y0} {
     lassign [dict get $pins bbox] - bottom - -
     set bottom [expr {$bottom + $y0}]
     set strap [list [expr {$bottom - 1.6}] [expr {$bottom - 0.8}]]
-    track m1 $strap [expr {$vss_left - 1.0}] [expr {$vss_right + 1.0}]
+    track m1 $strap [expr {$vss_left - 1.6}] [expr {$vss_right + 1.6}]
     foreach x [list $vss_left $vss_right] {
-        stack m1 m4 [expr {$x - 0.7}] [expr {[lindex $strap 0] + 0.12}] \
-            [expr {$x + 0.7}] [expr {[lindex $strap 1] - 0.12}]
+        stack m1 m4 [expr {$x - 1.3}] [expr {[lindex $strap 0] + 0.12}] \
+            [expr {$x + 1.3}] [expr {[lindex $strap 1] - 0.12}]
     }
     lassign [pin_at $pins vss $x0 $y0] x1 y1 x2 y2
     rect m1 $x1 [lindex $strap 0] $x2 [expr {$y1 + 0.5}]
@@ -714,11 +708,11 @@ proc tail_band {prefix cell name y} {
             set xs [sd_band $piece_name 1 {*}$source_band]
             foreach x $xs {track_via via2 $x $source_band}
             if {$side < 0} {
-                track m3 $source_band [expr {$vss_left - 1.0}] [expr {[lindex $xs end] + 0.3}]
-                track_via via3 $vss_left $source_band 1.4
+                track m3 $source_band [expr {$vss_left - 1.6}] [expr {[lindex $xs end] + 0.3}]
+                track_via via3 $vss_left $source_band 2.6
             } else {
-                track m3 $source_band [expr {[lindex $xs 0] - 0.3}] [expr {$vss_right + 1.0}]
-                track_via via3 $vss_right $source_band 1.4
+                track m3 $source_band [expr {[lindex $xs 0] - 0.3}] [expr {$vss_right + 1.6}]
+                track_via via3 $vss_right $source_band 2.6
             }
             lassign [ring_bar $piece_name bottom] rx1 ry1 rx2 ry2
             set columns [columns $piece_name]
@@ -798,9 +792,9 @@ set y [expr {$y - 1.0}]
 set supply(vss) [list [expr {$y - 0.8}] $y]
 set supply(vdd) [list [expr {$y - 2.0}] [expr {$y - 1.2}]]
 vss_track $supply(vss)
-track m3 $supply(vdd) [expr {$vdd_left - 1.0}] [expr {$vdd_right + 1.0}]
+track m3 $supply(vdd) [expr {$vdd_left - 1.6}] [expr {$vdd_right + 1.6}]
 foreach x [list $vdd_left $vdd_right] {
-    track_via via3 $x $supply(vdd) 1.4
+    track_via via3 $x $supply(vdd) 2.6
 }
 set row_y [expr {$y - 2.8 - $strip_half_height}]
 set channel_top [expr {$row_y - $strip_half_height - 1.0}]
@@ -948,12 +942,12 @@ foreach name {inverter_p_mute inverter_p_code0 inverter_p_code1 inverter_p_code2
 
 # supply trunks
 foreach x [list $vdd_left $vdd_right] {
-    vwire m4 $x [lindex $supply(vdd) 0] [lindex $vdd_strap 1] 2.0
+    vwire m4 $x [lindex $supply(vdd) 0] [lindex $vdd_strap 1] 3.0
 }
 foreach x [list $vss_left $vss_right] {
-    vwire m4 $x [lindex $supply(vss) 0] [lindex $vss_switch 1] 2.0
+    vwire m4 $x [lindex $supply(vss) 0] [lindex $vss_switch 1] 3.0
 }
-pin vss m4 [expr {$vss_left - 1.0}] [expr {[lindex $vss_switch 1] - 2.0}] [expr {$vss_left + 1.0}] [lindex $vss_switch 1]
+pin vss m4 [expr {$vss_left - 1.5}] [expr {[lindex $vss_switch 1] - 2.0}] [expr {$vss_left + 1.5}] [lindex $vss_switch 1]
 
 save ctle1
 gds write ctle1
