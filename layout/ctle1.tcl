@@ -5,8 +5,9 @@
 # and a row of the calibration pair, each pair split into halves in ABBA order with vss dummies at the
 # row ends. Each resistor array sits on the axis between the two columns of its tails, so sa and sb
 # reach the tail drains and the array pins over a few microns, and the capacitor array sits between
-# the two resistor arrays. The replica bias and the five control inverters share the bottom strip,
-# away from the signal path, with the code pins on the bottom edge and vdd and vss straps at the sides.
+# the two resistor arrays. The control inverters sit beside the calibration band by the code bus and
+# the code pins, the replica bias fills a strip at the bottom away from the signal path, and vdd and
+# vss run down both sides in 3 um met4 straps.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here ctle1_rdeg.tcl]
@@ -138,7 +139,9 @@ proc device {name generator args} {
     box values [um $spot] 0 [um $spot] 0
     magic::gencell sky130::$generator $name {*}$args
     set cell [instance list celldef $name]
-    writeall force $cell
+    if {![file exists $cell.mag]} {
+        writeall force $cell
+    }
     set device($name,shapes) [mag_shapes $cell]
     lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
     set device($name,x) [expr {$spot - $x1 / 200.0}]
@@ -377,14 +380,10 @@ device amp_diode $nfet w 4 l 1 nf 1 {*}$bars
 device diode $nfet w 8 l 1 nf 1 {*}$bars
 device mirror $nfet w 4 l 1 nf 1 {*}$bars
 
-# Bottom strip: the devices in one row, vss and vdd tracks above it, a channel of met3 tracks below.
+# Bottom strip of the replica bias: the devices in one row, vss and vdd tracks above it, a channel
+# of met3 tracks below.
 # Each entry is device, drain net, source net, gate net; resistors are wired on their own.
 set strip {
-    inverter_p_mute mute_b vdd mute  inverter_n_mute mute_b vss mute
-    inverter_p_code0 cb0 vdd code0   inverter_n_code0 cb0 vss code0
-    inverter_p_code1 cb1 vdd code1   inverter_n_code1 cb1 vss code1
-    inverter_p_code2 cb2 vdd code2   inverter_n_code2 cb2 vss code2
-    inverter_p_code3 cb3 vdd code3   inverter_n_code3 cb3 vss code3
     divider - - -                    replica_load - - -
     pdiode pbias vdd pbias           ptail amp_tail vdd pbias
     amp_ref amp_mirror amp_tail reference
@@ -396,10 +395,7 @@ set strip {
     amp_diode amp_mirror vss amp_mirror
     diode ibias vss ibias            mirror pbias vss ibias
 }
-set channel_nets {
-    code0 code1 code2 code3 cb0 cb1 cb2 cb3 mute mute_b
-    ibias pbias amp_tail reference amp_mirror tail_gate replica_drain replica_top replica
-}
+set channel_nets {ibias pbias amp_tail reference amp_mirror tail_gate replica_drain replica_top replica}
 set strip_gap 2.0
 set strip_width 0.0
 set strip_half_height 0.0
@@ -427,7 +423,7 @@ set mute_x [expr {[lindex $code_x end] - 1.0}]
 set mute_b_x [expr {$mute_x - 1.0}]
 set vdd_left [expr {$mute_b_x - 2.5}]
 set vss_left [expr {$vdd_left - 4.0}]
-set strip_left [expr {-$cal_x + 1.0}]
+set strip_left [expr {($strip_gap - $strip_width) / 2.0}]
 set strip_right [expr {$strip_left + $strip_width}]
 set tail_gate_x [expr {max($cal_x + 1.6, $strip_right + 1.0)}]
 set vdd_right [expr {$tail_gate_x + 3.0}]
@@ -653,6 +649,7 @@ proc code_channel {pins x0 y0} {
     set bottom [expr {$bottom + $y0}]
     set strap [list [expr {$bottom - 1.6}] [expr {$bottom - 0.8}]]
     track m1 $strap [expr {$vss_left - 1.6}] [expr {$vss_right + 1.6}]
+    track m3 $strap [expr {$vss_left - 1.6}] [expr {$vss_right + 1.6}]
     foreach x [list $vss_left $vss_right] {
         stack m1 m4 [expr {$x - 1.3}] [expr {[lindex $strap 0] + 0.12}] \
             [expr {$x + 1.3}] [expr {[lindex $strap 1] - 0.12}]
@@ -675,8 +672,8 @@ proc code_channel {pins x0 y0} {
 # A tail is drawn as four parallel pieces stacked beside its array. The drains reach the met2 bus
 # on the array's sa or sb pin, the sources go out on met3 to the vss trunk, and the gate bars sit on
 # a met2 line on the outer side.
-proc tail_band {prefix cell name y} {
-    global rdeg_pins rdeg_half tail_x tail_hy tail_gate_x vss_left vss_right tail_gate_lines
+proc tail_band {prefix cell name y {spine 0}} {
+    global rdeg_pins rdeg_half tail_x tail_hy tail_gate_x vss_left vss_right tail_gate_lines band_half
     set y [expr {$y - 0.6}]
     set gate_line [list [expr {$y - 0.5}] $y]
     set y [expr {$y - 1.1}]
@@ -707,13 +704,13 @@ proc tail_band {prefix cell name y} {
             }
             set xs [sd_band $piece_name 1 {*}$source_band]
             foreach x $xs {track_via via2 $x $source_band}
+            set vss_x [expr {$spine ? $side * ($band_half + 2.0) : ($side < 0 ? $vss_left : $vss_right)}]
             if {$side < 0} {
-                track m3 $source_band [expr {$vss_left - 1.6}] [expr {[lindex $xs end] + 0.3}]
-                track_via via3 $vss_left $source_band 2.6
+                track m3 $source_band [expr {$vss_x - 1.6}] [expr {[lindex $xs end] + 0.3}]
             } else {
-                track m3 $source_band [expr {[lindex $xs 0] - 0.3}] [expr {$vss_right + 1.6}]
-                track_via via3 $vss_right $source_band 2.6
+                track m3 $source_band [expr {[lindex $xs 0] - 0.3}] [expr {$vss_x + 1.6}]
             }
+            track_via via3 $vss_x $source_band 2.6
             lassign [ring_bar $piece_name bottom] rx1 ry1 rx2 ry2
             set columns [columns $piece_name]
             rect m2 [expr {[lindex $columns 0 0] - 0.13}] [expr {$ry1 - 0.1}] \
@@ -772,20 +769,118 @@ foreach side {-1 1} net {sa sb} {
 }
 set y [code_channel $cdeg_pins 0 $cdeg_y0]
 
-# resistor array of the calibration pair, its sources brought down the outer sides
+# Resistor array of the calibration pair, its sources brought down the outer sides. Its tails
+# take vss from a met4 spine on each side, which leaves the room beside them to the inverters.
+set vss_above [expr {$cdeg_y0 + $cdeg_y1 - 1.2}]
 set y [expr {$y - 0.6}]
 set jog [list [expr {$y - 1.2}] $y]
 foreach side {-1 1} net {cal_a cal_b} {
     set x [expr {$side * $cal_x}]
     vwire m4 $x [lindex $jog 0] [lindex $source_track($net) 1] 1.2
-    track m4 $jog [expr {$x - $side * 0.6}] [expr {$side * ($bus_half - 0.6)}]
+    track m3 $jog [expr {$x - $side * 0.6}] [expr {$side * ($bus_half - 0.6)}]
+    track_via via3 $x $jog 1.2
+    track_via via3 [expr {$side * $bus_half}] $jog 1.2
 }
 set y [expr {$y - 1.2}]
-lassign [tail_band cal_tail ctle1_rdeg xcal_resistors $y] band_y0 bus_y1 bus_y2
+lassign [tail_band cal_tail ctle1_rdeg xcal_resistors $y 1] band_y0 bus_y1 bus_y2
 foreach side {-1 1} {
     vwire m4 [expr {$side * $bus_half}] [expr {$bus_y2 - 1.8}] [lindex $jog 1] 1.2
 }
+set vss_below [expr {$band_y0 + $rdeg_y1 - 1.2}]
+foreach side {-1 1} {
+    set x [expr {$side * ($band_half + 2.0)}]
+    vwire m4 $x [expr {$vss_below - 0.4}] [expr {$vss_above + 0.4}] 3.0
+    foreach strap_y [list $vss_above $vss_below] {
+        via via3 [expr {$x - 1.3}] [expr {$strap_y - 0.28}] [expr {$x + 1.3}] [expr {$strap_y + 0.28}]
+    }
+}
 set y [code_channel $rdeg_pins 0 $band_y0]
+
+# a riser from a terminal down to its channel track
+proc to_channel {net x y {width 0.26}} {
+    global channel reach
+    vwire m2 $x [lindex $channel($net) 0] $y $width
+    track_via via2 $x $channel($net) $width
+    lappend reach($net) $x
+}
+
+# Control inverters beside the calibration band, each a pfet over an nfet, with vdd above, vss
+# below and a channel of met3 tracks under them out to the code bus.
+lassign [ring_half inverter_p_mute] pfet_hx pfet_hy
+lassign [ring_half inverter_n_mute] nfet_hx nfet_hy
+set top [expr {$band_y0 + $rdeg_y2 - 1.0}]
+set inverter_vdd [list [expr {$top - 0.8}] $top]
+set pfet_y [expr {$top - 1.6 - $pfet_hy}]
+set nfet_y [expr {$pfet_y - $pfet_hy - 1.4 - $nfet_hy}]
+set bottom [expr {$nfet_y - $nfet_hy - 1.4}]
+set inverter_vss [list $bottom [expr {$bottom + 0.8}]]
+set inner [expr {-$band_half - 0.5}]
+track m3 $inverter_vdd [expr {$vdd_left - 1.6}] [expr {$inner - 5.0}]
+track_via via3 $vdd_left $inverter_vdd 2.6
+track m3 $inverter_vss [expr {$vss_left - 1.6}] $inner
+track_via via3 $vss_left $inverter_vss 2.6
+track_via via3 [expr {-$band_half - 2.0}] $inverter_vss 2.6
+set channel_top [expr {$bottom - 0.8}]
+foreach net {code0 code1 code2 code3 cb0 cb1 cb2 cb3 mute mute_b} index {0 1 2 3 4 5 6 7 8 9} {
+    set top [expr {$channel_top - $index * 0.9}]
+    set channel($net) [list [expr {$top - 0.5}] $top]
+    set reach($net) {}
+}
+set x [expr {$inner - 4.5 - 0.8 - $pfet_hx}]
+foreach input {code3 code2 code1 code0 mute} output {cb3 cb2 cb1 cb0 mute_b} {
+    set p inverter_p_$input
+    set n inverter_n_$input
+    place $p $x $pfet_y
+    place $n $x $nfet_y
+    set x [expr {$x - 3.8}]
+
+    # supplies, tying each ring where its riser crosses the ring's contact
+    lassign [column_via $p 1 top] cx cy
+    vwire m2 $cx $cy [lindex $inverter_vdd 1] 0.26
+    track_via via2 $cx $inverter_vdd
+    lassign [ring_bar $p top] - bar_y1 - bar_y2
+    via via1 [expr {$cx - 0.13}] $bar_y1 [expr {$cx + 0.13}] $bar_y2
+    lassign [column_via $n 1 bottom] cx cy
+    vwire m2 $cx [lindex $inverter_vss 0] $cy 0.26
+    track_via via2 $cx $inverter_vss
+    lassign [ring_bar $n bottom] - bar_y1 - bar_y2
+    via via1 [expr {$cx - 0.13}] $bar_y1 [expr {$cx + 0.13}] $bar_y2
+
+    # both drains on one riser, gate bars joined outside the rings
+    column_via $n 0 top
+    lassign [column_via $p 0 bottom] cx cy
+    to_channel $output $cx $cy
+    set pbar [gate_join $p r]
+    set nbar [gate_join $n r]
+    rect m1 [lindex $nbar 0] [lindex $nbar 1] [lindex $pbar 2] [lindex $pbar 3]
+    lassign [gate_via $nbar bottom] gx gy
+    to_channel $input $gx $gy 0.4
+}
+
+# code bus from the lowest array channel up to the highest, and the mute lines up to the switches
+set array_bottom [expr {$band_y0 + $rdeg_y1}]
+foreach net {code0 code1 code2 code3 cb0 cb1 cb2 cb3} x $code_x bit {0 1 2 3 4 5 6 7} {
+    vwire m2 $x [expr {$array_bottom - 3.0 - $bit}] $code_bus_top 0.4
+    track_via via2 $x $channel($net) 0.4
+    lappend reach($net) $x
+}
+foreach net {mute mute_b} x [list $mute_x $mute_b_x] {
+    vwire m2 $x [lindex $channel($net) 0] [lindex $gate_track($net) 1] 0.4
+    track_via via2 $x $channel($net) 0.4
+    track_via via2 $x $gate_track($net) 0.4
+    lappend reach($net) $x
+}
+foreach net {code0 code1 code2 code3 mute} {
+    lappend reach($net) [expr {$edge_left + 0.3}]
+    lassign $channel($net) y1 y2
+    box values [um $edge_left] [um $y1] [um [expr {$edge_left + 1.0}]] [um $y2]
+    label $net c m3
+    port make
+}
+foreach net {code0 code1 code2 code3 cb0 cb1 cb2 cb3 mute mute_b} {
+    set xs $reach($net)
+    track m3 $channel($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+}
 
 # bottom strip: supply tracks, device row, channel
 set y [expr {$y - 1.0}]
@@ -799,19 +894,12 @@ foreach x [list $vdd_left $vdd_right] {
 set row_y [expr {$y - 2.8 - $strip_half_height}]
 set channel_top [expr {$row_y - $strip_half_height - 1.0}]
 foreach net $channel_nets {
-    set index [expr {[lsearch $channel_nets $net] % 10}]
+    set index [lsearch $channel_nets $net]
     set top [expr {$channel_top - $index * 0.9}]
     set channel($net) [list [expr {$top - 0.5}] $top]
     set reach($net) {}
 }
-set strip_bottom [expr {$channel_top - 9 * 0.9 - 0.5 - 1.5}]
-
-proc to_channel {net x y {width 0.26}} {
-    global channel reach
-    vwire m2 $x [lindex $channel($net) 0] $y $width
-    track_via via2 $x $channel($net) $width
-    lappend reach($net) $x
-}
+set strip_bottom [expr {$channel_top - 8 * 0.9 - 0.5 - 1.5}]
 
 proc to_supply {net x y} {
     global supply
@@ -906,19 +994,6 @@ set hx [head_x $head]
 via via1 [expr {$hx - 0.13}] [expr {[lindex $head 3] - 0.4}] [expr {$hx + 0.13}] [expr {[lindex $head 3] - 0.1}]
 to_supply vss $hx [expr {[lindex $head 3] - 0.25}]
 
-# code bus and mute lines from the strip up to the arrays and the switch row
-foreach net {code0 code1 code2 code3 cb0 cb1 cb2 cb3} x $code_x {
-    vwire m2 $x [lindex $channel($net) 0] $code_bus_top 0.4
-    track_via via2 $x $channel($net) 0.4
-    lappend reach($net) $x
-}
-foreach net {mute mute_b} x [list $mute_x $mute_b_x] {
-    vwire m2 $x [lindex $channel($net) 0] [lindex $gate_track($net) 1] 0.4
-    track_via via2 $x $channel($net) 0.4
-    track_via via2 $x $gate_track($net) 0.4
-    lappend reach($net) $x
-}
-
 # tail gate line down the right side
 vwire m2 $tail_gate_x [lindex $channel(tail_gate) 0] [lindex [lindex $tail_gate_lines 0] 1] 0.4
 foreach line $tail_gate_lines {
@@ -932,13 +1007,10 @@ foreach net $channel_nets {
     track m3 $channel($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
 }
 
-# control and bias pins on the bottom edge, on the gate risers carried down
-foreach name {inverter_p_mute inverter_p_code0 inverter_p_code1 inverter_p_code2 inverter_p_code3 diode} \
-        net {mute code0 code1 code2 code3 ibias} {
-    set gx $gate_riser($name)
-    vwire m2 $gx $strip_bottom [lindex $channel($net) 0] 0.4
-    pin $net m2 [expr {$gx - 0.2}] $strip_bottom [expr {$gx + 0.2}] [expr {$strip_bottom + 1.0}]
-}
+# bias pin on the bottom edge, on the diode's gate riser carried down
+set gx $gate_riser(diode)
+vwire m2 $gx $strip_bottom [lindex $channel(ibias) 0] 0.4
+pin ibias m2 [expr {$gx - 0.2}] $strip_bottom [expr {$gx + 0.2}] [expr {$strip_bottom + 1.0}]
 
 # supply trunks
 foreach x [list $vdd_left $vdd_right] {
@@ -949,6 +1021,5 @@ foreach x [list $vss_left $vss_right] {
 }
 pin vss m4 [expr {$vss_left - 1.5}] [expr {[lindex $vss_switch 1] - 2.0}] [expr {$vss_left + 1.5}] [lindex $vss_switch 1]
 
-save ctle1
 gds write ctle1
 quit -noprompt
