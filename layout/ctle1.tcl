@@ -601,13 +601,17 @@ foreach {row nets} $pair_nets {
         label $gate_a c m3
         port make
     } else {
-        track m3 $gate_track($gate_a) $edge_left [expr {[lindex $gate_x 3] + 0.3}]
-        track m3 $gate_track($gate_b) [expr {[lindex $gate_x 1] - 0.3}] $edge_right
-        box values [um $edge_left] [um [lindex $gate_track($gate_a) 0]] [um [expr {$edge_left + 1.0}]] \
+        # The input tracks are mirror images, with their pins just past the row ends, so in_p and
+        # in_n see the same wiring.
+        set inner [expr {[lindex $gate_x 3] + 0.3}]
+        set outer [expr {$xd + $dummy_hx + 1.0}]
+        track m3 $gate_track($gate_a) -$outer $inner
+        track m3 $gate_track($gate_b) -$inner $outer
+        box values [um -$outer] [um [lindex $gate_track($gate_a) 0]] [um [expr {1.0 - $outer}]] \
             [um [lindex $gate_track($gate_a) 1]]
         label $gate_a c m3
         port make
-        box values [um [expr {$edge_right - 1.0}]] [um [lindex $gate_track($gate_b) 0]] [um $edge_right] \
+        box values [um [expr {$outer - 1.0}]] [um [lindex $gate_track($gate_b) 0]] [um $outer] \
             [um [lindex $gate_track($gate_b) 1]]
         label $gate_b c m3
         port make
