@@ -871,3 +871,39 @@ VGA clip level at 1.89 V and −40 °C
    ±600 mV at ±64 codes, so it still covers the swing. Fix: none here, because a lower load moves
    every lane eye and needs the transistor lane run again. Run: ``signoff sim signoff/rx.toml
    vga_ac --corner ss_105C_1v71 --at temp=-40 --at vdd=1.89``.
+
+Drawn first CTLE stage
+----------------------
+
+Metal1 gap beside the bottom dummy resistor
+   Cause: in ``ctle1_rdeg`` the strap that ties the inner end of a bottom dummy resistor to the
+   vss ring was 0.05 um narrower than the resistor's contact pad, which left a 0.02 um metal1
+   notch against the ring (met1.2 in the kit's KLayout deck and in Magic). Fix: the strap takes
+   the pad's full width (``signoff run signoff/ctle1.toml --only drc,lvs``).
+
+Unused gate contact of the capacitor array's switches
+   Cause: the nfet generator puts a poly contact at both ends of the gate, and ``ctle1_cdeg``
+   wires each switch at its top contact only. The bottom contact's metal1 (0.067 um²) failed
+   the 0.083 um² minimum area in both decks, 30 times in KLayout and 90 in Magic.
+   Fix: ``layout/ctle1_cdeg.tcl`` grows that metal1 downwards to 0.15 um².
+   Run: ``signoff run signoff/ctle1.toml --only drc,lvs``.
+
+Resistor implant lost in the arrays placed in the stage
+   Cause: Magic writes the RPM implant (86/20) of a cell only at its first GDS write in a
+   session. The array scripts write their own GDS before ``ctle1.tcl`` writes the stage, so the
+   resistor units inside both ``ctle1_rdeg`` instances lost their implant, and the kit's KLayout
+   deck found 82 rpm.1a errors in ``ctle1`` while the arrays alone were clean.
+   Fix: ``ctle1.tcl`` reads the array cells and their devices back from disk before drawing.
+   Run: ``signoff run signoff/ctle1.toml --only drc,lvs``.
+
+in_p shorted to vss in the stage
+   Cause: the input pair's gate tracks were drawn over the switch row's vss track, because the
+   vertical cursor was not moved past that track, and LVS reported in_p and vss shorted.
+   Fix: the cursor steps over every row's vss track. Run: as above.
+
+Metal notches in the stage's own wiring
+   Cause: a via2 on a tail piece's source band was 0.01 um wider than the band, which left a
+   notch against the ring tie (met2.2, 128 errors in Magic); the bottom strip's vdd and vss
+   tracks were 0.2 um apart (met3.2); a divider head's riser started 0.07 um above its via.
+   Fix: bands end 0.15 um past the outer columns, the supply tracks are 0.4 um apart, and risers
+   start at their via's centre. Run: as above.
