@@ -98,6 +98,8 @@ plots: build
 	  "transistors, $(CORNER): signoff sim signoff/rx.toml lane --corner $(CORNER)"
 	sh plots/training_trace.sh
 	sh plots/margin_scan.sh
+	$(MAKE) layout
+	sh plots/layout_ctle1.sh
 
 # training logic: reset test, lint and synthesis, unit benches, stand-in lane
 logic-tests: logic-reset logic-lint logic-unit logic-standin
