@@ -67,8 +67,9 @@ yet and the case stands in ``signoff/pending``.
      - Each stage is budgeted at 7.5 dB at ss at both temperature ends (8 dB for the stretch), and
        the equaliser tool sizes the top code from the slow corner's gm.
      - ``ctle_ac`` at ss_105C_1v71 at -40 and 105 C, printing each stage's boost.
-     - schematic covered: cascade 16.54 dB at -40 C and 15.91 dB at 105 C, but stage 2 alone
-       gives 7.06 and 7.19 dB, under its 7.5 dB budget; extracted to build
+     - covered, first stage extracted: cascade 17.88 dB at −40 °C and 17.33 dB at 105 °C,
+       stage 1 9.38 and 9.57 dB, stage 2 8.50 and 7.76 dB (``signoff sim signoff/rx.toml
+       ctle_ac --corner ss_105C_1v71``, transistors)
    * - 7
      - A four-phase CMOS PI needs slow edges, so the clock path at ss is 650 to 800 ps and moves
        14 to 18 ps for 50 mV.
@@ -118,7 +119,8 @@ yet and the case stands in ``signoff/pending``.
        2.85 um at lengths that the equaliser tool sets from the unit's measured resistance per um.
      - ``ctest -R netcheck``: every res_high_po of ctle1, ctle2 and the four arrays at a generator
        width, failing on any other width, a missing or garbled netlist. LVS of the drawn stage.
-     - width test covered; LVS to build
+     - covered: width test, and LVS of ctle1 and both arrays drawn from the generators
+       (``signoff run signoff/ctle1.toml``)
    * - 12
      - The front end limits, so the eye at tt is flat at about ±125 mV for 300 ps. On a flat top
        sign-sign Mueller-Muller votes are random with noise, so at +200 ppm the phase drifts to
@@ -163,7 +165,8 @@ yet and the case stands in ``signoff/pending``.
      - ``signoff/ctle1.toml`` with bench ``ctle1_ac``: the stage fed through the termination and
        pad wiring and loaded by the second stage and the lane's wiring, on the schematic, then on
        the extracted stage.
-     - schematic covered: 7.89 dB at −40 °C and 8.20 dB at 105 °C; extracted to build
+     - covered on the extracted stage: 9.29 dB at −40 °C and 9.47 dB at 105 °C (7.84 and
+       8.16 dB on the schematic without wire estimates)
    * - 15
      - The CPU budget did not close. Lane, model, slicer, logic and flow add up to about 155 CPU
        minutes before faults and about 200 with them, and to 247 if the lane lands at 30 CPU

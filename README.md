@@ -7,8 +7,9 @@ VGA and four StrongARM slicers, clocked at half rate by two CMOS phase interpola
 8 bits at 250 MHz from a flop demux to the logic. This tree holds the analog lane as hand-written
 SPICE on transistors, its benches, the board channel generator, the equaliser design tool and the
 lane's measurement code, the training logic in SystemVerilog (`rtl/`, described in the chapter
-Lane logic of the datasheet) and the bit-by-bit model around it (`model/`). The logic's flow and
-the drawn first CTLE stage are not built yet (see [Status](#status)).
+Lane logic of the datasheet) and the bit-by-bit model around it (`model/`). The first CTLE stage and its arrays are drawn in
+Magic from the kit's generators (`layout/`), and the lane simulates their extracted netlist. The
+logic's flow is not built yet (see [Status](#status)).
 
 ```
 pad_p/n ─ rx_term ─ ctle1 ─ ctle2 ─ vga ─┬─ data slicer 0 (ck_d)    ─ demux ─┐ data8
@@ -92,7 +93,8 @@ Other targets:
 | `make arrays` | reruns the equaliser tool and rewrites the four CTLE arrays and `eq/design_summary.txt` (about 4 CPU minutes) |
 | `make review` | the design-review runs at their corners |
 | `make crossed` | every block bench once at the crossed corners of supply, temperature, transistors and passives (`review/crossed.toml`), by hand and never in CI (about 4 CPU hours) |
-| `make plots` | the channel-loss and lane-eye plots |
+| `make layout` | draws the first CTLE stage and its arrays in Magic into `build/layout` (seconds); `.ci/run` runs it before sign-off |
+| `make plots` | the channel-loss, lane-eye, training, margin-scan and layout plots |
 | `make signoff` | `signoff run` on every configuration |
 | `make logic-tests` | the logic's reset test, lint and synthesis, unit testbenches and stand-in training cases (also in ctest as `logic_*`) |
 | `make logic-bench` | the reset test and the logic bench, rx_logic trained and judged on the bit-by-bit model (about a CPU minute) |
@@ -112,6 +114,8 @@ Other targets:
 | `model/` | `tristeq_model`, the bit-by-bit link model around the Verilated logic (doc/model.rst); its tests in `tests/model` |
 | `benches/logic/` | `logic_bench`, the logic's self-checking cases on the model, run by `benches/logic.sh`; planted bugs of the sign-off in `tests/faults` |
 | `codes/lane_codes.txt` | the hand-chosen codes of the first lane runs, each with the run that chose it; the lane bench now runs the codes that rx_logic trains on the model |
+| `layout/` | the Magic Tcl scripts of the drawn first CTLE stage (`ctle1.tcl`) and its two arrays, one cell a file |
+| `plots/` | the plot generators behind `doc/plots` |
 | `signoff/` | `rx.limits.toml` and `ctle1.limits.toml` (the specification's rows, locked), `rx.toml` for the lane, `ctle1.toml` for the first CTLE stage alone, `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
 | `review/` | `crossed.toml`, the crossed corners that `make crossed` runs outside CI |
