@@ -43,10 +43,17 @@ Crosstalk
    victim's transmitter, not the receiver, so it does not enter.
 
 Front end
-   The pad-to-slicer response of each CTLE code, ``fe_code``, is interpolated linearly in dB and
-   in unwrapped phase against log frequency, and scaled by the flat VGA gain of the VGA code
+   The response of each CTLE code, ``fe_code``, is interpolated linearly in dB and in unwrapped
+   phase against log frequency, and scaled by the flat VGA gain of the VGA code
    (``vga_gain_db``). Below the first point the phase goes linearly to zero; beyond the last the
    magnitude falls as two poles with the last group delay.
+
+   The channel above delivers the voltage that an ideal 50 Ω load would see at the pads, so
+   ``fe_code`` is measured against that voltage and not against the real pads. The response then
+   carries the receiver's own loading of the line (termination, ESD, input gates, wiring). At
+   ss_105C_1v71 with the extracted first stage this is 0.65 dB and 8.7 to 10.1 ps of group
+   delay from 100 MHz to 3 GHz at code 10 (transistors, lane run ``/work/runs/mdelay/lane_ss``),
+   which the model missed while the response started at the pads.
 
    The cascade limits (design review, item 12), and we model that with one memoryless curve after
    the linear response:
@@ -220,8 +227,9 @@ repeated key, any number it cannot read, and any wrong count.
      - Measured as
    * - ``fe_freq_hz``, ``fe_code``
      - CTLE1, CTLE2, VGA
-     - small-signal response from the pad (after termination) to the slicer inputs at VGA gain 0,
-       16 codes, 64 or more frequencies from 10 MHz to 8 GHz or more
+     - small-signal response to the slicer inputs at VGA gain 0 over the pad voltage of an ideal
+       50 Ω load behind the same line and coupling, 16 codes, 64 or more frequencies from
+       10 MHz to 8 GHz or more
    * - ``vga_gain_db``
      - VGA
      - flat gain of each VGA code over code 0
@@ -328,8 +336,13 @@ of the bit-by-bit runs. The Verilated logic took about 5 % of such a run (perf).
 What is left out
 ----------------
 
-The receiver's termination is taken as exactly 50 Ω a side, so its spread at the corners does not
-reach the channel's response. The pulse tables are made at 500 ps, and a frequency offset only
-moves the bits in time. The sinusoidal jitter moves the data against the sampling edges, not each
-bit's own pulse shape. The supply ripple is one sinusoid at the word clock, with its mVpp from the
-parameter file. The monitor's clock path shares the data path's supply push.
+The receiver's input impedance reaches the channel's response only through ``fe_code``, as the
+transfer from a matched 50 Ω source, so the reflection that it sends back along the line and the
+far end returns is left out. The stages equalise less at the lane's swing than at small signal, so
+in the transistors a crossing after a long run of equal bits comes later than the small-signal
+response puts it (about 12 ps after five or more bits at code 10 and ss, front-end deck driven
+through the 14 dB channel, transistors). The model keeps the small-signal crossings, so its eye is
+wider and earlier than the transistors'. The pulse tables are made at 500 ps, and a frequency
+offset only moves the bits in time. The sinusoidal jitter moves the data against the sampling
+edges, not each bit's own pulse shape. The supply ripple is one sinusoid at the word clock, with
+its mVpp from the parameter file. The monitor's clock path shares the data path's supply push.

@@ -22,7 +22,8 @@ How each parameter is measured
      - rx_term, ctle1, ctle2 and the VGA at gain 0 with the bias block, the lane's wire
        estimates and four slicer inputs (two clocked high, two low); AC from a 50 ohm
        differential source through the board coupling, 73 points from 10 MHz to 10 GHz,
-       slicer input over pad voltage
+       slicer input over the pads of a reference branch (the same source, line resistance and
+       coupling into an ideal 50 ohm a side), which is the voltage the model's channel gives
    * - ``vga_gain_db``
      - ``front_end.sp``
      - VGA output over VGA input at 100 MHz, relative to gain 0
@@ -76,10 +77,20 @@ threshold, all referred to its input. The four slicers share one offset, because
 differ only in their threshold pair's common mode, which moved the trip by less than the 0.08 mV
 resolution at tt.
 
+Taking the response from the reference branch rather than from the real pads puts the
+receiver's input loading into ``fe_code``. At ss_105C_1v71 with the extracted first stage it
+raised code 10 by 0.65 dB (the termination reads about 58 Ω a side there) and added 8.7 ps of
+group delay at 100 MHz, 10.0 ps at 1 GHz and 10.1 ps at 3 GHz (transistors, lane run
+``/work/runs/mdelay/lane_ss`` against ``/work/runs/lead/ext/lane_ss_105C_1v71`` before the
+change).
+
 Figures
 -------
 
-Transistors (schematic netlists), ``signoff sim signoff/rx.toml model_params --corner C``.
+Transistors (schematic netlists), ``signoff sim signoff/rx.toml model_params --corner C``. The
+front-end gain and boost rows were measured from the real pads, before the reference branch; on
+the extracted first stage at ss_105C_1v71 the DC gain at code 0 now reads 15.57 dB against
+14.92 dB before (lane runs, transistors).
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-* model parameters: front end from the pads to the slicer inputs, small signal
+* model parameters: front end from a matched load's pads to the slicer inputs, small signal
 
 .include common.spice
 .include front_end.spice
@@ -12,7 +12,7 @@ setplot const
 let code = 0
 let gain = 0
 
-* pad to slicer input at every code
+* matched pads to slicer input at every code
 while code < 16
   let bit0 = (code % 2) * supply
   let bit1 = (floor(code / 2) % 2) * supply
@@ -23,7 +23,7 @@ while code < 16
   alter vcode2 dc = $&bit2
   alter vcode3 dc = $&bit3
   ac dec 24 10meg 10g
-  let transfer = (v(sp) - v(sn)) / (v(pad_p) - v(pad_n))
+  let transfer = (v(sp) - v(sn)) / (v(ref_p) - v(ref_n))
   let points = length(transfer)
   let pairs = vector(2 * points)
   let k = 0

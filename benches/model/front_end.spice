@@ -10,6 +10,15 @@ rline_p line_p rx_p 50      $ the channel's impedance, whose thermal noise reach
 rline_n line_n rx_n 50      $ the channel's impedance, whose thermal noise reaches the pads
 xcouple rx_p rx_n pad_p pad_n ac_couple
 
+* matched reference: the pads of an ideal 50 ohm load behind the same line and coupling
+* The model's channel delivers this voltage, so the front end's response is taken from it
+* and carries the receiver's own input loading (term, ESD, gates, wiring) with it.
+rref_line_p line_p ref_rx_p 50
+rref_line_n line_n ref_rx_n 50
+xcouple_ref ref_rx_p ref_rx_n ref_p ref_n ac_couple
+rref_load_p ref_p 0 50
+rref_load_n ref_n 0 50
+
 * codes, stepped by the control block
 vcode0 code0 0 0
 vcode1 code1 0 0
