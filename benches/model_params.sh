@@ -84,7 +84,7 @@ python3 "$tool" nodeset front_end_op.raw front_end_nodeset.spice || fail "no nod
 ctle2_cm=$(value fe_op.log op ctle2_cm_v)
 echo ".param ctle2_cm=$ctle2_cm" > vga_inputs.spice
 
-# Threshold DAC, slicer, then the clock path loaded by the slicer's measured clock pin
+# Threshold DAC, slicer, then the clock path loaded by the lane's slicers, divider and demuxes
 lane_clock() {
     run_deck thr_dac || return 1
     local slicer_cm vcm threshold threshold_cm
@@ -100,9 +100,6 @@ lane_clock() {
     # code c-1's sampling edge (about 397 ps after each input edge at tt), so one code forms
     # each edge. The step is a period and an LSB, so a change keeps its distance to the moving
     # edge, and each phase swap holds its code one period longer.
-    local clock_f
-    clock_f=$(value slicer.log slicer_clock_f) || return 1
-    echo ".param slicer_clock_f=$clock_f" > clock_inputs.spice
     python3 "$tool" pi-lines --first-ns 20.876 --step-ps 1007.8125 --extra-ps 1000 --output pi_lines.spice ||
         return 1
     run_deck clock_path || return 1

@@ -473,38 +473,38 @@ Trained codes at ss sample at the eye's edge
 Model's eye position
 --------------------
 
-The lane bench's ``model_margin_agreement`` row compares the sampling margin of the transistor
-lane with the model's at the same bits, codes and ck_i edge. With the extracted first stage at
-ss_105C_1v71 it missed (lead's run before this work): transistors 148.75 ps (left 148.75, right
-254.19, centre offset 52.72 ps), model 180.86 ps (left 180.86, right 237.85, centre offset
-28.49 ps), 21.59 %, with ``phase_error_ps`` -24.23 and ``clock_edge_error_ps`` -5.15 at CTLE 10
-and PI 101. At tt_27C_1v80 the same work gave 13.49 % at CTLE 11 and PI 105. The causes were
-looked for with block decks on the ss run's netlists (transistors, extracted first stage), never
-by fitting the model to the lane run that the row judges.
+The lane bench's ``model_margin_agreement`` row compares the sampling margin of the transistor lane
+with the model's at the same bits, codes and ck_i edge. With the extracted first stage at
+ss_105C_1v71 it missed (run ``/work/runs/lead/ext/lane_ss_105C_1v71``): transistors 148.75 ps (left
+148.75, right 254.19, centre offset 52.72 ps), model 180.86 ps (left 180.86, right 237.85, centre
+offset 28.49 ps), 21.59 %, with ``phase_error_ps`` -24.23 and ``clock_edge_error_ps`` -5.15 at CTLE
+10 and PI 101. At tt_27C_1v80 (``/work/runs/lead/ext/lane_tt_27C_1v80``) it gave 13.49 % at CTLE 11
+and PI 105. The causes were looked for with block decks on the ss run's netlists (transistors,
+extracted first stage), never by fitting the model to the lane run that the row judges. Both fixes
+below are kept, and with them the row reads 10.96 % at ss and 0.02 % at tt.
 
 Receiver loading missing from the front-end response (attempt 1)
    Cause: the model's channel gives the voltage that an ideal 50 ohm load would see at the pads,
    but ``front_end.sp`` took the response from the real pads. The receiver's loading of the line
    (termination near 58 ohm a side at ss, ESD, input gates, wiring and the extracted stage's
-   parasitics) was therefore in neither. At code 10 it is 0.65 dB and 8.7 to 10.1 ps of group
-   delay from 100 MHz to 3 GHz. Fix: the deck drives a reference branch (the same source, line
-   resistance and coupling into an ideal 50 ohm a side) beside the receiver and takes
-   ``fe_code`` against its pads. The file format is unchanged. Run:
-   ``signoff sim signoff/rx.toml lane --corner ss_105C_1v71 --out /work/runs/mdelay/lane_ss``.
-   The model trained to the same codes except PI 102 and the monitor's PI 6. Transistors
-   154.23 ps (left 154.23, right 249.27, centre offset 47.52 ps), model 178.45 ps (centre
-   offset 31.06 ps), 15.70 %, which meets the row; ``phase_error_ps`` -16.46,
-   ``clock_edge_error_ps`` -6.15 (ck_d 180.80 ps after ck_i in the lane, 186.95 ps in the
-   model), ``model_eye_error_pct`` 1.99 (1.96 before). At tt (``--out
-   /work/runs/mdelay/lane_tt``) the codes became CTLE 12 and PI 103, transistors 163.40 ps,
-   model 168.04 ps, 2.84 %, ``phase_error_ps`` -2.07, ``clock_edge_error_ps`` 0.43.
+   parasitics) was therefore in neither. At code 10 it is 0.65 dB and 8.7 to 10.1 ps of group delay
+   from 100 MHz to 3 GHz. Fix: the deck drives a reference branch (the same source, line resistance
+   and coupling into an ideal 50 ohm a side) beside the receiver and takes ``fe_code`` against its
+   pads. The file format is unchanged. Run: ``signoff sim signoff/rx.toml lane --corner
+   ss_105C_1v71``, kept in ``/work/runs/mdelay/lane_ss_attempt1``. The model trained to the same
+   codes except PI 102 and the monitor's PI 6. Transistors 154.23 ps (left 154.23, right 249.27,
+   centre offset 47.52 ps), model 178.45 ps (centre offset 31.06 ps), 15.70 %, which meets the row;
+   ``phase_error_ps`` -16.46, ``clock_edge_error_ps`` -6.15 (ck_d 180.80 ps after ck_i in the lane,
+   186.95 ps in the model), ``model_eye_error_pct`` 1.99 (1.96 before). At tt (kept in
+   ``/work/runs/mdelay/lane_tt_attempt1``) the codes became CTLE 12 and PI 103, transistors 163.40
+   ps, model 168.04 ps, 2.84 %, ``phase_error_ps`` -2.07, ``clock_edge_error_ps`` 0.43.
 
 Limiting front end delays the crossings after long runs (measured, not fixed)
-   Cause: a transient of the front-end deck at code 10 with static slicers, driven by a PRBS7
-   (seed 0x35, tanh edges) through the 14 dB channel's ladder, moved the slicer input's zero
-   crossings at the full 800 mVppd against the same run at 2 % of it (the response the model's
-   Wiener structure keeps, since its compression moves no crossing). The shift grows with the
-   run of equal bits before the transition:
+   Cause: a transient of the front-end deck at code 10 with static slicers, driven by a PRBS7 (seed
+   0x35, tanh edges) through the 14 dB channel's ladder, moved the slicer input's zero crossings at
+   the full 800 mVppd against the same run at 2 % of it (the response the model's Wiener structure
+   keeps, since its compression moves no crossing). The shift grows with the run of equal bits
+   before the transition:
 
    ==================  ========  ========  ========  ========  ========
    Run before edge     1 bit     2 bits    3 bits    4 bits    5 or more
@@ -514,30 +514,45 @@ Limiting front end delays the crossings after long runs (measured, not fixed)
    slicer input        -3.3 ps   +2.1 ps   +7.4 ps   +7.9 ps   +12.3 ps
    ==================  ========  ========  ========  ========  ========
 
-   The crossings' spread at the slicer input widened from 59.1 to 74.6 ps, its late edge moving
-   13 ps and its early edge 2 ps, so the transistor eye is narrower and lies later than the
-   model's. At large signal the stages equalise less than at small signal, which a linear
-   response followed by one static curve cannot express. Fix: none; it needs the compression
-   split between the stages with filtering after it, which the pulse-table structure does not
-   allow. Runs: decks in ``/work/runs/mdelay/exp`` on the netlists of the lead's ss run.
+   The crossings' spread at the slicer input widened from 59.1 to 74.6 ps, its late edge moving 13
+   ps and its early edge 2 ps, so the transistor eye is narrower and lies later than the model's.
+   At large signal the stages equalise less than at small signal, which a linear response followed
+   by one static curve cannot express. Fix: none; it needs the compression split between the stages
+   with filtering after it, which the pulse-table structure does not allow. Runs: decks in
+   ``/work/runs/mdelay/exp`` on the netlists of run /work/runs/lead/ext/lane_ss_105C_1v71.
 
 Slicers held static in the AC deck (measured, no effect)
    Cause examined: the AC deck holds two slicers' clocks high and two low, where the lane clocks
-   them (kickback, dynamic input capacitance). The same transient with the slicers clocked at
-   1 GHz moved the crossings by 0.6 ps on average (largest 1.3 ps) against static slicers.
-   Fix: none needed. Run: as above.
+   them (kickback, dynamic input capacitance). The same transient with the slicers clocked at 1 GHz
+   moved the crossings by 0.6 ps on average (largest 1.3 ps) against static slicers. Fix: none
+   needed. Run: as above.
 
-Clock-path loads and supply (measured, not fixed)
-   Cause examined: ``clock_delay_ps`` and ``pi_phase_ps`` come from a code sweep on a clean rail
-   with capacitors for the slicer, divider and demux clock pins. Holding code 102 static moved
-   ck_d by +1.1 ps against the sweep (188.0 ps after ck_i), and code 101 by +1.2 ps. Replacing
-   the estimates with the real blocks made ck_d 10.6 ps earlier (177.4 ps): the divider and
-   demuxes 6.5 ps, the three slicers 4.1 ps, the monitor PI 0.2 ps the other way. With the real
-   loads, the package, the neighbours' pulses and the front end's current, the edge moved over
-   171.2 to 178.1 ps within a word and read 173.0 ps at the lane's measured edge, where the lane
-   reads 180.8 ps. So neither deck reproduces the lane's edge, and at tt the sweep already
-   agrees within 0.4 ps at PI 103. The rest lies in what the lane adds (its integration
-   settings, vss bounce, the clocked logic), which was not run apart. Fix: none. Run: as above.
+Clock-path loads estimated too heavy (attempt 2)
+   Cause: ``clock_delay_ps`` and ``pi_phase_ps`` came from a code sweep with capacitors for the
+   clock pins, each slicer's holding the charge that the slicer deck measured on a rising edge and
+   10 fF for each demux and the divider. Holding code 102 static on the deck's clean rail gave ck_d
+   188.0 ps after ck_i, 1.1 ps later than the sweep (code 101: 1.2 ps). With the lane's own blocks
+   in place of the estimates ck_d came 10.6 ps earlier (177.4 ps): the divider and demuxes 6.5 ps,
+   the three slicers 4.1 ps, and the real monitor PI moved it by 0.2 ps the other way, so its 30 fF
+   estimate stays. Adding the package, the neighbours' pulses, the front end's current as a
+   constant load, the decap and the bias block on the die rail moved the edge over 173.0 to 184.2
+   ps within a word (178.9 ps on average, 177.3 ps at the lane's measured edge, 180.8 ps in the
+   lane at attempt 1's codes). The lane's integration settings (trap, trtol=12, 20 ps steps) moved
+   the static edge by 0.5 ps only. Fix: the clock deck carries the lane's three slicers on ck_d and
+   ck_d_b, its divider and four demuxes. Its CPU time rose from 195 to 440 s at ss. Runs: static
+   decks in ``/work/runs/mdelay/exp`` on the netlists of run /work/runs/lead/ext/lane_ss_105C_1v71,
+   then ``signoff sim signoff/rx.toml lane --corner ss_105C_1v71 --out /work/runs/mdelay/lane_ss``.
+   ``clock_delay_ps`` fell from 436.77 to 426.17 ps. The model trained to CTLE 9 and PI 105
+   (monitor PI 9). Transistors 151.75 ps (left 151.75, right 231.87, centre offset 40.06 ps), model
+   168.38 ps (centre offset 33.40 ps), 10.96 %; ``phase_error_ps`` -6.66, ``clock_edge_error_ps``
+   +4.44 (201.90 ps in the lane, 197.46 ps in the model), ``model_eye_error_pct`` 1.77. At tt
+   (``--out /work/runs/mdelay/lane_tt``) ``clock_delay_ps`` fell from 369.9 to 361.1 ps, the codes
+   were CTLE 12 and PI 106, transistors 192.24 ps, model 192.20 ps, 0.02 %, ``phase_error_ps``
+   +3.28, ``clock_edge_error_ps`` +4.45, ``model_eye_error_pct`` 3.17. The clock edge now lies 4.4
+   ps early in the model at both corners. The static decks put 1.5 ps of that on the die rail on
+   average, with 11 ps of ripple over a word, and the rest was not run apart. The deck keeps its
+   clean rail, because the model adds the ripple at each edge itself and the supply push is
+   measured with a step of that rail.
 
 Lane logic
 ----------

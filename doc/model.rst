@@ -52,7 +52,7 @@ Front end
    ``fe_code`` is measured against that voltage and not against the real pads. The response then
    carries the receiver's own loading of the line (termination, ESD, input gates, wiring). At
    ss_105C_1v71 with the extracted first stage this is 0.65 dB and 8.7 to 10.1 ps of group
-   delay from 100 MHz to 3 GHz at code 10 (transistors, lane run ``/work/runs/mdelay/lane_ss``),
+   delay from 100 MHz to 3 GHz at code 10 (transistors, lane run ``/work/runs/mdelay/lane_ss_attempt1``),
    which the model missed while the response started at the pads.
 
    The cascade limits (design review, item 12), and we model that with one memoryless curve after

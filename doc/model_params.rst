@@ -49,10 +49,10 @@ How each parameter is measured
    * - ``pi_phase_ps``, ``half_rate_spacing_ps``
      - ``clock_path.sp``
      - clkin, the data PI and its clock buffer with the bias block; all 128 codes in one
-       transient, one period a code after 20 ns at code 0, two at each phase swap; the slicer
-       clock pins as capacitors holding the charge the slicer deck measured, the monitor PI as
-       a 30 fF estimate checked against the data PI's input charge; edges found on a cubic
-       through the waveform
+       transient, one period a code after 20 ns at code 0, two at each phase swap; the lane's
+       three slicers on ck_d and ck_d_b (inputs held 20 mV apart), its divider and its four
+       demuxes as the clock loads, the monitor PI as a 30 fF estimate checked against the data
+       PI's input charge; edges found on a cubic through the waveform
    * - ``clock_delay_ps``
      - ``clock_path.sp``
      - ck_d's rise at code 0 (the cycle before the sweep) after the latest rise of ck_i, both at
@@ -81,7 +81,7 @@ Taking the response from the reference branch rather than from the real pads put
 receiver's input loading into ``fe_code``. At ss_105C_1v71 with the extracted first stage it
 raised code 10 by 0.65 dB (the termination reads about 58 Ω a side there) and added 8.7 ps of
 group delay at 100 MHz, 10.0 ps at 1 GHz and 10.1 ps at 3 GHz (transistors, lane run
-``/work/runs/mdelay/lane_ss`` against ``/work/runs/lead/ext/lane_ss_105C_1v71`` before the
+``/work/runs/mdelay/lane_ss_attempt1`` against ``/work/runs/lead/ext/lane_ss_105C_1v71`` before the
 change).
 
 Figures
@@ -152,5 +152,9 @@ the extracted first stage at ss_105C_1v71 the DC gain at code 0 now reads 15.57 
      - 323 s
      - 327 s
 
-The clock path takes about 250 CPU s of each corner's total, because its 128 codes and 20 ns of
-settling need about 160 ns of a 15 ps-step transient of the PI.
+The clock path takes most of each corner's total, because its 128 codes and 20 ns of settling
+need about 160 ns of a 15 ps-step transient of the PI and its loads. With the lane's slicers,
+divider and demuxes as its loads it took 440 CPU s at ss_105C_1v71 and 474 s at tt_27C_1v80
+(extracted first stage, lane runs ``/work/runs/mdelay/lane_ss`` and ``lane_tt``), where it took
+about 200 s with capacitors for them. Those runs give a clock delay of 426.2 ps at ss and
+361.1 ps at tt, 10.6 and 8.8 ps below the table, which predates the real loads.

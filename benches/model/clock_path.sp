@@ -1,7 +1,7 @@
 * model parameters: data PI code to phase, half-rate spacing and supply push
 
 .include common.spice
-.include clock_inputs.spice
+.include slicer_inputs.spice
 .include pi_lines.spice
 
 * bench clocks, bias and supply
@@ -32,20 +32,24 @@ xpid pin_i ph_q ph_ib ph_qb
 + qd_i qd_q qd_ib qd_qb ib_pi_d pid pidb vdd 0 pi
 xcbd pid pidb ib_cb_d ck_d ck_d_b vdd 0 clkbuf
 
-* clock pins on ck_d and ck_d_b
-* Each slicer clock pin is a capacitor holding the charge that the slicer deck
-* measured on its rising edge at this corner, because three slicers would cost
-* almost as much as the PI.
-cslicer_d0 ck_d 0 {slicer_clock_f}
-cdemux_d0 ck_d 0 10f        $ est. demux clock pin and stub
-cdemux_e0 ck_d 0 10f        $ est. demux clock pin and stub
-cdivider ck_d 0 10f         $ est. divider clock pin and stub
+* clock loads on ck_d and ck_d_b, the lane's own blocks
+* Capacitors in their place (the slicers' rising-edge charge, 10 fF for each
+* demux and divider pin) put ck_d 10.6 ps late at ss. The slicer inputs are
+* held 20 mV apart.
+vslicer_p sp 0 {slicer_cm + 0.01}
+vslicer_n sn 0 {slicer_cm - 0.01}
+vslicer_thr thr 0 {data_thr_cm}
+xsd0 sp sn thr thr ck_d 0 0 0 0 0 0 qd0 qd0b vdd 0 slicer
+xsd1 sp sn thr thr ck_d_b 0 0 0 0 0 0 qd1 qd1b vdd 0 slicer
+xse1 sp sn thr thr ck_d_b 0 0 0 0 0 0 qe1 qe1b vdd 0 slicer
+xdiv ck_d ck250 ck62 vdd 0 divider
+xdmd0 qd0 ck_d ck250 data0 data2 data4 data6 vdd 0 demux
+xdmd1 qd1 ck_d_b ck250 data1 data3 data5 data7 vdd 0 demux
+xdme0 qd0 ck_d ck250 err0 err2 err4 err6 vdd 0 demux     $ the monitor slicer runs on ck_m, so qd0 stands in
+xdme1 qe1 ck_d_b ck250 err1 err3 err5 err7 vdd 0 demux
 cw_ck_d ck_d 0 20f
-cslicer_d1 ck_d_b 0 {slicer_clock_f}
-cslicer_e1 ck_d_b 0 {slicer_clock_f}
-cdemux_d1 ck_d_b 0 10f      $ est. demux clock pin and stub
-cdemux_e1 ck_d_b 0 10f      $ est. demux clock pin and stub
 cw_ck_d_b ck_d_b 0 20f
+cw_ck250 ck250 0 20f
 
 * A 15 ps step limit with reltol 3e-3 moves codes 8, 16 and 24 by 0.3 ps or
 * less from runs that hold each code for 12 ns with a 10 ps limit and the
