@@ -22,7 +22,8 @@ How each parameter is measured
      - rx_term, ctle1, ctle2 and the VGA at gain 0 with the bias block, the lane's wire
        estimates and four slicer inputs (two clocked high, two low); AC from a 50 ohm
        differential source through the board coupling, 73 points from 10 MHz to 10 GHz,
-       slicer input over pad voltage
+       slicer input over the pads of a reference branch (the same source, line resistance and
+       coupling into an ideal 50 ohm a side), which is the voltage the model's channel gives
    * - ``vga_gain_db``
      - ``front_end.sp``
      - VGA output over VGA input at 100 MHz, relative to gain 0
@@ -48,10 +49,10 @@ How each parameter is measured
    * - ``pi_phase_ps``, ``half_rate_spacing_ps``
      - ``clock_path.sp``
      - clkin, the data PI and its clock buffer with the bias block; all 128 codes in one
-       transient, one period a code after 20 ns at code 0, two at each phase swap; the slicer
-       clock pins as capacitors holding the charge the slicer deck measured, the monitor PI as
-       a 30 fF estimate checked against the data PI's input charge; edges found on a cubic
-       through the waveform
+       transient, one period a code after 20 ns at code 0, two at each phase swap; the lane's
+       three slicers on ck_d and ck_d_b (inputs held 20 mV apart), its divider and its four
+       demuxes as the clock loads, the monitor PI as a 30 fF estimate checked against the data
+       PI's input charge; edges found on a cubic through the waveform
    * - ``clock_delay_ps``
      - ``clock_path.sp``
      - ck_d's rise at code 0 (the cycle before the sweep) after the latest rise of ck_i, both at
@@ -76,10 +77,20 @@ threshold, all referred to its input. The four slicers share one offset, because
 differ only in their threshold pair's common mode, which moved the trip by less than the 0.08 mV
 resolution at tt.
 
+Taking the response from the reference branch rather than from the real pads puts the
+receiver's input loading into ``fe_code``. At ss_105C_1v71 with the extracted first stage it
+raised code 10 by 0.65 dB (the termination reads about 58 Ω a side there) and added 8.7 ps of
+group delay at 100 MHz, 10.0 ps at 1 GHz and 10.1 ps at 3 GHz (transistors, lane run
+``/work/runs/mdelay/lane_ss_attempt1`` against ``/work/runs/lead/ext/lane_ss_105C_1v71`` before the
+change).
+
 Figures
 -------
 
-Transistors (schematic netlists), ``signoff sim signoff/rx.toml model_params --corner C``.
+Transistors (schematic netlists), ``signoff sim signoff/rx.toml model_params --corner C``. The
+front-end gain and boost rows were measured from the real pads, before the reference branch; on
+the extracted first stage at ss_105C_1v71 the DC gain at code 0 now reads 15.57 dB against
+14.92 dB before (lane runs, transistors).
 
 .. list-table::
    :header-rows: 1
@@ -141,5 +152,9 @@ Transistors (schematic netlists), ``signoff sim signoff/rx.toml model_params --c
      - 323 s
      - 327 s
 
-The clock path takes about 250 CPU s of each corner's total, because its 128 codes and 20 ns of
-settling need about 160 ns of a 15 ps-step transient of the PI.
+The clock path takes most of each corner's total, because its 128 codes and 20 ns of settling
+need about 160 ns of a 15 ps-step transient of the PI and its loads. With the lane's slicers,
+divider and demuxes as its loads it took 440 CPU s at ss_105C_1v71 and 474 s at tt_27C_1v80
+(extracted first stage, lane runs ``/work/runs/mdelay/lane_ss`` and ``lane_tt``), where it took
+about 200 s with capacitors for them. Those runs give a clock delay of 426.2 ps at ss and
+361.1 ps at tt, 10.6 and 8.8 ps below the table, which predates the real loads.
