@@ -131,8 +131,11 @@ slicer at the crossing (a bang-bang detector), because on the limiting front end
 Mueller-Muller vote that the specification names carries no phase over the eye's flat top
 (design review item 12). The Mueller-Muller detector can still be selected through the CDR_MM
 bit of the control register, and that departure from the specification is listed in
-`signoff/pending`. The logic's flow and the drawn first CTLE stage come next. Everything not
-built or not met stands in `signoff/pending` with its reason and figure.
+`signoff/pending`. The first CTLE stage and its arrays are drawn in Magic from the kit's
+generators, with no DRC error and an LVS match, and `signoff run signoff/ctle1.toml` ends in
+SIGNOFF PASS. The lane, `ctle_ac` and the model's block decks simulate its extracted netlist
+(capacitance only). The logic's flow comes next. Everything not built or not met stands in
+`signoff/pending` with its reason and figure.
 
 Known misses among our own tests, kept in and not failing the build:
 
