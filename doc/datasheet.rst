@@ -4,9 +4,10 @@ Tristeq receiver lane datasheet
 Tristeq receives a 2 Gb/s NRZ lane on SKY130 at 1.8 V ±5 % from −40 to 105 °C. The lane is
 terminated on chip, equalised by two source-degenerated CTLE stages and a flat VGA, sampled at
 half rate by two data slicers and two error slicers, and handed to the logic as 8 data and 8
-error bits at 250 MHz. All figures here are from transistor (schematic) simulation with junction
-areas and marked wire estimates, each with the command that made it. Nothing is extracted from
-layout yet, and no figure comes from the model.
+error bits at 250 MHz. Figures come from transistor simulation with junction areas, each with the
+command that made it. The first CTLE stage is drawn, and every run that includes it simulates its
+extracted netlist (capacitance only) unless a figure says schematic; the other blocks are
+schematics with marked wire estimates. Figures from the bit-by-bit model say so.
 
 Lane ports
 ----------
@@ -81,8 +82,8 @@ the same channel (PRBS31), and then runs the transistor lane at the codes the lo
 127 bits compared after a 24-bit preamble. The model is then run on the lane's own bits, codes
 and ck_i edge with its random terms off, and its eye is set beside the transistors' own.
 
-Transistors and model, binary-weighted CTLE arrays, trained codes (``signoff sim signoff/rx.toml
-lane --corner C``):
+Transistors with the first CTLE stage extracted, and the model, trained codes (``signoff sim
+signoff/rx.toml lane --corner C``):
 
 .. list-table::
    :header-rows: 1
@@ -96,42 +97,44 @@ lane --corner C``):
      - Energy
      - CPU
    * - tt_27C_1v80
-     - CTLE 12, VGA 0, thr_a 18, thr_b 0, trims 0, PI 103
+     - CTLE 12, VGA 0, thr_a 19, thr_b 0, trims 0, PI 106
      - 0 of 127
-     - 250.99 mV (256.58 mV, 2.23 %)
-     - 160.46 ps (178.63 ps, 11.32 %)
-     - −15.5 ps
-     - 17.41 pJ/bit (19.34 mA)
-     - 706 s
+     - 249.08 mV (256.97 mV, 3.17 %)
+     - 192.24 ps (192.20 ps, 0.02 %)
+     - +3.3 ps
+     - 17.67 pJ/bit (19.63 mA)
+     - 1247 s
    * - ss_105C_1v71
-     - CTLE 11, VGA 0, thr_a 14, thr_b 0, trims +1 +1 −1 −1, PI 98
+     - CTLE 9, VGA 0, thr_a 15, thr_b 0, trims +1 +1 −1 −1, PI 105
      - 0 of 127
-     - 238.89 mV (244.09 mV, 2.18 %)
-     - 158.90 ps (188.53 ps, 18.65 %)
-     - −22.6 ps
-     - 14.08 pJ/bit (16.47 mA)
-     - 613 s
+     - 240.13 mV (244.38 mV, 1.77 %)
+     - 151.75 ps (168.38 ps, 10.96 %)
+     - −6.7 ps
+     - 14.36 pJ/bit (16.80 mA)
+     - 1168 s
    * - ff_n40C_1v89
      - CTLE 14, VGA 0, thr_a 27, thr_b 0, trims 0, PI 105
      - 0 of 127
-     - 258.62 mV (267.85 mV, 3.57 %)
-     - 171.34 ps (184.04 ps, 7.41 %)
-     - −13.7 ps
-     - 21.64 pJ/bit (22.90 mA)
-     - 1076 s
+     - 258.00 mV (267.11 mV, 3.53 %)
+     - 181.25 ps (178.40 ps, 1.57 %)
+     - +2.4 ps
+     - 21.69 pJ/bit (22.95 mA)
+     - 1680 s
 
-The CDR votes from the monitor at the crossing (see Lane logic). With the earlier sign-sign
-Mueller-Muller lock the ss run trained to CTLE 4 and PI 66, 5.9 ps from the eye's right edge in
-the model, and the transistor lane missed 1 bit of 127 there with 16.35 ps of margin. The phase
-error is where the transistor lane samples in its eye less where the model samples in its own,
-negative when the transistors sample earlier. At tt, 4.6 ps of it is the clock path: ck_d rose
-122.2 ps after ck_i in the lane against 126.8 ps from ``clock_delay_ps`` and ``pi_phase_ps`` at
-code 103, and at ss 5.2 ps (160.8 against 166.0 ps). The rest is the eye itself, which lies
-about 10 ps later in the transistors than in the model at tt and about 17 ps later at ss, where
-the margin's difference (18.65 %) comes close to the specification's 20 %. The CPU column adds
-the block parameters (178 s at tt), training, the operating point at 27 °C that seeds the
-corner's own (16 s), the transistor lane (508 s) and the model's comparison. The three runs shared the machine's 8 cores with up to six other jobs,
-which raises CPU times.
+The CDR votes from the monitor at the crossing (see Lane logic). The phase error is where the
+transistor lane samples in its eye less where the model samples in its own, negative when the
+transistors sample earlier. The model's ck_d edge lies 4.4 ps early at tt and ss and 1.5 ps early
+at ff against the lane's. At ss the rest is the eye itself, about 10 ps later in the transistors,
+because the limiting stages delay crossings that follow long runs of equal bits by up to 12 ps,
+which the model's linear response and single static compression cannot express (failure notes,
+Model's eye position). Two errors in the model's block decks were found that way and fixed: the
+front-end response now excludes the receiver's loading of the line, which the channel does not
+carry either, and the clock deck carries the lane's slicers, divider and demuxes instead of
+capacitor estimates. Before them the extracted lane read 21.59 % at ss and 13.49 % at tt. The
+CPU column adds the block parameters (649 s at tt, 616 s at ss, 692 s at ff, about two thirds of
+it the clock deck), training, the operating point at 27 °C that seeds the corner's own (16 to
+39 s), the transistor lane (579, 510 and 967 s) and the model's comparison. The three runs
+shared the machine's 8 cores with up to eight other jobs, which raises CPU times.
 
 Transistors, the first lane's CTLE arrays and the hand-chosen codes of ``codes/lane_codes.txt``
 (CTLE 15, PI 32), from ``signoff run signoff/rx.toml``:
@@ -182,14 +185,14 @@ Blocks
      - ``signoff sim signoff/rx.toml term --corner C``
    * - ctle1 + ctle2
      - ≥ 7.5 dB each at ss, −40 and 105 °C; output pole ≥ 3 GHz; 4 mA each
-     - cascade 16.47 / 16.06 dB at −40 / 105 °C (stage 1 7.97 / 8.29 dB, stage 2 8.50 /
-       7.76 dB); delay step 9.47 ps worst (ff); stage 1 pole 2.92 GHz at ss at the top code
-       (missed); 3.2 to 5.0 mA
+     - first stage extracted: cascade 17.88 / 17.33 dB at −40 / 105 °C (stage 1 9.38 /
+       9.57 dB, stage 2 8.50 / 7.76 dB); delay step 13.87 ps worst (ff); stage 1 pole 2.92 GHz
+       at ss at the top code on the schematic (missed); 3.2 to 5.0 mA
      - ``signoff sim signoff/rx.toml ctle_ac --corner C --at temp=T``,
        ``ctle_ac_stage --corner ss_105C_1v71 --schematic``
    * - ctle1 alone
      - ≥ 7 dB at ss, −40 and 105 °C, loaded by ctle2 and the lane's wiring
-     - 7.89 / 8.20 dB at −40 / 105 °C
+     - extracted: 9.29 / 9.47 dB at −40 / 105 °C
      - ``signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=T``
    * - vga
      - 0 to 3 dB in 0.5 dB steps, flat within 1 dB to 1.5 GHz, ≤ 450 mVppd, 4 mA
@@ -230,6 +233,141 @@ Blocks
      - 103 to 131 pF
      - ``signoff sim signoff/rx.toml decap_ac --corner C``
 
+Drawn first CTLE stage
+----------------------
+
+The first CTLE stage and its arrays are drawn in Magic from the kit's device generators by three
+scripts, ``layout/ctle1.tcl`` for the stage and ``layout/ctle1_rdeg.tcl`` and
+``layout/ctle1_cdeg.tcl`` for the arrays, which ``make layout`` runs into ``build/layout``. The
+stage is mirrored about a vertical axis, with the sa, in_p and out_n side on the left. From the
+top down come the loads under the vdd strap, the four cascode switches, then the input pair and
+the calibration pair in two rows, each pair split into halves in ABBA order with dummies on vss
+at the row ends, so that the trim sees the same gradients as the data. Each resistor array sits
+on the axis between the columns of its own tails, so the tail drains reach the array pins over a
+few microns, and the capacitor array lies between the two resistor arrays with every MIM unit
+over its own switch. The control inverters sit beside the calibration band by the code pins, the
+replica bias is a strip at the bottom away from the signal path, and vdd and vss run down both
+sides as 3 um met4 straps. The tail current runs on 4.5 um met3 source straps.
+
+Inside the resistor array every leg is one row, its sa half left of the axis and its sb half
+mirrored on the right, with the switch on the axis. The rows run D 3 2 3 B 3 1 3 2 B 0 2 3 1 3 B
+3 2 3 D from the bottom (D a dummy on vss, B a base leg, a digit the leg's code bit), so each
+bit's rows pair up about the middle and a linear gradient cancels. The capacitor array has 3
+columns by 5 rows a side, with bits 3 3 2 3 3, 2 1 0 1 2 and 3 3 2 3 3 by column, so every bit is
+symmetric about the middle slot, and the two base capacitors above it. It has no dummies, because
+a 10 nm edge bias moves a 12 um plate by 0.17 %, far below a code step.
+
+.. image:: plots/layout_ctle1.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Devices matched in LVS
+   * - ctle1
+     - 137.0 × 344.7 um
+     - 47,229 um²
+     - 171, 13 ports
+   * - ctle1_rdeg
+     - 23.7 × 68.8 um
+     - 1,632 um²
+     - 47, 11 ports (its four dummies dropped)
+   * - ctle1_cdeg
+     - 101.2 × 97.0 um
+     - 9,812 um²
+     - 18, 11 ports
+
+``signoff run signoff/ctle1.toml`` finds no error in the kit's KLayout deck or in Magic's full
+rules in any of the three cells, matches each against its schematic in LVS and extracts the stage
+with capacitance only. The extracted wiring adds 3,101 fF in all (``ctle1.wiring_fF``), of which
+the arrays' own wiring is 166 fF and 1,116 fF. Most of the capacitance array's share is Magic's
+extraction of each MIM unit, which puts about 14.5 fF between the plates beside the kit's model,
+and the stage's own share is mostly on the degeneration nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Extracted wiring capacitance, each side
+   * - in_p, in_n
+     - 19.0 fF, 17.7 fF
+   * - mid_p, mid_n (cascode)
+     - 39.4 fF, 39.5 fF
+   * - out_p, out_n
+     - 27.5 fF, 27.5 fF
+   * - sa, sb
+     - 430.9 fF, 429.2 fF: 157 fF to vss, 216 fF to the switched bottom plates of the capacitor
+       units, 22 fF to the tail gate line, 17 fF to the cascode node
+
+Schematic (the netlists of ``spice/`` without their wire estimates) against the extracted stage,
+same run settings, on transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Run
+   * - Stage 1 alone, top-code boost at ss, −40 / 105 °C
+     - 7.84 / 8.16 dB
+     - 9.29 / 9.47 dB
+     - ``signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=T``
+       (``--schematic`` for the left column)
+   * - Cascade boost at ss, −40 / 105 °C
+     - 16.41 / 16.01 dB
+     - 17.88 / 17.33 dB
+     - ``signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71``
+   * - Stage 1 in the cascade at ss, −40 / 105 °C
+     - 7.92 / 8.25 dB
+     - 9.38 / 9.57 dB
+     - same runs
+   * - Group-delay step, largest between codes, tt / ss / ff
+     - 6.65 / 6.93 / 9.11 ps
+     - 8.96 / 7.70 / 13.87 ps
+     - ``signoff sim signoff/rx.toml ctle_ac --corner C``
+
+The extracted degeneration nodes carry about 430 fF more than the schematic, which adds to Cs at
+every code and moves the stage's zero down. That raises stage 1's top-code boost by about 1.4 dB
+and costs delay-step margin, most at ff and −40 °C, where the largest step grows from 9.11 to
+13.87 ps against the specification's 15 ps. The equaliser tool still takes the source node's
+capacitance from the schematic stage (``stage1.source_f`` in ``eq/ctle_stage.txt``), so the arrays
+were not refitted to the drawn stage.
+
+Lane runs with each netlist of the first stage, every other block on its schematic, transistors.
+Each run trains its own codes on the model of its own netlists, so the codes differ
+(``signoff sim signoff/rx.toml lane --corner C``, with ``--schematic`` for the schematic stage):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic stage: codes, errors, eye, margin
+     - Extracted stage: codes, errors, eye, margin
+   * - tt_27C_1v80
+     - CTLE 12, PI 105: 0 of 127, 251.54 mV, 180.69 ps
+     - CTLE 12, PI 106: 0 of 127, 249.08 mV, 192.24 ps
+   * - ss_105C_1v71
+     - CTLE 11, PI 101: 0 of 127, 238.06 mV, 175.63 ps
+     - CTLE 9, PI 105: 0 of 127, 240.13 mV, 151.75 ps
+   * - ff_n40C_1v89
+     - CTLE 15, PI 104: 0 of 127, 247.12 mV, 196.74 ps
+     - CTLE 14, PI 105: 0 of 127, 258.00 mV, 181.25 ps
+
+The extracted stage costs 23.9 ps of sampling margin at ss and 15.5 ps at ff, and the run at tt
+gains 11.6 ps. Eye heights move by 11 mV or less. Energy rises by 0.08 to 0.19 pJ/bit. The model
+agrees with either netlist within the specification's 20 % (sampling margin 0.13, 6.79 and
+1.46 % on the schematic stage; 0.02, 10.96 and 1.57 % extracted).
+
+The drawn stage misses one of the plan's figures that the schematic met. Muted, it leaves 2.05 mV
+(tt) and 2.35 mV (ss) of data at the slicer inputs at code 15, against half a trim LSB (1.52 and
+1.54 mV) and 0.029 and 0.096 mV on the schematic (``signoff sim signoff/rx.toml mute_residual
+--corner C``, transistors, extracted). Most of it crosses the 8 fF that the extraction finds
+between each cascode switch's drain and source straps, and the straps will be drawn apart. The
+ff run of that bench stops at 1.7 ns with a time step too small in the channel ladder.
+
 Crossed corners
 ---------------
 
@@ -239,7 +377,8 @@ CI, at the crossings below, which the specification's supply, temperature and pr
 allow (``make crossed``). The first three reuse a locked corner with its passives and move only
 temperature and supply; the others are corners of ``review/crossed.toml``, whose sf and fs
 corners take the kit's nominal passives as its combined library does. All figures are from
-transistor (schematic) runs with junction areas and marked wire estimates.
+transistor (schematic) runs with junction areas and marked wire estimates, made on the tree
+before the first stage was drawn, and they were not rerun on the extracted stage.
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +585,7 @@ decks. Every error-rate figure of the model is an estimate. It assumes 2 ps rms 
 jitter on every sampling edge and the random noise that the corner's decks measure at the slicer
 input (front end and slicer together, 1.69 mV rms at tt).
 
-Model, parameters from the same corner's block decks, 10 MHz sinusoidal jitter with 200 ppm of
+Model, parameters from the same corner's block decks with the first CTLE stage extracted, 10 MHz sinusoidal jitter with 200 ppm of
 frequency offset, trained on 14 dB (``signoff sim signoff/rx.toml model --corner C``, one corner
 at a time, with the edge detector and the bisecting step search in the logic):
 
@@ -458,16 +597,16 @@ at a time, with the edge detector and the bisecting step search in the logic):
      - Jitter tolerance, 4 / 9 / 14 dB
      - Limit
    * - tt_27C_1v80
-     - CTLE 10, PI 106
-     - 0.625 / 0.625 / 0.550 UIpp
+     - CTLE 13, PI 104
+     - 0.650 / 0.600 / 0.575 UIpp
      - 0.3 UIpp, met
    * - ss_105C_1v71
-     - CTLE 11, PI 98
-     - 0.675 / 0.600 / 0.550 UIpp
+     - CTLE 10, PI 104
+     - 0.625 / 0.600 / 0.550 UIpp
      - 0.3 UIpp, met
    * - ff_n40C_1v89
-     - CTLE 14, PI 105
-     - 0.650 / 0.600 / 0.400 UIpp
+     - CTLE 13, PI 107
+     - 0.625 / 0.575 / 0.575 UIpp
      - 0.3 UIpp, met
 
 With the earlier sign-sign Mueller-Muller lock the row read 0.000 UIpp at every corner, because
@@ -562,9 +701,9 @@ zeros furthest there. It then rounds counts to whole units and sizes to a 0.01 u
 ±3 steps on each, and scores the candidates by their pole-zero deviation weighted by 1/\|1−x\|
 after matched z-mapping at the baud rate. Its model gives 16.50 dB of boost at the top step
 (8.25 dB a stage), largest delay steps of 6.4, 6.2 and 10.1 ps at ss, tt and ff, and a worst
-resistor error of 0.18 % against the fit (``make arrays``, model). On transistors the cascade
-gives 16.47 dB at ss and −40 °C and 16.06 dB at 105 °C, and its largest delay step is 9.47 ps at
-ff.
+resistor error of 0.18 % against the fit (``make arrays``, model). On transistors with the first stage extracted the
+cascade gives 17.88 dB at ss and −40 °C and 17.33 dB at 105 °C, and its largest delay step is
+13.87 ps at ff (16.41 dB, 16.01 dB and 9.11 ps with the schematic stage).
 
 Channel
 -------

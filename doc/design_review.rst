@@ -28,8 +28,10 @@ yet and the case stands in ``signoff/pending``.
        inside the lane at the same operating point.
      - ``benches/mute_residual.sp``: front end muted with PRBS over the 4 dB channel, residual at
        the slicer inputs against half a trim LSB. Logic-bench case with planted offsets.
-     - transistor run covered: 0.029 mV at tt, 0.096 mV at ss, 0.007 mV at ff against about
-       1 mV; logic case to build
+     - schematic stage covered: 0.029 mV at tt, 0.096 mV at ss, 0.007 mV at ff against about
+       1 mV; extracted stage missed: 2.05 mV at tt and 2.35 mV at ss, carried by 8 fF between
+       each cascode switch's drain and source straps, and no figure at ff (``signoff/pending``);
+       logic case to build
    * - 2
      - The trim runs at the reset code, and the step search then changes the CTLE's DC gain, so
        about 3 mV of trimmed offset returns.
@@ -178,9 +180,10 @@ yet and the case stands in ``signoff/pending``.
        ``.ci/run`` under 180 CPU minutes, printed at its end.
      - ``.ci/run``'s own CPU printout; a before-and-after lane run at one corner with the same
        codes.
-     - covered: ``.ci/run`` on a clean clone with an empty HOME printed 97.3 CPU minutes, both
-       faults included, and took 24.5 minutes on 8 cores; the ff lane's transistor part still
-       reads 13 to 15 CPU minutes
+     - covered: ``.ci/run`` on a clean clone with an empty HOME printed 143.9 CPU minutes with
+       the extracted first stage, the drawn stage's configuration and four faults, and took
+       43.1 minutes on 8 cores; the ff lane's transistor part reads 16.1 CPU minutes and the
+       model bench's block decks 8.2 to 9.7, both over their budgets (``signoff/pending``)
    * - 16
      - One-hot quadrant selects. At a quadrant boundary the phase that keeps all the weight changes
        its select line, and if the old line falls before the new one rises that phase is briefly

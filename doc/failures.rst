@@ -554,6 +554,14 @@ Clock-path loads estimated too heavy (attempt 2)
    clean rail, because the model adds the ripple at each edge itself and the supply push is
    measured with a step of that rail.
 
+Model bench past its time-out
+   Cause: with the clock deck carrying the lane's slicers, divider and demuxes, the model bench's
+   block decks take 514 to 613 CPU s (the clock deck 422 to 494 s), and on a machine shared by
+   nine runs the tt and ff benches did not finish within the bench's 12 minutes in
+   ``signoff/rx.toml``. Fix: the bench's time-out is 30 minutes. The CPU budget is tracked in
+   ``signoff/pending`` (model_params_cpu). Runs: ``signoff sim signoff/rx.toml model --corner C``,
+   after which the three corners read 0.575, 0.550 and 0.575 UIpp.
+
 Lane logic
 ----------
 
@@ -979,6 +987,21 @@ Resistor implant lost in the arrays placed in the stage
    deck found 82 rpm.1a errors in ``ctle1`` while the arrays alone were clean.
    Fix: ``ctle1.tcl`` reads the array cells and their devices back from disk before drawing.
    Run: ``signoff run signoff/ctle1.toml --only drc,lvs``.
+
+Muted residual through the cascode switches' straps
+   Cause: with the first stage extracted, ``mute_residual`` left 2.05 mV at tt and 2.35 mV at ss
+   of data at the slicer inputs at code 15, against 0.029 and 0.096 mV on the schematic and half
+   a trim LSB (1.52 and 1.54 mV). Runs of the tt deck with parts of the extracted wiring taken
+   out of its netlist gave 0.049 mV with no wiring capacitor, 0.047 mV with only the capacitors
+   to vss, 0.53 mV without the capacitors on out_p and out_n, 1.85 mV without those on in_p and
+   in_n, and about 1.5 mV without those on sa and sb or on the calibration side. The outputs'
+   coupling is symmetric but 8 fF on each side runs from out_p to mid_n and from out_n to mid_p,
+   the drain and source of each cascode switch, and in mute the input pair's drains still carry
+   its gates' data through Cgd, so the data reaches the outputs differentially. The ff run
+   stopped at 1.7 ns with 'timestep too small' in the channel ladder. Fix: not made; the
+   switch's drain and source straps must be drawn apart. Listed in ``signoff/pending`` as
+   mute_residual_extracted. Runs: ``signoff sim signoff/rx.toml mute_residual --corner C`` and
+   the tt deck rerun by hand with capacitors removed.
 
 in_p shorted to vss in the stage
    Cause: the input pair's gate tracks were drawn over the switch row's vss track, because the

@@ -24,34 +24,34 @@ bias (50 µA in) ─ mirrors to every block, vcm        decap ≥ 100 pF on vdd
 
 ## Results
 
-Every figure below comes from transistors (the schematic netlists in `spice/`, with junction
-areas and marked wire estimates) and names the command that made it. The CTLE rows are from the
-binary-weighted arrays now in `spice/`. The lane rows give first the lane on these arrays with
-the codes that rx_logic trained on the model at the same corner, then
-in brackets the first lane's arrays with hand-chosen codes. The model's figures in the agreement
-rows and the jitter tolerance are the model's (with the block parameters measured on transistors
-in the same run), all others transistors. No figure comes from extracted layout yet.
-`signoff run signoff/rx.toml` holds them to the specification's limits.
+Every figure below names the command that made it. *Extracted* figures simulate the drawn first
+CTLE stage's extracted netlist (capacitance only) with every other block on its schematic
+netlist in `spice/` (junction areas and marked wire estimates); *transistors* figures are
+schematic throughout; *model* figures come from the bit-by-bit model with block parameters
+measured on transistors in the same run. The lane rows give the codes that rx_logic trained on
+the model at the same corner, with the schematic first stage in brackets.
+`signoff run signoff/rx.toml` and `signoff run signoff/ctle1.toml` hold them to the
+specification's limits.
 
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel | 0 | 0 of 127 bits at tt, ss and ff, trained codes (first arrays: 0 at tt, ss and ff) | all three | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase | ≥ 80 mVppd (ss) | 250.99 mV (tt), 238.89 mV (ss), 258.62 mV (ff) (first arrays: 240.6, 219.1, 252.7 mV) | all three | same runs |
-| Sampling margin (smaller side) | | 160.46 ps (tt), 158.90 ps (ss), 171.34 ps (ff) (first arrays: 202.3, 162.8, 186.3 ps) | all three | same runs |
-| Energy, all analog blocks, clocks and demux | ≤ 30 pJ/bit (tt) | 17.41 pJ/bit (19.34 mA) at tt, 14.08 at ss, 21.64 at ff (first arrays: 16.60, 13.87, 20.03) | all three | same runs |
-| Model against transistors, eye height (same bits, codes and phase) | ≤ 20 % | 2.23 % at tt (model 256.58 mV), 2.18 % at ss (model 244.09 mV), 3.57 % at ff (model 267.85 mV) | all three | same runs |
-| Model against transistors, sampling margin | ≤ 20 % | 11.32 % at tt (model 178.63 ps), 18.65 % at ss (model 188.53 ps), 7.41 % at ff (model 184.04 ps) | all three | same runs |
-| Sampling instant, transistors less model (information) | | −15.5 ps at tt, −22.6 ps at ss, −13.7 ps at ff | all three | same runs |
-| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model) | ≥ 0.3 UIpp | 0.550 UIpp (tt), 0.550 (ss), 0.400 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
-| CTLE cascade boost at the top code | ≥ 14 dB (16 dB stretch) | 16.47 dB at −40 °C, 16.06 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
-| First CTLE stage alone, boost at the top code | ≥ 7 dB | 7.89 dB at −40 °C, 8.20 dB at 105 °C | ss_105C_1v71 | `signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
-| CTLE group-delay step at 1 GHz | ≤ 15 ps | 9.47 ps worst of tt, ss and ff (at ff); 6.73 ps at tt, 6.96 ps at ss, 7.62 ps at ss and −40 °C | all three | `signoff sim signoff/rx.toml ctle_ac --corner C --at temp=T` |
-| Slicer offset after trim, 30 samples a corner | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
-| Sampling-edge push for 50 mV of supply | ≤ 15 ps | 14.08 ps (insertion delay 418.5 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
-| Muted front end, residual at the slicer inputs | < half a trim LSB | 0.029 mV (tt), 0.096 mV (ss), 0.007 mV (ff) | all three | `signoff sim signoff/rx.toml mute_residual --corner C` |
+| PRBS7 errors over the 14 dB channel (extracted) | 0 | 0 of 127 bits at tt, ss and ff (schematic stage: 0 at all three) | all three | `signoff sim signoff/rx.toml lane --corner C` (`--schematic` for the brackets) |
+| Eye height at the slicer inputs, at the sampling phase (extracted) | ≥ 80 mVppd (ss) | 249.08 mV (tt), 240.13 mV (ss), 258.00 mV (ff) (schematic stage: 251.54, 238.06, 247.12 mV) | all three | same runs |
+| Sampling margin, smaller side (extracted) | | 192.24 ps (tt), 151.75 ps (ss), 181.25 ps (ff) (schematic stage: 180.69, 175.63, 196.74 ps) | all three | same runs |
+| Energy, all analog blocks, clocks and demux (extracted) | ≤ 30 pJ/bit (tt) | 17.67 pJ/bit (19.63 mA) at tt, 14.36 at ss, 21.69 at ff | all three | same runs |
+| Model against extracted, eye height (same bits, codes and phase) | ≤ 20 % | 3.17 % at tt (model 256.97 mV), 1.77 % at ss (model 244.38 mV), 3.53 % at ff (model 267.11 mV) | all three | same runs |
+| Model against extracted, sampling margin | ≤ 20 % | 0.02 % at tt (model 192.20 ps), 10.96 % at ss (model 168.38 ps), 1.57 % at ff (model 178.40 ps) | all three | same runs |
+| Sampling instant, extracted less model (information) | | +3.3 ps at tt, −6.7 ps at ss, +2.4 ps at ff | all three | same runs |
+| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model, parameters from the extracted stage) | ≥ 0.3 UIpp | 0.575 UIpp (tt), 0.550 (ss), 0.575 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
+| CTLE cascade boost at the top code (extracted) | ≥ 14 dB (16 dB stretch) | 17.88 dB at −40 °C, 17.33 dB at 105 °C (schematic stage: 16.41, 16.01 dB) | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71` |
+| First CTLE stage alone, boost at the top code (extracted) | ≥ 7 dB | 9.29 dB at −40 °C, 9.47 dB at 105 °C (schematic: 7.84, 8.16 dB) | ss_105C_1v71 | `signoff sim signoff/ctle1.toml ctle1_ac --corner ss_105C_1v71 --at temp=-40` (and `temp=105`) |
+| CTLE group-delay step at 1 GHz (extracted) | ≤ 15 ps | 13.87 ps worst of tt, ss and ff (at ff); 8.96 ps at tt, 7.70 ps at ss, 8.61 ps at ss and −40 °C (schematic stage: 9.11 ps worst) | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
+| First CTLE stage drawn: DRC errors (KLayout deck, Magic full rules), LVS | 0, match | 0 and 0 in ctle1 and both arrays; LVS match, 171 devices; 47,229 µm², 3,101 fF of extracted wiring | | `signoff run signoff/ctle1.toml` |
+| Slicer offset after trim, 30 samples a corner (transistors) | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
+| Sampling-edge push for 50 mV of supply (transistors) | ≤ 15 ps | 14.08 ps (insertion delay 418.5 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
+| Muted front end, residual at the slicer inputs (extracted) | < half a trim LSB (1.52 mV tt, 1.54 mV ss) | missed: 2.05 mV (tt), 2.35 mV (ss), no figure at ff (the run stops, timestep too small); schematic stage 0.029, 0.096, 0.007 mV | all three | `signoff sim signoff/rx.toml mute_residual --corner C` |
 
-The lane figures in brackets come from the runs of `signoff run signoff/rx.toml` in `.ci/run` on
-the tree before the binary-weighted arrays. The lane compares exactly 127 bits of PRBS7 after a 24-bit preamble, through the far end, the
+The lane compares exactly 127 bits of PRBS7 after a 24-bit preamble, through the far end, the
 14 dB coupled channel with its aggressor, the board coupling capacitors and the package, with the
 neighbouring lanes' current on. A transient of that length proves no low error rate: the devices
 are noiseless in ngspice, so an error-rate estimate will come from the model.
@@ -59,6 +59,8 @@ are noiseless in ngspice, so an error-rate estimate will come from the model.
 ![Eye at the slicer inputs, transistors, tt_27C_1v80](doc/plots/lane_eye.png)
 
 ![Channel loss, analytic and ladder](doc/plots/channel_loss.png)
+
+![The drawn first CTLE stage, from make layout](doc/plots/layout_ctle1.png)
 
 ## Using it
 
@@ -79,11 +81,11 @@ make lane
 
 `make test` builds the C++ tools and runs every test with ctest; the logic's tests use Icarus
 Verilog, Verilator and Yosys from the machine image. `make lane` runs the transistor lane at
-tt_27C_1v80: block parameters, training on the model and the transistor lane take about 12 CPU
-minutes there (printed as `cpu_s_total`). `.ci/run` installs, builds, tests and runs `signoff run`
-on every configuration in `signoff/`, then prints `signoff/pending` and its own CPU time. On a
-clean clone with an empty HOME it ended with both configurations SIGNOFF OPEN, after 97.3 CPU
-minutes and 24.5 minutes on 8 cores.
+tt_27C_1v80: block parameters, training on the model and the transistor lane take about 18 CPU
+minutes there (printed as `cpu_s_total`). `.ci/run` installs, builds, tests, draws the first CTLE
+stage (`make layout`) and runs `signoff run` on every configuration in `signoff/`, then prints
+`signoff/pending` and its own CPU time. On a clean clone with an empty HOME it ended with SIGNOFF
+PASS for ctle1 and SIGNOFF OPEN for rx, after 143.9 CPU minutes and 43.1 minutes on 8 cores.
 
 Other targets:
 
@@ -134,7 +136,10 @@ bit of the control register, and that departure from the specification is listed
 `signoff/pending`. The first CTLE stage and its arrays are drawn in Magic from the kit's
 generators, with no DRC error and an LVS match, and `signoff run signoff/ctle1.toml` ends in
 SIGNOFF PASS. The lane, `ctle_ac` and the model's block decks simulate its extracted netlist
-(capacitance only). The logic's flow comes next. Everything not built or not met stands in
+(capacitance only). Extracted, the stage keeps every row of the lane met, but its muted residual
+(design review item 1) rises to 2.05 mV at tt and 2.35 mV at ss against half a trim LSB, through
+the wiring between each cascode switch's drain and source, which stays open in
+`signoff/pending`. The logic's flow comes next. Everything not built or not met stands in
 `signoff/pending` with its reason and figure.
 
 Known misses among our own tests, kept in and not failing the build:
