@@ -41,6 +41,7 @@ eq-cases: build
 
 # The drawn first CTLE stage. Magic runs in build/layout, where it leaves its .mag files and the GDS
 # of ctle1 and of both arrays.
+# Both configurations read that GDS, so every target that runs signoff draws it first.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
@@ -52,12 +53,12 @@ flow:
 	bash flow/run.sh build/flow
 
 # one bench at one corner while designing
-lane: build
+lane: build layout
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
 
 # design-review runs, one bench at one corner each
 SIM := signoff sim signoff/rx.toml
-review:
+review: layout
 	for corner in tt_27C_1v80 ss_105C_1v71 ff_n40C_1v89; do $(SIM) mute_residual --corner $$corner; done
 	$(SIM) ctle_ac --corner ss_105C_1v71 --at temp=-40
 	$(SIM) ctle_ac --corner ss_105C_1v71 --at temp=105
@@ -73,7 +74,7 @@ review:
 CROSSED_BENCHES := term bias_dc vga_ac decap_ac thr_dac divider slicer_timing demux mute_residual \
                    pi_supply slicer ctle_ac
 CROSSED_CORNERS := ss_105C_1v71_rclow,ff_n40C_1v89_rchigh,sf_105C_1v71,fs_105C_1v71,sf_n40C_1v89,fs_n40C_1v89
-crossed:
+crossed: layout
 	status=0; \
 	for bench in $(CROSSED_BENCHES); do \
 	  samples=; [ $$bench = slicer ] && samples="--samples 3"; \
@@ -87,10 +88,10 @@ crossed:
 	$(SIM) pi_step --corner ss_105C_1v71 --at temp=-40 -j 1 --out build/crossed/pi_step/ss_cold || status=1; \
 	exit $$status
 
-pi-codes:
+pi-codes: layout
 	$(SIM) pi_codes --corner tt_27C_1v80
 
-signoff:
+signoff: build layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -120,7 +121,7 @@ SUPPLY_RUNS ?= build/supply/spec/model
 SUPPLY_PARAMS ?= $(SUPPLY_RUNS)/tt_27C_1v80_vdd_1.71/model_params.txt $(LANE_RUNS)/tt_27C_1v80/model_params.txt \
                  $(SUPPLY_RUNS)/tt_27C_1v80_vdd_1.89/model_params.txt
 SUPPLY_LANES ?= $(LANE_RUNS)/tt_27C_1v80
-supply-params: build
+supply-params: build layout
 	$(SIM) model --corner tt_27C_1v80 --at vdd=1.71,1.89 -j 1 --out build/supply
 
 supply: build
@@ -135,7 +136,7 @@ prbs31: build
 # The same at two crossings, by hand: the model bench (block decks, training, jitter tolerance) at
 # ss and -40 C and at ff, 105 C and 1.71 V, about 18 CPU minutes, then PRBS31 at its codes
 CROSSED_MODEL := build/prbs31_crossed
-prbs31-crossed: build
+prbs31-crossed: build layout
 	$(SIM) model --corner ss_105C_1v71 --at temp=-40 -j 1 --out $(CROSSED_MODEL)/ss_cold
 	$(SIM) model --corner ff_n40C_1v89 --at temp=105 --at vdd=1.71 -j 1 --out $(CROSSED_MODEL)/ff_hot
 	sh benches/prbs31_sweep.sh --out $(CROSSED_MODEL)/prbs31 $(PRBS31_BITS) $(CROSSED_MODEL)/*/spec/model/*
