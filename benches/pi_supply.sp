@@ -51,7 +51,7 @@ cslicer_m clk_m 0 30f         $ est. slicer clock pin, 18 um of clocked gates
 cdemux_m clk_m 0 10f          $ est. demux clock pin
 
 .option klu
-.tran 5p 16.8n
+.tran 10p 16.8n
 
 .control
 set num_threads=1
