@@ -28,6 +28,11 @@ cvga_n out_n 0 40f
 cwire_vga_p out_p 0 15f      $ est. wire
 cwire_vga_n out_n 0 15f      $ est. wire
 
+* The operating point of this deck only converges by gmin or source stepping, and at ff and
+* -40 C both gmin methods fail before source stepping succeeds. Starting with source stepping
+* finds the same point at a third of the cost there, and at no extra cost elsewhere.
+.option klu noopiter gminsteps=0
+
 .control
 set num_threads=1
 
@@ -47,8 +52,7 @@ let delay_step = 0
 let k = 1
 let muted_cm = 0
 let muted_current = 0
-op
-let supply[0] = v(vdd)
+let supply[0] = @vsupply[dc]
 
 while code < 16
   let bit0 = (code % 2) * supply
@@ -60,9 +64,13 @@ while code < 16
   alter vcode2 dc = $&bit2
   alter vcode3 dc = $&bit3
 
-  ac lin 1 1e3 1e3
-  let gain_dc[code] = mag(v(out_p) - v(out_n))
-  let gain1_dc[code] = mag(v(mid_p) - v(mid_n))
+  * Every analysis solves the operating point again, which is most of its cost, so the gain at
+  * 1 kHz is taken only at the two codes whose boost is printed.
+  if code = 0 | code = 15
+    ac lin 1 1e3 1e3
+    let gain_dc[code] = mag(v(out_p) - v(out_n))
+    let gain1_dc[code] = mag(v(mid_p) - v(mid_n))
+  end
 
   * Three points around 1 GHz give the gain and the group delay. The phase
   * step between neighbours is far below pi, so no unwrapping is needed.
@@ -109,10 +117,13 @@ let delay_step_ps = delay_step * 1e12
 let valid = 1
 let k[0] = 0
 while k < 16
-  if gain_dc[k] <= 0 | gain_hf[k] <= 0 | gain1_dc[k] <= 0 | gain1_hf[k] <= 0
+  if gain_hf[k] <= 0 | gain1_hf[k] <= 0
     let valid[0] = 0
   end
   let k[0] = k + 1
+end
+if gain_dc[0] <= 0 | gain_dc[15] <= 0 | gain1_dc[0] <= 0 | gain1_dc[15] <= 0
+  let valid[0] = 0
 end
 if valid > 0
   echo "boost_db = $&boost"
@@ -131,7 +142,7 @@ if valid > 0
 else
   echo "error: a gain of the ctle_ac sweep is not positive"
 end
-print gain_dc gain_hf gain1_dc gain1_hf delay
+print gain_hf gain1_hf delay
 .endc
 
 .end
