@@ -28,9 +28,9 @@ cvga_n out_n 0 40f
 cwire_vga_p out_p 0 15f      $ est. wire
 cwire_vga_n out_n 0 15f      $ est. wire
 
-* The operating point of this deck only converges by gmin or source stepping, and at ff and
-* -40 C both gmin methods fail before source stepping succeeds. Starting with source stepping
-* finds the same point at a third of the cost there, and at no extra cost elsewhere.
+* Every operating point of this deck needs gmin or source stepping, and at ff and -40 C both
+* gmin methods fail before source stepping succeeds. Going straight to source stepping cuts the
+* ff run to a third, while ss at -40 C falls back to a transient operating point for a few codes.
 .option klu noopiter gminsteps=0
 
 .control
