@@ -21,6 +21,7 @@ using namespace channel;
 constexpr double unit_interval = 500e-12;
 constexpr double sample_step = 5e-12;
 constexpr int sample_count = 16384;
+constexpr double max_step = 5e-12;
 
 // tolerances, as fractions of the analytic pulse peak where not stated
 constexpr double peak_tolerance = 0.03;
@@ -190,6 +191,7 @@ std::string bench_deck(const Settings& settings, const std::string& sources, con
     const std::string quiet = drive_aggressor ? "vic" : "agg";
     std::ostringstream deck;
     deck << settings.channel << " against the analytic line\n"
+         << ".option klu\n"
          << ".include " << settings.repository << "/benches/channel/" << settings.channel << ".spice\n"
          << sources
          << "rsp sp " << driven << "_in_p 50\nrsn sn " << driven << "_in_n 50\n"
@@ -214,7 +216,7 @@ int run(const Settings& settings)
 
     // pulse
     std::ostringstream pulse_control;
-    pulse_control << "tran 1p " << stop << " 0 2p\nlet vd = v(vic_out_p) - v(vic_out_n)\n"
+    pulse_control << "tran 1p " << stop << " 0 " << max_step << "\nlet vd = v(vic_out_p) - v(vic_out_n)\n"
                   << "wrdata " << settings.work << '/' << settings.channel << "_pulse.txt vd\n";
     const std::string pulse_sources =
         "vsp sp 0 pulse(0 0.5 1n 60p 60p 440p 1)\nvsn sn 0 pulse(0 -0.5 1n 60p 60p 440p 1)\n";
@@ -233,7 +235,7 @@ int run(const Settings& settings)
 
     // far-end crosstalk from the aggressor pair
     std::ostringstream far_end_control;
-    far_end_control << "tran 1p " << stop << " 0 2p\nlet vd = v(vic_out_p) - v(vic_out_n)\n"
+    far_end_control << "tran 1p " << stop << " 0 " << max_step << "\nlet vd = v(vic_out_p) - v(vic_out_n)\n"
                     << "wrdata " << settings.work << '/' << settings.channel << "_far_end.txt vd\n";
     run_ngspice(settings, bench_deck(settings, pulse_sources, far_end_control.str(), true), settings.channel + "_far_end");
     const auto far_end = read_columns(settings.work + "/" + settings.channel + "_far_end.txt", 2, 1000);
