@@ -17,6 +17,7 @@
 #include "far_end.hpp"
 #include "front_end.hpp"
 #include "lane.hpp"
+#include "line_model.hpp"
 #include "model_params.hpp"
 #include "prbs.hpp"
 #include "pulse.hpp"
@@ -218,10 +219,16 @@ void pulse_known_channel()
         const LinkPulses pulses(far_end, board, front_end);
         const PulseResponse& victim = pulses.victim(0, 0);
 
-        // the channel tool's own pulse of the analytic line, 1 V open circuit, leading edge at 1 ns
+        // The analytic line's pulse, 1 V open circuit from a matched source, leading edge at 1 ns.
+        // Above 100 GHz the line and the pulse leave nothing that shows in nine digits, so the
+        // spectrum stops there.
         const channel::PulseShape shape;
-        const channel::Waveform reference =
-            channel::trace_pulse_response(trace, board.length_m(), channel::Transfer::through, shape, 1e-12, 1 << 16);
+        const double length = board.length_m();
+        const channel::Waveform reference = channel::response_to_pulse(
+            [&](double f) {
+                return f > 100e9 ? channel::Complex(0.0) : 0.5 * channel::pair_response(trace, f, length).through;
+            },
+            shape, 1e-12, 1 << 16);
         std::size_t peak = 0;
         for (std::size_t n = 0; n < reference.values.size(); ++n)
             if (std::abs(reference.values[n]) > std::abs(reference.values[peak]))
