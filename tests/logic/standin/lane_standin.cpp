@@ -89,11 +89,15 @@ public:
         double post = kPostPerCode * (setup_.best_ctle - ctle);
         double position = (t_ps - kStartPs) / tx_ui_ps_;
         int64_t nearest = static_cast<int64_t>(std::floor(position));
+
+        // Each bump serves a symbol's main, post- and pre-cursor terms, so it is evaluated once.
+        double bumps[10];
+        for (int k = 0; k < 10; ++k)
+            bumps[k] = bump(position - static_cast<double>(nearest - 4 + k));
         double sum = 0.0;
-        for (int64_t n = nearest - 3; n <= nearest + 4; ++n) {
-            double x = position - static_cast<double>(n);
-            double pulse = bump(x) + post * bump(x - 1.0) + kPreCursor * bump(x + 1.0);
-            sum += pulse * const_cast<FarEnd&>(far_end_).symbol(n);
+        for (int k = 1; k <= 8; ++k) {
+            double pulse = bumps[k] + post * bumps[k + 1] + kPreCursor * bumps[k - 1];
+            sum += pulse * const_cast<FarEnd&>(far_end_).symbol(nearest - 4 + k);
         }
         return setup_.amplitude_mv * sum;
     }
