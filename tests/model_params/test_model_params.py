@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Known answers of benches/model/model_params.py."""
 
+import bisect
 import math
 import os
 import sys
@@ -71,14 +72,21 @@ def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s
                 total += 0.5 * (math.tanh((t - r) / 25e-12) - math.tanh((t - r - 0.5e-9) / 25e-12))
         return total
 
+    def within(t, edges):
+        # Edges in time order are searched only around t; the test on each stays the same.
+        if edges_sorted:
+            edges = edges[bisect.bisect_left(edges, t - 1.3e-9):bisect.bisect_right(edges, t + 1.3e-9)]
+        return [r for r in edges if abs(r - t) < 1.2e-9]
+
     lines = [" time            v(ck_d)         v(ck_d_b)       v(vdd)          v(ck_i)"]
     rises_b = [r + spacing_s for r in rises]
+    edges_sorted = rises == sorted(rises) and rises_b == sorted(rises_b)
     t = 0.0
     k = 0
     while t < PUSH + 5e-9:
         rail = 1.8 if t < PUSH else 1.75
-        near = [r for r in rises if abs(r - t) < 1.2e-9]
-        near_b = [r for r in rises_b if abs(r - t) < 1.2e-9]
+        near = within(t, rises)
+        near_b = within(t, rises_b)
         near_i = [PERIOD * round(t / PERIOD) + k * PERIOD + ck_i_s for k in (-1, 0, 1)]
         lines.append(f" {t:.12e} {rail * pulses(t, near):.9e} {rail * pulses(t, near_b):.9e} {rail:.6e}"
                      f" {1.8 * pulses(t, near_i):.9e}")
