@@ -71,8 +71,6 @@ def rise_after(first, word, j, lag=0.0, divide=1):
 
 
 def pulse_source(name, windows):
-    if not windows:
-        return f"v{name} {name} 0 0"
     points = ["0 0"]
     for begin, end in windows:
         points += [f"{begin:.6e} 0", f"{begin + 10e-12:.6e} 1", f"{end:.6e} 1", f"{end + 10e-12:.6e} 0"]
@@ -104,14 +102,16 @@ def build_deck(first, word, stop, control, faults):
         f"vck_i ck_i 0 pulse(0 {VDD} 1n 50p 50p 450p 1n)",
         f"vphase phase 0 pwl({' '.join(phase)})",
     ]
-    for name in ("ck_d", "ck_d_b", "ck250", "ck62"):
-        lines.append(pulse_source(f"extra_{name}", faults.get(f"extra_{name}", [])))
-        lines.append(pulse_source(f"notch_{name}", faults.get(f"notch_{name}", [])))
+    # Only the planted faults get a source, because every term in the expressions costs time.
     for name, wave in (("ck_d", ck_d), ("ck_d_b", ck_d_b), ("ck250", ck250), ("ck62", ck62)):
         if name in faults.get("dead", []):
             wave = "0"
-        lines.append(f"b{name} {name} 0 v = {VDD}*(time > 1e-9)*max(0, min(1, {wave}"
-                     f" + v(extra_{name}) - v(notch_{name})))")
+        for kind, sign in (("extra", "+"), ("notch", "-")):
+            windows = faults.get(f"{kind}_{name}", [])
+            if windows:
+                lines.append(pulse_source(f"{kind}_{name}", windows))
+                wave += f" {sign} v({kind}_{name})"
+        lines.append(f"b{name} {name} 0 v = {VDD}*(time > 1e-9)*max(0, min(1, {wave}))")
     lines.append(".save v(vdd) v(ck_i) v(ck_d) v(ck_d_b) v(ck250) v(ck62)")
     # At 10 ps every checked figure lies within 0.1 ps of a run at 2 ps.
     lines.append(f".tran 10p {stop:.6e}")
