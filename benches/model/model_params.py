@@ -208,7 +208,9 @@ def stage_dc(results):
         if sorted(found) != list(range(CTLE_CODES)):
             raise ParameterError(f"stage_dc {stage} does not have codes 0 to 15")
         curves[stage] = found
-    if take(results, "stage_dc_vga_in_v") != inputs:
+    # The ramps are sampled on each deck's own time steps, so the points agree to rounding only.
+    vga_inputs = take(results, "stage_dc_vga_in_v")
+    if len(vga_inputs) != len(inputs) or any(abs(a - b) > 1e-9 for a, b in zip(vga_inputs, inputs)):
         raise ParameterError("the VGA's DC sweep has other input points than the CTLE stages'")
     curves["vga"] = integer_label(results, "stage_dc_vga", [0])
     for stage, found in curves.items():

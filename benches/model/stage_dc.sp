@@ -6,10 +6,12 @@
 * In this kit's HSPICE mode a DC sweep of these stages needs gmin stepping at
 * every point, so the input is a slow ramp instead: 1.2 V in 48 us, against
 * settling times of nanoseconds, agrees with a DC sweep within 0.2 mV. Each
-* code holds for 55 us, with 6 us to settle before its ramp.
-.param code_time=55u settle=6u ramp=48u
+* code holds for 52 us: 2 us at -0.6 V after the code lines switch, the ramp,
+* and a 2 us return. Every corner of the input restarts the time step from a
+* tenth of a microsecond, so the input has as few corners as it can.
+.param code_time=52u settle=2u ramp=48u
 vsupply vdd 0 {vdd}
-vdiff diff 0 pulse(-0.6 0.6 {settle} {ramp} {code_time - settle - ramp - 1n} 1n {code_time})
+vdiff diff 0 pwl(0 -0.6 {settle} -0.6 {settle + ramp} 0.6 {code_time} -0.6) r=0
 vcode0 code0 0 pulse(0 {vdd} {code_time} 100n 100n {code_time - 100n} {2 * code_time})
 vcode1 code1 0 pulse(0 {vdd} {2 * code_time} 100n 100n {2 * code_time - 100n} {4 * code_time})
 vcode2 code2 0 pulse(0 {vdd} {4 * code_time} 100n 100n {4 * code_time - 100n} {8 * code_time})
@@ -41,7 +43,8 @@ cw_b2n b2n 0 10f
 
 .csparam code_time = {code_time}
 .csparam settle = {settle}
-.options klu
+* Device bypass moves no point by more than 0.4 mV.
+.options klu bypass=1
 .tran 1u {16 * code_time} 0 1u
 
 .control

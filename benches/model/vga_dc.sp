@@ -5,9 +5,9 @@
 
 * supply and bias
 * The input is a slow ramp, as in stage_dc.sp.
-.param code_time=55u settle=6u ramp=48u
+.param settle=2u ramp=48u
 vsupply vdd 0 {vdd}
-vdiff diff 0 pulse(-0.6 0.6 {settle} {ramp} {code_time - settle - ramp - 1n} 1n {code_time})
+vdiff diff 0 pwl(0 -0.6 {settle} -0.6 {settle + ramp} 0.6)
 xsource_a ibias_a bias_source
 xbias_a ibias_a ib_a1 ib_a2 ib_a3 ib_a4 ib_a5 ib_a6 ib_a7 ib_a8 vcm vdd 0 bias
 
@@ -24,10 +24,9 @@ xse0 c3p c3n vcm vcm 0 0 0 0 0 0 0 qe0 qe0b vdd 0 slicer
 cw_c3p c3p 0 25f
 cw_c3n c3n 0 25f
 
-.csparam code_time = {code_time}
 .csparam settle = {settle}
-.options klu
-.tran 1u {code_time} 0 1u
+.options klu bypass=1
+.tran 1u {settle + ramp} 0 1u
 
 .control
 set num_threads=1
