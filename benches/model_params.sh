@@ -81,7 +81,9 @@ value() {
 # Front end at code 0: common modes and the seed of every later operating point
 run_deck fe_op || exit 1
 python3 "$tool" nodeset front_end_op.raw front_end_nodeset.spice || fail "no node voltages from fe_op"
+ctle1_cm=$(value fe_op.log op ctle1_cm_v)
 ctle2_cm=$(value fe_op.log op ctle2_cm_v)
+echo ".param ctle1_cm=$ctle1_cm" > stage_inputs.spice
 echo ".param ctle2_cm=$ctle2_cm" > vga_inputs.spice
 
 # Threshold DAC, slicer, then the clock path: a code sweep on estimated clock loads, and two

@@ -1,6 +1,7 @@
 * model parameters: large-signal DC transfer of ctle1 and ctle2 at every code
 
 .include common.spice
+.include stage_inputs.spice
 
 * supply, bias and code
 * In this kit's HSPICE mode a DC sweep of these stages needs gmin stepping at
@@ -21,9 +22,6 @@ xbias_a ibias_a ib_a1 ib_a2 ib_a3 ib_a4 ib_a5 ib_a6 ib_a7 ib_a8 vcm vdd 0 bias
 xsource_b ibias_b bias_source
 xbias_b ibias_b ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 ib_b6 ib_b7 ib_b8 vcm_b vdd 0 bias
 
-* ctle1 at zero input, for ctle2's input common mode
-xref1 vcm vcm r1p r1n code0 code1 code2 code3 0 vcm ib_a1 vdd 0 ctle1
-
 * ctle1 driven around vcm, loaded by ctle2
 eat_p a_in_p vcm diff 0 0.5
 eat_n a_in_n vcm diff 0 -0.5
@@ -33,7 +31,10 @@ cw_a1p a1p 0 10f
 cw_a1n a1n 0 10f
 
 * ctle2 driven around ctle1's output common mode, loaded by the VGA
-bcm_b cm_b 0 v = (v(r1p) + v(r1n)) / 2
+* The common mode is the front end's operating point at code 0. A ctle1 held
+* at zero input on every code gave ctle2's curves within 0.005 mV at their
+* centres (0.4 mV at their ends) and cost two fifths of the deck's CPU time.
+vcm_b cm_b 0 {ctle1_cm}
 ebt_p b_in_p cm_b diff 0 0.5
 ebt_n b_in_n cm_b diff 0 -0.5
 xb2 b_in_p b_in_n b2p b2n code0 code1 code2 code3 ib_b1 vdd 0 ctle2

@@ -16,26 +16,32 @@ case $BROKEN_MODE in
     garbled)
         echo "mp op vcm_v 1.24615"
         echo "mp op slicer_cm_v 1.3O911"
+        echo "mp op ctle1_cm_v 1.30980"
         echo "mp op ctle2_cm_v 1.30434"
         printf 'Variables:\n\t0\tv(vdd)\tvoltage\nValues:\n 0\t1.8\n' > front_end_op.raw
         ;;
     status)
+        echo "mp op ctle1_cm_v 1.30980"
         echo "mp op ctle2_cm_v 1.30434"
         exit 1
         ;;
     error)
+        echo "mp op ctle1_cm_v 1.30980"
         echo "mp op ctle2_cm_v 1.30434"
         echo "Error: measure  out_v  find(FIND) : bad syntax of WHEN" >&2
         ;;
     no_raw)
+        echo "mp op ctle1_cm_v 1.30980"
         echo "mp op ctle2_cm_v 1.30434"
         ;;
     failed_check)
+        echo "mp op ctle1_cm_v 1.30980"
         echo "mp op ctle2_cm_v 1.30434"
         printf 'Variables:\n\t0\tv(vdd)\tvoltage\nValues:\n 0\t1.8\n' > front_end_op.raw
         [ "$deck" = fe_op.sp ] || echo "mp fail no ck_d edge for code 12"
         ;;
     meas_failed)
+        echo "mp op ctle1_cm_v 1.30980"
         echo "mp op ctle2_cm_v 1.30434"
         printf 'Variables:\n\t0\tv(vdd)\tvoltage\nValues:\n 0\t1.8\n' > front_end_op.raw
         [ "$deck" = fe_op.sp ] || echo " meas tran rise when v(ck_d)=9.0e-01 rise=1 failed!"
