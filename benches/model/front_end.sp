@@ -8,6 +8,9 @@
 
 .control
 set num_threads=1
+* With every node kept, the loops below spent half of the deck's CPU time
+* finding vectors in the analyses' plots.
+save v(sp) v(sn) v(ref_p) v(ref_n) v(c2p) v(c2n) v(vdd)
 setplot const
 let code = 0
 let gain = 0
