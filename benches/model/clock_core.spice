@@ -2,10 +2,11 @@
 * ck_i is timed at its pin, behind the source's 50 ohm, as in the lane bench.
 * The decks set vdd's waveform, so a supply step moves only the clock path.
 
-* The lane's clocks, which carry no breakpoints. Pulse sources cut the time
-* step at each of their 16 corners a period, and cost the sweep a third more
-* time points.
-xclocks ck_i ck_q ck_ib ck_qb smooth_clock_source
+* Pulse sources, although each of their corners cuts the time step. The lane's
+* smooth clocks saved a quarter of the sweep's time points at tt, but with a
+* 15 ps step they moved ff_n40C_1v89's load offset by 0.7 ps and its PI table
+* by up to 2.7 ps, because the clock edges were no longer resolved.
+xclocks ck_i ck_q ck_ib ck_qb clock_source
 xsource ibias_in bias_source
 xbias ibias_in ib_ctle1 ib_ctle2 ib_vga ib_dac ib_pi_d ib_pi_m ib_cb_d ib_cb_m vcm vdd_bias 0 bias
 
@@ -33,6 +34,6 @@ cw_ck_d_b ck_d_b 0 20f
 * A 15 ps step limit with reltol 3e-3 moves codes 8, 16 and 24 by 0.3 ps or
 * less from runs that hold each code for 12 ns with a 10 ps limit and the
 * default tolerance. A 20 ps limit moved them by up to 1 ps. Device bypass
-* (bypass=1) saves a fifth of the sweep's time but moves codes by up to 1.2 ps
-* in a pattern that repeats every quadrant, so it stays off here.
+* (bypass=1) saved 5 % and moved the PI table by up to 0.9 ps and the clock
+* delay by 1.4 ps.
 .options klu reltol=3e-3
