@@ -32,8 +32,9 @@ cw_a1n a1n 0 10f
 
 * ctle2 driven around ctle1's output common mode, loaded by the VGA
 * The common mode is the front end's operating point at code 0. A ctle1 held
-* at zero input on every code gave ctle2's curves within 0.005 mV at their
-* centres (0.4 mV at their ends) and cost two fifths of the deck's CPU time.
+* at zero input on every code gave ctle2's curves within 0.003 mV at their
+* centres and 0.54 mV at their first points, and cost over a third of the
+* deck's CPU time.
 vcm_b cm_b 0 {ctle1_cm}
 ebt_p b_in_p cm_b diff 0 0.5
 ebt_n b_in_n cm_b diff 0 -0.5
