@@ -1,15 +1,18 @@
 * model parameters: large-signal DC transfer of ctle1 and ctle2 at every code
 
 .include common.spice
+.include stage_inputs.spice
 
 * supply, bias and code
 * In this kit's HSPICE mode a DC sweep of these stages needs gmin stepping at
 * every point, so the input is a slow ramp instead: 1.2 V in 48 us, against
 * settling times of nanoseconds, agrees with a DC sweep within 0.2 mV. Each
-* code holds for 55 us, with 6 us to settle before its ramp.
-.param code_time=55u settle=6u ramp=48u
+* code holds for 52 us: 2 us at -0.6 V after the code lines switch, the ramp,
+* and a 2 us return. Every corner of the input restarts the time step from a
+* tenth of a microsecond, so the input has as few corners as it can.
+.param code_time=52u settle=2u ramp=48u
 vsupply vdd 0 {vdd}
-vdiff diff 0 pulse(-0.6 0.6 {settle} {ramp} {code_time - settle - ramp - 1n} 1n {code_time})
+vdiff diff 0 pwl(0 -0.6 {settle} -0.6 {settle + ramp} 0.6 {code_time} -0.6) r=0
 vcode0 code0 0 pulse(0 {vdd} {code_time} 100n 100n {code_time - 100n} {2 * code_time})
 vcode1 code1 0 pulse(0 {vdd} {2 * code_time} 100n 100n {2 * code_time - 100n} {4 * code_time})
 vcode2 code2 0 pulse(0 {vdd} {4 * code_time} 100n 100n {4 * code_time - 100n} {8 * code_time})
@@ -18,9 +21,6 @@ xsource_a ibias_a bias_source
 xbias_a ibias_a ib_a1 ib_a2 ib_a3 ib_a4 ib_a5 ib_a6 ib_a7 ib_a8 vcm vdd 0 bias
 xsource_b ibias_b bias_source
 xbias_b ibias_b ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 ib_b6 ib_b7 ib_b8 vcm_b vdd 0 bias
-
-* ctle1 at zero input, for ctle2's input common mode
-xref1 vcm vcm r1p r1n code0 code1 code2 code3 0 vcm ib_a1 vdd 0 ctle1
 
 * ctle1 driven around vcm, loaded by ctle2
 eat_p a_in_p vcm diff 0 0.5
@@ -31,7 +31,11 @@ cw_a1p a1p 0 10f
 cw_a1n a1n 0 10f
 
 * ctle2 driven around ctle1's output common mode, loaded by the VGA
-bcm_b cm_b 0 v = (v(r1p) + v(r1n)) / 2
+* The common mode is the front end's operating point at code 0. A ctle1 held
+* at zero input on every code gave ctle2's curves within 0.003 mV at their
+* centres and 0.54 mV at their first points, and cost over a third of the
+* deck's CPU time.
+vcm_b cm_b 0 {ctle1_cm}
 ebt_p b_in_p cm_b diff 0 0.5
 ebt_n b_in_n cm_b diff 0 -0.5
 xb2 b_in_p b_in_n b2p b2n code0 code1 code2 code3 ib_b1 vdd 0 ctle2
@@ -41,7 +45,8 @@ cw_b2n b2n 0 10f
 
 .csparam code_time = {code_time}
 .csparam settle = {settle}
-.options klu
+* Device bypass moves no point by more than 0.4 mV.
+.options klu bypass=1
 .tran 1u {16 * code_time} 0 1u
 
 .control
