@@ -83,7 +83,9 @@ done
 
 # Stimulus
 preamble=24
-tail_bits=36
+# The tail holds the lane's 25-bit latency and one spare word: the 23rd ck250 rise falls near
+# 90.5 ns, and the run ends at 91.5 ns.
+tail_bits=32
 ui_ps=500
 start_ps=100
 edge_ps=60
@@ -277,11 +279,8 @@ lane_pins() {
         echo "cload_$net $net vss_die 10f"
     done
     echo
-    echo "* KLU runs the transistor lane about three times faster than the default solver. The clocks"
-    echo "* and data carry no breakpoints, so truncation error alone sets the step. The trapezoidal"
-    echo "* rule then needs 25 to 30 % fewer iterations than Gear and delays the clocks less, and"
-    echo "* trtol=12 with a 20 ps step limit kept the eye and margin within 1.5 % of 5 ps Gear steps."
-    echo ".options klu method=trap trtol=12"
+    echo "* KLU runs the transistor lane about three times faster than the default solver."
+    echo ".options klu"
     echo ".csparam half_vdd={vdd/2}"
 } > lane_circuit.spice
 
@@ -311,7 +310,12 @@ rm -f seed_op.txt
     fail "ngspice exited with status $? on the operating-point seed (see $run_dir/seed.log)"
 cpu_seed=$(cpu_of seed_time.txt)
 [ -s seed_op.txt ] || fail "the operating-point seed wrote no seed_op.txt (see $run_dir/seed.log)"
-awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".nodeset v(%s)=%s\n", $1, $3; count++ }
+# Only the lane's own nodes get a nodeset. ngspice searches a nodeset node's whole matrix row at
+# every operating-point iteration, which cost about 45 CPU s at ff for the 3,200 nodes with the
+# channel's, and the channel, package and sources need no seed.
+lane_nodes='^(xlane[.]|(data|err)[0-7]$|ck250$|ck62$|ibias_in$|pad_[pn]$|ck_(i|q|ib|qb)$|vdd_die$|vss_die$|vdd_lane$)'
+awk -v keep="$lane_nodes" '
+    $2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ && $1 ~ keep { printf ".nodeset v(%s)=%s\n", $1, $3; count++ }
     NF && !($2 == "=" && NF == 3) { bad++ }
     END { exit !(count > 100 && !bad) }' seed_op.txt > seed_nodeset.spice ||
     fail "seed_op.txt is not a list of node voltages (see $run_dir/seed.log)"
@@ -322,6 +326,12 @@ awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".node
     echo ".include $header"
     echo ".include lane_circuit.spice"
     echo ".include seed_nodeset.spice"
+    echo
+    echo "* The clocks and data carry no breakpoints, so truncation error sets the step up to the"
+    echo "* 20 ps limit, and Newton iterations set the cost, about 8 a step at ff and -40 C. These"
+    echo "* tolerances took a third fewer iterations on the ff deck and moved the slicer input at its"
+    echo "* samples by under 0.5 mV and ck_d by about 1 ps. A 40 ps limit, Gear and trtol=30 took more."
+    echo ".options method=trap trtol=12 reltol=3e-3 abstol=1e-10 vntol=1e-5"
     echo
     echo ".control"
     echo "set num_threads=1"
