@@ -83,8 +83,8 @@ done
 
 # Stimulus
 preamble=24
-# The tail holds the lane's 25-bit latency and one spare word: the 23rd ck250 rise falls near
-# 90.5 ns, and the run ends at 91.5 ns.
+# The tail holds the lane's latency (23 to 25 bits): the ck250 rise that carries the last compared
+# bit falls at 86.4 to 87.7 ns at the three corners, and the run ends at 91.5 ns.
 tail_bits=32
 ui_ps=500
 start_ps=100
