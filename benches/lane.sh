@@ -90,6 +90,7 @@ ui_ps=500
 start_ps=100
 edge_ps=60
 total_bits=$((preamble + 127 + tail_bits))
+clock_periods=20
 stop_ns=$(awk -v n=$total_bits -v ui=$ui_ps 'BEGIN { printf "%.3f", n * ui / 1000 }')
 
 cd "$run_dir"
@@ -345,13 +346,21 @@ awk -v keep="$lane_nodes" '
     echo "let ck_d_b = v(xlane.ck_d_b)"
     echo "let isupply = i(vsense)"
     echo "wrdata lane_record.txt vdiff ck_d ck_d_b v(ck250) $(echo v\(data{0..7}\)) isupply"
-    echo "* ck_d's rise after ck_i's, both at the pins, once the lane has settled"
+    echo "* ck_i's rise and ck_d's next rise, both at the pins and in ps after 60 ns, in each of"
+    echo "* $clock_periods periods once the lane has settled. The 20 ps steps fall at a different place on"
+    echo "* each edge, and a single ck_i rise read up to 3 ps off at ff, so the bench averages them."
+    echo "let period = 1"
+    echo "while period <= $clock_periods"
     echo "let t_ck_i = -1"
     echo "let t_ck_d = -1"
-    echo "meas tran t_ck_i when v(ck_i)=\$&half_vdd rise=1 from=60n"
+    echo "meas tran t_ck_i when v(ck_i)=\$&half_vdd rise=\$&period from=60n"
     echo "let t_from = t_ck_i"
     echo "meas tran t_ck_d when v(xlane.ck_d)=\$&half_vdd rise=1 from=\$&t_from"
-    echo "echo lane_clock \$&t_ck_i \$&t_ck_d"
+    echo "let ck_i_ps = (t_ck_i - 60e-9) * 1e12"
+    echo "let ck_d_ps = (t_ck_d - 60e-9) * 1e12"
+    echo "echo lane_clock \$&period \$&ck_i_ps \$&ck_d_ps"
+    echo "let period = period + 1"
+    echo "end"
     echo "quit"
     echo ".endc"
     echo ".end"
@@ -382,11 +391,23 @@ echo "lane.cpu_s_seed = $cpu_seed" >> figures.txt
 
 # The model at the lane's own bits, codes and ck_i edge, random terms off
 if [ "$mode" = transistor ]; then
-    read -r t_ck_i t_ck_d <<< "$(awk '$1 == "lane_clock" { print $2, $3 }' ngspice.log)"
-    awk -v a="${t_ck_i:-}" -v b="${t_ck_d:-}" 'BEGIN { exit !(a + 0 > 59e-9 && b + 0 > a + 0 && b - a < 1e-9) }' ||
-        fail "no ck_i and ck_d rises measured in the lane (lane_clock '${t_ck_i:-}' '${t_ck_d:-}')"
-    lane_ck_i_ps=$(awk -v t="$t_ck_i" 'BEGIN { printf "%.3f", (t * 1e12) % 1000 }')
-    lane_ck_d_after_ps=$(awk -v a="$t_ck_i" -v b="$t_ck_d" 'BEGIN { printf "%.3f", (b - a) * 1e12 }')
+    # Each ck_i rise must follow the last by one period, and its ck_d rise must come within one
+    clock_figures=$(awk -v periods=$clock_periods '
+        $1 == "lane_clock" {
+            count++
+            if ($2 != count || $3 < 0 || $4 <= $3 || $4 - $3 >= 1000) bad = 1
+            if (count > 1 && ($3 - previous < 950 || $3 - previous > 1050)) bad = 1
+            previous = $3
+            phase += $3 - 1000 * (count - 1)
+            delay += $4 - $3
+        }
+        END {
+            if (count != periods || bad) exit 1
+            phase /= count
+            printf "%.3f %.3f\n", (phase % 1000 + 1000) % 1000, delay / count
+        }' ngspice.log) ||
+        fail "no $clock_periods ck_i and ck_d rises measured in the lane (see the lane_clock lines of $run_dir/ngspice.log)"
+    read -r lane_ck_i_ps lane_ck_d_after_ps <<< "$clock_figures"
 
     TIMEFORMAT='%3U %3S'
     { time "$model" --params model_params.txt --channel-dir "$root/benches/channel" \
