@@ -329,9 +329,9 @@ awk -v keep="$lane_nodes" '
     echo ".include seed_nodeset.spice"
     echo
     echo "* The clocks and data carry no breakpoints, so truncation error sets the step up to the"
-    echo "* 20 ps limit, and Newton iterations set the cost, about 8 a step at ff and -40 C. These"
-    echo "* tolerances took a third fewer iterations on the ff deck and moved the slicer input at its"
-    echo "* samples by under 0.5 mV and ck_d by about 1 ps. A 40 ps limit, Gear and trtol=30 took more."
+    echo "* 20 ps limit, and Newton iterations set the cost, about 9 a step at ff and -40 C. These"
+    echo "* tolerances took 17 to 23 % fewer iterations at the three corners and moved the eye by at"
+    echo "* most 0.22 mV and 0.56 ps. A 10 or 40 ps limit, Gear and trtol=30 took more."
     echo ".options method=trap trtol=12 reltol=3e-3 abstol=1e-10 vntol=1e-5"
     echo
     echo ".control"
