@@ -83,11 +83,14 @@ done
 
 # Stimulus
 preamble=24
-tail_bits=36
+# The tail holds the lane's latency (23 to 25 bits): the ck250 rise that carries the last compared
+# bit falls at 86.4 to 87.7 ns at the three corners, and the run ends at 91.5 ns.
+tail_bits=32
 ui_ps=500
 start_ps=100
 edge_ps=60
 total_bits=$((preamble + 127 + tail_bits))
+clock_periods=20
 stop_ns=$(awk -v n=$total_bits -v ui=$ui_ps 'BEGIN { printf "%.3f", n * ui / 1000 }')
 
 cd "$run_dir"
@@ -277,11 +280,8 @@ lane_pins() {
         echo "cload_$net $net vss_die 10f"
     done
     echo
-    echo "* KLU runs the transistor lane about three times faster than the default solver. The clocks"
-    echo "* and data carry no breakpoints, so truncation error alone sets the step. The trapezoidal"
-    echo "* rule then needs 25 to 30 % fewer iterations than Gear and delays the clocks less, and"
-    echo "* trtol=12 with a 20 ps step limit kept the eye and margin within 1.5 % of 5 ps Gear steps."
-    echo ".options klu method=trap trtol=12"
+    echo "* KLU runs the transistor lane about three times faster than the default solver."
+    echo ".options klu"
     echo ".csparam half_vdd={vdd/2}"
 } > lane_circuit.spice
 
@@ -311,7 +311,12 @@ rm -f seed_op.txt
     fail "ngspice exited with status $? on the operating-point seed (see $run_dir/seed.log)"
 cpu_seed=$(cpu_of seed_time.txt)
 [ -s seed_op.txt ] || fail "the operating-point seed wrote no seed_op.txt (see $run_dir/seed.log)"
-awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".nodeset v(%s)=%s\n", $1, $3; count++ }
+# Only the lane's own nodes get a nodeset. ngspice searches a nodeset node's whole matrix row at
+# every operating-point iteration, which cost about 45 CPU s at ff for the 3,200 nodes with the
+# channel's, and the channel, package and sources need no seed.
+lane_nodes='^(xlane[.]|(data|err)[0-7]$|ck250$|ck62$|ibias_in$|pad_[pn]$|ck_(i|q|ib|qb)$|vdd_die$|vss_die$|vdd_lane$)'
+awk -v keep="$lane_nodes" '
+    $2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ && $1 ~ keep { printf ".nodeset v(%s)=%s\n", $1, $3; count++ }
     NF && !($2 == "=" && NF == 3) { bad++ }
     END { exit !(count > 100 && !bad) }' seed_op.txt > seed_nodeset.spice ||
     fail "seed_op.txt is not a list of node voltages (see $run_dir/seed.log)"
@@ -322,6 +327,12 @@ awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".node
     echo ".include $header"
     echo ".include lane_circuit.spice"
     echo ".include seed_nodeset.spice"
+    echo
+    echo "* The clocks and data carry no breakpoints, so truncation error sets the step up to the"
+    echo "* 20 ps limit, and Newton iterations set the cost, about 9 a step at ff and -40 C. These"
+    echo "* tolerances took 17 to 23 % fewer iterations at the three corners and moved the eye by at"
+    echo "* most 0.22 mV and 0.56 ps. A 10 or 40 ps limit, Gear and trtol=30 took more."
+    echo ".options method=trap trtol=12 reltol=3e-3 abstol=1e-10 vntol=1e-5"
     echo
     echo ".control"
     echo "set num_threads=1"
@@ -335,13 +346,21 @@ awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".node
     echo "let ck_d_b = v(xlane.ck_d_b)"
     echo "let isupply = i(vsense)"
     echo "wrdata lane_record.txt vdiff ck_d ck_d_b v(ck250) $(echo v\(data{0..7}\)) isupply"
-    echo "* ck_d's rise after ck_i's, both at the pins, once the lane has settled"
+    echo "* ck_i's rise and ck_d's next rise, both at the pins and in ps after 60 ns, in each of"
+    echo "* $clock_periods periods once the lane has settled. The 20 ps steps fall at a different place on"
+    echo "* each edge, and a single ck_i rise read up to 3 ps off at ff, so the bench averages them."
+    echo "let period = 1"
+    echo "while period <= $clock_periods"
     echo "let t_ck_i = -1"
     echo "let t_ck_d = -1"
-    echo "meas tran t_ck_i when v(ck_i)=\$&half_vdd rise=1 from=60n"
+    echo "meas tran t_ck_i when v(ck_i)=\$&half_vdd rise=\$&period from=60n"
     echo "let t_from = t_ck_i"
     echo "meas tran t_ck_d when v(xlane.ck_d)=\$&half_vdd rise=1 from=\$&t_from"
-    echo "echo lane_clock \$&t_ck_i \$&t_ck_d"
+    echo "let ck_i_ps = (t_ck_i - 60e-9) * 1e12"
+    echo "let ck_d_ps = (t_ck_d - 60e-9) * 1e12"
+    echo "echo lane_clock \$&period \$&ck_i_ps \$&ck_d_ps"
+    echo "let period = period + 1"
+    echo "end"
     echo "quit"
     echo ".endc"
     echo ".end"
@@ -372,11 +391,23 @@ echo "lane.cpu_s_seed = $cpu_seed" >> figures.txt
 
 # The model at the lane's own bits, codes and ck_i edge, random terms off
 if [ "$mode" = transistor ]; then
-    read -r t_ck_i t_ck_d <<< "$(awk '$1 == "lane_clock" { print $2, $3 }' ngspice.log)"
-    awk -v a="${t_ck_i:-}" -v b="${t_ck_d:-}" 'BEGIN { exit !(a + 0 > 59e-9 && b + 0 > a + 0 && b - a < 1e-9) }' ||
-        fail "no ck_i and ck_d rises measured in the lane (lane_clock '${t_ck_i:-}' '${t_ck_d:-}')"
-    lane_ck_i_ps=$(awk -v t="$t_ck_i" 'BEGIN { printf "%.3f", (t * 1e12) % 1000 }')
-    lane_ck_d_after_ps=$(awk -v a="$t_ck_i" -v b="$t_ck_d" 'BEGIN { printf "%.3f", (b - a) * 1e12 }')
+    # Each ck_i rise must follow the last by one period, and its ck_d rise must come within one
+    clock_figures=$(awk -v periods=$clock_periods '
+        $1 == "lane_clock" {
+            count++
+            if ($2 != count || $3 < 0 || $4 <= $3 || $4 - $3 >= 1000) bad = 1
+            if (count > 1 && ($3 - previous < 950 || $3 - previous > 1050)) bad = 1
+            previous = $3
+            phase += $3 - 1000 * (count - 1)
+            delay += $4 - $3
+        }
+        END {
+            if (count != periods || bad) exit 1
+            phase /= count
+            printf "%.3f %.3f\n", (phase % 1000 + 1000) % 1000, delay / count
+        }' ngspice.log) ||
+        fail "no $clock_periods ck_i and ck_d rises measured in the lane (see the lane_clock lines of $run_dir/ngspice.log)"
+    read -r lane_ck_i_ps lane_ck_d_after_ps <<< "$clock_figures"
 
     TIMEFORMAT='%3U %3S'
     { time "$model" --params model_params.txt --channel-dir "$root/benches/channel" \
