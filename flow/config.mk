@@ -30,6 +30,8 @@ export SLOW_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
+
+# global route
 export FASTROUTE_TCL         = $(TRISTEQ_ROOT)/flow/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(TRISTEQ_ROOT)/flow/antenna_margin.tcl
 
