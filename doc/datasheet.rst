@@ -79,12 +79,21 @@ The transistor lane carries PRBS7 from the far end through the 14 dB channel wit
 the board coupling and the package, with the neighbouring lanes' current on, to data8. The lane
 bench first measures the corner's block parameters, trains rx_logic on the bit-by-bit model over
 the same channel (PRBS31), and then runs the transistor lane at the codes the logic found over
-a 24-bit preamble, 127 compared bits and a 36-bit tail, 187 bits in every lane run of this
-datasheet. The model is then run on the lane's own bits, codes and ck_i edge with its random
-terms off, and its eye is set beside the transistors' own.
+a 24-bit preamble, 127 compared bits and a 32-bit tail, 183 bits (runs of tree 7835f4f and
+earlier had a 36-bit tail, 187 bits). The tail holds the lane's latency of 23 to 25 bits. The
+model is then run on the lane's own bits, codes and ck_i edge with its random terms off, and its
+eye is set beside the transistors' own. The ck_i edge and the ck_d delay that the model takes are
+the means over 20 clock periods of the run, because at a 20 ps step a single ck_i rise can read
+3 ps off.
+
+The transient runs the trapezoidal rule with trtol=12, reltol=3e-3, abstol=1e-10, vntol=1e-5
+and a 20 ps step limit, and the corner's operating point starts from nodesets on the lane's own
+nodes taken from its 27 °C solution. Against the default tolerances these moved the eye height by
+at most 0.22 mV and the sampling margin by at most 0.56 ps at the three corners, and took 17 to
+23 % fewer Newton iterations (failure notes, The ff lane over its share, second round).
 
 Transistors with the first CTLE stage extracted, and the model, trained codes (``signoff sim
-signoff/rx.toml lane --corner C`` in the CI run of tree 7835f4f):
+signoff/rx.toml lane --corner C`` in the ``.ci/run`` of tree 1bca030 on 6 cores):
 
 .. list-table::
    :header-rows: 1
@@ -98,29 +107,29 @@ signoff/rx.toml lane --corner C`` in the CI run of tree 7835f4f):
      - Energy
      - CPU
    * - tt_27C_1v80
-     - CTLE 12, VGA 0, thr_a 19, thr_b 0, trims 0, PI 105
+     - CTLE 12, VGA 0, thr_a 20, thr_b 0, trims 0, PI 105
      - 0 of 127
-     - 254.35 mV (259.81 mV, 2.15 %)
-     - 174.41 ps (175.69 ps, 0.73 %)
-     - +1.9 ps
-     - 17.77 pJ/bit (19.74 mA)
-     - 849 s
+     - 254.13 mV (259.81 mV, 2.24 %)
+     - 174.59 ps (175.52 ps, 0.53 %)
+     - +2.1 ps
+     - 17.77 pJ/bit (19.75 mA)
+     - 1,051 s
    * - ss_105C_1v71
      - CTLE 10, VGA 0, thr_a 14, thr_b 0, trims +1 +1 −1 −1, PI 105
      - 0 of 127
-     - 242.97 mV (248.07 mV, 2.10 %)
-     - 166.14 ps (180.08 ps, 8.39 %)
-     - −4.4 ps
+     - 242.93 mV (248.07 mV, 2.12 %)
+     - 166.54 ps (181.42 ps, 8.93 %)
+     - −5.5 ps
      - 14.50 pJ/bit (16.96 mA)
-     - 771 s
+     - 972 s
    * - ff_n40C_1v89
      - CTLE 14, VGA 0, thr_a 27, thr_b 0, trims 0, PI 106
      - 0 of 127
-     - 260.37 mV (268.61 mV, 3.16 %)
-     - 190.34 ps (185.41 ps, 2.59 %)
-     - +2.3 ps
-     - 22.06 pJ/bit (23.34 mA)
-     - 1329 s
+     - 260.56 mV (268.61 mV, 3.09 %)
+     - 189.78 ps (185.38 ps, 2.32 %)
+     - +2.6 ps
+     - 22.05 pJ/bit (23.33 mA)
+     - 1,502 s
 
 The CDR votes from the monitor at the crossing (see Lane logic). The phase error is where the
 transistor lane samples in its eye less where the model samples in its own, negative when the
@@ -131,10 +140,12 @@ Model's eye position). Two errors in the model's block decks were found that way
 front-end response now excludes the receiver's loading of the line, which the channel does not
 carry either, and the clock path is timed with the lane's slicers, divider and demuxes instead of
 capacitor estimates alone. Before them the extracted lane read 21.59 % at ss and 13.49 % at tt.
-The CPU column adds the block parameters (294 s at tt, 272 s at ss, 334 s at ff), training, the
-operating point at 27 °C that seeds the corner's own (18 to 25 s), the transistor lane (530,
-478 and 967 s) and the model's comparison. The three runs shared the machine's 8 cores with the
-rest of the CI run, which raises CPU times.
+The CPU column adds the block parameters (418 s at tt, 360 s at ss, 455 s at ff), training, the
+operating point at 27 °C that seeds the corner's own (31 to 38 s), the transistor lane (595,
+576 and 1,006 s) and the model's comparison. The run shared the machine's 8 cores with a second
+CI run, which raises CPU times. In the CI run of tree 7835f4f, with the earlier decks and lane
+settings and a 36-bit tail, the same corners took 849, 771 and 1,329 s with 0 errors, eye heights
+of 254.35, 242.97 and 260.37 mV and sampling margins of 174.41, 166.14 and 190.34 ps.
 
 Transistors, the first lane's CTLE arrays and the hand-chosen codes of ``codes/lane_codes.txt``
 (CTLE 15, PI 32), from ``signoff run signoff/rx.toml``:
@@ -958,15 +969,101 @@ work folder outside the tree (``build/flow`` by default). Yosys reads ``rtl/file
 built-in slang front end, with ``SYNTH_ARGS = -noabc`` so that adders do not become slow ripple
 chains on sky130hd. The flow places the logic at 30 % utilisation and a target density of 0.45,
 and it repairs setup and hold at its slow and fast Liberty corners together (ss_100C_1v60 and
-ff_n40C_1v95, 50 ps setup and hold margins, OR_SEED 1). After global routing
-``flow/antenna_margin.tcl`` repairs antennas once more with a 30 % ratio margin, which spares
-the detailed route one of its antenna rounds (failure notes, Flow over its share of the CI
-time). The kit has no view at the lane's own corners, so
+ff_n40C_1v95, 50 ps setup and hold margins, OR_SEED 1).
+
+Most of the flow's time goes to routing, and most of the detailed router's work went to met1
+conflicts at the cells' li1 pins rather than to congestion. Every cell therefore has one free site
+on each side in both placements, and synthesis leaves out the six-input a222oi_1, which drew seven
+violations a cell. Global routing keeps only 40 % of met1's tracks (``flow/fastroute.tcl``) and
+sends horizontal wires up to met3, and the detailed route reuses the pin access that global
+routing worked out. After global routing ``flow/antenna_margin.tcl`` repairs antennas with a 30 %
+ratio margin. The detailed route's own check still finds a few nets, and
+``flow/antenna_route.tcl`` repairs them in place of the stock loop, working out pin access again
+for the new diodes, which the stock loop's reroute would not (failure notes, Flow over its share
+of the CI time). The kit has no view at the lane's own corners, so
 the slow view is at 1.60 V against 1.71 V (and 100 °C against 105 °C) and the fast one at 1.95 V
 against 1.89 V. After the flow's last extraction,
 ``flow/final_report.tcl`` writes the worst path of every path group at each corner, and
 ``benches/flow.sh`` reads from it and from the detailed route's log and DRC report the three
 figures that sign-off judges.
+
+The flat netlist has 9,079 cells before the flow's repairs. Synthesised with its hierarchy kept
+(the flow's own synthesis with ``SYNTH_HIERARCHICAL=1``, typical library), the modules hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module (instance)
+     - Cells
+     - Flip-flops
+     - Area (µm²)
+   * - rx_sequencer (u_sequencer)
+     - 2,853
+     - 465
+     - 29,453
+   * - rx_regs (u_regs)
+     - 1,230
+     - 209
+     - 13,079
+   * - cdr_loop (u_cdr)
+     - 1,001
+     - 40
+     - 7,555
+   * - eye_scan (u_scan)
+     - 865
+     - 117
+     - 7,809
+   * - prbs_check (u_check)
+     - 744
+     - 136
+     - 7,711
+   * - cdr_lock (u_lock)
+     - 631
+     - 76
+     - 5,679
+   * - pi_encoder (u_pi_data, u_pi_monitor)
+     - 503, 498
+     - 42, 42
+     - 4,061, 4,063
+   * - rx_logic (top level)
+     - 313
+     - 50
+     - 3,233
+   * - prbs_gen (u_check.u_reference)
+     - 263
+     - 31
+     - 2,404
+   * - dlev_loop (u_dlev)
+     - 252
+     - 15
+     - 2,532
+   * - mm_detector (u_detector)
+     - 167
+     - 0
+     - 1,403
+   * - rx_deser (u_deser)
+     - 128
+     - 128
+     - 3,203
+   * - edge_detector (u_edge_detector)
+     - 127
+     - 0
+     - 1,333
+   * - rx_reset_sync (two)
+     - 6
+     - 4
+     - 108
+   * - total
+     - 9,581
+     - 1,355
+     - 93,625
+
+The hierarchy stops optimisation across module ports, so the total is above the flat netlist's.
+The sequencer is the largest part: it keeps a score and an eye opening for each of the 16 CTLE
+codes, four trim walks and their counters, and some of its counters are wider than their count
+needs (16 bits where 7 would do, 20 where 17 would). cdr_loop and the two PI encoders decode
+all three candidates of the next code from registers and let the late vote only pick one, which
+keeps the vote's path short at the slow corner.
 
 Constraints
 -----------
@@ -1022,10 +1119,10 @@ time that the demux bench measures is added to its launch times.
 Results
 -------
 
-From the ``flow`` bench in the CI run of tree 7835f4f, which ran ``bash benches/flow.sh`` and so
-``flow/run.sh`` in ``build/signoff/rx/spec/flow/tt_27C_1v80/flow`` (the tt in the path is only the
-folder's name). The figures are from the flow's own reports after its final extraction (sky130hd
-Liberty, not transistors).
+From the ``flow`` bench in the ``.ci/run`` of tree 1bca030 on 6 cores, which ran ``bash
+benches/flow.sh`` and so ``flow/run.sh`` in ``build/signoff/rx/spec/flow/tt_27C_1v80/flow`` (the
+tt in the path is only the folder's name). The figures are from the flow's own reports after its
+final extraction (sky130hd Liberty, not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -1033,20 +1130,25 @@ Liberty, not transistors).
    * - Figure
      - Result
    * - Cells
-     - 10,066 logic cells, of which 1,349 are flip-flops and 677 are timing-repair buffers, plus
-       3,900 tap and 23 antenna-diode cells
+     - 10,124 logic cells, of which 1,349 are flip-flops and 665 are timing-repair buffers, plus
+       3,900 tap and 42 antenna-diode cells
    * - Area
-     - 106,684 µm² of cells in a 290,844 µm² core (542.84 µm square die), 37 % utilisation
+     - 107,157 µm² of cells, 37 % utilisation
    * - Detailed-route violations
      - 0 (``flow.route_violations``, limit 0)
    * - Worst setup slack
-     - 0.010 ns at slow (``flow.setup_slack_ns``, limit 0)
+     - 0.154 ns at slow, reg_addr_i[0] to u_regs.reg_rdata_o[29] (``flow.setup_slack_ns``, limit 0)
    * - Worst hold slack
-     - 0.072 ns at fast (``flow.hold_slack_ns``, limit 0)
+     - 0.067 ns at fast, reg_wdata_i[11] to u_regs.scan_words_q[11] (``flow.hold_slack_ns``,
+       limit 0)
    * - Run time
-     - 59.2 CPU minutes on the one thread that sign-off gives the bench, of which global
-       routing took 8.1 and detailed routing 47.5 with one antenna round (failure notes, Flow
+     - 36.3 CPU minutes on the one thread that sign-off gives the bench (step logs), of which
+       synthesis to the clock tree took 5.3, global routing 7.7 and detailed routing 22.5 with
+       one antenna round; 41.9 CPU minutes in a run of the bench alone (``signoff sim
+       signoff/rx.toml flow``), against 59.2 in the CI run of tree 7835f4f (failure notes, Flow
        over its share of the CI time)
+
+The table below is from the CI run of tree 7835f4f, before the padding and the routing settings.
 
 .. list-table:: Worst path of each check at each corner
    :header-rows: 1
@@ -1106,6 +1208,66 @@ on 2 cores (``/work/runs/flow/try5``), and the committed configuration, which ad
 the second antenna repair, ends with 10 ps in the CI run on one thread. The repairs run on
 several threads and on one do not take the same steps, so the margin does not carry over exactly
 to the final slack.
+
+CI time
+-------
+
+``.ci/run`` builds and tests the tree, draws the first stage and runs both configurations, and the
+plan gives each part a share of 150 CPU minutes. The shares and what each part took are below. The
+``.ci/run`` of tree 1bca030 ran on 6 cores beside a second run on the other 2, so all 8 cores were
+busy and its CPU times run higher than those of a single run (README, Using it). The figures of
+single benches come from ``signoff sim`` runs of the same settings on the same machine while other
+work ran beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Share (CPU min)
+     - Took (CPU min)
+     - Source
+   * - build and tests
+     - 8 with the drawn stage's configuration
+     - 4.7
+     - ``make test JOBS=1`` from a clean build folder
+   * - drawn stage's configuration (DRC, LVS, extraction, ctle1_ac, layout fault)
+     - (above)
+     - 1.8
+     - ``signoff run signoff/ctle1.toml -j 1``
+   * - lane bench at tt, ss, ff
+     - 14 a corner
+     - 17.5, 16.2, 25.0 (transistor part 9.9, 9.6, 16.8; block decks 7.0, 6.0, 7.6)
+     - the bench's own ``cpu_s`` figures in the 6-core run
+   * - model bench at tt, ss, ff
+     - 5 a corner
+     - block decks alone 7.1, 6.7, 7.7
+     - the same run
+   * - slicer at tt, ss, ff (30 samples each)
+     - 8 a corner
+     - 3.0, 2.9, 3.4
+     - ``signoff sim signoff/rx.toml slicer --corner C -j 1``
+   * - ctle_ac (five runs) and pi_supply
+     - 10 in all
+     - 2.6 and 1.4
+     - ``signoff sim`` of each
+   * - logic bench
+     - 2
+     - 0.9
+     - ``signoff sim signoff/rx.toml logic``
+   * - flow
+     - 15
+     - 36.3
+     - the flow's step logs in the 6-core run
+   * - faults (model bench at three corners, ctle_ac at three, the logic fault's build and bench)
+     - 20 in all
+     - about 26 (604 s of wall time)
+     - the model bench's figures above, the logic fault alone through sign-off (2.9), ctle_ac on
+       the patched copy (1.2)
+
+The lane at ff, the model's block decks (the 128-code clock sweep is two thirds of them), the flow
+and the faults are over their shares, and ``signoff/pending`` lists them with their attempts. The
+flow is also the longest single job, and sign-off starts the benches in the order of the
+specification's rows, so it starts after the lanes and the model benches and sets the wall time.
 
 .. include:: model.rst
 

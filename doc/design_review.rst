@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, by reading and arithmetic, and fixed where a
 finding held (cases 1 to 9). A reading of the first lane, its block netlists, its eye at tt, the
 equaliser summary and its first sign-off run, added cases 10 to 15, and a second reading of the
-plan added cases 16 to 18. The table keeps every finding with its failing case, its severity, the
+plan added cases 16 to 18. A reading of the built lane found cases 19 to 33, of which this table
+carries those that the tree addresses so far (27 and 33). The table keeps every finding with its failing case, its severity, the
 fix and the run or test that covers it. Status says what exists in this tree now: *covered* means
 the covering run is built and is run as named, *to build* means the part it needs does not exist
 yet and the case stands in ``signoff/pending``.
@@ -224,3 +225,30 @@ yet and the case stands in ``signoff/pending``.
      - covered: the SDC takes 2.315 ns (ff) and 2.702 ns (ss) after rising ck250, ck250's high
        time plus the launch, and the routed logic keeps 1.052 ns of setup and 2.069 ns of hold
        slack on those inputs at its slow corner (``flow`` bench; datasheet, Logic implementation)
+   * - 27
+     - CI took 169 CPU minutes and 76 minutes on 8 cores, and the logic's flow alone 59 CPU
+       minutes on one thread, its detailed route starting from about 6,000 local violations. A
+       clean clone run on 8 cores shared with other work failed when the flow passed its
+       90-minute time-out, and on 2 cores the flow holds one worker for an hour while the rest
+       queue on the other.
+     - serious
+     - CI aims at 30 minutes on 8 cores and at most 150 CPU minutes. The flow's share is 15 CPU
+       minutes, and every other bench has a share of its own.
+     - ``.ci/run``'s own printout of its wall and CPU minutes, once on 8 cores and once pinned to
+       two (README).
+     - open: the ``.ci/run`` of tree 1bca030 took 95.1 minutes and 147.7 CPU minutes pinned to
+       two cores and 60.9 minutes and 160.8 CPU minutes on the other six beside it; the flow takes
+       41.9 CPU minutes on one thread against its 15 and starts after the lanes and the model
+       benches (``signoff/pending``: flow_cpu_time, ci_time)
+   * - 33
+     - The plan's per-bench budgets added up to 148 CPU minutes before the other benches, the
+       drawn stage's configuration and the faults, against a 120-minute ceiling, and 11.7 of the
+       flow's 59.2 CPU minutes lay outside detailed routing.
+     - serious
+     - A table of shares that add up to about 140 CPU minutes with the faults, under a ceiling of
+       150, with 30 minutes on 8 cores as the aim.
+     - ``.ci/run``'s printout, and each bench's CPU time against its share (datasheet, CI time).
+     - open: the shares are in the datasheet's CI time section; build and tests, the drawn
+       stage's configuration, the slicer, the other row benches and the logic bench are within
+       theirs, and the lane at ff, the model's block decks, the flow and the faults are not
+       (``signoff/pending``)

@@ -198,6 +198,30 @@ iterations, while it moved ck_d further.
 The bench prints its ngspice CPU time as ``cpu_s``. The behavioural lane gave the same eye
 (130.39 mV) and margin (178.53 against 178.43 ps) as before in 111 against 145 CPU s.
 
+The ff lane over its share, second round
+   Cause: in the CI run of tree 7835f4f the ff lane's transistor part took 967 CPU s against
+   the plan's 600. On the ff deck, cut to its first 12 ns and rerun by hand, the 20 ps step limit
+   binds and Newton iterations set the cost, about 8.6 a step at ff and −40 °C against 4.9 at tt.
+   Tried on that 12 ns deck (iterations against 7,809 for the deck as it was): reltol=3e-3 alone
+   5,819; trtol=30 5,777; both 6,316; reltol=3e-3 with abstol=1e-10 and vntol=1e-5 5,376 (kept);
+   the same with reltol=5e-3 5,788, with a 40 ps step limit 11,421, with a 10 ps limit slower
+   still, with Gear 6,458, with abstol=1e-9 and vntol=1e-4 5,552; itl4=20 changed nothing. The
+   kept set moved the slicer input at its samples by at most 0.42 mV and ck_d by at most 2.7 ps
+   over 2 to 12 ns. The operating point at −40 °C spent 46.5 s loading the matrix with a nodeset
+   on each of 3,208 nodes, because ngspice searches a nodeset node's row at every iteration;
+   nodesets on the lane's own 1,551 nodes gave the same solution within 5 µV in 30.7 s. The
+   32-bit tail still holds the 23 to 25-bit latency at every corner. With 20 ps steps the single
+   ck_i rise that the model's comparison read came out 3.3 ps early at ff, so the bench now gives
+   the model the mean of 20 periods.
+   Fix: the kept tolerances in the transient only, nodesets on the lane's own nodes and a 32-bit
+   tail. The whole runs took 23 % fewer iterations at tt, 17 % at ss and 21 % at ff (43,220
+   against 54,466), with eye height and sampling margin within 0.22 mV and 0.56 ps of before and
+   the same trained codes. ff still needs about 770 CPU s scaled to the CI run against 600, and
+   stays in ``signoff/pending`` (lane_cpu_time). A shorter preamble was not tried, because no run
+   shows the lane settled before bit 24. Runs: ``signoff sim signoff/rx.toml lane --corner C
+   --out /work/runs/lane/before_C`` and ``after_C``, ``after2_ff`` and ``after2_tt``, and the
+   12 ns decks in ``/work/runs/lane/scratch_ff``.
+
 Channel
 -------
 
@@ -939,6 +963,30 @@ Clock deck without the divider and demux cells
    were not affected, so CI did not see it. Fix: the bench lists divider and demux. Run:
    ``signoff sim signoff/rx.toml model_params --corner tt_27C_1v80``.
 
+Block decks over their share
+   Cause: the model's block decks took 242 to 334 CPU s a run in the CI run of tree 7835f4f,
+   and they run nine times in a sign-off (the lane and model benches at three corners, and the
+   jitter-tolerance fault at three). The 128-code clock sweep is two thirds of that. Tried on
+   the sweep (tt, first 45 ns, edges against smooth clocks at a 5 ps step): the lane's smooth
+   bench clocks at the same 15 ps step cut it from 296 to 231 CPU s over the whole sweep and
+   kept the PI table within 0.54 ps at tt, but at ff the table moved by up to 2.7 ps, the load
+   offset from −7.16 to −6.45 ps and the model's jitter tolerance from 0.575 to 0.450 UIpp,
+   because the pulse clocks' breakpoints are what resolve clkin's fast ff edges; 17.5 and 20 ps
+   steps moved the table by 0.7 and 1 ps; a 50 ps limit with the step set by truncation error
+   moved codes by up to 19 ps (trtol=7) and 5 ps (trtol=3); device bypass moved code 0 by
+   2.6 ps; looser abstol, vntol or reltol and code lines without breakpoints saved 3 to 4 % of
+   the iterations. A PI-table change well inside the deck's own step error (0.55 ps) moves the
+   trained CTLE code between 11 and 13 at tt, so no change to the clock decks was kept.
+   Fix: the stage ramps rest 2 µs after a code change and return in 2 µs, with device bypass
+   (DC curves within 0.42 mV, centre slopes within 0.034 %); stage_dc drives ctle2 around the
+   front end's ctle1 common mode instead of simulating a second ctle1; the front-end deck keeps
+   only the vectors its loops read. Side by side on tt's inputs stage_dc went from 46.1 to
+   18.1 CPU s and front_end from 40.6 to 22.4. Jitter tolerance is unchanged at all three
+   corners, the trained codes are the same at ss and ff, and at tt thr_a moved from 19 to 20.
+   The decks still miss the plan's share, and model_params_cpu stays in ``signoff/pending``.
+   Runs: ``signoff sim signoff/rx.toml model --corner C --out /work/runs/params/before_C``,
+   ``after3_C``, ``sidebyside_tt`` and the scratch decks in ``/work/runs/params``.
+
 Crossed corners
 ---------------
 
@@ -1281,3 +1329,45 @@ Flow over its share of the CI time
    31.1), and ended with 10 ps of setup slack, so the detailed route's own iterations, not the
    antenna rounds, set its cost. Fix: none for the flow; the model's cheaper clock deck (Clock path
    loads, in the model's parameter file) pays for part of it within CI's 180 CPU minutes.
+
+   A second round aimed at 15 CPU minutes on one thread. The detailed route's first DRC report
+   was laid over the placed cells: of 3,311 violations after its second iteration, 2,991 lay over
+   a cell and 2,502 within 0.2 um of a signal pin, met1 shorts and spacing where neighbouring li1
+   pins are reached through mcon and met1, not congestion. They gathered on multi-input cells
+   (a222oi_1 drew 7 a cell, a221oi_1, mux4_2, a22oi_1 and a22o_1 1.1 to 1.8, simple gates 0.2
+   to 0.4). Pin access also checked every pair of abutting cells' access patterns, once in global
+   and once in detailed routing. Each attempt, on one thread unless said (CPU from the step logs):
+
+   - One free site beside every cell in both placements: pin access fell from 13.4 to 5.6 CPU
+     minutes in global routing and from 10.3 to 5.1 in detailed routing, and the first iteration
+     started from 4,593 violations instead of 5,926. Kept.
+   - a222oi_1 left out of synthesis and the detailed route run with ``-no_pin_access``, with the
+     antenna loop after it replaced by ``flow/antenna_route.tcl``, which works out pin access
+     again for the new diodes (the crash of the earlier try): 4,259 violations to start, 0 at
+     the end, but setup slack −0.079 ns, in 47.9 CPU minutes. Kept for its settings.
+   - Global routing keeps 40 % of met1's tracks (``flow/fastroute.tcl``, met1 adjustment 0.6):
+     2,822 violations to start and the first detailed route in 16.2 CPU minutes against 23.6, all
+     three rows met, 40.9 CPU minutes. Kept. The same register read path ended at −0.079 and
+     +0.106 ns in the last two runs from one placement, so the setup row is sensitive to the
+     detailed route alone.
+   - A met1 adjustment of 0.7: 2,557, 519 and 362 violations after the first three iterations
+     against 2,822, 639 and 578, setup 0.170 ns, 42.2 CPU minutes with its detailed route on two
+     threads; not shown cheaper on one thread, not kept.
+   - MIN_ROUTING_LAYER met2 (two threads): the first iteration ran five times slower; stopped.
+   - a22oi_1 and a221oi_1 left out as well: 9,235 cells and more violations (2,878); stopped.
+   - Two sites of padding: setup −0.105 ns after global routing's repair; stopped.
+   - 45 % utilisation and a density of 0.65: global routing failed on congestion while the
+     antenna repair inserted diodes. Area-oriented synthesis: 11,440 cells against 9,123.
+     ``pin_access -min_access_points 1``: no valid access pattern for rows with fa_2 cells.
+   - A 70 % antenna margin after global routing: the detailed route still found 4 antenna nets
+     (5 diodes), so its antenna round stays; stopped in that round.
+
+   Fix: the kept settings bring the flow bench to 41.9 CPU minutes on one thread with 0
+   violations, 0.154 ns of setup and 0.067 ns of hold slack (``signoff sim signoff/rx.toml flow
+   --out /work/runs/flow/final -j 1``): synthesis to the clock tree 4.5, global routing 7.7
+   (pin access 3.6), detailed routing 27.7 (first route 17.0 in five iterations from 2,733
+   violations, one antenna round of 10 nets with its own pin access 10.4). The 15 CPU minutes
+   need fewer nets and pins than settings give, and flow_cpu_time stays in ``signoff/pending``.
+   Runs: ``/work/runs/flow/pad1``, ``paddont``, ``layer``, ``util45``, ``area``, ``pa``,
+   ``ant70``, ``final`` and ``/work/runs/flow2/v1met2``, ``v2met1``, ``v2full``, ``v3combo``,
+   ``v3pad2``.

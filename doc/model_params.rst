@@ -29,9 +29,10 @@ How each parameter is measured
      - VGA output over VGA input at 100 MHz, relative to gain 0
    * - ``stage_dc``
      - ``stage_dc.sp``, ``vga_dc.sp``
-     - each stage driven around its own input common mode (vcm, ctle1's output at zero input,
-       ctle2's output at code 0) and loaded by its next stage; 49 points from -0.6 to +0.6 V
-       on a 48 us ramp, which agrees with a DC sweep within 0.2 mV
+     - each stage driven around its own input common mode (vcm, ctle1's output common mode at
+       code 0 from the front end's operating point, ctle2's output at code 0) and loaded by its
+       next stage; 49 points from -0.6 to +0.6 V on a 48 us ramp, which agrees with a DC sweep
+       within 0.2 mV
    * - ``slicer_offset_mv``, ``slicer_trim_step_mv``
      - ``slicer.sp``
      - bisection of the input at which the second decision flips, on ck_d from the lane's
@@ -254,3 +255,16 @@ training. The same model on a parameter file whose clock lines come from the ear
 tree gives 0.525 UIpp as well (0.625, 0.600 and 0.525) but trains to CTLE code 10 and PI code 106,
 so the training's picks move with clock parameters that differ by 0.2 ps
 (``/work/runs/clockdeck/model_check``).
+
+Three decks were later made cheaper without touching a netlist or a load. ``stage_dc.sp`` drives
+ctle2 around ctle1's output common mode from the front end's operating point, where it used to keep
+a second ctle1 at zero input for that voltage alone. Its input ramp now rests 2 us at -0.6 V after a
+code change and returns in 2 us instead of 1 ns, because every corner of the input restarts the
+time step, and it runs with device bypass. ``vga_dc.sp`` uses the same ramp. ``front_end.sp`` keeps
+only the seven vectors it reads, since looking them up among all of the front end's nodes had
+taken half of its CPU time. Run side by side at tt (``/work/runs/params/sidebyside_tt``), the three
+decks cost 42 CPU s instead of 88. The DC curves moved by at most 0.42 mV and no other parameter
+moved. The clock decks keep their pulse bench clocks: the lane's smooth clocks saved a quarter of
+the sweep's time points at tt, but at ff_n40C_1v89 they left the clock edges under-resolved at a
+15 ps step and gave 0.450 instead of 0.575 UIpp of jitter tolerance (failure notes, Block decks
+over their share).

@@ -25,7 +25,7 @@ bias (50 µA in) ─ mirrors to every block, vcm        decap ≥ 100 pF on vdd
 ## Results
 
 Every figure below names the command that made it, and all of them come from the CI run of tree
-7835f4f (`.ci/run` on a clean clone) unless the row says otherwise. *Extracted* figures simulate
+1bca030 (`.ci/run` on a clean clone, on 6 of the machine's 8 cores) unless the row says otherwise. *Extracted* figures simulate
 the drawn first CTLE stage's extracted netlist (capacitance only) with every other block on its
 schematic netlist in `spice/` (junction areas and marked wire estimates); *transistors* figures
 are schematic throughout; *model* figures come from the bit-by-bit model with block parameters
@@ -36,22 +36,22 @@ model at the same corner. Brackets give the schematic first stage, from `--schem
 
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel (extracted) | 0 | 0 of 127 bits at tt, ss and ff (187 bits simulated each; schematic stage: 0 at all three) | all three | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase (extracted) | ≥ 80 mVppd (ss) | 254.35 mV (tt), 242.97 mV (ss), 260.37 mV (ff) (schematic stage: 251.54, 238.06, 247.12 mV) | all three | same runs |
-| Sampling margin, smaller side (extracted) | | 174.41 ps (tt), 166.14 ps (ss), 190.34 ps (ff) (schematic stage: 180.69, 175.63, 196.74 ps) | all three | same runs |
-| Energy, all analog blocks, clocks and demux (extracted) | ≤ 30 pJ/bit (tt) | 17.77 pJ/bit (19.74 mA) at tt, 14.50 at ss, 22.06 at ff | all three | same runs |
-| Model against extracted, eye height (same bits, codes and phase) | ≤ 20 % | 2.15 % at tt (model 259.81 mV), 2.10 % at ss (model 248.07 mV), 3.16 % at ff (model 268.61 mV) | all three | same runs |
-| Model against extracted, sampling margin | ≤ 20 % | 0.73 % at tt (model 175.69 ps), 8.39 % at ss (model 180.08 ps), 2.59 % at ff (model 185.41 ps) | all three | same runs |
-| Sampling instant, extracted less model (information) | | +1.9 ps at tt, −4.4 ps at ss, +2.3 ps at ff | all three | same runs |
+| PRBS7 errors over the 14 dB channel (extracted) | 0 | 0 of 127 bits at tt, ss and ff (183 bits simulated each; schematic stage, 187 bits: 0 at all three) | all three | `signoff sim signoff/rx.toml lane --corner C` |
+| Eye height at the slicer inputs, at the sampling phase (extracted) | ≥ 80 mVppd (ss) | 254.13 mV (tt), 242.93 mV (ss), 260.56 mV (ff) (schematic stage: 251.54, 238.06, 247.12 mV) | all three | same runs |
+| Sampling margin, smaller side (extracted) | | 174.59 ps (tt), 166.54 ps (ss), 189.78 ps (ff) (schematic stage: 180.69, 175.63, 196.74 ps) | all three | same runs |
+| Energy, all analog blocks, clocks and demux (extracted) | ≤ 30 pJ/bit (tt) | 17.77 pJ/bit (19.75 mA) at tt, 14.50 at ss, 22.05 at ff | all three | same runs |
+| Model against extracted, eye height (same bits, codes and phase) | ≤ 20 % | 2.24 % at tt (model 259.81 mV), 2.12 % at ss (model 248.07 mV), 3.09 % at ff (model 268.61 mV) | all three | same runs |
+| Model against extracted, sampling margin | ≤ 20 % | 0.53 % at tt (model 175.52 ps), 8.93 % at ss (model 181.42 ps), 2.32 % at ff (model 185.38 ps) | all three | same runs |
+| Sampling instant, extracted less model (information) | | +2.1 ps at tt, −5.5 ps at ss, +2.6 ps at ff | all three | same runs |
 | Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model, parameters from the extracted stage; error-rate estimate ≤ 1e-12 with 2 ps rms random jitter and the corner's slicer-input noise, 1.54 to 1.62 mV rms) | ≥ 0.3 UIpp | 0.550 UIpp (tt), 0.525 (ss), 0.575 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
-| CTLE cascade boost at the top code (extracted) | ≥ 14 dB (16 dB stretch) | 17.76 dB at −40 °C, 17.19 dB at 105 °C (schematic stage: 16.41, 16.01 dB) | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71` |
+| CTLE cascade boost at the top code (extracted) | ≥ 14 dB (16 dB stretch) | 17.71 dB at −40 °C, 17.19 dB at 105 °C (schematic stage: 16.41, 16.01 dB) | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71` |
 | First CTLE stage alone, boost at the top code (extracted) | ≥ 7 dB | 9.16 dB at −40 °C, 9.33 dB at 105 °C (schematic: 7.84, 8.16 dB) | ss_105C_1v71 | `signoff run signoff/ctle1.toml` |
-| CTLE group-delay step at 1 GHz (extracted) | ≤ 15 ps | 13.88 ps worst of tt, ss and ff (at ff); 8.94 ps at tt, 7.56 ps at ss, 8.57 ps at ss and −40 °C (schematic stage: 9.11 ps worst) | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
+| CTLE group-delay step at 1 GHz (extracted) | ≤ 15 ps | 13.89 ps worst of tt, ss and ff (at ff); 8.94 ps at tt, 7.61 ps at ss, 8.57 ps at ss and −40 °C (schematic stage: 9.11 ps worst) | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
 | First CTLE stage drawn: DRC errors (KLayout deck, Magic full rules), LVS | 0, match | 0 and 0 in ctle1 and both arrays; LVS match, 171 devices; 47,839 µm², 3,130 fF of extracted wiring | | `signoff run signoff/ctle1.toml` |
 | Slicer offset after trim, 30 samples a corner (transistors) | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
-| Sampling-edge push for 50 mV of supply (transistors) | ≤ 15 ps | 14.08 ps (insertion delay 418.5 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
-| PRBS31 on the model at the trained codes, 10^8 bits a corner (parameters from the extracted stage; estimate with 2 ps rms random jitter and 1.54 to 1.62 mV rms of noise) | | 0 decision errors at tt, ss and ff; estimate 0 (every decision beyond 38 σ) | all three | `make prbs31` on the CI lane runs |
-| Logic through the stock OpenROAD flow, sky130hd: detailed-route violations, worst setup and hold slack over the slow and fast Liberty corners with 5 % derates | 0, ≥ 0, ≥ 0 | 0; 0.010 ns (slow); 0.072 ns (fast); 10,066 cells, 106,684 µm² at 37 % | ss_100C_1v60, ff_n40C_1v95 Liberty | `signoff sim signoff/rx.toml flow` |
+| Sampling-edge push for 50 mV of supply (transistors) | ≤ 15 ps | 14.07 ps (insertion delay 418.6 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
+| PRBS31 on the model at the trained codes, 10^8 bits a corner (parameters from the extracted stage; estimate with 2 ps rms random jitter and 1.54 to 1.62 mV rms of noise) | | 0 decision errors at tt, ss and ff; estimate 0 (every decision beyond 38 σ) | all three | `make prbs31` on the lane runs of the CI run of tree 7835f4f |
+| Logic through the stock OpenROAD flow, sky130hd: detailed-route violations, worst setup and hold slack over the slow and fast Liberty corners with 5 % derates | 0, ≥ 0, ≥ 0 | 0; 0.154 ns (slow); 0.067 ns (fast); 10,124 cells, 107,157 µm² at 37 % | ss_100C_1v60, ff_n40C_1v95 Liberty | `signoff sim signoff/rx.toml flow` |
 | Muted front end, residual at the slicer inputs (extracted) | < half a trim LSB (1.52 mV tt, 1.54 mV ss) | 0.480 mV (tt), 0.492 mV (ss), 0.394 mV (ff); schematic stage 0.029, 0.096, 0.007 mV | all three | `signoff sim signoff/rx.toml mute_residual --corner C` (tree 8aaf07b, the comb's own runs; not in CI) |
 
 The lane compares exactly 127 bits of PRBS7 after a 24-bit preamble (187 bits simulated with the
@@ -89,13 +89,25 @@ make lane
 Verilog, Verilator and Yosys from the machine image. The logic's flow (`bash flow/run.sh`, run by
 the `flow` bench) uses OpenROAD-flow-scripts from `$FLOW_HOME` with its Yosys (slang front end),
 OpenROAD and KLayout, and the sky130hd cells under `$PDK_ROOT`. `make lane` runs the transistor lane at
-tt_27C_1v80: block parameters, training on the model and the transistor lane take about 14 CPU
-minutes there (printed as `cpu_s_total`). `.ci/run` installs, builds, tests, draws the first CTLE
+tt_27C_1v80, drawing the first CTLE stage first. Block parameters, training on the model and the
+transistor lane took 1,033 CPU s (printed as `cpu_s_total`) on a clean clone of tree d350b54 after
+`make test`, with 0 errors in 127 bits. `.ci/run` installs, builds, tests, draws the first CTLE
 stage (`make layout`) and runs `signoff run` on every configuration in `signoff/`, then prints
-`signoff/pending` and its own CPU time. On a clean clone of tree 7835f4f with an empty HOME it
-ended with SIGNOFF PASS for ctle1 and SIGNOFF OPEN for rx (17 of 18 rows, 3 of 3 faults), after
-169.1 CPU minutes and 75.9 minutes on 8 cores; the flow bench, on one thread, is the longest
-part (59 minutes).
+`signoff/pending`, its wall minutes and its CPU minutes. The plan holds it to 150 CPU minutes and
+aims at 30 minutes on 8 cores. Two runs of tree 1bca030, each on a clean clone with an empty HOME,
+ran side by side on disjoint cores, so each saw the other's load:
+
+| Run | Cores | Wall minutes | CPU minutes | Verdicts |
+|---|---|---|---|---|
+| `taskset -c 2-7 bash .ci/run` | 6 | 60.9 | 160.8 | ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
+| `taskset -c 0,1 bash .ci/run` | 2 | 95.1 | 147.7 | ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
+
+The 2-core run stays under 100 minutes and 150 CPU minutes, and the 6-core run misses both the CPU ceiling and the 30-minute aim. The flow bench is the longest single job (36.3 CPU minutes on one thread
+in the 6-core run, 41.9 alone), and sign-off starts it last, after the lanes and the model
+benches, because it runs the benches in the order of the specification's rows. The lane benches
+(59 CPU minutes over three corners) and the jitter-tolerance fault, which reruns the model bench
+at three corners (about 22 CPU minutes), are the other large parts; `signoff/pending` lists what is
+over its share. No run on all 8 cores of this tree was made here.
 
 Other targets:
 
@@ -115,7 +127,7 @@ Other targets:
 | `make logic-tests` | the logic's reset test, lint and synthesis, unit testbenches and stand-in training cases (also in ctest as `logic_*`) |
 | `make logic-bench` | the reset test and the logic bench, rx_logic trained and judged on the bit-by-bit model (about a CPU minute) |
 | `make logic-corners` | the logic bench on the ss and ff parameter files of the last `signoff run signoff/rx.toml` (about a CPU minute a corner), by hand and never in CI |
-| `make flow` | the logic through the stock OpenROAD flow into `build/flow`, as the `flow` bench runs it (about 55 CPU minutes) |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow`, as the `flow` bench runs it (about 40 CPU minutes on one thread) |
 
 ## Layout of the tree
 
