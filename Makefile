@@ -18,7 +18,7 @@ build:
 	  echo "$(BUILD) was configured for another tree; building it afresh"; rm -rf $(BUILD); \
 	fi
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(BUILD) -j$(JOBS)
+	cmake --build $(BUILD) -j$(JOBS) $(if $(TARGET),--target $(TARGET))
 
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j$(JOBS)
