@@ -166,40 +166,44 @@ module rx_regs
                    trim_fail_i | search_fail_i | lock_timeout_i | step_timeout_i,
                    cdr_locked_i, seq_done_i, seq_busy_i, seq_state_i};
 
+  // Every register lies below 0x40, so the case decodes the low six address bits and the top two
+  // only gate the word. The narrower compares shorten the read path.
   always_comb begin
     rdata = '0;
-    unique case (reg_addr_i)
-      RegId:                  rdata = LogicId;
-      RegControl:             rdata = control_q;
-      RegStatus:              rdata = status;
-      RegOvrCodes:            rdata = ovr_codes_q;
-      RegOvrTrim:             rdata = ovr_trim_q;
-      RegOvrPi:               rdata = ovr_pi_q;
-      RegCodes:               rdata = {9'b0, thr_b_i, 1'b0, thr_a_i, mute_i, vga_i, ctle_i};
-      RegTrims:               rdata = bytes_of_six(trims_i);
-      RegPi:                  rdata = {17'b0, pi_code_m_i, 1'b0, pi_code_d_i};
-      RegCdrFreq:             rdata = {{14{cdr_freq_i[17]}}, cdr_freq_i};
-      RegCdrPhase:            rdata = {9'b0, cdr_phase_i};
-      RegCheckErrors:         rdata = check_errors_i;
-      RegCheckBitsLo:         rdata = bits_shadow_q[31:0];
-      RegCheckBitsHi:         rdata = {16'b0, bits_shadow_q[47:32]};
-      RegCheckStatus:         rdata = {16'b0, check_losses_i, 7'b0, check_aligned_i};
-      RegScanOffset:          rdata = scan_offset_q;
-      RegScanThr:             rdata = scan_thr_q;
-      RegScanWords:           rdata = scan_words_q;
-      RegScanPoint:           rdata = {12'b0, scan_refused_i, scan_done_i, scan_active_i,
-                                       scan_ready_i, 1'b0, scan_thr_i, 1'b0, scan_offset_i};
-      RegScanCount:           rdata = {scan_ready_i, 7'b0, scan_count_i};
-      RegSearchScore:         rdata = bytes_of_six(scores_i[23:0]);
-      RegSearchScore + 8'd1:  rdata = bytes_of_six(scores_i[47:24]);
-      RegSearchScore + 8'd2:  rdata = bytes_of_six(scores_i[71:48]);
-      RegSearchScore + 8'd3:  rdata = bytes_of_six(scores_i[95:72]);
-      RegSearchEye:           rdata = bytes_of_six(eyes_i[23:0]);
-      RegSearchEye + 8'd1:    rdata = bytes_of_six(eyes_i[47:24]);
-      RegSearchEye + 8'd2:    rdata = bytes_of_six(eyes_i[71:48]);
-      RegSearchEye + 8'd3:    rdata = bytes_of_six(eyes_i[95:72]);
-      default:                rdata = '0;
-    endcase
+    if (reg_addr_i[7:6] == 2'b00) begin
+      unique case (reg_addr_i[5:0])
+        RegId[5:0]:                 rdata = LogicId;
+        RegControl[5:0]:            rdata = control_q;
+        RegStatus[5:0]:             rdata = status;
+        RegOvrCodes[5:0]:           rdata = ovr_codes_q;
+        RegOvrTrim[5:0]:            rdata = ovr_trim_q;
+        RegOvrPi[5:0]:              rdata = ovr_pi_q;
+        RegCodes[5:0]:              rdata = {9'b0, thr_b_i, 1'b0, thr_a_i, mute_i, vga_i, ctle_i};
+        RegTrims[5:0]:              rdata = bytes_of_six(trims_i);
+        RegPi[5:0]:                 rdata = {17'b0, pi_code_m_i, 1'b0, pi_code_d_i};
+        RegCdrFreq[5:0]:            rdata = {{14{cdr_freq_i[17]}}, cdr_freq_i};
+        RegCdrPhase[5:0]:           rdata = {9'b0, cdr_phase_i};
+        RegCheckErrors[5:0]:        rdata = check_errors_i;
+        RegCheckBitsLo[5:0]:        rdata = bits_shadow_q[31:0];
+        RegCheckBitsHi[5:0]:        rdata = {16'b0, bits_shadow_q[47:32]};
+        RegCheckStatus[5:0]:        rdata = {16'b0, check_losses_i, 7'b0, check_aligned_i};
+        RegScanOffset[5:0]:         rdata = scan_offset_q;
+        RegScanThr[5:0]:            rdata = scan_thr_q;
+        RegScanWords[5:0]:          rdata = scan_words_q;
+        RegScanPoint[5:0]:          rdata = {12'b0, scan_refused_i, scan_done_i, scan_active_i,
+                                             scan_ready_i, 1'b0, scan_thr_i, 1'b0, scan_offset_i};
+        RegScanCount[5:0]:          rdata = {scan_ready_i, 7'b0, scan_count_i};
+        RegSearchScore[5:0]:        rdata = bytes_of_six(scores_i[23:0]);
+        RegSearchScore[5:0] + 6'd1: rdata = bytes_of_six(scores_i[47:24]);
+        RegSearchScore[5:0] + 6'd2: rdata = bytes_of_six(scores_i[71:48]);
+        RegSearchScore[5:0] + 6'd3: rdata = bytes_of_six(scores_i[95:72]);
+        RegSearchEye[5:0]:          rdata = bytes_of_six(eyes_i[23:0]);
+        RegSearchEye[5:0] + 6'd1:   rdata = bytes_of_six(eyes_i[47:24]);
+        RegSearchEye[5:0] + 6'd2:   rdata = bytes_of_six(eyes_i[71:48]);
+        RegSearchEye[5:0] + 6'd3:   rdata = bytes_of_six(eyes_i[95:72]);
+        default:                    rdata = '0;
+      endcase
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
