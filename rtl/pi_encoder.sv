@@ -1,7 +1,7 @@
 // PI code to registered thermometer weights and phase enables
 //
 // The code moves at most one step a clock toward its target, the short way round the circle, and
-// the weights and enables are registered straight from the new code. One step changes one weight
+// the weights and enables are registered along with the new code. One step changes one weight
 // line, and an enable pair only swaps on the step into or out of the code where its phase has
 // zero weight, so no skew between wires can split an edge. The target comes as three candidates
 // and a late select (the CDR's vote, or the data PI's step for the monitor), so the encoder
@@ -30,13 +30,22 @@ module pi_encoder
   logic [31:0] near_weight [3];
   logic [3:0]  near_quad [3];
 
+  // A step moves the thermometer by one line, so the neighbours' weights are shifts of the
+  // registered one. The weight rises from codes 0 to 32 of each half circle and falls after.
+  logic rising_up, rising_down;
+
+  assign rising_up   = !code_q[5];
+  assign rising_down = (code_q[5:0] == 6'd0) || (code_q[5:0] > 6'd32);
+
   always_comb begin
     near_code[0] = code_q - 7'd1;
     near_code[1] = code_q;
     near_code[2] = code_q + 7'd1;
+    near_weight[0] = rising_down ? {weight_q[30:0], 1'b1} : {1'b0, weight_q[31:1]};
+    near_weight[1] = weight_q;
+    near_weight[2] = rising_up ? {weight_q[30:0], 1'b1} : {1'b0, weight_q[31:1]};
     for (int n = 0; n < 3; n++) begin
-      near_weight[n] = pi_weight(near_code[n][5:0]);
-      near_quad[n]   = pi_quad(near_code[n][6:5]);
+      near_quad[n] = pi_quad(near_code[n][6:5]);
     end
   end
 
