@@ -61,8 +61,27 @@ module rx_sequencer
 
   localparam int MaxWords   = (TrimWords > MeasWords) ? TrimWords : MeasWords;
   localparam int CountWidth = $clog2(16 * MaxWords + 1);
-  localparam int MeasWidth  = 16;
-  localparam int StepWidth  = 20;
+
+  // The measurement counter stops at its end, and the step counter saturates above the longest
+  // wait it is compared with.
+  localparam int TrimEnd   = TrimSettleWords + TrimWords;
+  localparam int MeasEnd   = MeasSettleWords + MeasWords;
+  localparam int MeasWidth = $clog2(((TrimEnd > MeasEnd) ? TrimEnd : MeasEnd) + 1);
+  localparam int TrimStepWait = (TrimTimeoutWords > LockTimeoutWords) ? TrimTimeoutWords :
+                                                                        LockTimeoutWords;
+  localparam int SettleWait   = (FirstSettleWords > CodeSettleWords) ? FirstSettleWords :
+                                                                       CodeSettleWords;
+  localparam int CodeStepWait = (SettleWait > CodeTimeoutWords) ? SettleWait : CodeTimeoutWords;
+  localparam int StepWidth    = $clog2(((TrimStepWait > CodeStepWait) ? TrimStepWait :
+                                                                        CodeStepWait) + 1);
+
+  // Threshold B and the side bisection only ask whether a count passed its limit, so these two
+  // counts stop one above it.
+  localparam int BelowWidth    = $clog2(HeightLimit + 2);
+  localparam int DisagreeWidth = $clog2(WidthLimit + 2);
+  localparam int SumWidth      = ((BelowWidth > DisagreeWidth) ? BelowWidth : DisagreeWidth) + 6;
+  localparam logic [SumWidth-1:0] BelowFull    = SumWidth'(HeightLimit + 1);
+  localparam logic [SumWidth-1:0] DisagreeFull = SumWidth'(WidthLimit + 1);
 
   localparam logic [CountWidth-1:0] TrimHalf  = CountWidth'(TrimWords * 8);
   localparam logic [5:0]            TrimMin   = 6'b100000;
@@ -109,7 +128,8 @@ module rx_sequencer
   logic [MeasWidth-1:0]       meas_words_q;
   logic                       meas_restart;
   logic [3:0][CountWidth-1:0] ones_q;
-  logic [CountWidth-1:0]      below_q, disagree_q;
+  logic [BelowWidth-1:0]      below_q;
+  logic [DisagreeWidth-1:0]   disagree_q;
 
   //////////////////////
   // Word statistics  //
@@ -120,6 +140,7 @@ module rx_sequencer
   logic                 meas_counting, meas_done;
   logic [3:0][4:0]      word_ones;
   logic [4:0]           word_below, word_disagree;
+  logic [SumWidth-1:0]  below_sum, disagree_sum;
 
   assign trimming    = (state_q == SeqTrim) || (state_q == SeqRetrim);
   assign meas_settle = trimming ? MeasWidth'(TrimSettleWords) : MeasWidth'(MeasSettleWords);
@@ -134,6 +155,8 @@ module rx_sequencer
   assign word_ones[3]  = popcount16(odd_bits(word_err_i));
   assign word_below    = popcount16(even_bits(word_data_i) & ~even_bits(word_err_i));
   assign word_disagree = popcount16(even_bits(word_data_i) ^ even_bits(word_err_i));
+  assign below_sum     = SumWidth'(below_q) + SumWidth'(word_below);
+  assign disagree_sum  = SumWidth'(disagree_q) + SumWidth'(word_disagree);
 
   // The monitor must sit at its offset before a word counts, so a moving offset restarts the
   // measurement until the monitor PI has slewed there.
@@ -156,8 +179,8 @@ module rx_sequencer
         for (int s = 0; s < 4; s++) begin
           ones_q[s] <= ones_q[s] + CountWidth'(word_ones[s]);
         end
-        below_q    <= below_q + CountWidth'(word_below);
-        disagree_q <= disagree_q + CountWidth'(word_disagree);
+        below_q    <= BelowWidth'((below_sum > BelowFull) ? BelowFull : below_sum);
+        disagree_q <= DisagreeWidth'((disagree_sum > DisagreeFull) ? DisagreeFull : disagree_sum);
       end
     end
   end
