@@ -27,6 +27,8 @@ module cdr_lock #(
   localparam int CountWidth = $clog2(WindowWords);
   localparam int SumWidth   = CountWidth + 2;
 
+  localparam logic signed [FreqWidth:0] SteadyLimit = (FreqWidth+1)'(FreqSteady);
+
   logic signed [1:0]           vote_q;
   logic signed [FreqWidth-1:0] freq_q;
   logic                        sat_q;
@@ -42,7 +44,6 @@ module cdr_lock #(
   logic [SumWidth-1:0]         sum_magnitude;
   logic [SumWidth+3:0]         sum_times_ten;
   logic signed [FreqWidth:0]   freq_change;
-  logic [FreqWidth:0]          freq_magnitude;
   logic                        balanced, enough, steady;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -68,11 +69,9 @@ module cdr_lock #(
   assign sum_magnitude  = sum_d[SumWidth-1] ? SumWidth'(-sum_d) : SumWidth'(sum_d);
   assign sum_times_ten  = ((SumWidth+4)'(sum_magnitude) << 3) + ((SumWidth+4)'(sum_magnitude) << 1);
   assign freq_change    = (FreqWidth+1)'(freq_q) - (FreqWidth+1)'(freq_start_q);
-  assign freq_magnitude = freq_change[FreqWidth] ? (FreqWidth+1)'(-freq_change) :
-                                                   (FreqWidth+1)'(freq_change);
   assign balanced = sum_times_ten <= (SumWidth+4)'(votes_d);
   assign enough   = 32'(votes_d) >= MinVotes;
-  assign steady   = 32'(freq_magnitude) <= FreqSteady;
+  assign steady   = (freq_change >= -SteadyLimit) && (freq_change <= SteadyLimit);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
