@@ -51,6 +51,9 @@ module eye_scan
 
   localparam logic signed [7:0] OffsetLimit = 8'sd32;
 
+  // a point counts at most 16 disagreements a word
+  localparam int CountWidth = $clog2(16 * (2 ** $bits(words_i) - 1) + 1);
+
   scan_state_e state_q, state_d;
   logic signed [7:0] offset_q, offset_d, offset_start_q, offset_stop_q;
   logic signed [7:0] thr_q, thr_d, thr_stop_q;
@@ -58,7 +61,7 @@ module eye_scan
   logic [6:0]        thr_step_q;
   logic [15:0]       words_q;
   logic [16:0]       meas_words_q;
-  logic [23:0]       count_q;
+  logic [CountWidth-1:0] count_q;
   logic              done_q, done_d, refused_q, refused_d;
   logic              meas_restart;
   logic [5:0]        centre_words_q;
@@ -83,10 +86,12 @@ module eye_scan
   // measurement
   logic [16:0] meas_end;
   logic        meas_counting, meas_done;
+  logic [4:0]  word_disagree;
 
   assign meas_end      = 17'(SettleWords) + 17'((words_q == '0) ? 16'd1 : words_q);
   assign meas_counting = (meas_words_q >= 17'(SettleWords)) && (meas_words_q < meas_end);
   assign meas_done     = (meas_words_q == meas_end);
+  assign word_disagree = popcount16(even_bits(word_data_i) ^ even_bits(word_err_i));
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -100,7 +105,7 @@ module eye_scan
         meas_words_q <= meas_words_q + 1'b1;
       end
       if (meas_counting) begin
-        count_q <= count_q + 24'(popcount16(even_bits(word_data_i) ^ even_bits(word_err_i)));
+        count_q <= count_q + CountWidth'(word_disagree);
       end
     end
   end
@@ -219,6 +224,6 @@ module eye_scan
   assign ready_o   = (state_q == ScanHold);
   assign done_o    = done_q;
   assign refused_o = refused_q;
-  assign count_o   = count_q;
+  assign count_o   = $bits(count_o)'(count_q);
 
 endmodule
