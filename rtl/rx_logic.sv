@@ -283,10 +283,11 @@ module rx_logic
   // The monitor aims at the data PI's new code plus the offset, so both move on the same edge
   // and the offset holds while the CDR tracks.
   logic [2:0][6:0] monitor_targets;
+  logic [6:0]      monitor_base;
   logic [1:0]      step_m_unused;
 
-  assign monitor_targets = {code_d + 7'd1 + monitor_offset, code_d + monitor_offset,
-                            code_d - 7'd1 + monitor_offset};
+  assign monitor_base    = code_d + monitor_offset;
+  assign monitor_targets = {monitor_base + 7'd1, monitor_base, monitor_base - 7'd1};
 
   pi_encoder u_pi_monitor (
     .clk_i     (clk62_i),
