@@ -290,6 +290,8 @@ module rx_sequencer
   logic       right_found, left_found;
   logic [5:0] right_middle, left_middle;
   logic [6:0] width_sum;
+  logic       score_write;
+  logic [5:0] score_value;
 
   assign side_shut = 32'(disagree_q) > WidthLimit;
 
@@ -347,6 +349,8 @@ module rx_sequencer
     step_restart    = 1'b0;
     meas_restart    = 1'b0;
     lock_restart_o  = 1'b0;
+    score_write     = 1'b0;
+    score_value     = '0;
 
     unique case (state_q)
       SeqIdle, SeqMission: ;
@@ -399,7 +403,7 @@ module rx_sequencer
           if ((32'(below_q) > HeightLimit) || (thr_b_q == 7'd63)) begin
             eye_d[ctle_q] = thr_b_q[5:0];
             if (thr_b_q == 7'd0) begin
-              score_d[ctle_q] = '0;
+              score_write     = 1'b1;
               state_d         = SeqNext;
             end else begin
               thr_b_d      = '0;
@@ -426,7 +430,8 @@ module rx_sequencer
           left_open_d  = left_open;
           left_shut_d  = left_shut;
           if (right_found && left_found) begin
-            score_d[ctle_q] = width_sum[6] ? 6'd63 : width_sum[5:0];
+            score_write     = 1'b1;
+            score_value     = width_sum[6] ? 6'd63 : width_sum[5:0];
             state_d         = SeqNext;
           end else if (left_found || ((state_q == SeqLeft) && !right_found)) begin
             offset_d = 7'(right_middle);
@@ -481,8 +486,13 @@ module rx_sequencer
          (state_q == SeqLeft)) && (32'(step_words_q) >= CodeTimeoutWords)) begin
       step_timeout_d  = 1'b1;
       timeout_state_d = state_q;
-      score_d[ctle_q] = '0;
+      score_write     = 1'b1;
+      score_value     = '0;
       state_d         = SeqNext;
+    end
+
+    if (score_write) begin
+      score_d[ctle_q] = score_value;
     end
 
     if (start_i) begin
