@@ -167,7 +167,7 @@ module rx_regs
                    cdr_locked_i, seq_done_i, seq_busy_i, seq_state_i};
 
   // Every register lies below 0x40, so the case decodes the low six address bits and the top two
-  // only gate the word. The narrower compares shorten the read path.
+  // only gate the word.
   always_comb begin
     rdata = '0;
     if (reg_addr_i[7:6] == 2'b00) begin
