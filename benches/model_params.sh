@@ -100,12 +100,7 @@ lane_clock() {
         > slicer_inputs.spice
     run_deck slicer || return 1
 
-    # After 20 ns at code 0, for the PI's bias to settle, code c takes effect half a period after
-    # code c-1's sampling edge (about 397 ps after each input edge at tt), so one code forms
-    # each edge. The step is a period and an LSB, so a change keeps its distance to the moving
-    # edge, and each phase swap holds its code one period longer.
-    python3 "$tool" pi-lines --first-ns 20.876 --step-ps 1007.8125 --extra-ps 1000 --output pi_lines.spice ||
-        return 1
+    python3 "$tool" pi-sweep --output pi_sweep.spice || return 1
     run_deck clock_path || return 1
     python3 "$tool" offset-lines --output offset_lines.spice || return 1
     run_deck clock_offset || return 1

@@ -7,6 +7,7 @@
 
 vrail vdd 0 {vdd}
 vrail_bias vdd_bias 0 {vdd}
+vmirror ck_d ck_d_mirror 0
 .save v(ck_d) v(ck_d_b) v(vdd) i(vrail)
 .csparam offset_first = {offset_first}
 .csparam offset_hold = {offset_hold}

@@ -1,34 +1,31 @@
 * model parameters: data PI code to phase, half-rate spacing and supply push
 
 .include common.spice
-.include pi_lines.spice
+.include pi_sweep.spice
 .include clock_core.spice
 .include clock_estimates.spice
 
 * bench supply
-* The rail steps down by 50 mV after the code sweep, with the clocks on the
-* bench's own supply.
-vrail vdd 0 pwl(0 {vdd} {push_step} {vdd} {push_step + 100p} {vdd - 0.05})
-vrail_bias vdd_bias 0 pwl(0 {vdd} {push_step} {vdd} {push_step + 100p} {vdd - 0.05})
+* The sweep's control block steps the rail down by 50 mV after the sweep, with
+* the clocks on the bench's own supply.
+vrail vdd 0 pwl(0 {vdd})
+vrail_bias vdd_bias 0 pwl(0 {vdd})
+
+* ck_d's share of ck_d_b's estimate, released before the supply step
+smirror ck_d ck_d_mirror mirror_keep 0 mirror_switch
+vmirror_keep mirror_keep 0 pwl(0 1)
+.model mirror_switch sw(vt=0.5 vh=0 ron=0.01 roff=1e12)
 
 .save v(ck_d) v(ck_d_b) v(vdd) v(ck_i) v(ph_i) i(vmeter_i) i(vrail)
 .csparam supply = {vdd}
-.csparam first = {first}
-.csparam step = {step}
-.csparam extra = {extra}
-.csparam cycles = {cycles}
-.csparam push_step = {push_step}
 .csparam monitor_f = {monitor_f}
-.tran 15p {stop} 0 15p
+.tran 15p {sweep_stop} 0 15p
 
+* The sweep's control block in pi_sweep.spice runs first.
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
 wrdata clock_path_wave.txt v(ck_d) v(ck_d_b) v(vdd) v(ck_i)
-echo mp pi_schedule $&first $&step $&extra $&cycles $&push_step
-echo mp pi_push_step_v -0.05
 
 * supply current of the clock path over the sweep
 let clock_current = 1

@@ -29,6 +29,21 @@ NOISE_GAMMA = 1.0
 # that the edge is formed by one code only (the ramps take about 300 ps).
 PI_MIN_LEAD_S = 350e-12
 
+# The clock deck moves the data PI's code while the clocks run, as the lane's
+# logic does. After 20 ns at code 0, for the PI's bias to settle, each code
+# takes effect PI_GAP_S after the edge of the code before and is timed on the
+# next rise of ck_d or ck_d_b, so the sweep times two codes a period, about
+# 480 ps after their change. A code that swaps a phase enable (32, 64, 96 and
+# the return to 0) disturbs the edges after it and is timed on its fifth.
+PI_WARM_S = 20.15e-9
+PI_GAP_S = 20e-12
+PI_SWAP_EDGES = 5
+PI_LINE_EDGE_S = 20e-12
+PI_RELEASE_S = 1.75e-9
+PI_PUSH_DELAY_S = 3.55e-9
+PI_PUSH_V = -0.05
+PI_PUSH_RUN_S = 4.6e-9
+
 # The offset decks start at code 0 from the operating point and then jump
 # between codes. The bias has not settled by then, but the difference between
 # the lane's loads and the estimates settles within one edge. Each code's edge
@@ -76,7 +91,8 @@ RESULT_KEYS = {
     "slicer_threshold_v": (0, 1),
     "slicer_gm_time": (0, 1),
     "slicer_integration_s": (0, 1),
-    "pi_schedule": (0, 5),
+    "pi_sweep": (0, 3),
+    "pi_change": (1, 1),
     "pi_push_step_v": (0, 1),
     "pi_monitor_load_f": (1, 1),
     "clock_path_ma": (0, 1),
@@ -334,28 +350,54 @@ def first_in(crossings, start, stop, what):
     raise ParameterError(f"no {what} between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
 
 
-def pi_edges_from_wave(wave, schedule):
-    """ck_d rise of every code, the edges around the supply step and the half-rate spacing."""
-    first, step, extra, cycles, push = schedule
+def pi_sweep_changes(results):
+    """Times of the sweep's code changes, from the deck's log: index 1..128, the last back to code 0."""
+    found = integer_label(results, "pi_change", range(1, CODES_PI + 1))
+    changes = [found[j][0] for j in range(1, CODES_PI + 1)]
+    if any(b <= a for a, b in zip(changes, changes[1:])):
+        raise ParameterError("the sweep's code changes do not follow each other in time")
+    return changes
+
+
+def pi_edges_from_wave(wave, changes, release, push):
+    """ck_d rise of every code, the edges around the supply step and the half-rate spacing.
+
+    A code timed on ck_d_b is moved half a period back, with its change, since the sweep's
+    ck_d and ck_d_b carry equal loads and the PI's two halves are mirror images.
+    """
     for name in ("v(ck_d)", "v(ck_d_b)", "v(vdd)"):
         if name not in wave:
             raise ParameterError(f"the clock path waveform has no {name}")
     times = wave["time"]
     rises = rising_crossings(times, [v - r / 2 for v, r in zip(wave["v(ck_d)"], wave["v(vdd)"])])
     rises_b = rising_crossings(times, [v - r / 2 for v, r in zip(wave["v(ck_d_b)"], wave["v(vdd)"])])
-    edges = {}
-    for code in range(CODES_PI):
-        if code == 0:
-            change = start = first - PERIOD_S
-        else:
-            change = pi_change_time(code, first, step, extra)
-            start = change + (cycles - 1) * PERIOD_S + (extra if code in QUADRANT_CODES else 0)
-        edges[code] = (first_in(rises, start, start + PERIOD_S, f"ck_d rise for code {code}"), change)
-    back = pi_change_time(CODES_PI, first, step, extra) + extra
-    before = [first_in(rises, back + k * PERIOD_S, back + (k + 1) * PERIOD_S, "ck_d rise before the step")
-              for k in range(2)]
-    spacing = [first_in(rises_b, t, t + PERIOD_S, "ck_d_b rise") - t for t in before]
-    after = [first_in(rises, push + 3.5e-9, push + 4.5e-9, "ck_d rise after the step")]
+    both = sorted([(t, 0.0) for t in rises] + [(t, PERIOD_S / 2) for t in rises_b])
+    start = [t for t in rises if t < changes[0]]
+    if not start:
+        raise ParameterError("no ck_d rise at code 0 before the sweep")
+    edges = {0: (start[-1], start[-1] - PERIOD_S)}
+    earlier = [t for t in rises_b if t < start[-1]]
+    if not earlier:
+        raise ParameterError("no ck_d_b rise at code 0 before the sweep")
+    mirror = start[-1] - earlier[-1] - PERIOD_S / 2
+    if abs(mirror) > 0.2e-12:
+        raise ParameterError(f"ck_d and ck_d_b lie {mirror * 1e12:+.2f} ps off half a period at code 0, "
+                             "so the sweep's two clock halves are not mirror images")
+    for index, change in enumerate(changes[:-1], 1):
+        count = PI_SWAP_EDGES if index in QUADRANT_CODES else 1
+        later = [(t, shift) for t, shift in both if t > change]
+        if len(later) < count or later[count - 1][0] >= changes[index]:
+            raise ParameterError(f"no clock edge for code {index} between its change and the next")
+        rise, shift = later[count - 1]
+        edges[index] = (rise - shift, change - shift)
+    mirrored = [t for t in rises if t < release][-2:]
+    if len(mirrored) != 2 or mirrored[0] <= changes[-1]:
+        raise ParameterError("no two ck_d rises at code 0 before ck_d's share of the estimate goes")
+    spacing = [first_in(rises_b, t, t + PERIOD_S, "ck_d_b rise") - t for t in mirrored]
+    before = [t for t in rises if t < push][-2:]
+    if len(before) != 2 or before[0] <= release:
+        raise ParameterError("no two ck_d rises on ck_d's own estimate before the supply step")
+    after = [first_in(rises, push + 3.4e-9, push + 4.4e-9, "ck_d rise after the step")]
     return edges, before, after, spacing
 
 
@@ -451,7 +493,7 @@ def pi_phases(edges):
         raise ParameterError("pi_edge does not have codes 0 to 127")
     for code in range(1, CODES_PI):
         rise, change = edges[code]
-        if not PI_MIN_LEAD_S <= rise - change < 2 * PERIOD_S + PI_MIN_LEAD_S:
+        if not PI_MIN_LEAD_S <= rise - change < PI_SWAP_EDGES * PERIOD_S / 2 + PI_MIN_LEAD_S:
             raise ParameterError(f"code {code}: its edge comes {(rise - change) * 1e12:.0f} ps after the code change")
     phase = [edges[c][0] % PERIOD_S for c in range(CODES_PI)]
     unwrapped = [0.0]
@@ -487,8 +529,11 @@ def clock_path(results, wave, lane_wave, estimate_wave):
 
     The supply push comes from the sweep alone, on the estimated loads.
     """
-    schedule = take(results, "pi_schedule")
-    edges, before, after, spacing = pi_edges_from_wave(wave, schedule)
+    first, release, push = take(results, "pi_sweep")
+    changes = pi_sweep_changes(results)
+    if abs(changes[0] - first) > 1e-15:
+        raise ParameterError("the sweep's first change is not the one of its schedule")
+    edges, before, after, spacing = pi_edges_from_wave(wave, changes, release, push)
     offsets, offset_b = load_offsets(results, lane_wave, estimate_wave)
     edges = {code: (rise + offset_at(offsets, code), change) for code, (rise, change) in edges.items()}
     pi = pi_phases(edges)
@@ -662,24 +707,14 @@ def read_model_params(path):
 
 # Deck inputs written before a deck runs
 
-def pi_change_time(code, first_s, step_s, extra_s):
-    """When the sweep changes to a code (1..128, 128 being code 0 again).
-
-    Each step is step_s, and a code that swaps a phase enable (32, 64, 96 and the return to
-    0) gets extra_s more, because the swap disturbs the first edge after it.
-    """
-    boundaries = sum(1 for b in QUADRANT_CODES if b < code)
-    return first_s + (code - 1) * step_s + boundaries * extra_s
+LINE_PINS = dict([(f"w{k}", f"wd{k}") for k in range(32)]
+                 + [("en_i", "qd_i"), ("en_q", "qd_q"), ("en_ib", "qd_ib"), ("en_qb", "qd_qb")])
 
 
 def pwl_lines(changes):
     """PWL sources for the data PI's weights and enables, from (time, code) changes after code 0."""
-    names = [f"w{k}" for k in range(32)] + ["en_i", "en_q", "en_ib", "en_qb"]
-    pins = {f"w{k}": f"wd{k}" for k in range(32)}
-    pins.update({"en_i": "qd_i", "en_q": "qd_q", "en_ib": "qd_ib", "en_qb": "qd_qb"})
-    edge_s = 20e-12
     lines = []
-    for name in names:
+    for name, pin in LINE_PINS.items():
         level = line_states(0)[name]
         points = [(0.0, level)]
         for when, code in changes:
@@ -687,10 +722,10 @@ def pwl_lines(changes):
             if new == level:
                 continue
             points.append((when, level))
-            points.append((when + edge_s, new))
+            points.append((when + PI_LINE_EDGE_S, new))
             level = new
         text_points = " ".join(f"{t * 1e9:.6f}n {'{vdd}' if v else '0'}" for t, v in points)
-        lines.append(f"v{pins[name]} {pins[name]} 0 pwl({text_points})")
+        lines.append(f"v{pin} {pin} 0 pwl({text_points})")
     return lines
 
 
@@ -699,24 +734,114 @@ def offset_change_time(index, first_s, hold_s):
     return 0.0 if index == 0 else first_s + (index - 1) * hold_s
 
 
-def write_pi_lines(path, first_s, step_s, extra_s, cycles=1):
-    """PWL sources for the data PI's weights and enables: codes 0..127, then code 0 again.
+def write_pi_sweep(path):
+    """The data PI's control lines at code 0 and the control block that sweeps them.
 
-    The parameters of the deck's timing come with them: after the return to code 0 and its
-    extra cycle, two periods at nominal supply, then the supply step and 4.6 ns more.
+    The block stops the transient on each clock edge, reads its time and sets the next code's
+    change PI_GAP_S after it by rewriting the changed lines' PWL sources. After the return to
+    code 0 it releases ck_d's share of ck_d_b's estimate, steps the supply and runs
+    PI_PUSH_RUN_S more.
     """
-    codes = list(range(CODES_PI)) + [0]
-    changes = [(pi_change_time(j, first_s, step_s, extra_s), codes[j]) for j in range(1, len(codes))]
     lines = [
-        "* Generated by benches/model/model_params.py (pi-lines): the data PI's control lines step",
-        f"* through codes 0 to 127 and back to 0 from {first_s * 1e9:.6g} ns, one every {step_s * 1e12:.6g} ps",
-        f"* and {extra_s * 1e12:.6g} ps more after each phase swap.",
+        "* Generated by benches/model/model_params.py (pi-sweep): the data PI's control lines at code 0",
+        "* and the control block that steps them through codes 1 to 127 and back to 0, one code on",
+        "* each clock edge.",
     ]
-    lines += pwl_lines(changes)
-    back_s = pi_change_time(CODES_PI, first_s, step_s, extra_s) + extra_s
-    push_s = back_s + 2 * PERIOD_S
-    lines.append(f".param first={first_s:.9g} step={step_s:.9g} extra={extra_s:.9g} cycles={cycles}")
-    lines.append(f".param push_step={push_s:.9g} stop={push_s + 4.6e-9:.9g}")
+    state = line_states(0)
+    for name, pin in LINE_PINS.items():
+        lines.append(f"v{pin} {pin} 0 pwl(0 {'{vdd}' if state[name] else '0'})")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "let half = supply / 2",
+        "",
+        "* code 0 until the first ck_d rise after the warm-up",
+        f"stop when time > {PI_WARM_S:.9g}",
+        "run",
+        "delete all",
+        "stop when v(ck_d) < $&half",
+        "resume",
+        "delete all",
+        "stop when v(ck_d) > $&half",
+        "resume",
+        "delete all",
+        "meas tran edge when v(ck_d)=$&half rise=last",
+        f"let first = edge + {PI_GAP_S:.9g}",
+    ]
+    # Stopping on the level after the opposite one catches the next rise wherever the stop falls.
+    clock = "v(ck_d)"
+    for index in range(1, CODES_PI + 1):
+        code = index % CODES_PI
+        new = line_states(code)
+        lines += [
+            "",
+            f"* code {code}",
+            f"let change = edge + {PI_GAP_S:.9g}",
+            "let now = time[length(time) - 1]",
+            "if change < now + 1e-12",
+            "  let change = now + 1e-12",
+            "end",
+            f"let change_end = change + {PI_LINE_EDGE_S:.9g}",
+        ]
+        for name, pin in LINE_PINS.items():
+            if new[name] != state[name]:
+                old_level = "$&supply" if state[name] else "0"
+                new_level = "$&supply" if new[name] else "0"
+                lines.append(f"alter @v{pin}[pwl] = [ 0 {old_level} $&change {old_level} $&change_end {new_level} ]")
+        state = new
+        lines.append(f"echo mp pi_change {index} $&change")
+        count = PI_SWAP_EDGES if index in QUADRANT_CODES else 1
+        for _ in range(count):
+            clock = "v(ck_d_b)" if clock == "v(ck_d)" else "v(ck_d)"
+            lines += [
+                f"stop when {clock} < $&half",
+                "resume",
+                "delete all",
+                f"stop when {clock} > $&half",
+                "resume",
+                "delete all",
+                f"meas tran edge when {clock}=$&half rise=last",
+            ]
+
+    # The spacing comes from the return's ck_d rise and the next, with ck_d_b's after each,
+    # while both clocks carry ck_d_b's estimate. Then ck_d's share of it goes, and the supply
+    # steps after two more ck_d rises, with ck_d on its own estimate.
+    lines += [
+        "",
+        "* spacing, release of ck_d's share of ck_d_b's estimate, supply step",
+    ]
+    if clock == "v(ck_d_b)":
+        lines += [
+            "stop when v(ck_d) < $&half",
+            "resume",
+            "delete all",
+            "stop when v(ck_d) > $&half",
+            "resume",
+            "delete all",
+            "meas tran edge when v(ck_d)=$&half rise=last",
+        ]
+    lines += [
+        f"let release = edge + {PI_RELEASE_S:.9g}",
+        f"let release_end = release + {PI_LINE_EDGE_S:.9g}",
+        "alter @vmirror_keep[pwl] = [ 0 1 $&release 1 $&release_end 0 ]",
+        f"let push_step = edge + {PI_PUSH_DELAY_S:.9g}",
+        "let push_end = push_step + 100e-12",
+        f"let push_low = supply + {PI_PUSH_V:.9g}",
+        "alter @vrail[pwl] = [ 0 $&supply $&push_step $&supply $&push_end $&push_low ]",
+        "alter @vrail_bias[pwl] = [ 0 $&supply $&push_step $&supply $&push_end $&push_low ]",
+        f"let sweep_end = push_step + {PI_PUSH_RUN_S:.9g}",
+        "stop when time > $&sweep_end",
+        "resume",
+        "delete all",
+        "echo mp pi_sweep $&first $&release $&push_step",
+        f"echo mp pi_push_step_v {PI_PUSH_V:.9g}",
+        ".endc",
+    ]
+    # Two codes a period and more edges at each enable swap, with room for the warm-up's last
+    # period, the gaps and the supply step; the control block stops the run at its end.
+    sweep_s = CODES_PI * PERIOD_S / 2 + PERIOD_S + len(QUADRANT_CODES) * (PI_SWAP_EDGES - 1) * PERIOD_S / 2
+    stop_s = PI_WARM_S + 2 * PERIOD_S + sweep_s + CODES_PI * PI_GAP_S + PI_PUSH_DELAY_S + PI_PUSH_RUN_S + PERIOD_S
+    lines.append(f".param sweep_stop={stop_s:.9g}")
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -770,12 +895,8 @@ def write_nodeset(raw_path, out_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
-    lines = commands.add_parser("pi-lines")
-    lines.add_argument("--first-ns", type=float, required=True)
-    lines.add_argument("--step-ps", type=float, required=True)
-    lines.add_argument("--extra-ps", type=float, required=True)
-    lines.add_argument("--cycles", type=int, default=1)
-    lines.add_argument("--output", required=True)
+    sweep = commands.add_parser("pi-sweep")
+    sweep.add_argument("--output", required=True)
     offset_lines = commands.add_parser("offset-lines")
     offset_lines.add_argument("--output", required=True)
     seed = commands.add_parser("nodeset")
@@ -797,8 +918,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "pi-lines":
-            write_pi_lines(args.output, args.first_ns * 1e-9, args.step_ps * 1e-12, args.extra_ps * 1e-12, args.cycles)
+        if args.command == "pi-sweep":
+            write_pi_sweep(args.output)
         elif args.command == "offset-lines":
             write_offset_lines(args.output)
         elif args.command == "nodeset":

@@ -17,53 +17,62 @@ PERIOD = 1e-9
 LSB = PERIOD / 128
 
 
-def pi_edges(phase_ps, insertion_s=380e-12, extra_s=1e-9):
-    """Absolute ck_d rises of a PI whose code c sits phase_ps[c] after code 0.
+def pi_edges(phase_ps, insertion_s=380e-12):
+    """Absolute ck_d rises of a PI whose code c sits phase_ps[c] after code 0, with their changes.
 
-    The code changes half a period after the previous code's edge, as in the deck.
+    The code changes about 480 ps before its edge, and the codes that swap an enable one period
+    earlier still.
     """
-    step = PERIOD + LSB
-    first_s = 2 * PERIOD + insertion_s + PERIOD / 2
     edges = {}
     for code in range(128):
-        if code == 0:
-            change = first_s - PERIOD
-        else:
-            change = mp.pi_change_time(code, first_s, step, extra_s)
-        cycle = math.floor((change - insertion_s - phase_ps[code] * 1e-12) / PERIOD) + 1
-        rise = cycle * PERIOD + insertion_s + phase_ps[code] * 1e-12
-        if code in (32, 64, 96):
-            rise += PERIOD
-        edges[code] = (rise, change)
+        rise = (21 + code // 2) * PERIOD + insertion_s + phase_ps[code] * 1e-12
+        lead = 480e-12 + (PERIOD if code in (32, 64, 96) else 0.0)
+        edges[code] = (rise, rise - lead if code else rise - PERIOD)
     return edges
 
 
-FIRST = 20.876e-9
-STEP = PERIOD + LSB
-EXTRA = PERIOD
-PUSH = mp.pi_change_time(128, FIRST, STEP, EXTRA) + EXTRA + 2 * PERIOD
+def sweep_schedule(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, release_shift_s=-12e-12):
+    """Code changes, release, supply step and ck_d and ck_d_b rises of the deck's sweep.
+
+    The rises come every half period, ck_d's and ck_d_b's in turn, each shifted by the phase of
+    the code in force. Each code takes effect mp.PI_GAP_S after the edge before it, as the
+    control block sets it, and holds for one edge, or mp.PI_SWAP_EDGES at an enable swap.
+    ck_d moves by release_shift_s when its share of ck_d_b's estimate goes.
+    """
+    first_rise = math.ceil((mp.PI_WARM_S - insertion_s) / PERIOD) * PERIOD + insertion_s
+    phases = {}
+    changes = []
+    position = 0
+    for index in range(1, 129):
+        changes.append(first_rise + position * PERIOD / 2 + phases.get(position, 0.0) * 1e-12 + mp.PI_GAP_S)
+        for _ in range(mp.PI_SWAP_EDGES if index in mp.QUADRANT_CODES else 1):
+            position += 1
+            phases[position] = phase_ps[index] if index < 128 else 1000.0
+    back = first_rise + position * PERIOD / 2 + 1e-9
+    release = back + mp.PI_RELEASE_S
+    push = back + mp.PI_PUSH_DELAY_S
+    rises, rises_b = [], []
+    for position in range(-2 * round(first_rise / PERIOD), round(2 * (push + 5e-9 - first_rise) / PERIOD)):
+        phase = 0.0 if position <= 0 else phases.get(position, 1000.0)
+        rise = first_rise + position * PERIOD / 2 + phase * 1e-12
+        if rise > push:
+            rise += push_shift_s
+        if rise > release and position % 2 == 0:
+            rise += release_shift_s
+        if rise >= 0:
+            (rises if position % 2 == 0 else rises_b).append(rise)
+    return changes, release, push, rises, rises_b
 
 
-def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s=507e-12, drop=None,
-                   ck_i_s=27e-12):
+def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, drop=None, ck_i_s=27e-12):
     """wrdata text of ck_d, ck_d_b, the rail and ck_i: tanh pulses on an uneven time grid.
 
-    Each cycle's ck_d rise belongs to the code in force half a period before it; drop removes
-    the rise nearest to that time.
+    drop removes the ck_d or ck_d_b rise nearest to that time.
     """
-    rises = []
-    cycle = 0
-    while cycle * PERIOD < PUSH + 5e-9:
-        edge = cycle * PERIOD + insertion_s
-        code = 0
-        for c in range(1, 129):
-            if mp.pi_change_time(c, FIRST, STEP, EXTRA) <= edge + phase_ps[c % 128] * 1e-12 - 0.49e-9:
-                code = c % 128
-        edge += phase_ps[code] * 1e-12 + (push_shift_s if edge > PUSH else 0.0)
-        rises.append(edge)
-        cycle += 1
+    _, _, push, rises, rises_b = sweep_schedule(phase_ps, insertion_s, push_shift_s)
     if drop is not None:
-        rises.remove(min(rises, key=lambda r: abs(r - drop)))
+        both = min(rises + rises_b, key=lambda r: abs(r - drop))
+        (rises if both in rises else rises_b).remove(both)
 
     def pulses(t, edges):
         total = 0.0
@@ -73,18 +82,14 @@ def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s
         return total
 
     def within(t, edges):
-        # Edges in time order are searched only around t; the test on each stays the same.
-        if edges_sorted:
-            edges = edges[bisect.bisect_left(edges, t - 1.3e-9):bisect.bisect_right(edges, t + 1.3e-9)]
+        edges = edges[bisect.bisect_left(edges, t - 1.3e-9):bisect.bisect_right(edges, t + 1.3e-9)]
         return [r for r in edges if abs(r - t) < 1.2e-9]
 
     lines = [" time            v(ck_d)         v(ck_d_b)       v(vdd)          v(ck_i)"]
-    rises_b = [r + spacing_s for r in rises]
-    edges_sorted = rises == sorted(rises) and rises_b == sorted(rises_b)
     t = 0.0
     k = 0
-    while t < PUSH + 5e-9:
-        rail = 1.8 if t < PUSH else 1.75
+    while t < push + 5e-9:
+        rail = 1.8 if t < push else 1.75
         near = within(t, rises)
         near_b = within(t, rises_b)
         near_i = [PERIOD * round(t / PERIOD) + k * PERIOD + ck_i_s for k in (-1, 0, 1)]
@@ -93,6 +98,16 @@ def synthetic_wave(phase_ps, insertion_s=397e-12, push_shift_s=10e-12, spacing_s
         t += (4 + 3 * ((k * 7) % 5)) * 1e-12
         k += 1
     return "\n".join(lines) + "\n"
+
+
+def sweep_log(phase_ps, insertion_s=397e-12):
+    changes, release, push, _, _ = sweep_schedule(phase_ps, insertion_s)
+    lines = [f"mp pi_change {j} {t:.15g}" for j, t in enumerate(changes, 1)]
+    lines.append(f"mp pi_sweep {changes[0]:.15g} {release:.15g} {push:.15g}")
+    return "\n".join(lines) + "\n"
+
+
+LINEAR = [c * 1000 / 128 for c in range(128)]
 
 
 def offset_wave(offsets_ps, offset_b_ps=0.0, insertion_s=397e-12, spacing_s=507e-12, drop=None):
@@ -169,12 +184,11 @@ def synthetic_log(ripple_v=0.042, trim_minus=0.0035, noise_codes=(0, 5, 10, 15))
     lines.append("mp slicer_threshold_v 0.385")
     lines.append("mp slicer_gm_time 3.6e-14")
     lines.append("mp slicer_integration_s 3e-11")
-    lines.append(f"mp pi_schedule {FIRST:.12g} {STEP:.12g} {EXTRA:.12g} 1 {PUSH:.12g}")
     lines.append("mp pi_monitor_load_f i 3e-14")
     lines.append("mp pi_push_step_v -0.05")
     lines.append("mp clock_path_ma 4.2")
     lines.append(f"mp ripple_v {ripple_v}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + sweep_log(LINEAR)
 
 
 class TempFiles(unittest.TestCase):
@@ -322,44 +336,61 @@ class WaveEdges(TempFiles):
         self.assertEqual(len(found), 1)
         self.assertAlmostEqual(found[0], 200.3e-12, delta=0.05e-12)
 
+    def edges(self, wave, phases=LINEAR, insertion_s=397e-12):
+        changes, release, push, _, _ = sweep_schedule(phases, insertion_s)
+        return mp.pi_edges_from_wave(wave, changes, release, push)
+
     def test_table_push_and_spacing(self):
         steps = [1.0] * 128
         steps[5], steps[70] = 1.4, 0.6
         phases = [sum(steps[:c]) * 1000 / 128 for c in range(128)]
         wave = mp.read_wave(self.write("wave.txt", synthetic_wave(phases)))
-        edges, before, after, spacing = mp.pi_edges_from_wave(wave, (FIRST, STEP, EXTRA, 1, PUSH))
+        edges, before, after, spacing = self.edges(wave, phases)
         result = mp.pi_phases(edges)
         for c in (1, 5, 6, 32, 33, 64, 70, 71, 96, 127):
             self.assertAlmostEqual(result["phase_ps"][c], phases[c], delta=0.05)
         self.assertAlmostEqual(result["dnl_lsb"], 0.4, delta=0.01)
         self.assertAlmostEqual(mp.supply_push(before, after, -0.05), -0.2, delta=0.002)
         for s in spacing:
-            self.assertAlmostEqual(s, 507e-12, delta=0.05e-12)
+            self.assertAlmostEqual(s, 500e-12, delta=0.05e-12)
+
+    def test_codes_on_both_clocks(self):
+        # odd codes of an even sweep come on ck_d_b, and each edge follows its change by about 480 ps
+        wave = mp.read_wave(self.write("wave.txt", synthetic_wave(LINEAR)))
+        edges, _, _, _ = self.edges(wave)
+        for code in range(1, 128):
+            rise, change = edges[code]
+            lead = rise - change - ((mp.PI_SWAP_EDGES - 1) * PERIOD / 2 if code in (32, 64, 96) else 0.0)
+            self.assertAlmostEqual(lead, PERIOD / 2 + LSB - mp.PI_GAP_S, delta=0.1e-12, msg=f"code {code}")
+
+    def test_clock_halves_not_mirrored(self):
+        # ck_d_b one sample, 4 to 16 ps, late
+        wave = mp.read_wave(self.write("wave.txt", synthetic_wave(LINEAR)))
+        wave["v(ck_d_b)"] = [0.0] + wave["v(ck_d_b)"][:-1]
+        with self.assertRaises(mp.ParameterError):
+            self.edges(wave)
 
     def test_clock_delay(self):
-        phases = [c * 1000 / 128 for c in range(128)]
         for ck_i_s, delay_s in ((27e-12, 370e-12), (613e-12, 784e-12)):
             with self.subTest(ck_i_s=ck_i_s):
-                wave = mp.read_wave(self.write("wave.txt", synthetic_wave(phases, ck_i_s=ck_i_s)))
-                edges, _, _, _ = mp.pi_edges_from_wave(wave, (FIRST, STEP, EXTRA, 1, PUSH))
+                wave = mp.read_wave(self.write("wave.txt", synthetic_wave(LINEAR, ck_i_s=ck_i_s)))
+                edges, _, _, _ = self.edges(wave)
                 delay, rise = mp.clock_delay_from_wave(wave, edges[0][0])
                 self.assertAlmostEqual(delay, delay_s, delta=0.05e-12)
                 self.assertAlmostEqual(rise % PERIOD, ck_i_s, delta=0.05e-12)
 
     def test_clock_delay_without_ck_i(self):
-        phases = [c * 1000 / 128 for c in range(128)]
-        text = synthetic_wave(phases).replace("v(ck_i)", "v(ck_q)")
+        text = synthetic_wave(LINEAR).replace("v(ck_i)", "v(ck_q)")
         wave = mp.read_wave(self.write("wave.txt", text))
-        edges, _, _, _ = mp.pi_edges_from_wave(wave, (FIRST, STEP, EXTRA, 1, PUSH))
+        edges, _, _, _ = self.edges(wave)
         with self.assertRaises(mp.ParameterError):
             mp.clock_delay_from_wave(wave, edges[0][0])
 
     def test_missing_edge(self):
-        phases = [c * 1000 / 128 for c in range(128)]
-        drop = mp.pi_change_time(50, FIRST, STEP, EXTRA) + PERIOD / 2
-        wave = mp.read_wave(self.write("wave.txt", synthetic_wave(phases, drop=drop)))
+        changes, _, _, _, _ = sweep_schedule(LINEAR)
+        wave = mp.read_wave(self.write("wave.txt", synthetic_wave(LINEAR, drop=changes[49] + 0.48e-9)))
         with self.assertRaises(mp.ParameterError):
-            mp.pi_edges_from_wave(wave, (FIRST, STEP, EXTRA, 1, PUSH))
+            self.edges(wave)
 
     def test_broken_files(self):
         good = [" time v(ck_d) v(ck_d_b) v(vdd)", " 0 0 0 1.8", " 1e-12 0 0 1.8", " 2e-12 0 0 1.8", " 3e-12 0 0 1.8"]
@@ -374,8 +405,7 @@ class WaveEdges(TempFiles):
             with self.subTest(name=name), self.assertRaises(mp.ParameterError):
                 mp.read_wave(self.write("wave.txt", "\n".join(lines) + "\n"))
         with self.assertRaises(mp.ParameterError):
-            mp.pi_edges_from_wave(mp.read_wave(self.write("w.txt", "\n".join(good).replace("v(ck_d_b)", "v(x)"))),
-                                  (FIRST, STEP, EXTRA, 1, PUSH))
+            self.edges(mp.read_wave(self.write("w.txt", "\n".join(good).replace("v(ck_d_b)", "v(x)"))))
 
 
 class LoadOffsets(TempFiles):
@@ -432,7 +462,7 @@ class ParameterFile(TempFiles):
 
     def build(self):
         if ParameterFile.wave is None:
-            ParameterFile.wave = synthetic_wave([c * 1000 / 128 for c in range(128)])
+            ParameterFile.wave = synthetic_wave(LINEAR)
             ParameterFile.offset_waves = (offset_wave(LoadOffsets.OFFSETS, -9.9), offset_wave({}))
         logs = [synthetic_log(), offset_log("lane"), offset_log("est")]
         results = mp.read_results([self.write(f"log{k}", text) for k, text in enumerate(logs)])
@@ -454,7 +484,7 @@ class ParameterFile(TempFiles):
         self.assertAlmostEqual(found["supply_push_ps_per_mv"][0], -0.2, delta=0.002)
         # the lane's loads: ck_d 8.7 ps and ck_d_b 9.9 ps earlier at code 0, and code 72 0.4 ps
         # earlier than code 0
-        self.assertAlmostEqual(found["half_rate_spacing_ps"][0], 507.0 - 1.2, delta=0.1)
+        self.assertAlmostEqual(found["half_rate_spacing_ps"][0], 500.0 - 1.2, delta=0.1)
         self.assertAlmostEqual(found["clock_delay_ps"][0], 370.0 - 8.7, delta=0.1)
         self.assertAlmostEqual(found["pi_phase_ps"][72], 72 * 1000 / 128 - 0.4, delta=0.1)
         self.assertAlmostEqual(figures["clock_load_offset_spread_ps"], 0.6, delta=0.1)
@@ -505,36 +535,39 @@ class DeckInputs(TempFiles):
         with self.assertRaises(mp.ParameterError):
             mp.write_nodeset(raw, os.path.join(self.folder.name, "nodeset.spice"))
 
-    def test_pi_lines(self):
-        out = os.path.join(self.folder.name, "pi_lines.spice")
-        first, step, extra = 2.876e-9, PERIOD + LSB, 1e-9
-        mp.write_pi_lines(out, first, step, extra)
-        sources = {}
+    def test_pi_sweep(self):
+        out = os.path.join(self.folder.name, "pi_sweep.spice")
+        mp.write_pi_sweep(out)
         with open(out, encoding="ascii") as handle:
-            for line in handle:
-                if line.startswith("v"):
-                    name, rest = line.split(" ", 1)
-                    words = rest[rest.index("(") + 1:rest.rindex(")")].split()
-                    sources[name[1:]] = [(float(t[:-1]) * 1e-9, v != "0") for t, v in zip(words[::2], words[1::2])]
-
-        def level(pin, t):
-            state = sources[pin][0][1]
-            for when, value in sources[pin]:
-                if when <= t:
-                    state = value
-            return state
-
-        for code in (0, 1, 31, 32, 33, 63, 64, 96, 127, 128):
-            t = (mp.pi_change_time(code, first, step, extra) if code else first - PERIOD) + 0.5e-9
-            wanted = mp.line_states(code % 128)
-            weight = sum(level(f"wd{k}", t) for k in range(32))
-            self.assertEqual(weight, sum(wanted[f"w{k}"] for k in range(32)), f"code {code}")
-            for line, pin in (("en_i", "qd_i"), ("en_q", "qd_q"), ("en_ib", "qd_ib"), ("en_qb", "qd_qb")):
-                self.assertEqual(level(pin, t), bool(wanted[line]), f"code {code} {line}")
-        # the phase swaps at 32, 64 and 96 each hold their code one period longer
-        self.assertAlmostEqual(mp.pi_change_time(33, first, step, extra) - mp.pi_change_time(32, first, step, extra),
-                               step + extra)
-
+            text = handle.read()
+        levels = {}
+        for line in text.splitlines():
+            if line.startswith("v"):
+                name, rest = line.split(" ", 1)
+                levels[name[1:]] = rest.split("(")[1].split()[1].rstrip(")") != "0"
+        # the alter lines of each code turn the previous code's lines into its own
+        code = 0
+        waits = 0
+        echoes = 0
+        for line in text.splitlines():
+            if line.startswith("* code "):
+                code = int(line.split()[2])
+            elif line.startswith("alter @vwd") or line.startswith("alter @vqd"):
+                pin = line.split("@v")[1].split("[")[0]
+                levels[pin] = line.split()[-2] != "0"
+            elif line.startswith("echo mp pi_change"):
+                echoes += 1
+                wanted = mp.line_states(code)
+                weight = sum(levels[f"wd{k}"] for k in range(32))
+                self.assertEqual(weight, sum(wanted[f"w{k}"] for k in range(32)), f"code {code}")
+                for name, pin in (("en_i", "qd_i"), ("en_q", "qd_q"), ("en_ib", "qd_ib"), ("en_qb", "qd_qb")):
+                    self.assertEqual(levels[pin], bool(wanted[name]), f"code {code} {name}")
+            elif line.startswith("meas tran edge"):
+                waits += 1
+        self.assertEqual(echoes, 128)
+        # code 0, 124 codes of one edge, four swaps of three, and the ck_d rise before the step
+        self.assertEqual(waits, 1 + 124 + 4 * mp.PI_SWAP_EDGES)
+        self.assertIn("echo mp pi_sweep $&first $&release $&push_step", text)
 
     def test_offset_lines(self):
         out = os.path.join(self.folder.name, "offset_lines.spice")
