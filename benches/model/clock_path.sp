@@ -16,6 +16,12 @@ smirror ck_d ck_d_mirror mirror_keep 0 mirror_switch
 vmirror_keep mirror_keep 0 pwl(0 1)
 .model mirror_switch sw(vt=0.5 vh=0 ron=0.01 roff=1e12)
 
+* warm-up clamp on the data PI's bias, released by the sweep's vclamp_keep
+* The 1 nF store holds the operating point's voltage.
+rclamp ib_pi_d clamp_mid 500
+sclamp clamp_mid clamp_store clamp_keep 0 mirror_switch
+cclamp clamp_store 0 1n
+
 .save v(ck_d) v(ck_d_b) v(vdd) v(ck_i) v(ph_i) i(vmeter_i) i(vrail)
 .csparam supply = {vdd}
 .csparam monitor_f = {monitor_f}

@@ -30,12 +30,17 @@ NOISE_GAMMA = 1.0
 PI_MIN_LEAD_S = 350e-12
 
 # The clock deck moves the data PI's code while the clocks run, as the lane's
-# logic does. After 20 ns at code 0, for the PI's bias to settle, each code
-# takes effect PI_GAP_S after the edge of the code before and is timed on the
-# next rise of ck_d or ck_d_b, so the sweep times two codes a period, about
-# 480 ps after their change. A code that swaps a phase enable (32, 64, 96 and
-# the return to 0) disturbs the edges after it and is timed on its fifth.
-PI_WARM_S = 20.15e-9
+# logic does. After PI_WARM_S at code 0 each code takes effect PI_GAP_S after
+# the edge of the code before and is timed on the next rise of ck_d or ck_d_b,
+# so the sweep times two codes a period, about 480 ps after their change. A
+# code that swaps a phase enable (32, 64, 96 and the return to 0) disturbs the
+# edges after it and is timed on its fifth.
+# The first clock edges kick the PI's bias node by about 12 mV, which takes
+# 20 ns to bleed off on its own. The deck clamps the node to its operating
+# point through 500 ohm until PI_CLAMP_S, and the edges then lie within
+# 0.15 ps of where they lie after 20 ns unclamped.
+PI_CLAMP_S = 5e-9
+PI_WARM_S = 9.15e-9
 PI_GAP_S = 20e-12
 PI_SWAP_EDGES = 5
 PI_LINE_EDGE_S = 20e-12
@@ -750,6 +755,8 @@ def write_pi_sweep(path):
     state = line_states(0)
     for name, pin in LINE_PINS.items():
         lines.append(f"v{pin} {pin} 0 pwl(0 {'{vdd}' if state[name] else '0'})")
+    lines.append(f"vclamp_keep clamp_keep 0 pwl(0 1 {PI_CLAMP_S * 1e9:.6g}n 1 "
+                 f"{(PI_CLAMP_S + PI_LINE_EDGE_S) * 1e9:.6g}n 0)")
     lines += [
         ".control",
         "set num_threads=1",
