@@ -12,14 +12,14 @@ vrail vdd 0 pwl(0 {vdd})
 vrail_bias vdd_bias 0 pwl(0 {vdd})
 
 * ck_d's share of ck_d_b's estimate, released before the supply step
-smirror ck_d ck_d_mirror mirror_keep 0 mirror_switch
+smirror ck_d ck_d_mirror mirror_keep 0 bench_switch
 vmirror_keep mirror_keep 0 pwl(0 1)
-.model mirror_switch sw(vt=0.5 vh=0 ron=0.01 roff=1e12)
+.model bench_switch sw(vt=0.5 vh=0 ron=0.01 roff=1e12)
 
 * warm-up clamp on the data PI's bias, released by the sweep's vclamp_keep
 * The 1 nF store holds the operating point's voltage.
 rclamp ib_pi_d clamp_mid 500
-sclamp clamp_mid clamp_store clamp_keep 0 mirror_switch
+sclamp clamp_mid clamp_store clamp_keep 0 bench_switch
 cclamp clamp_store 0 1n
 
 .save v(ck_d) v(ck_d_b) v(vdd) v(ck_i) v(ph_i) i(vmeter_i) i(vrail)
