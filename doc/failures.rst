@@ -987,6 +987,43 @@ Block decks over their share
    Runs: ``signoff sim signoff/rx.toml model --corner C --out /work/runs/params/before_C``,
    ``after3_C``, ``sidebyside_tt`` and the scratch decks in ``/work/runs/params``.
 
+Clock sweep at one code a period
+   Cause: the clock deck changed the data PI's code once a period and timed ck_d alone, after
+   20 ns at code 0 for the PI's bias to settle, so the 128 codes took 159.5 ns and 264 to 289
+   CPU s, two thirds of the block decks (CI run of tree 1bca030). Changing the code twice a
+   period at a fixed rate (odd codes timed on ck_d_b) could not keep every code's change far
+   enough ahead of its edge, because the PI's steps range from 1.6 to 22 ps, and codes that
+   changed less than about 405 ps ahead moved by up to 1.3 ps. With ck_d_b on its own estimated
+   load, the spacing between the two clocks also varied from 510.9 to 512.6 ps over the codes.
+   Fix: the deck's control block stops the transient on every rise of ck_d or ck_d_b, reads its
+   time and sets the next code 20 ps later by rewriting the changed lines' PWL sources, as the
+   lane's logic moves the code while the clocks run. Each code is timed on the next rise, about
+   480 ps after its change, and the codes that swap an enable on their fifth. Both clocks carry
+   ck_d_b's estimate during the sweep, so the PI's two halves are mirror images (code 0's clocks
+   lie 500.04 ps apart at tt) and a ck_d_b rise less half a period stands for ck_d. ck_d's share
+   of that estimate is switched off before the supply step, so the push still comes from ck_d's
+   own estimate, and the spacing is now taken 2 ns before the step. (The old deck took its
+   second spacing sample 40 ps after the step at tt and 110 ps after it at ss, which put 1.16 ps
+   into ss's spacing.) The PI's bias is held to its operating point through 500 ohm for the first
+   5 ns, which takes off the 12 mV kick of the first clock edges in 4 ns instead of 20, and the
+   sweep starts at 9.15 ns. The clock deck went from 288.7, 263.7 and 276.9 CPU s to 126.8, 138.8
+   and 123.5, and the block decks from 424.0, 400.8 and 460.5 to 251.7, 287.2 and 284.1 at tt,
+   ss and ff (one run each, the two deck jobs on two cores). The PI table moved by at most 0.29
+   (tt), 0.82 (ss) and 0.26 ps (ff), the clock delay by at most 0.13 ps, the push by up to 3.6 %.
+   Holding codes for 3 ns showed that both sweeps time an edge that has not quite settled
+   (the edge after the next one has), the old one by up to 0.23 ps at tt and 1.98 ps at ss and
+   the new one by up to 0.09 and 1.23 ps, so the moves at ss bring the table nearer the settled
+   edges. Runs: ``signoff sim signoff/rx.toml model --corner C --out /work/runs/decks/bench/f_C``,
+   and the scratch decks in ``/work/runs/decks``.
+
+Model bench's figures below a grid step
+   Cause examined: with the old decks' tt file, moving the clock delay by +0.01 ps gave 0.450
+   UIpp of jitter tolerance, -0.01 ps gave 0.575, the push 1 % larger 0.475, every PI phase
+   0.05 ps later 0.525, against 0.550. The old deck itself, with its code changes 1 ps later,
+   gave 0.575. The trained codes and the tolerance therefore move by one to four steps of
+   0.025 UIpp for any change of the decks, and they are reported, not matched. Fix: none in the
+   decks. Runs: ``tristeq_model`` on the files in ``/work/runs/decks/hybrid``.
+
 Crossed corners
 ---------------
 

@@ -50,8 +50,11 @@ How each parameter is measured
    * - ``pi_phase_ps``, ``half_rate_spacing_ps``
      - ``clock_path.sp``, ``clock_offset.sp``, ``clock_offset_est.sp``
      - clkin, the data PI and its clock buffer with the bias block; all 128 codes in one
-       transient, one period a code after 20 ns at code 0, two at each phase swap, with
-       capacitor estimates as the clock loads; the monitor PI as a 30 fF estimate checked
+       transient in which the deck moves the code while the clocks run, two codes a period
+       after 9 ns at code 0 (the PI's bias held at its operating point for the first 5 ns),
+       each code set 20 ps after the previous code's edge and timed on the next rise of ck_d or
+       ck_d_b, the fifth at each phase swap, with capacitor estimates as the clock loads (both
+       clocks on ck_d_b's estimate during the sweep, so the two halves mirror); the monitor PI as a 30 fF estimate checked
        against the data PI's input charge; every edge corrected by the lane loads' offset (see
        below); edges found on a cubic through the waveform
    * - ``clock_delay_ps``
@@ -217,7 +220,18 @@ the extracted first stage at ss_105C_1v71 the DC gain at code 0 now reads 15.57 
      - 323 s
      - 327 s
 
-The clock sweep still takes most of each corner's total, because its 128 codes and 20 ns of
+Since tree c468923 the deck times two codes a period, one on each half of the interpolator, and
+sets each code 20 ps after the edge before it, so every code comes about 480 ps ahead of the edge
+it forms whatever the interpolator's step. Holding the bias for the first 5 ns cuts the warm-up
+from 20 to 9 ns. Run one after the other on two cores (``signoff sim signoff/rx.toml model
+--corner C``, folders ``/work/runs/decks/bench/f_C``), the clock deck took 126.8, 138.8 and
+123.5 CPU s at tt, ss and ff instead of 288.7, 263.7 and 276.9 in the CI run of tree 1bca030, and
+all decks 251.7, 287.2 and 284.1 s instead of 424.0, 400.8 and 460.5. The table lies within 0.3 ps
+of the earlier sweep's at tt and ff and within 0.82 ps at ss. Codes held for 3 ns show that both
+sweeps time an edge that has not quite settled, and at ss the new table lies nearer the settled
+edges (up to 1.23 ps from them, against 1.98 ps). The earlier deck's text follows.
+
+The clock sweep took most of each corner's total, because its 128 codes and 20 ns of
 settling need about 160 ns of a 15 ps-step transient of the PI. With the lane's slicers, divider
 and demuxes on its outputs for the whole sweep it took 440 CPU s at ss_105C_1v71 and 474 s at
 tt_27C_1v80 (extracted first stage, lane runs ``/work/runs/mdelay/lane_ss`` and ``lane_tt``). Those
