@@ -6,17 +6,18 @@
 * supply, bias and code
 * In this kit's HSPICE mode a DC sweep of these stages needs gmin stepping at
 * every point, so the input is a slow ramp instead: 1.2 V in 48 us, against
-* settling times of nanoseconds, agrees with a DC sweep within 0.2 mV. Each
-* code holds for 52 us: 2 us at -0.6 V after the code lines switch, the ramp,
-* and a 2 us return. Every corner of the input restarts the time step from a
-* tenth of a microsecond, so the input has as few corners as it can.
-.param code_time=52u settle=2u ramp=48u
+* settling times of nanoseconds, agrees with a DC sweep within 0.2 mV. The
+* ramp runs up and down in turn, and each code holds for 50 us: 2 us at the
+* last ramp's end after the code lines switch, then the next ramp. Most of
+* the iterations at ff_n40C_1v89 go into the code switches, so the codes run
+* in Gray order, one line switching at a time, with 10 ns edges.
+.param code_time=50u settle=2u edge=10n
 vsupply vdd 0 {vdd}
-vdiff diff 0 pwl(0 -0.6 {settle} -0.6 {settle + ramp} 0.6 {code_time} -0.6) r=0
-vcode0 code0 0 pulse(0 {vdd} {code_time} 100n 100n {code_time - 100n} {2 * code_time})
-vcode1 code1 0 pulse(0 {vdd} {2 * code_time} 100n 100n {2 * code_time - 100n} {4 * code_time})
-vcode2 code2 0 pulse(0 {vdd} {4 * code_time} 100n 100n {4 * code_time - 100n} {8 * code_time})
-vcode3 code3 0 pulse(0 {vdd} {8 * code_time} 100n 100n {8 * code_time - 100n} {16 * code_time})
+vdiff diff 0 pwl(0 -0.6 {settle} -0.6 {code_time} 0.6 {code_time + settle} 0.6 {2 * code_time} -0.6) r=0
+vcode0 code0 0 pulse(0 {vdd} {code_time} {edge} {edge} {2 * code_time - edge} {4 * code_time})
+vcode1 code1 0 pulse(0 {vdd} {2 * code_time} {edge} {edge} {4 * code_time - edge} {8 * code_time})
+vcode2 code2 0 pulse(0 {vdd} {4 * code_time} {edge} {edge} {8 * code_time - edge} {16 * code_time})
+vcode3 code3 0 pulse(0 {vdd} {8 * code_time} {edge} {edge} {16 * code_time - edge} {32 * code_time})
 xsource_a ibias_a bias_source
 xbias_a ibias_a ib_a1 ib_a2 ib_a3 ib_a4 ib_a5 ib_a6 ib_a7 ib_a8 vcm vdd 0 bias
 xsource_b ibias_b bias_source
@@ -57,19 +58,31 @@ let input = v(diff)
 let out1 = v(a1p) - v(a1n)
 let out2 = v(b2p) - v(b2n)
 let points = 49
-let code = 0
-while code < 16
-  let first = floor((code * code_time + settle) / 1e-6 + 0.5)
+let slot = 0
+while slot < 16
+  let code = 0
+  let weight = 1
+  while weight < 16
+    let code = code + weight * ((floor(slot / weight) + floor(slot / (2 * weight))) % 2)
+    let weight = 2 * weight
+  end
+  let first = floor((slot * code_time + settle) / 1e-6 + 0.5)
   let last = first + points - 1
-  let part0 = input[first, last]
-  let part1 = out1[first, last]
-  let part2 = out2[first, last]
-  if code eq 0
+  if slot % 2 eq 0
+    let part0 = input[first, last]
+    let part1 = out1[first, last]
+    let part2 = out2[first, last]
+  else
+    let part0 = input[last, first]
+    let part1 = out1[last, first]
+    let part2 = out2[last, first]
+  end
+  if slot eq 0
     echo mp stage_dc_in_v $&part0
   end
   echo mp stage_dc ctle1 $&code $&part1
   echo mp stage_dc ctle2 $&code $&part2
-  let code = code + 1
+  let slot = slot + 1
 end
 .endc
 
