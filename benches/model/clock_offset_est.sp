@@ -9,8 +9,9 @@ vrail vdd 0 {vdd}
 vrail_bias vdd_bias 0 {vdd}
 vmirror ck_d ck_d_mirror 0
 .save v(ck_d) v(ck_d_b) v(vdd) i(vrail)
-.csparam offset_first = {offset_first}
-.csparam offset_hold = {offset_hold}
+.csparam offset_change1 = {offset_change1}
+.csparam offset_change2 = {offset_change2}
+.csparam offset_change3 = {offset_change3}
 .csparam offset_stop = {offset_stop}
 .tran 15p {offset_stop} 0 15p
 
@@ -20,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata clock_offset_est_wave.txt v(ck_d) v(ck_d_b) v(vdd)
-echo mp offset_schedule est $&offset_first $&offset_hold $&offset_stop
+echo mp offset_schedule est $&offset_change1 $&offset_change2 $&offset_change3 $&offset_stop
 
 * supply current after the first period
 let current = 1

@@ -113,9 +113,8 @@ LINEAR = [c * 1000 / 128 for c in range(128)]
 def offset_wave(offsets_ps, offset_b_ps=0.0, insertion_s=397e-12, spacing_s=507e-12, drop=None):
     """wrdata text of an offset deck: each code's ck_d rises shifted by its offset in offsets_ps."""
     codes = mp.OFFSET_CODES
-    stop = mp.offset_change_time(len(codes), mp.OFFSET_FIRST_S, mp.OFFSET_HOLD_S)
-    changes = [mp.offset_change_time(k, mp.OFFSET_FIRST_S, mp.OFFSET_HOLD_S) for k in range(len(codes))]
-    changes.append(stop)
+    stop = mp.offset_change_time(len(codes))
+    changes = [mp.offset_change_time(k) for k in range(len(codes) + 1)]
     rises = []
     rises_b = []
     for cycle in range(round(stop / PERIOD) + 1):
@@ -143,8 +142,7 @@ def offset_wave(offsets_ps, offset_b_ps=0.0, insertion_s=397e-12, spacing_s=507e
 
 
 def offset_log(tag, schedule=None):
-    first, hold = mp.OFFSET_FIRST_S, mp.OFFSET_HOLD_S
-    values = schedule or (first, hold, mp.offset_change_time(len(mp.OFFSET_CODES), first, hold))
+    values = schedule or mp.OFFSET_TIMES_S
     return (f"mp offset_schedule {tag} " + " ".join(f"{v:.12g}" for v in values)
             + f"\nmp offset_ma {tag} {0.9 if tag == 'lane' else 0.0}\n")
 
@@ -433,12 +431,12 @@ class LoadOffsets(TempFiles):
         self.assertAlmostEqual(mp.offset_at(offsets, 116) * 1e12, -8.6, places=9)
 
     def test_broken_inputs(self):
-        stop = mp.offset_change_time(len(mp.OFFSET_CODES), mp.OFFSET_FIRST_S, mp.OFFSET_HOLD_S)
-        drop = mp.offset_change_time(3, mp.OFFSET_FIRST_S, mp.OFFSET_HOLD_S) - 0.05e-9
+        stop = mp.offset_change_time(len(mp.OFFSET_CODES))
+        drop = mp.offset_change_time(3) - 0.05e-9
         cases = {
-            "schedules differ": (self.results(est=offset_log("est", (2e-9, 1e-9, stop))), self.waves()),
-            "other schedule": (self.results(lane=offset_log("lane", (3e-9, 1.5e-9, stop)),
-                                            est=offset_log("est", (3e-9, 1.5e-9, stop))), self.waves()),
+            "schedules differ": (self.results(est=offset_log("est", (2e-9, 3e-9, 4e-9, stop))), self.waves()),
+            "other schedule": (self.results(lane=offset_log("lane", (3e-9, 4e-9, 5e-9, stop)),
+                                            est=offset_log("est", (3e-9, 4e-9, 5e-9, stop))), self.waves()),
             "missing edge": (self.results(), self.waves(drop=drop)),
             "offset too large": (self.results(), self.waves(offsets={0: -8.7, 40: -60.0, 72: -9.1, 104: -8.5})),
         }
@@ -453,7 +451,7 @@ class LoadOffsets(TempFiles):
         with self.assertRaises(mp.ParameterError):
             mp.load_offsets(self.results(), lane, est)
         with self.assertRaises(mp.ParameterError):
-            mp.read_results([self.write("bad.log", "mp offset_schedule lane 2e-9 1.5e-9\n")])
+            mp.read_results([self.write("bad.log", "mp offset_schedule lane 2e-9 3e-9 4e-9\n")])
 
 
 class ParameterFile(TempFiles):
@@ -581,12 +579,13 @@ class DeckInputs(TempFiles):
                 words = rest[rest.index("(") + 1:rest.rindex(")")].split()
                 sources[name[1:]] = [(float(t[:-1]) * 1e-9, v != "0") for t, v in zip(words[::2], words[1::2])]
         for index, code in enumerate(mp.OFFSET_CODES):
-            t = mp.offset_change_time(index, mp.OFFSET_FIRST_S, mp.OFFSET_HOLD_S) + 0.5e-9
+            t = mp.offset_change_time(index) + 0.5e-9
             wanted = mp.line_states(code)
             for k in range(32):
                 level = [value for when, value in sources[f"wd{k}"] if when <= t][-1]
                 self.assertEqual(level, bool(wanted[f"w{k}"]), f"code {code} w{k}")
-        self.assertIn(".param offset_first=2e-09 offset_hold=1.5e-09 offset_stop=6.5e-09", text)
+        self.assertIn(".param offset_change1=2e-09 offset_change2=2.95e-09 offset_change3=4.1e-09 offset_stop=5.4e-09",
+                      text)
 
 
 if __name__ == "__main__":
