@@ -46,8 +46,10 @@ cw_b2n b2n 0 10f
 
 .csparam code_time = {code_time}
 .csparam settle = {settle}
-* Device bypass moves no point by more than 0.4 mV.
-.options klu bypass=1
+* Device bypass moves no point by more than 0.4 mV. Gear integration keeps the
+* first point after a code switch within 0.35 mV of the deck with 100 ns edges
+* and the trapezoidal rule, where the trapezoidal rule left up to 1 mV.
+.options klu bypass=1 method=gear
 .tran 1u {16 * code_time} 0 1u
 
 .control
