@@ -1024,6 +1024,42 @@ Model bench's figures below a grid step
    0.025 UIpp for any change of the decks, and they are reported, not matched. Fix: none in the
    decks. Runs: ``tristeq_model`` on the files in ``/work/runs/decks/hybrid``.
 
+Stage DC deck dearer at ff
+   Cause: ``stage_dc`` cost 36 to 47 CPU s at ff_n40C_1v89 against 24 to 26 at tt and ss. It
+   ran about as many time points at ff as at tt, each iteration costing the same, but 10,313
+   Newton iterations against 4,823. A copy that stopped every 4 µs and counted them showed the
+   ramps at 21 iterations per 4 µs at both corners, and the code switches at 80 to 120
+   iterations at tt and 400 to 1,400 at ff, the most where one line fell as another rose.
+   Slower code edges (1 µs) made it worse (13,678) and device bypass off changed nothing.
+   Fix: the input ramps up and down in turn, so the 2 µs return ramp goes, the codes run in Gray
+   order so that one code line switches at a time, the code lines switch in 10 ns, and the deck
+   integrates with Gear. Iterations fell to 4,327 (tt), 4,322 (ss) and 7,281 (ff). The trapezoidal
+   rule with the same stimulus left the first point after a switch up to 0.97 mV off, against
+   0.34 mV with Gear; the old deck itself moved its first points by up to 0.63 mV when it
+   settled 5 µs instead of 2. Curves agree within 0.34 mV at their end points and 0.17 mV
+   elsewhere, centre slopes within 0.008 %. Runs: scratch decks in ``/work/runs/decks2/scratch``
+   (sdc0, sdc1, sdcA to sdcK).
+
+Offset decks held codes longer than their edges need
+   Cause: the two offset decks held each of codes 40, 72 and 104 for 1.5 ns, and ran 6.5 ns.
+   Code 72's first rise came 0.41 ns after its change, under the 0.45 ns the deck asks for, so
+   it was timed on its second rise, 1.42 ns after the change. Running the codes downwards (104,
+   72, 40) to take each on the next rise put the changes only 0.5 ns before the edges, across
+   the phase-enable swaps: at tt code 40's load offset moved from -21 to -9 ps, and at ss ck_d
+   lost its edges after the change to 72.
+   Fix: the codes still rise, and change at 2.0, 2.95 and 4.1 ns with the run ending at 5.4 ns,
+   so code 72 comes 0.9 to 1.0 ns ahead of its first rise and every edge lies at least 100 ps
+   inside its window at the three corners. The PI table moved by at most 0.008 ps and the supply
+   ripple by 0.001 mV. Runs: scratch decks co1 and co2 in ``/work/runs/decks2/scratch``.
+
+Operating points from a full nodeset
+   Cause examined: the front end's 25 operating points take 7 iterations each from the 605
+   ``.nodeset`` values of the first one, but those iterations cost 110 to 150 ms each against
+   4 ms without nodesets, so they are most of the front-end deck's CPU time. Subsets of the
+   nodesets (49, 161 or 388 nodes) fell back to gmin stepping at about 537 iterations, no
+   nodesets took 531, source stepping 1001, and the default solver 8 iterations at 170 ms.
+   Fix: none, the full nodeset stays. Runs: ``/work/runs/decks2/scratch/tt/fe1``.
+
 Crossed corners
 ---------------
 

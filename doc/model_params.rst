@@ -31,7 +31,8 @@ How each parameter is measured
      - ``stage_dc.sp``, ``vga_dc.sp``
      - each stage driven around its own input common mode (vcm, ctle1's output common mode at
        code 0 from the front end's operating point, ctle2's output at code 0) and loaded by its
-       next stage; 49 points from -0.6 to +0.6 V on a 48 us ramp, which agrees with a DC sweep
+       next stage; 49 points from -0.6 to +0.6 V on a 48 us ramp, up and down in turn, the
+       codes in Gray order with 10 ns edges and Gear integration, which agrees with a DC sweep
        within 0.2 mV
    * - ``slicer_offset_mv``, ``slicer_trim_step_mv``
      - ``slicer.sp``
@@ -91,8 +92,8 @@ ff_n40C_1v89.
 
 Two short decks measure that error. ``clock_offset.sp`` carries the lane's own blocks
 (``clock_loads.spice``, slicer inputs held 20 mV apart) and ``clock_offset_est.sp`` the estimates,
-with the same clock path (``clock_core.spice``) and the same 6.5 ns schedule: code 0 from the
-operating point for 2 ns, then codes 40, 72 and 104 for 1.5 ns each. Neither deck waits for the
+with the same clock path (``clock_core.spice``) and the same 5.4 ns schedule: code 0 from the
+operating point for 2 ns, then codes 40, 72 and 104 from 2.0, 2.95 and 4.1 ns. Neither deck waits for the
 PI's bias, which drifts by about 8 ps over the sweep's 20 ns of settling, because the difference
 between the two decks settles within one edge (within 0.01 ps from the second edge on, over 20 ns
 at tt in trial runs in ``/work/runs/clockdeck/exp``). For each code the edge is the estimate deck's
@@ -272,9 +273,13 @@ so the training's picks move with clock parameters that differ by 0.2 ps
 
 Three decks were later made cheaper without touching a netlist or a load. ``stage_dc.sp`` drives
 ctle2 around ctle1's output common mode from the front end's operating point, where it used to keep
-a second ctle1 at zero input for that voltage alone. Its input ramp now rests 2 us at -0.6 V after a
-code change and returns in 2 us instead of 1 ns, because every corner of the input restarts the
-time step, and it runs with device bypass. ``vga_dc.sp`` uses the same ramp. ``front_end.sp`` keeps
+a second ctle1 at zero input for that voltage alone. Its input ramp rested 2 us at -0.6 V after a
+code change and returned in 2 us instead of 1 ns, because every corner of the input restarts the
+time step, and it runs with device bypass. Since tree 359352a the ramp goes up and down in turn,
+so the return is gone, and the codes change one line at a time in Gray order, with Gear
+integration. At ff_n40C_1v89 the code changes had taken most of the deck's Newton iterations
+(10,313 against 4,823 at tt); they now take 7,281, and the deck costs 39.2 instead of 46.2 CPU s
+run side by side with the earlier one (``/work/runs/decks2/sbs``), with the curves within 0.34 mV. ``vga_dc.sp`` uses the same ramp. ``front_end.sp`` keeps
 only the seven vectors it reads, since looking them up among all of the front end's nodes had
 taken half of its CPU time. Run side by side at tt (``/work/runs/params/sidebyside_tt``), the three
 decks cost 42 CPU s instead of 88. The DC curves moved by at most 0.42 mV and no other parameter
