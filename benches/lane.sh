@@ -291,6 +291,8 @@ lane_pins() {
 # from that solution through .nodeset.
 temp_lines=$(grep -c -i '^\.temp ' "$header" || true)
 [ "$temp_lines" -eq 1 ] || fail "$header holds $temp_lines .temp lines, expected one"
+temperature=$(awk 'tolower($1) == ".temp" { print $2 }' "$header")
+[[ $temperature =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "$header: '.temp $temperature' is not a temperature"
 sed 's/^\.[tT][eE][mM][pP] .*/.temp 27/' "$header" > seed_header.spice
 {
     echo "* Tristeq lane operating point at 27 C, the seed of the transient's, written by benches/lane.sh"
@@ -321,6 +323,16 @@ awk -v keep="$lane_nodes" '
     END { exit !(count > 100 && !bad) }' seed_op.txt > seed_nodeset.spice ||
     fail "seed_op.txt is not a list of node voltages (see $run_dir/seed.log)"
 
+# Step limit. Below 0 C the divider, demux, slicers and clock stages switch so fast that a 20 ps
+# trapezoidal step across one of them often fails to converge, and ngspice spends 100 Newton
+# iterations on each failure before it cuts the step. At ff and -40 C that was 138 failures and a
+# third of the iterations; a 15 ps limit fails about half as often and takes 11 % fewer
+# iterations in all. The warm corners fail 1 to 3 steps a run and keep 20 ps.
+max_step_ps=20
+if awk -v t="$temperature" 'BEGIN { exit !(t < 0) }'; then
+    max_step_ps=15
+fi
+
 # Deck
 {
     echo "* Tristeq lane bench ($mode blocks), written by benches/lane.sh"
@@ -329,9 +341,9 @@ awk -v keep="$lane_nodes" '
     echo ".include seed_nodeset.spice"
     echo
     echo "* The clocks and data carry no breakpoints, so truncation error sets the step up to the"
-    echo "* 20 ps limit, and Newton iterations set the cost, about 9 a step at ff and -40 C. These"
-    echo "* tolerances took 17 to 23 % fewer iterations at the three corners and moved the eye by at"
-    echo "* most 0.22 mV and 0.56 ps. A 10 or 40 ps limit, Gear and trtol=30 took more."
+    echo "* $max_step_ps ps limit, and Newton iterations set the cost. These tolerances took 17 to 23 % fewer"
+    echo "* iterations at the three corners and moved the eye by at most 0.22 mV and 0.56 ps. Gear,"
+    echo "* trtol=30 and a 40 ps limit took more."
     echo ".options method=trap trtol=12 reltol=3e-3 abstol=1e-10 vntol=1e-5"
     echo
     echo ".control"
@@ -339,7 +351,7 @@ awk -v keep="$lane_nodes" '
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "save v(xlane.sp) v(xlane.sn) v(xlane.ck_d) v(xlane.ck_d_b) v(ck_i) v(ck250) $(echo v\(data{0..7}\)) i(vsense)"
-    echo "tran 5p ${stop_ns}n 0 20p"
+    echo "tran 5p ${stop_ns}n 0 ${max_step_ps}p"
     echo "rusage time traniter tranpoints accept rejected"
     echo "let vdiff = v(xlane.sp) - v(xlane.sn)"
     echo "let ck_d = v(xlane.ck_d)"
@@ -347,7 +359,7 @@ awk -v keep="$lane_nodes" '
     echo "let isupply = i(vsense)"
     echo "wrdata lane_record.txt vdiff ck_d ck_d_b v(ck250) $(echo v\(data{0..7}\)) isupply"
     echo "* ck_i's rise and ck_d's next rise, both at the pins and in ps after 60 ns, in each of"
-    echo "* $clock_periods periods once the lane has settled. The 20 ps steps fall at a different place on"
+    echo "* $clock_periods periods once the lane has settled. The steps fall at a different place on"
     echo "* each edge, and a single ck_i rise read up to 3 ps off at ff, so the bench averages them."
     echo "let period = 1"
     echo "while period <= $clock_periods"
