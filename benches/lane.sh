@@ -326,11 +326,12 @@ awk -v keep="$lane_nodes" '
 # Step limit. Below 0 C the divider, demux, slicers and clock stages switch so fast that a 20 ps
 # trapezoidal step across one of them often fails to converge, and ngspice spends 100 Newton
 # iterations on each failure before it cuts the step. At ff and -40 C that was 138 failures and a
-# third of the iterations; a 15 ps limit fails about half as often and takes 11 % fewer
-# iterations in all. The warm corners fail 1 to 3 steps a run and keep 20 ps.
+# third of the iterations. A 12.5 ps limit failed once, took 19 % fewer iterations in all and
+# moved the eye by 0.05 mV and 0.15 ps, where 15 ps still failed 67 times. The warm corners fail
+# 1 to 3 steps a run and keep 20 ps.
 max_step_ps=20
 if awk -v t="$temperature" 'BEGIN { exit !(t < 0) }'; then
-    max_step_ps=15
+    max_step_ps=12.5
 fi
 
 # Deck
