@@ -90,7 +90,12 @@ The transient runs the trapezoidal rule with trtol=12, reltol=3e-3, abstol=1e-10
 and a 20 ps step limit, and the corner's operating point starts from nodesets on the lane's own
 nodes taken from its 27 °C solution. Against the default tolerances these moved the eye height by
 at most 0.22 mV and the sampling margin by at most 0.56 ps at the three corners, and took 17 to
-23 % fewer Newton iterations (failure notes, The ff lane over its share, second round).
+23 % fewer Newton iterations (failure notes, The ff lane over its share, second round). Below 0 °C the
+step limit is 12.5 ps: at ff and −40 °C the divider, demux and slicer latches regenerate within a
+few ps, and a 20 ps step across them often found no solution, which cost a third of the Newton
+iterations there. With 12.5 ps the ff transient failed at one step instead of 138 and took 19 %
+fewer iterations, and its eye height and sampling margin moved by 0.05 mV and 0.15 ps (failure
+notes, The ff lane over its share, third round).
 
 Transistors with the first CTLE stage extracted, and the model, trained codes (``signoff sim
 signoff/rx.toml lane --corner C`` in the ``.ci/run`` of tree 1bca030 on 6 cores):

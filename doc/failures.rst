@@ -222,6 +222,26 @@ The ff lane over its share, second round
    --out /work/runs/lane/before_C`` and ``after_C``, ``after2_ff`` and ``after2_tt``, and the
    12 ns decks in ``/work/runs/lane/scratch_ff``.
 
+The ff lane over its share, third round
+   Cause: ngspice-45 raises any transient iteration limit below 100 to 100, so every step whose
+   Newton iteration fails costs 100 iterations before the step is cut by 8. In the CI run of tree
+   1bca030 the ff lane failed 138 steps (3 at tt, 1 at ss), a third of its 43,220 iterations. They
+   fall where the divider, demux and slicer latches regenerate, which at ff and −40 °C takes a few
+   ps, so a 20 ps trapezoidal step across them often finds no solution. Tried on 12 ns of the ff
+   deck (iterations against 5,508): bypass=1 5,876 with a fifth less loading time an iteration but
+   ck_d 3 ps early; trtol=7 5,641; a 10 ps limit 5,214 with no failure; 12.5 ps 4,609; 15 ps 4,885;
+   breakpoints (a PWL on a separate node) just before the two failing events of each period 4,680.
+   Nodesets on a third of the lane's nodes broke the −40 °C operating point. On the whole ff
+   transient the breakpoints took 34,033 iterations but moved the sampling margin by 1.26 ps, and
+   new failures appeared at other events; 15 ps took 38,654 and moved it by 0.88 ps.
+   Fix: a 12.5 ps step limit below 0 °C. The ff transient failed once and took 34,951 iterations
+   (−19 %), with the same trained codes, 0 errors in 127 bits, eye height 260.51 mV against 260.56
+   and sampling margin 189.63 ps against 189.78. tt and ss keep 20 ps and their decks. ff's
+   transistor part took 938.6 CPU s on a loaded machine, about 813 s at the CI run's load and 740 s
+   on an idle core by its iterations, so it stays over 600. Runs: ``signoff sim signoff/rx.toml
+   lane --corner C --out /work/runs/lane3/final2_C`` (and ``final_C`` for 15 ps), the 12 ns and
+   whole decks in ``/work/runs/lane3/scratch_ff``.
+
 Channel
 -------
 
