@@ -1065,10 +1065,24 @@ The flat netlist has 9,079 cells before the flow's repairs. Synthesised with its
 
 The hierarchy stops optimisation across module ports, so the total is above the flat netlist's.
 The sequencer is the largest part: it keeps a score and an eye opening for each of the 16 CTLE
-codes, four trim walks and their counters, and some of its counters are wider than their count
-needs (16 bits where 7 would do, 20 where 17 would). cdr_loop and the two PI encoders decode
-all three candidates of the next code from registers and let the late vote only pick one, which
-keeps the vote's path short at the slow corner.
+codes and four trim walks with their counters. cdr_loop and the two PI encoders decode all three
+candidates of the next code from registers and let the late vote only pick one, which keeps the
+vote's path short at the slow corner.
+
+The table is of tree 1bca030. Since then every counter is sized from the parameter it counts to,
+so the sequencer's step counter takes 17 bits instead of 20 and its measurement counter 7 instead
+of 16, and the height and side counts of the CTLE search, which are only compared with their
+limit of 2, stop one above it. The register read decodes the low six address bits, since every
+register lies below 0x40, and the top two gate the word. The PI encoders take the neighbouring
+weights as shifts of the registered thermometer. The lock detector compares the integral word's
+change with two signed compares instead of its magnitude, and the three monitor targets share one
+sum of code and offset. None of this changes what the ports and registers show: the register
+read, the PI encoder, the lock detector and the monitor sum were each proven equal to the old
+module (Yosys and SymbiYosys miters), and the counters rest on the tests and the logic bench,
+which prints the same lines as before. The flat netlist went from 9,123 to 8,548 cells and from
+87,907 to 84,530 µm² in the flow's synthesis alone (sequencer 2,853 to 2,562 cells, rx_regs 1,233
+to 1,019, each PI encoder about 490 to 419). Synthesis with ABC_AREA=1 gives more cells (10,447)
+and was not taken.
 
 Constraints
 -----------
