@@ -18,6 +18,10 @@ export PLACE_DENSITY    = 0.45
 export OR_SEED          = 1
 export GPL_TIMING_DRIVEN = 0
 
+# The global route has no overflow at this utilisation, so the placer's routability loop only
+# costs time.
+export GPL_ROUTABILITY_DRIVEN = 0
+
 # One free site each side of every cell keeps neighbouring pins apart. Pin access then has no
 # abutting cells to check in pairs, and the detailed route starts with fewer met1 shorts.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
@@ -32,7 +36,10 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # global route
+# The stock antenna repair after global routing is left out, because its jumpers are not kept
+# by the detailed route. flow/antenna_margin.tcl repairs with diodes instead.
 export FASTROUTE_TCL         = $(TRISTEQ_ROOT)/flow/fastroute.tcl
+export SKIP_ANTENNA_REPAIR   = 1
 export POST_GLOBAL_ROUTE_TCL = $(TRISTEQ_ROOT)/flow/antenna_margin.tcl
 
 # detailed route
@@ -42,6 +49,10 @@ export POST_GLOBAL_ROUTE_TCL = $(TRISTEQ_ROOT)/flow/antenna_margin.tcl
 export DETAILED_ROUTE_ARGS          = -or_seed $(OR_SEED) -verbose 1 -no_pin_access
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL        = $(TRISTEQ_ROOT)/flow/antenna_route.tcl
+
+# The flow's own metrics reports after floorplan, placement, clock tree and global route are
+# not read by anything here.
+export SKIP_REPORT_METRICS = 1
 
 # per-corner worst paths in reports/.../6_corners.rpt
 export POST_FINAL_REPORT_TCL = $(TRISTEQ_ROOT)/flow/final_report.tcl
