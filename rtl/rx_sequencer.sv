@@ -61,8 +61,27 @@ module rx_sequencer
 
   localparam int MaxWords   = (TrimWords > MeasWords) ? TrimWords : MeasWords;
   localparam int CountWidth = $clog2(16 * MaxWords + 1);
-  localparam int MeasWidth  = 16;
-  localparam int StepWidth  = 20;
+
+  // The measurement counter stops at its end, and the step counter saturates above the longest
+  // wait it is compared with.
+  localparam int TrimEnd   = TrimSettleWords + TrimWords;
+  localparam int MeasEnd   = MeasSettleWords + MeasWords;
+  localparam int MeasWidth = $clog2(((TrimEnd > MeasEnd) ? TrimEnd : MeasEnd) + 1);
+  localparam int TrimStepWait = (TrimTimeoutWords > LockTimeoutWords) ? TrimTimeoutWords :
+                                                                        LockTimeoutWords;
+  localparam int SettleWait   = (FirstSettleWords > CodeSettleWords) ? FirstSettleWords :
+                                                                       CodeSettleWords;
+  localparam int CodeStepWait = (SettleWait > CodeTimeoutWords) ? SettleWait : CodeTimeoutWords;
+  localparam int StepWidth    = $clog2(((TrimStepWait > CodeStepWait) ? TrimStepWait :
+                                                                        CodeStepWait) + 1);
+
+  // Threshold B and the side bisection only ask whether a count passed its limit, so these two
+  // counts stop one above it.
+  localparam int BelowWidth    = $clog2(HeightLimit + 2);
+  localparam int DisagreeWidth = $clog2(WidthLimit + 2);
+  localparam int SumWidth      = ((BelowWidth > DisagreeWidth) ? BelowWidth : DisagreeWidth) + 6;
+  localparam logic [SumWidth-1:0] BelowFull    = SumWidth'(HeightLimit + 1);
+  localparam logic [SumWidth-1:0] DisagreeFull = SumWidth'(WidthLimit + 1);
 
   localparam logic [CountWidth-1:0] TrimHalf  = CountWidth'(TrimWords * 8);
   localparam logic [5:0]            TrimMin   = 6'b100000;
@@ -109,7 +128,8 @@ module rx_sequencer
   logic [MeasWidth-1:0]       meas_words_q;
   logic                       meas_restart;
   logic [3:0][CountWidth-1:0] ones_q;
-  logic [CountWidth-1:0]      below_q, disagree_q;
+  logic [BelowWidth-1:0]      below_q;
+  logic [DisagreeWidth-1:0]   disagree_q;
 
   //////////////////////
   // Word statistics  //
@@ -120,6 +140,7 @@ module rx_sequencer
   logic                 meas_counting, meas_done;
   logic [3:0][4:0]      word_ones;
   logic [4:0]           word_below, word_disagree;
+  logic [SumWidth-1:0]  below_sum, disagree_sum;
 
   assign trimming    = (state_q == SeqTrim) || (state_q == SeqRetrim);
   assign meas_settle = trimming ? MeasWidth'(TrimSettleWords) : MeasWidth'(MeasSettleWords);
@@ -134,6 +155,8 @@ module rx_sequencer
   assign word_ones[3]  = popcount16(odd_bits(word_err_i));
   assign word_below    = popcount16(even_bits(word_data_i) & ~even_bits(word_err_i));
   assign word_disagree = popcount16(even_bits(word_data_i) ^ even_bits(word_err_i));
+  assign below_sum     = SumWidth'(below_q) + SumWidth'(word_below);
+  assign disagree_sum  = SumWidth'(disagree_q) + SumWidth'(word_disagree);
 
   // The monitor must sit at its offset before a word counts, so a moving offset restarts the
   // measurement until the monitor PI has slewed there.
@@ -156,8 +179,8 @@ module rx_sequencer
         for (int s = 0; s < 4; s++) begin
           ones_q[s] <= ones_q[s] + CountWidth'(word_ones[s]);
         end
-        below_q    <= below_q + CountWidth'(word_below);
-        disagree_q <= disagree_q + CountWidth'(word_disagree);
+        below_q    <= BelowWidth'((below_sum > BelowFull) ? BelowFull : below_sum);
+        disagree_q <= DisagreeWidth'((disagree_sum > DisagreeFull) ? DisagreeFull : disagree_sum);
       end
     end
   end
@@ -267,6 +290,8 @@ module rx_sequencer
   logic       right_found, left_found;
   logic [5:0] right_middle, left_middle;
   logic [6:0] width_sum;
+  logic       score_write;
+  logic [5:0] score_value;
 
   assign side_shut = 32'(disagree_q) > WidthLimit;
 
@@ -324,6 +349,8 @@ module rx_sequencer
     step_restart    = 1'b0;
     meas_restart    = 1'b0;
     lock_restart_o  = 1'b0;
+    score_write     = 1'b0;
+    score_value     = '0;
 
     unique case (state_q)
       SeqIdle, SeqMission: ;
@@ -376,7 +403,7 @@ module rx_sequencer
           if ((32'(below_q) > HeightLimit) || (thr_b_q == 7'd63)) begin
             eye_d[ctle_q] = thr_b_q[5:0];
             if (thr_b_q == 7'd0) begin
-              score_d[ctle_q] = '0;
+              score_write     = 1'b1;
               state_d         = SeqNext;
             end else begin
               thr_b_d      = '0;
@@ -403,7 +430,8 @@ module rx_sequencer
           left_open_d  = left_open;
           left_shut_d  = left_shut;
           if (right_found && left_found) begin
-            score_d[ctle_q] = width_sum[6] ? 6'd63 : width_sum[5:0];
+            score_write     = 1'b1;
+            score_value     = width_sum[6] ? 6'd63 : width_sum[5:0];
             state_d         = SeqNext;
           end else if (left_found || ((state_q == SeqLeft) && !right_found)) begin
             offset_d = 7'(right_middle);
@@ -458,8 +486,13 @@ module rx_sequencer
          (state_q == SeqLeft)) && (32'(step_words_q) >= CodeTimeoutWords)) begin
       step_timeout_d  = 1'b1;
       timeout_state_d = state_q;
-      score_d[ctle_q] = '0;
+      score_write     = 1'b1;
+      score_value     = '0;
       state_d         = SeqNext;
+    end
+
+    if (score_write) begin
+      score_d[ctle_q] = score_value;
     end
 
     if (start_i) begin
