@@ -18,10 +18,6 @@ export PLACE_DENSITY    = 0.45
 export OR_SEED          = 1
 export GPL_TIMING_DRIVEN = 0
 
-# The global route has no overflow at this utilisation, so the placer's routability loop only
-# costs time.
-export GPL_ROUTABILITY_DRIVEN = 0
-
 # One free site each side of every cell keeps neighbouring pins apart. Pin access then has no
 # abutting cells to check in pairs, and the detailed route starts with fewer met1 shorts.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
@@ -32,8 +28,10 @@ LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The register read path lost 350 ps between the global route's estimate and the extracted
+# detailed route, so setup is repaired to 0.3 ns.
 export HOLD_SLACK_MARGIN  = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.3
 
 # global route
 # The stock antenna repair after global routing is left out, because its jumpers are not kept
