@@ -28,11 +28,16 @@ LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The register read path lost 350 ps between the global route's estimate and the extracted
+# detailed route, so setup is repaired to 0.3 ns.
 export HOLD_SLACK_MARGIN  = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.3
 
 # global route
+# The stock antenna repair after global routing is left out, because its jumpers are not kept
+# by the detailed route. flow/antenna_margin.tcl repairs with diodes instead.
 export FASTROUTE_TCL         = $(TRISTEQ_ROOT)/flow/fastroute.tcl
+export SKIP_ANTENNA_REPAIR   = 1
 export POST_GLOBAL_ROUTE_TCL = $(TRISTEQ_ROOT)/flow/antenna_margin.tcl
 
 # detailed route
@@ -42,6 +47,10 @@ export POST_GLOBAL_ROUTE_TCL = $(TRISTEQ_ROOT)/flow/antenna_margin.tcl
 export DETAILED_ROUTE_ARGS          = -or_seed $(OR_SEED) -verbose 1 -no_pin_access
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL        = $(TRISTEQ_ROOT)/flow/antenna_route.tcl
+
+# The flow's own metrics reports after floorplan, placement, clock tree and global route are
+# not read by anything here.
+export SKIP_REPORT_METRICS = 1
 
 # per-corner worst paths in reports/.../6_corners.rpt
 export POST_FINAL_REPORT_TCL = $(TRISTEQ_ROOT)/flow/final_report.tcl
