@@ -974,26 +974,31 @@ work folder outside the tree (``build/flow`` by default). Yosys reads ``rtl/file
 built-in slang front end, with ``SYNTH_ARGS = -noabc`` so that adders do not become slow ripple
 chains on sky130hd. The flow places the logic at 30 % utilisation and a target density of 0.45,
 and it repairs setup and hold at its slow and fast Liberty corners together (ss_100C_1v60 and
-ff_n40C_1v95, 50 ps setup and hold margins, OR_SEED 1).
+ff_n40C_1v95, a 0.3 ns setup and a 50 ps hold margin, OR_SEED 1).
 
 Most of the flow's time goes to routing, and most of the detailed router's work went to met1
 conflicts at the cells' li1 pins rather than to congestion. Every cell therefore has one free site
 on each side in both placements, and synthesis leaves out the six-input a222oi_1, which drew seven
 violations a cell. Global routing keeps only 40 % of met1's tracks (``flow/fastroute.tcl``) and
 sends horizontal wires up to met3, and the detailed route reuses the pin access that global
-routing worked out. After global routing ``flow/antenna_margin.tcl`` repairs antennas with a 30 %
-ratio margin. The detailed route's own check still finds a few nets, and
-``flow/antenna_route.tcl`` repairs them in place of the stock loop, working out pin access again
-for the new diodes, which the stock loop's reroute would not (failure notes, Flow over its share
-of the CI time). The kit has no view at the lane's own corners, so
+routing worked out. After global routing, ``flow/antenna_margin.tcl`` repairs antennas with
+diodes and a 50 % ratio margin in place of the stock repair, because the detailed route does not
+keep the jumpers that a global-route repair inserts. The detailed route's own check still finds a
+few nets, where the detailed route joins the driver through a higher layer than the global route
+did, and ``flow/antenna_route.tcl`` repairs them in place of the stock loop, working out pin
+access again for the new diodes, which the stock loop's reroute would not (failure notes, Flow
+over its share of the CI time). Setup is repaired to a 0.3 ns margin, because the register read
+path can lose 0.35 ns between the global route's estimate and the extracted wiring. OpenROAD runs
+with the jemalloc allocator, which ``.ci/run`` installs, because pin access spends about half its
+time allocating memory, and the flow writes no metrics reports before the final one. The kit has no view at the lane's own corners, so
 the slow view is at 1.60 V against 1.71 V (and 100 °C against 105 °C) and the fast one at 1.95 V
 against 1.89 V. After the flow's last extraction,
 ``flow/final_report.tcl`` writes the worst path of every path group at each corner, and
 ``benches/flow.sh`` reads from it and from the detailed route's log and DRC report the three
 figures that sign-off judges.
 
-The flat netlist has 9,079 cells before the flow's repairs. Synthesised with its hierarchy kept
-(the flow's own synthesis with ``SYNTH_HIERARCHICAL=1``, typical library), the modules hold:
+In tree 1bca030 the flat netlist had 9,079 cells before the flow's repairs. Synthesised with its hierarchy kept
+(the flow's own synthesis with ``SYNTH_HIERARCHICAL=1``, typical library), the modules held:
 
 .. list-table::
    :header-rows: 1

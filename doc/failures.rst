@@ -1464,3 +1464,48 @@ Flow over its share of the CI time
    Runs: ``/work/runs/flow/pad1``, ``paddont``, ``layer``, ``util45``, ``area``, ``pa``,
    ``ant70``, ``final`` and ``/work/runs/flow2/v1met2``, ``v2met1``, ``v2full``, ``v3combo``,
    ``v3pad2``.
+
+Flow over its share of the CI time, third round
+   Cause: the flow still took 36 to 42 CPU minutes. A third round worked from CI's databases of
+   tree 1bca030 and then from synthesis, on one thread with the machine at a load of 7 to 10,
+   which adds about 30 % to every CPU figure (the first detailed route of CI's own database took
+   18:08 CPU against 14:06 in CI, with the same violations). Runs under ``/work/runs/flow3/``.
+
+   - The antenna round after the detailed route (8 minutes in CI) was to be prevented. Its nets
+     are side-area ratios on met2 or met3 at a single gate. Four of CI's ten had been repaired
+     after global routing with jumpers, which the detailed route did not keep (same ratio before
+     the repair and after the route). The others stood at 0.09 to 0.74 of the limit in the
+     global route's own estimate, also with met4 and met5 closed, because the detailed route
+     often joins the driver's diffusion through a higher layer than the global route did. By
+     distance from the driver over gate area they rank anywhere among the first 1,800 of 23,000
+     sink pins. A diode-only repair at 50 % margin cut the nets from 10 to 4 (e3_diode50) and to
+     2 or 3 (cand2, rtlprev), but never to none, and a repaired design cannot be rerouted with the
+     stored access points (the assertion in GuideProcessor::coverPins again, antfix/t1.tcl). The
+     round stays, with diodes instead of jumpers after global routing. Kept.
+   - jemalloc preloaded for OpenROAD: pin access fell from 312 and 323 to 199 CPU s at the same
+     load (it spends about 45 % of its time in malloc and free), the detailed route's iterations
+     by 10 to 18 %, with identical violations. Kept (flow/run.sh, where the machine has it).
+   - SKIP_REPORT_METRICS and placement without the routability loop: synthesis to detailed
+     placement in 120 CPU s against 211. The metrics reports were kept off; the routability loop
+     came back with the met1 change below.
+   - A met1 adjustment of 0.8: 2,253, 513, 288 violations in the first iterations against 2,733,
+     786, 482, and the first detailed route 7 % cheaper (e1_met08). From synthesis together with
+     the items above, setup ended at 0.051 ns on the old netlist and at -0.249 ns on the smaller
+     one (reg_addr_i[1] to u_regs.reg_rdata_o[9], 0.35 ns below the global route's estimate),
+     where main's configuration gave 0.194 ns (/work/runs/lead/flow_rtl). Not kept.
+   - TNS_END_PERCENT 5: the repairs worked on 7 of 149 endpoints, and setup ended at -0.313 ns on
+     a register-read endpoint left unrepaired (cand1). Not kept.
+   - 40 % utilisation at a density of 0.55: iteration 0 took 8:53 CPU against 5:29, with 2,978
+     violations and 335 diodes; 25 % at 0.38: 5:32 and 2,624 violations, 276 diodes. Not kept.
+   - The detailed route's iterations 0, 1 and 2 rip up and reroute every net (the router's
+     strategy table), so each costs a full routing pass (4 to 6 CPU minutes here) whatever the
+     violation count. Only a smaller netlist or fewer pins make them cheaper.
+
+   Fix: the kept items together with the smaller netlist of the logic and a setup repair target
+   of 0.3 ns (the SDC, derates and uncertainties unchanged) took the flow bench to 34.0 CPU
+   minutes at a load of about 7, against 55.5 for the earlier configuration on the same netlist
+   at the same time (``/work/runs/lead/flow_rtl``), with 0 violations, 0.140 ns of setup and
+   0.054 ns of hold slack (``signoff sim signoff/rx.toml flow --out /work/runs/flow3/final -j
+   1``). The first detailed route took 958 CPU s, the antenna round of 3 nets 436 s and global
+   routing 311 s. The 15 CPU minutes are still not reached, and flow_cpu_time stays in
+   ``signoff/pending``.
