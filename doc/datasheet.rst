@@ -1236,12 +1236,12 @@ to the final slack.
 CI time
 -------
 
-``.ci/run`` builds and tests the tree, draws the first stage and runs both configurations, and the
-plan gives each part a share of 150 CPU minutes. The shares and what each part took are below. The
-``.ci/run`` of tree 1bca030 ran on 6 cores beside a second run on the other 2, so all 8 cores were
-busy and its CPU times run higher than those of a single run (README, Using it). The figures of
-single benches come from ``signoff sim`` runs of the same settings on the same machine while other
-work ran beside them.
+``.ci/run`` builds the tree and draws the first stage, then runs the tests and both configurations
+side by side, and the plan gives each part a share of 150 CPU minutes. The shares and what each
+part took are below. The ``.ci/run`` of tree f0ae4a5 ran on 6 cores beside a second run on the
+other 2, so all 8 cores were busy and its CPU times run higher than those of a single run (README,
+Using it). The figures of single benches come from ``signoff sim`` runs of the same settings on
+the same machine while other work ran beside them.
 
 .. list-table::
    :header-rows: 1
@@ -1253,45 +1253,50 @@ work ran beside them.
    * - build and tests
      - 8 with the drawn stage's configuration
      - 4.7
-     - ``make test JOBS=1`` from a clean build folder
+     - ``make test JOBS=1`` from a clean build folder (tree 1bca030)
    * - drawn stage's configuration (DRC, LVS, extraction, ctle1_ac, layout fault)
      - (above)
      - 1.8
-     - ``signoff run signoff/ctle1.toml -j 1``
+     - ``signoff run signoff/ctle1.toml -j 1`` (tree 1bca030)
    * - lane bench at tt, ss, ff
      - 14 a corner
-     - 17.5, 16.2, 25.0 (transistor part 9.9, 9.6, 16.8; block decks 7.0, 6.0, 7.6)
+     - 17.3, 16.7, 24.0 (transistor part 10.8, 10.0, 16.6; block decks 5.8, 5.6, 6.7)
      - the bench's own ``cpu_s`` figures in the 6-core run
    * - model bench at tt, ss, ff
      - 5 a corner
-     - block decks alone 7.1, 6.7, 7.7
+     - 5.7, 5.5, 6.5 (block decks 5.4, 5.2, 6.2)
      - the same run
    * - slicer at tt, ss, ff (30 samples each)
      - 8 a corner
      - 3.0, 2.9, 3.4
-     - ``signoff sim signoff/rx.toml slicer --corner C -j 1``
+     - ``signoff sim signoff/rx.toml slicer --corner C -j 1`` (tree 1bca030)
    * - ctle_ac (five runs) and pi_supply
      - 10 in all
      - 2.6 and 1.4
-     - ``signoff sim`` of each
+     - ``signoff sim`` of each (tree 1bca030)
    * - logic bench
      - 2
      - 0.9
-     - ``signoff sim signoff/rx.toml logic``
+     - ``signoff sim signoff/rx.toml logic`` (tree 1bca030)
    * - flow
      - 15
-     - 36.3
+     - 34.1
      - the flow's step logs in the 6-core run
    * - faults (model bench at three corners, ctle_ac at three, the logic fault's build and bench)
      - 20 in all
-     - about 26 (604 s of wall time)
+     - about 21 (485 s of wall time)
      - the model bench's figures above, the logic fault alone through sign-off (2.9), ctle_ac on
        the patched copy (1.2)
 
-The lane at ff, the model's block decks (the 128-code clock sweep is two thirds of them), the flow
-and the faults are over their shares, and ``signoff/pending`` lists them with their attempts. The
-flow is also the longest single job, and sign-off starts the benches in the order of the
-specification's rows, so it starts after the lanes and the model benches and sets the wall time.
+The lane at ff, the model's block decks, the flow and the faults are over their shares, and
+``signoff/pending`` lists them with their attempts. The flow is also the longest single job, and
+sign-off starts the benches in the order of the specification's rows, so in the 6-core run it
+started 11.8 minutes after sign-off, once the slicer samples and the model benches had taken the
+free cores, and it set the wall time. In that run the faults stage failed: the jitter-tolerance
+fault's clock deck stopped on a check that the two clock halves mirror each other, which the
+planted bug breaks, so no parameter file was written and the fault was not caught. The deck now
+carries the offset between the halves into the table instead (failure notes, Clock halves taken
+to mirror each other).
 
 .. include:: model.rst
 

@@ -1036,6 +1036,21 @@ Clock sweep at one code a period
    edges. Runs: ``signoff sim signoff/rx.toml model --corner C --out /work/runs/decks/bench/f_C``,
    and the scratch decks in ``/work/runs/decks``.
 
+Clock halves taken to mirror each other
+   Cause: the two-codes-a-period sweep times odd codes on ck_d_b and moved each such edge back by
+   exactly half a period, and it stopped with an error when ck_d and ck_d_b lay more than 0.2 ps
+   off half a period at code 0. In the ``.ci/run`` of tree f0ae4a5 the jitter-tolerance fault
+   (complement clock wire 400 fF instead of 40 fF) put them 79.04 ps apart at tt, so every
+   model bench of the fault stopped after its decks, the row gave no value and the fault was not
+   caught (a crash is no catch). A clock buffer whose halves differ is what the fault plants, and
+   the deck must describe it rather than refuse it.
+   Fix: an edge timed on ck_d_b moves back by half a period less the offset between the halves
+   at code 0, and only an offset past a quarter period stops the deck. On the lane's own clock
+   path the offset is a few hundredths of a ps. A unit test delays a synthetic ck_d_b by 15 ps and
+   checks the table and the spacing. Runs: ``signoff sim signoff/rx.toml model --corner C`` on a
+   copy with the fault applied (``/work/runs/lead/fault_C``) and on the tree
+   (``/work/runs/lead/clean_C``).
+
 Model bench's figures below a grid step
    Cause examined: with the old decks' tt file, moving the clock delay by +0.01 ps gave 0.450
    UIpp of jitter tolerance, -0.01 ps gave 0.575, the push 1 % larger 0.475, every PI phase

@@ -369,8 +369,9 @@ def pi_sweep_changes(results):
 def pi_edges_from_wave(wave, changes, release, push):
     """ck_d rise of every code, the edges around the supply step and the half-rate spacing.
 
-    A code timed on ck_d_b is moved half a period back, with its change, since the sweep's
-    ck_d and ck_d_b carry equal loads and the PI's two halves are mirror images.
+    A code timed on ck_d_b is moved back by half a period less the offset between the two
+    halves at code 0, with its change. With equal loads on the sweep's ck_d and ck_d_b that
+    offset is a few hundredths of a ps; a clock buffer whose halves differ keeps its own.
     """
     for name in ("v(ck_d)", "v(ck_d_b)", "v(vdd)"):
         if name not in wave:
@@ -378,7 +379,6 @@ def pi_edges_from_wave(wave, changes, release, push):
     times = wave["time"]
     rises = rising_crossings(times, [v - r / 2 for v, r in zip(wave["v(ck_d)"], wave["v(vdd)"])])
     rises_b = rising_crossings(times, [v - r / 2 for v, r in zip(wave["v(ck_d_b)"], wave["v(vdd)"])])
-    both = sorted([(t, 0.0) for t in rises] + [(t, PERIOD_S / 2) for t in rises_b])
     start = [t for t in rises if t < changes[0]]
     if not start:
         raise ParameterError("no ck_d rise at code 0 before the sweep")
@@ -387,9 +387,9 @@ def pi_edges_from_wave(wave, changes, release, push):
     if not earlier:
         raise ParameterError("no ck_d_b rise at code 0 before the sweep")
     mirror = start[-1] - earlier[-1] - PERIOD_S / 2
-    if abs(mirror) > 0.2e-12:
-        raise ParameterError(f"ck_d and ck_d_b lie {mirror * 1e12:+.2f} ps off half a period at code 0, "
-                             "so the sweep's two clock halves are not mirror images")
+    if abs(mirror) > PERIOD_S / 4:
+        raise ParameterError(f"ck_d and ck_d_b lie {mirror * 1e12:+.2f} ps off half a period at code 0")
+    both = sorted([(t, 0.0) for t in rises] + [(t, PERIOD_S / 2 - mirror) for t in rises_b])
     for index, change in enumerate(changes[:-1], 1):
         count = PI_SWAP_EDGES if index in QUADRANT_CODES else 1
         later = [(t, shift) for t, shift in both if t > change]

@@ -361,10 +361,35 @@ class WaveEdges(TempFiles):
             lead = rise - change - ((mp.PI_SWAP_EDGES - 1) * PERIOD / 2 if code in (32, 64, 96) else 0.0)
             self.assertAlmostEqual(lead, PERIOD / 2 + LSB - mp.PI_GAP_S, delta=0.1e-12, msg=f"code {code}")
 
-    def test_clock_halves_not_mirrored(self):
-        # ck_d_b one sample, 4 to 16 ps, late
+    def delay_ck_d_b(self, wave, delay_s):
+        times, values = wave["time"], wave["v(ck_d_b)"]
+        late, k = [], 0
+        for t in times:
+            while k + 1 < len(times) and times[k + 1] <= t - delay_s:
+                k += 1
+            if t - delay_s <= times[0]:
+                late.append(values[0])
+            else:
+                span = times[k + 1] - times[k]
+                late.append(values[k] + (values[k + 1] - values[k]) * (t - delay_s - times[k]) / span)
+        wave["v(ck_d_b)"] = late
+
+    def test_clock_halves_offset(self):
+        # ck_d_b 15 ps late (the synthetic schedule sets each code 20 ps after the edge it expects):
+        # codes timed on it keep their phases, and the spacing carries the 15 ps
         wave = mp.read_wave(self.write("wave.txt", synthetic_wave(LINEAR)))
-        wave["v(ck_d_b)"] = [0.0] + wave["v(ck_d_b)"][:-1]
+        self.delay_ck_d_b(wave, 15e-12)
+        edges, _, _, spacing = self.edges(wave)
+        result = mp.pi_phases(edges)
+        # the delayed clock is resampled linearly, which moves a crossing by up to 0.2 ps
+        for c in (1, 2, 33, 64, 65, 127):
+            self.assertAlmostEqual(result["phase_ps"][c], LINEAR[c], delta=0.25, msg=f"code {c}")
+        for s in spacing:
+            self.assertAlmostEqual(s, 515e-12, delta=0.25e-12)
+
+    def test_clock_halves_far_apart(self):
+        wave = mp.read_wave(self.write("wave.txt", synthetic_wave(LINEAR)))
+        self.delay_ck_d_b(wave, 300e-12)
         with self.assertRaises(mp.ParameterError):
             self.edges(wave)
 
