@@ -236,10 +236,10 @@ yet and the case stands in ``signoff/pending``.
        minutes, and every other bench has a share of its own.
      - ``.ci/run``'s own printout of its wall and CPU minutes, once on 8 cores and once pinned to
        two (README).
-     - open: the ``.ci/run`` of tree 1bca030 took 95.1 minutes and 147.7 CPU minutes pinned to
-       two cores and 60.9 minutes and 160.8 CPU minutes on the other six beside it; the flow takes
-       41.9 CPU minutes on one thread against its 15 and starts after the lanes and the model
-       benches (``signoff/pending``: flow_cpu_time, ci_time)
+     - open: the ``.ci/run`` of tree d046645 took 43.1 minutes and 140.0 CPU minutes on 8 cores,
+       and that of tree 1bca030 95.1 minutes and 147.7 CPU minutes pinned to two cores; the flow
+       takes 28.4 CPU minutes on one thread against its 15 and starts after the lanes, slicer
+       samples and model benches (``signoff/pending``: flow_cpu_time, ci_time)
    * - 33
      - The plan's per-bench budgets added up to 148 CPU minutes before the other benches, the
        drawn stage's configuration and the faults, against a 120-minute ceiling, and 11.7 of the

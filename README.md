@@ -25,7 +25,7 @@ bias (50 µA in) ─ mirrors to every block, vcm        decap ≥ 100 pF on vdd
 ## Results
 
 Every figure below names the command that made it, and all of them come from the CI run of tree
-1bca030 (`.ci/run` on a clean clone, on 6 of the machine's 8 cores) unless the row says otherwise. *Extracted* figures simulate
+d046645 (`.ci/run` on a clean clone, on the machine's 8 cores) unless the row says otherwise. *Extracted* figures simulate
 the drawn first CTLE stage's extracted netlist (capacitance only) with every other block on its
 schematic netlist in `spice/` (junction areas and marked wire estimates); *transistors* figures
 are schematic throughout; *model* figures come from the bit-by-bit model with block parameters
@@ -37,13 +37,13 @@ model at the same corner. Brackets give the schematic first stage, from `--schem
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | PRBS7 errors over the 14 dB channel (extracted) | 0 | 0 of 127 bits at tt, ss and ff (183 bits simulated each; schematic stage, 187 bits: 0 at all three) | all three | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase (extracted) | ≥ 80 mVppd (ss) | 254.13 mV (tt), 242.93 mV (ss), 260.56 mV (ff) (schematic stage: 251.54, 238.06, 247.12 mV) | all three | same runs |
-| Sampling margin, smaller side (extracted) | | 174.59 ps (tt), 166.54 ps (ss), 189.78 ps (ff) (schematic stage: 180.69, 175.63, 196.74 ps) | all three | same runs |
-| Energy, all analog blocks, clocks and demux (extracted) | ≤ 30 pJ/bit (tt) | 17.77 pJ/bit (19.75 mA) at tt, 14.50 at ss, 22.05 at ff | all three | same runs |
-| Model against extracted, eye height (same bits, codes and phase) | ≤ 20 % | 2.24 % at tt (model 259.81 mV), 2.12 % at ss (model 248.07 mV), 3.09 % at ff (model 268.61 mV) | all three | same runs |
-| Model against extracted, sampling margin | ≤ 20 % | 0.53 % at tt (model 175.52 ps), 8.93 % at ss (model 181.42 ps), 2.32 % at ff (model 185.38 ps) | all three | same runs |
-| Sampling instant, extracted less model (information) | | +2.1 ps at tt, −5.5 ps at ss, +2.6 ps at ff | all three | same runs |
-| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model, parameters from the extracted stage; error-rate estimate ≤ 1e-12 with 2 ps rms random jitter and the corner's slicer-input noise, 1.54 to 1.62 mV rms) | ≥ 0.3 UIpp | 0.550 UIpp (tt), 0.525 (ss), 0.575 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
+| Eye height at the slicer inputs, at the sampling phase (extracted) | ≥ 80 mVppd (ss) | 254.84 mV (tt), 242.93 mV (ss), 262.55 mV (ff) (schematic stage: 251.54, 238.06, 247.12 mV) | all three | same runs |
+| Sampling margin, smaller side (extracted) | | 170.81 ps (tt), 166.23 ps (ss), 191.46 ps (ff) (schematic stage: 180.69, 175.63, 196.74 ps) | all three | same runs |
+| Energy, all analog blocks, clocks and demux (extracted) | ≤ 30 pJ/bit (tt) | 17.92 pJ/bit at tt, 14.50 at ss, 22.29 at ff | all three | same runs |
+| Model against extracted, eye height (same bits, codes and phase) | ≤ 20 % | 1.95 % at tt (model 259.80 mV), 2.12 % at ss (model 248.07 mV), 2.95 % at ff (model 270.29 mV) | all three | same runs |
+| Model against extracted, sampling margin | ≤ 20 % | 2.08 % at tt (model 174.36 ps), 9.33 % at ss (model 181.74 ps), 2.67 % at ff (model 186.34 ps) | all three | same runs |
+| Sampling instant, extracted less model (information) | | +0.6 ps at tt, −5.6 ps at ss, +3.6 ps at ff | all three | same runs |
+| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model, parameters from the extracted stage; error-rate estimate ≤ 1e-12 with 2 ps rms random jitter and the corner's slicer-input noise, 1.54 to 1.62 mV rms) | ≥ 0.3 UIpp | 0.525 UIpp (tt), 0.525 (ss), 0.575 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
 | CTLE cascade boost at the top code (extracted) | ≥ 14 dB (16 dB stretch) | 17.71 dB at −40 °C, 17.19 dB at 105 °C (schematic stage: 16.41, 16.01 dB) | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71` |
 | First CTLE stage alone, boost at the top code (extracted) | ≥ 7 dB | 9.16 dB at −40 °C, 9.33 dB at 105 °C (schematic: 7.84, 8.16 dB) | ss_105C_1v71 | `signoff run signoff/ctle1.toml` |
 | CTLE group-delay step at 1 GHz (extracted) | ≤ 15 ps | 13.89 ps worst of tt, ss and ff (at ff); 8.94 ps at tt, 7.61 ps at ss, 8.57 ps at ss and −40 °C (schematic stage: 9.11 ps worst) | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
@@ -51,7 +51,7 @@ model at the same corner. Brackets give the schematic first stage, from `--schem
 | Slicer offset after trim, 30 samples a corner (transistors) | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
 | Sampling-edge push for 50 mV of supply (transistors) | ≤ 15 ps | 14.07 ps (insertion delay 418.6 ps) | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
 | PRBS31 on the model at the trained codes, 10^8 bits a corner (parameters from the extracted stage; estimate with 2 ps rms random jitter and 1.54 to 1.62 mV rms of noise) | | 0 decision errors at tt, ss and ff; estimate 0 (every decision beyond 38 σ) | all three | `make prbs31` on the lane runs of the CI run of tree 7835f4f |
-| Logic through the stock OpenROAD flow, sky130hd: detailed-route violations, worst setup and hold slack over the slow and fast Liberty corners with 5 % derates | 0, ≥ 0, ≥ 0 | 0; 0.154 ns (slow); 0.067 ns (fast); 10,124 cells, 107,157 µm² at 37 % | ss_100C_1v60, ff_n40C_1v95 Liberty | `signoff sim signoff/rx.toml flow` |
+| Logic through the stock OpenROAD flow, sky130hd: detailed-route violations, worst setup and hold slack over the slow and fast Liberty corners with 5 % derates | 0, ≥ 0, ≥ 0 | 0; 0.140 ns (slow); 0.054 ns (fast); 8,548 cells after synthesis | ss_100C_1v60, ff_n40C_1v95 Liberty | `signoff sim signoff/rx.toml flow` |
 | Muted front end, residual at the slicer inputs (extracted) | < half a trim LSB (1.52 mV tt, 1.54 mV ss) | 0.480 mV (tt), 0.492 mV (ss), 0.394 mV (ff); schematic stage 0.029, 0.096, 0.007 mV | all three | `signoff sim signoff/rx.toml mute_residual --corner C` (tree 8aaf07b, the comb's own runs; not in CI) |
 
 The lane compares exactly 127 bits of PRBS7 after a 24-bit preamble (187 bits simulated with the
@@ -94,20 +94,22 @@ transistor lane took 1,033 CPU s (printed as `cpu_s_total`) on a clean clone of 
 `make test`, with 0 errors in 127 bits. `.ci/run` installs, builds, tests, draws the first CTLE
 stage (`make layout`) and runs `signoff run` on every configuration in `signoff/`, then prints
 `signoff/pending`, its wall minutes and its CPU minutes. The plan holds it to 150 CPU minutes and
-aims at 30 minutes on 8 cores. Two runs of tree 1bca030, each on a clean clone with an empty HOME,
-ran side by side on disjoint cores, so each saw the other's load:
+aims at 30 minutes on 8 cores. It builds the tree and draws the first stage, then runs the tests
+and both configurations side by side. Runs on clean clones with an empty HOME:
 
-| Run | Cores | Wall minutes | CPU minutes | Verdicts |
-|---|---|---|---|---|
-| `taskset -c 2-7 bash .ci/run` | 6 | 60.9 | 160.8 | ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
-| `taskset -c 0,1 bash .ci/run` | 2 | 95.1 | 147.7 | ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
+| Run | Tree | Cores | Wall minutes | CPU minutes | Verdicts |
+|---|---|---|---|---|---|
+| `bash .ci/run`, the machine to itself | d046645 | 8 | 43.1 | 140.0 | ctest 102 of 102; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
+| `taskset -c 0-2,5-7 bash .ci/run`, beside the run below | f0ae4a5 | 6 | 56.4 | 155.3 | ctle1 SIGNOFF PASS; rx SIGNOFF FAIL, 17 of 18 rows, 2 of 3 faults (the clock deck stopped on the planted bug; mended in d046645) |
+| `taskset -c 3,4 bash .ci/run`, beside the run above | fd7e40a | 2 | stopped at 92 | | ctle1 SIGNOFF PASS; rx stopped in the flow bench to free the machine for the 8-core run |
+| `taskset -c 0,1 bash .ci/run` | 1bca030 | 2 | 95.1 | 147.7 | ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
 
-The 2-core run stays under 100 minutes and 150 CPU minutes, and the 6-core run misses both the CPU ceiling and the 30-minute aim. The flow bench is the longest single job (36.3 CPU minutes on one thread
-in the 6-core run, 41.9 alone), and sign-off starts it last, after the lanes and the model
-benches, because it runs the benches in the order of the specification's rows. The lane benches
-(59 CPU minutes over three corners) and the jitter-tolerance fault, which reruns the model bench
-at three corners (about 22 CPU minutes), are the other large parts; `signoff/pending` lists what is
-over its share. No run on all 8 cores of this tree was made here.
+The landing CI of tree ef57f23 passed in 59.9 minutes (its core count is not on record). The
+8-core run stays under 150 CPU minutes and misses the 30-minute aim. The flow bench is the longest
+single job (28.4 CPU minutes on one thread by its step logs in the 8-core run), and sign-off starts
+it 4.9 minutes after the lanes, the slicer samples and the model benches, because it runs the
+benches in the order of the specification's rows; the faults then take 7.5 minutes. No run of
+d046645 pinned to two cores was made; `signoff/pending` lists what is over its share.
 
 Other targets:
 
