@@ -740,6 +740,19 @@ def offset_change_time(index, times=OFFSET_TIMES_S):
     return 0.0 if index == 0 else times[index - 1]
 
 
+def next_rise(clock):
+    """Control lines that run on to the clock's next rise and leave its time in edge."""
+    return [
+        f"stop when {clock} < $&half",
+        "resume",
+        "delete all",
+        f"stop when {clock} > $&half",
+        "resume",
+        "delete all",
+        f"meas tran edge when {clock}=$&half rise=last",
+    ]
+
+
 def write_pi_sweep(path):
     """The data PI's control lines at code 0 and the control block that sweeps them.
 
@@ -767,13 +780,7 @@ def write_pi_sweep(path):
         f"stop when time > {PI_WARM_S:.9g}",
         "run",
         "delete all",
-        "stop when v(ck_d) < $&half",
-        "resume",
-        "delete all",
-        "stop when v(ck_d) > $&half",
-        "resume",
-        "delete all",
-        "meas tran edge when v(ck_d)=$&half rise=last",
+    ] + next_rise("v(ck_d)") + [
         f"let first = edge + {PI_GAP_S:.9g}",
     ]
     # Stopping on the level after the opposite one catches the next rise wherever the stop falls.
@@ -801,15 +808,7 @@ def write_pi_sweep(path):
         count = PI_SWAP_EDGES if index in QUADRANT_CODES else 1
         for _ in range(count):
             clock = "v(ck_d_b)" if clock == "v(ck_d)" else "v(ck_d)"
-            lines += [
-                f"stop when {clock} < $&half",
-                "resume",
-                "delete all",
-                f"stop when {clock} > $&half",
-                "resume",
-                "delete all",
-                f"meas tran edge when {clock}=$&half rise=last",
-            ]
+            lines += next_rise(clock)
 
     # The spacing comes from the return's ck_d rise and the next, with ck_d_b's after each,
     # while both clocks carry ck_d_b's estimate. Then ck_d's share of it goes, and the supply
@@ -819,15 +818,7 @@ def write_pi_sweep(path):
         "* spacing, release of ck_d's share of ck_d_b's estimate, supply step",
     ]
     if clock == "v(ck_d_b)":
-        lines += [
-            "stop when v(ck_d) < $&half",
-            "resume",
-            "delete all",
-            "stop when v(ck_d) > $&half",
-            "resume",
-            "delete all",
-            "meas tran edge when v(ck_d)=$&half rise=last",
-        ]
+        lines += next_rise("v(ck_d)")
     lines += [
         f"let release = edge + {PI_RELEASE_S:.9g}",
         f"let release_end = release + {PI_LINE_EDGE_S:.9g}",
