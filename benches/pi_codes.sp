@@ -2,7 +2,9 @@ pi_codes: interpolator transfer over all 128 codes
 
 * The code steps every 2 ns plus one LSB, so each code's second cycle has
 * its sampling edges at the same distance from the code change and the first
-* cycle after a change is never measured.
+* cycle after a change is never measured. After code 127 the sweep comes back
+* to code 0, so the step from 127 to 0 is timed like every other step rather
+* than against code 0 at the start of the run.
 .param lsb=7.8125p
 .param step={2n + lsb}
 .param start=3n
@@ -23,7 +25,7 @@ ibias_buffer bench ibias_cb_d 50u
 
 * Weight line k is high for codes k+1 .. 63-k and 65+k .. 127-k, which is a
 * pulse with a period of 64 codes. The quadrant enables change at codes 32,
-* 64 and 96 together with the one weight line of that step.
+* 64, 96 and 128 (code 0 again) together with the one weight line of that step.
 vweight0 w0 0 pulse(0 {vdd} {start+1*step-100p} 20p 20p {63*step-20p} {64*step})
 vweight1 w1 0 pulse(0 {vdd} {start+2*step-100p} 20p 20p {61*step-20p} {64*step})
 vweight2 w2 0 pulse(0 {vdd} {start+3*step-100p} 20p 20p {59*step-20p} {64*step})
@@ -58,8 +60,8 @@ vweight30 w30 0 pulse(0 {vdd} {start+31*step-100p} 20p 20p {3*step-20p} {64*step
 vweight31 w31 0 pulse(0 {vdd} {start+32*step-100p} 20p 20p {1*step-20p} {64*step})
 ven_i en_i 0 pwl(0 {vdd} {start+32*step-100p} {vdd} {start+32*step-80p} 0 {start+96*step-100p} 0 {start+96*step-80p} {vdd})
 ven_ib en_ib 0 pwl(0 0 {start+32*step-100p} 0 {start+32*step-80p} {vdd} {start+96*step-100p} {vdd} {start+96*step-80p} 0)
-ven_q en_q 0 pwl(0 {vdd} {start+64*step-100p} {vdd} {start+64*step-80p} 0)
-ven_qb en_qb 0 pwl(0 0 {start+64*step-100p} 0 {start+64*step-80p} {vdd})
+ven_q en_q 0 pwl(0 {vdd} {start+64*step-100p} {vdd} {start+64*step-80p} 0 {start+128*step-100p} 0 {start+128*step-80p} {vdd})
+ven_qb en_qb 0 pwl(0 0 {start+64*step-100p} 0 {start+64*step-80p} {vdd} {start+128*step-100p} {vdd} {start+128*step-80p} 0)
 
 * clock path with the monitor interpolator as the second load on clkin
 vlow low 0 0
@@ -84,7 +86,9 @@ cdemux_d1 clk_d_b 0 10f       $ est. demux clock pin
 cdemux_e1 clk_d_b 0 10f       $ est. demux clock pin
 
 .option klu
-.tran 10p {start+128*step}
+* The run ends where the last code's window for the ckb rise closes, so that rise is found
+* however late the clock path is.
+.tran 10p {start+129*step+2n}
 
 .control
 set num_threads=1
@@ -94,14 +98,14 @@ let half = v(bench)[0]/2
 let lsb = 1e-9/128
 let step = 2e-9 + lsb
 let codes = 128
-let phase = vector(codes)
-let duty = vector(codes)
+let phase = vector(codes + 1)
+let duty = vector(codes + 1)
 let failed = 0
 
 * Sampling edges of code c come in its second cycle. The phase is taken
 * against the input edge that precedes it, so it wraps once per period.
 let c = 0
-while c < codes
+while c < codes + 1
   let t_from = 3e-9 + c*step + 1e-9 + 0.5*lsb
   let t_to = t_from + 1e-9
   let t_late = t_from + 2e-9
@@ -121,10 +125,10 @@ if failed > 0
   quit 1
 end
 
-* Unwrap, then steps in LSB. Over a full turn the steps add to 128 LSB.
+* Unwrap, then steps in LSB. Over a full turn the steps add to 128 LSB and the drift.
 let unwrapped = phase
 let c = 1
-while c < codes
+while c < codes + 1
   let jump = phase[c] - phase[c-1]
   let unwrapped[c] = unwrapped[c-1] + jump - 1e-9*floor(jump/1e-9 + 0.5)
   let c = c + 1
@@ -135,13 +139,21 @@ while c < codes - 1
   let steps[c] = (unwrapped[c+1] - unwrapped[c])/lsb
   let c = c + 1
 end
-let steps[codes-1] = (unwrapped[0] + 1e-9 - unwrapped[codes-1])/lsb
+let steps[codes-1] = (unwrapped[codes] - unwrapped[codes-1])/lsb
 let dnl = steps - 1
-let inl = (unwrapped - unwrapped[0])/lsb - vector(codes)
+let inl = vector(codes)
+let c = 0
+while c < codes
+  let inl[c] = (unwrapped[c] - unwrapped[0])/lsb - c
+  let c = c + 1
+end
 let dnl_max = vecmax(abs(dnl))
 let inl_max = vecmax(inl) - vecmin(inl)
 let duty_max = vecmax(abs(duty))*1e12
-let turn = (unwrapped[codes-1] - unwrapped[0])/lsb + steps[codes-1]
+* Code 0 timed again after the turn: its phase less the first code 0's is
+* the clock path's drift over the sweep, and the turn is 128 LSB plus that.
+let turn = (unwrapped[codes] - unwrapped[0])/lsb
+let drift = (unwrapped[codes] - unwrapped[0] - 1e-9)*1e12
 let insertion = unwrapped[0]*1e12
 let smallest_step = vecmin(steps)
 echo "dnl_lsb = $&dnl_max"
@@ -149,6 +161,7 @@ echo "inl_pp_lsb = $&inl_max"
 echo "duty_error_ps = $&duty_max"
 echo "smallest_step_lsb = $&smallest_step"
 echo "turn_lsb = $&turn"
+echo "sweep_drift_ps = $&drift"
 echo "code0_delay_ps = $&insertion"
 let c = 0
 while c < codes

@@ -438,9 +438,13 @@ Blocks
      - ``signoff sim signoff/rx.toml thr_dac --corner C``
    * - clkin, pi, clkbuf
      - clkin to slicer clock ≤ 600 ps at ss, push ≤ 15 ps, DNL ≤ 1 LSB, duty error ≤ 10 ps
-     - 418.5 ps, 14.08 ps, duty error 8.5 ps at ss; DNL 1.29 LSB at tt (missed); 6.2 to
-       7.4 mA for clkin, both PIs and both buffers
-     - ``signoff sim signoff/rx.toml pi_supply --corner C``, ``make pi-codes``
+     - at ss on the lane's clock loads: ck_d at code 0 468.6 ps after ck_i's source crosses half
+       the rail, push 14.48 ps, worst of ten data PI codes (code 96); duty error 8.6 ps; DNL
+       1.24 / 0.74 / 2.10 LSB at tt / ss / ff (missed at tt and ff), every step positive;
+       9.31 mA at ss from the die rail for clkin, both PIs and buffers, the divider, slicers,
+       demuxes, threshold DAC and bias block (8.05 mA with tree 43d6e96's PI)
+     - ``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71``, ``pi_step`` and
+       ``pi_codes --corner C``
    * - divider
      - runs from any state
      - 4.000 and 16.000 ns from four forced start states; duty 49.2 to 50.3 %
@@ -672,7 +676,8 @@ before the first stage was drawn, and they were not rerun on the extracted stage
 The table gives each bench's worst crossing, and every crossing that misses. A run is
 ``signoff sim CONFIG BENCH`` with the crossing's configuration and options. The slicer ran three
 mismatch samples (``--samples 3``) at each crossing, and ``pi_step`` ran only at ss_n40C_1v71,
-where the clock path pushes most. ``ctle_ac`` and ``mute_residual`` ran on the binary-weighted
+where the clock path pushes most. The ``pi_supply`` and ``pi_step`` rows are of the clock path
+with its enable rail; ``pi_supply`` reads 9.85 to 13.72 ps at the six crossings not listed. ``ctle_ac`` and ``mute_residual`` ran on the binary-weighted
 arrays, and no other bench holds a CTLE stage. ``review/crossed.toml`` now extracts the first
 stage as ``signoff/rx.toml`` does, and the ctle_ac crossing below was run that way. The other
 figures of both benches at its corners are from the schematic stage.
@@ -766,19 +771,19 @@ figures of both benches at its corners are from the schematic stage.
      - transistors, schematic
    * - ss_n40C_1v71
      - pi_supply
-     - 17.87 ps push, 420.6 ps insertion, 9.57 ps duty error
+     - 20.45 ps push, worst of ten data PI codes (code 96)
      - ≤ 15 ps push
      - missed
      - transistors, schematic
-   * - fs_105C_1v71
+   * - ss_105C_1v71_rclow
      - pi_supply
-     - 14.20 ps push
+     - 14.94 ps push, worst of ten data PI codes (code 96)
      - ≤ 15 ps push
-     - met, 0.8 ps margin
+     - met, 0.06 ps margin
      - transistors, schematic
    * - ss_n40C_1v71
      - pi_step
-     - no edge lost or added, no divider slip, shortest ck_d pulse 343.5 ps (low)
+     - no edge lost or added, no divider slip, shortest ck_d pulse 387.4 ps (low)
      - every code both ways
      - met
      - transistors, schematic

@@ -84,7 +84,9 @@ yet and the case stands in ``signoff/pending``.
      - Starved edge shaping from a supply-independent bias, path held to 600 ps, a local regulated
        rail as fall-back.
      - ``pi_supply`` at ss on the first PI schematic, insertion delay printed.
-     - covered: 14.08 ps with 418.5 ps of insertion delay
+     - covered: 14.48 ps, worst of ten data PI codes (code 96) on the lane's clock loads, the
+       enable pfets' gates on a rail a fixed depth below vdd; ck_d at code 0 468.6 ps after
+       ck_i's source (``pi_supply`` at ss, transistors)
    * - 8
      - A 7-bit binary PI code changes every bit from 63 to 64, and skewed bits pass codes half a
        period away, so a runt slips the divider.

@@ -446,6 +446,116 @@ Supply push over the limit at ss
    made it worse (15.8 ps). Fix: larger clkin and clkbuf, a 1.68 um unit pfet and a faster ramp,
    418 ps and 14.1 ps (``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71``).
 
+Supply push at data PI codes other than 0
+   Cause: ``pi_supply`` timed the data PI at code 0 alone and loaded the clock buffer with 30 fF
+   estimates for each slicer clock pin. Rewritten to step the data PI through ten codes (every
+   16th, 72 and 105) on the lane's own clock loads, with the PI and buffer bias through the bias
+   block, the bench showed the clock path of tree 43d6e96 pushing 9.64 to 17.15 ps at
+   ss_105C_1v71 (the worst of ck_d, ck_d_b and ck_m at each code), worst at code 72 and 13.87 ps
+   at code 0, and 17.91 to 26.25 ps at ss, −40 °C, worst at code 72 (runs of this tree's ``pi_supply`` on a copy of tree 43d6e96). An enabled
+   mixer unit took its pfet gate to 0 V, so that pfet's resistance followed the supply, and how
+   much of the mix node's rise it sets depends on the code: with the gate's low level from an
+   ideal source at vdd − 1.4 V on a copy of the tree, codes 16, 72 and 105 pushed 6.5, 11.6 and
+   12.6 ps. The attempts below ran on copies of the tree with an earlier form of the bench,
+   whose windows were two periods long and whose slicer inputs sat 10 mV apart, at ss_105C_1v71
+   (transistors, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Push
+        - Kept
+      * - 1: a regulated rail for the PIs and clkin (series pfet mirror, pfet shunt, nfet-diode
+          reference)
+        - 4.2 ps at code 72 with an ideal rail
+        - no: the PI as built needs 1.55 V at ss, and the rail took 20 to 40 ns to start from
+          the operating point, with 45 ps of clock drift, which every bench and model deck
+          would have to wait out
+      * - 2: unit enable pfets twice as wide
+        - 13.2, 15.4 and 14.7 ps at codes 0, 72 and 105
+        - no: codes 16 and 48 stopped toggling; three times as wide broke more mid codes
+      * - 2: enable pfets 1.5 times as wide and a clock buffer of 32 / 16 um
+        - 16.6 ps at code 72
+        - no
+      * - 3: a bias-set pfet current source in each unit stack
+        - 10.6 to 11.9 ps in one sizing, −10 to −55 ps in others
+        - no: the push swung with the bias node and the headroom
+      * - 3: a mixer whose nfets drive without contention
+        - 16.5 and 20 ps
+        - no
+      * - 3: a PI output stage with a stronger nfet (4 / 12 and 5 / 10 um)
+        - 6 to 10 ps
+        - no: ck_d's low phase fell to 134 to 186 ps
+      * - 4: the enable pfets' gates low at vlow, a rail a fixed depth below vdd, with 1.8 pF
+          to vdd
+        - up to 16.5 ps
+        - no: a code change kicked vlow by 40 mV, which relaxed over about 25 ns
+      * - 4: the same with 9 pF to vdd
+        - 13.6 ps worst, at code 64
+        - yes, with the two notes below
+
+   Fix: an enabled unit's pfet takes its gate to vlow, which a pfet diode and a resistor hold a
+   fixed depth below vdd (1.21 V at ss and 105 °C), and the nfet enables keep full-swing gates.
+   ``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71`` gives 14.48 ps, worst at code
+   96 on a rising step (13.94 ps falling), and the same at −40 °C 20.45 ps at code 96, which stays
+   in signoff/pending (Crossed corners, supply push).
+
+Enable rail too soft for a code sweep
+   Cause: the first rail ran its diode and 9 kΩ at the PI's bias current of 50 µA, which left
+   vlow about 10 kΩ from its level. Every code step pulls one enable gate from vdd down into
+   vlow, and a sweep adds that charge up: in a copy of ``pi_codes``, which moves a code every
+   2 ns, vlow rose 13 mV in 80 ns at ss and was still rising, and the model's clock deck moves
+   two codes a nanosecond. ``pi_codes`` on that rail read the step from code 127 to code 0, then
+   timed against code 0 at the start of the run, as −0.48, −0.92 and −1.18 LSB at ss, tt and ff.
+   Eight times the current through a resistor an eighth as large (about 1.3 kΩ) held a sweep
+   of a code every 2 ns to 3.8 mV and one every 0.5 ns to 13.6 mV, but the push rose to
+   14.56 ps, and the step from 127 to 0 still read −0.13 and −0.62 LSB at ss and tt. The same
+   rail with 1.8 pF in place of 9 pF pushed 15.64 ps, worst on rising steps. Fix: sixteen times
+   the current, about 0.7 kΩ, with 9 pF (14.48 ps above). vlow still dips by 18 mV when the
+   clocks start from the operating point and takes about 35 ns to return (same copy of
+   ``pi_codes``, ss); the PI timing benches start their clocks that way.
+
+A disabled nfet enable partly on
+   Cause: on the first rail the nfet enables also took their gates from the vlow-based drivers,
+   so a disabled one sat at vlow: at ff, 105 °C and 1.89 V (0.81 V) a disabled stack conducted
+   12 µA against 120 µA for an enabled one (DC, one stack). Fix: the nfet enables take the
+   weight line and its complement at full swing.
+
+Subcircuit ports past the 100th
+   Cause: with the nfet enables on their own lines, one mixer took 133 ports, and no clock
+   toggled in any PI bench, with no warning: the units' vdd was left unconnected. ngspice 45
+   reads the ports of a subcircuit past its 100th wrongly when the deck defines a parameter of
+   the same name, as every bench does with vdd; a test deck with 101 ports and ``.param vdd``
+   lost its vdd, and 100 ports worked. Fix: each mixer is two halves of 16 units, 69 ports each.
+
+Step from code 127 to code 0 timed against the start of the run
+   Cause: ``pi_codes`` took the last step as code 0's phase at the start of the run, one period
+   on, less code 127's phase 250 ns later, so any drift of the clock path over the run landed in
+   that one step. Tree 43d6e96's own deck read it as 0.19, −0.24 and −0.43 LSB at ss, tt and ff.
+   Fix: the sweep comes back to code 0 after code 127 and times that step like every other,
+   and the deck prints the drift (``sweep_drift_ps``, code 0 at the end less code 0 at the start).
+   On tree 43d6e96's clock path the deck now gives a smallest step of 0.47, 0.29 and 0.22 LSB at
+   ss, tt and ff with 2.3, 4.2 and 5.2 ps of drift; with the enable rail 0.41, 0.22 and 0.08 LSB
+   with 4.9, 7.1 and 9.2 ps (``signoff sim signoff/rx.toml pi_codes --corner C``, transistors,
+   schematic). The difference, 2.6 to 4.0 ps, is likely vlow's return after the clocks start
+   from the operating point (Enable rail too soft for a code sweep), not separated further; the
+   drift still reaches the INL of the codes timed early in the run.
+
+Rise at a window's start read as missing
+   Cause: ``pi_supply`` at ss, −40 °C and 1.89 V stopped with two clock rises missing from their
+   windows. A rise within a print step or two of a measure's start reads as before it or is
+   passed over for the next one, so a code whose phase sits at the whole nanosecond failed the
+   bench's check of one rise per window, and in the last slot the next rise lies past the end
+   of the run. Fix: each search opens 20 ps before its window and accepts a rise up to 20 ps
+   either side of one period from there; the bench's own check
+   (``benches/pi_supply_check.py``) holds a case with ck_d rising half a picosecond before
+   every first window.
+
+Last code's edge after the end of pi_codes
+   Cause: with the enable rail the PI is about 40 ps slower, and code 127's ckb rise fell after
+   the deck's end. Fix: the deck runs 2 ns longer.
+
 Divider and demux
 -----------------
 
@@ -1188,6 +1298,13 @@ Supply push at ss and −40 °C
    the lane from nfet_01v8 and pfet_01v8, so that choice is for the lead. Fix: none here. The
    plan's fallback, a local regulated rail for the PIs and clock buffers, is not built, and the
    row stands in signoff/pending.
+
+   The figures above time the data PI at code 0 on capacitor estimates of the clock loads. With
+   ``pi_supply`` as it is now, ten codes on the lane's own loads, tree 43d6e96's clock path
+   pushes 26.25 ps at this crossing, worst at code 72, and the enable rail of the clock path
+   (Clock path, supply push at data PI codes other than 0) brings it to 20.45 ps, worst at code
+   96 (``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71 --at temp=-40``,
+   transistors, schematic). The row stays in signoff/pending with that figure.
 
 CTLE boost with low passives
    Cause: the cascade's top-code boost follows the passives, which set the degeneration zeros and
