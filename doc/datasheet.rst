@@ -677,10 +677,11 @@ The table gives each bench's worst crossing, and every crossing that misses. A r
 ``signoff sim CONFIG BENCH`` with the crossing's configuration and options. The slicer ran three
 mismatch samples (``--samples 3``) at each crossing, and ``pi_step`` ran only at ss_n40C_1v71,
 where the clock path pushes most. The ``pi_supply`` and ``pi_step`` rows are of the clock path
-with its enable rail; ``pi_supply`` reads 9.85 to 13.72 ps at the six crossings not listed. ``ctle_ac`` and ``mute_residual`` ran on the binary-weighted
-arrays, and no other bench holds a CTLE stage. ``review/crossed.toml`` now extracts the first
-stage as ``signoff/rx.toml`` does, and the ctle_ac crossing below was run that way. The other
-figures of both benches at its corners are from the schematic stage.
+with its enable rail; ``pi_supply`` reads 9.85 to 13.72 ps at the seven crossings not listed.
+``ctle_ac`` and ``mute_residual`` ran on the binary-weighted arrays, and no other bench holds a
+CTLE stage. ``review/crossed.toml`` now extracts the first stage as ``signoff/rx.toml`` does,
+and the ctle_ac crossing below was run that way. The other figures of both benches at its corners
+are from the schematic stage.
 
 .. list-table::
    :header-rows: 1
@@ -1277,8 +1278,10 @@ the same machine while other work ran beside them.
      - ``signoff sim signoff/rx.toml slicer --corner C -j 1`` (tree 1bca030)
    * - ctle_ac (five runs) and pi_supply
      - 10 in all
-     - 2.6 and 1.4
-     - ``signoff sim`` of each (tree 1bca030)
+     - 2.6 and 9.0
+     - ``signoff sim`` of ctle_ac (tree 1bca030); pi_supply's 9.0 minutes on one thread in the
+       ``.ci/run`` of tree c7e8c71, ten data PI codes on the lane's clock loads (1.4 at code 0
+       on estimates before)
    * - logic bench
      - 2
      - 0.9
@@ -1293,7 +1296,7 @@ the same machine while other work ran beside them.
      - the model bench's figures above, the logic fault alone through sign-off (2.9), ctle_ac on
        the patched copy (1.2)
 
-The lane at ff, the model's block decks, the flow and the faults are over their shares, and
+The lane at ff, the model's block decks, pi_supply, the flow and the faults are over their shares, and
 ``signoff/pending`` lists them with their attempts. The flow is also the longest single job, and
 sign-off starts the benches in the order of the specification's rows, so in the 6-core run it
 started 11.8 minutes after sign-off, once the slicer samples and the model benches had taken the

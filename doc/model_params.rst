@@ -159,7 +159,9 @@ Figures
 Transistors (schematic netlists), ``signoff sim signoff/rx.toml model_params --corner C``. The
 front-end gain and boost rows were measured from the real pads, before the reference branch; on
 the extracted first stage at ss_105C_1v71 the DC gain at code 0 now reads 15.57 dB against
-14.92 dB before (lane runs, transistors).
+14.92 dB before (lane runs, transistors). The four rows of the clock path marked "enable rail" come
+from the CI run of tree c7e8c71, whose PI takes its enable pfets' gates to a rail a fixed depth
+below vdd; the PI DNL is taken from the model's phase table.
 
 .. list-table::
    :header-rows: 1
@@ -196,22 +198,22 @@ the extracted first stage at ss_105C_1v71 the DC gain at code 0 now reads 15.57 
      - 6.80 mV
      - 8.18 mV
      - 4.99 mV
-   * - PI DNL
-     - 1.25 LSB
-     - 0.84 LSB
-     - 1.86 LSB
-   * - clock delay, ck_i to ck_d at code 0 (lane bench runs)
-     - 369.9 ps
-     - 436.8 ps
-     - not run
-   * - half-rate spacing
-     - 512.5 ps
-     - 515.6 ps
-     - 511.1 ps
-   * - supply push
-     - -0.239 ps/mV
-     - -0.280 ps/mV
-     - -0.212 ps/mV
+   * - PI DNL (the clock path with its enable rail, below)
+     - 1.23 LSB
+     - 0.73 LSB
+     - 2.07 LSB
+   * - clock delay, ck_i to ck_d at code 0 (lane bench runs, enable rail)
+     - 403.5 ps
+     - 465.0 ps
+     - 351.5 ps
+   * - half-rate spacing (enable rail)
+     - 511.4 ps
+     - 512.9 ps
+     - 509.8 ps
+   * - supply push (enable rail)
+     - -0.216 ps/mV
+     - -0.255 ps/mV
+     - -0.185 ps/mV
    * - supply ripple
      - 42.1 mVpp
      - 33.5 mVpp

@@ -25,7 +25,7 @@ bias (50 µA in) ─ mirrors to every block, vcm        decap ≥ 100 pF on vdd
 ## Results
 
 Every figure below names the command that made it, and all of them come from the CI run of tree
-d046645 (`.ci/run` on a clean clone, on the machine's 8 cores) unless the row says otherwise. *Extracted* figures simulate
+c7e8c71 (`.ci/run` on a clean clone, on the machine's 8 cores) unless the row says otherwise. *Extracted* figures simulate
 the drawn first CTLE stage's extracted netlist (capacitance only) with every other block on its
 schematic netlist in `spice/` (junction areas and marked wire estimates); *transistors* figures
 are schematic throughout; *model* figures come from the bit-by-bit model with block parameters
@@ -37,13 +37,13 @@ model at the same corner. Brackets give the schematic first stage, from `--schem
 | Figure | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | PRBS7 errors over the 14 dB channel (extracted) | 0 | 0 of 127 bits at tt, ss and ff (183 bits simulated each; schematic stage, 187 bits: 0 at all three) | all three | `signoff sim signoff/rx.toml lane --corner C` |
-| Eye height at the slicer inputs, at the sampling phase (extracted) | ≥ 80 mVppd (ss) | 254.84 mV (tt), 242.93 mV (ss), 262.55 mV (ff) (schematic stage: 251.54, 238.06, 247.12 mV) | all three | same runs |
-| Sampling margin, smaller side (extracted) | | 170.81 ps (tt), 166.23 ps (ss), 191.46 ps (ff) (schematic stage: 180.69, 175.63, 196.74 ps) | all three | same runs |
-| Energy, all analog blocks, clocks and demux (extracted) | ≤ 30 pJ/bit (tt) | 17.92 pJ/bit at tt, 14.50 at ss, 22.29 at ff | all three | same runs |
-| Model against extracted, eye height (same bits, codes and phase) | ≤ 20 % | 1.95 % at tt (model 259.80 mV), 2.12 % at ss (model 248.07 mV), 2.95 % at ff (model 270.29 mV) | all three | same runs |
-| Model against extracted, sampling margin | ≤ 20 % | 2.08 % at tt (model 174.36 ps), 9.33 % at ss (model 181.74 ps), 2.67 % at ff (model 186.34 ps) | all three | same runs |
-| Sampling instant, extracted less model (information) | | +0.6 ps at tt, −5.6 ps at ss, +3.6 ps at ff | all three | same runs |
-| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model, parameters from the extracted stage; error-rate estimate ≤ 1e-12 with 2 ps rms random jitter and the corner's slicer-input noise, 1.54 to 1.62 mV rms) | ≥ 0.3 UIpp | 0.525 UIpp (tt), 0.525 (ss), 0.575 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
+| Eye height at the slicer inputs, at the sampling phase (extracted) | ≥ 80 mVppd (ss) | 253.55 mV (tt), 242.65 mV (ss), 264.51 mV (ff) (schematic stage: 251.54, 238.06, 247.12 mV) | all three | same runs |
+| Sampling margin, smaller side (extracted) | | 179.19 ps (tt), 168.21 ps (ss), 192.49 ps (ff) (schematic stage: 180.69, 175.63, 196.74 ps) | all three | same runs |
+| Energy, all analog blocks, clocks and demux (extracted) | ≤ 30 pJ/bit (tt) | 18.18 pJ/bit at tt, 15.30 at ss, 22.01 at ff | all three | same runs |
+| Model against extracted, eye height (same bits, codes and phase) | ≤ 20 % | 2.47 % at tt (model 259.81 mV), 2.23 % at ss (model 248.07 mV), 2.19 % at ff (model 270.31 mV) | all three | same runs |
+| Model against extracted, sampling margin | ≤ 20 % | 0.97 % at tt (model 180.93 ps), 9.02 % at ss (model 183.39 ps), 2.03 % at ff (model 188.59 ps) | all three | same runs |
+| Sampling instant, extracted less model (information) | | +1.55 ps at tt, −4.58 ps at ss, +2.65 ps at ff | all three | same runs |
+| Jitter tolerance, 10 MHz with 200 ppm, worst of 4, 9 and 14 dB (model, parameters from the extracted stage; error-rate estimate ≤ 1e-12 with 2 ps rms random jitter and the corner's slicer-input noise, 1.54 to 1.62 mV rms) | ≥ 0.3 UIpp | 0.550 UIpp (tt), 0.550 (ss), 0.475 (ff) | all three | `signoff sim signoff/rx.toml model --corner C` |
 | CTLE cascade boost at the top code (extracted) | ≥ 14 dB (16 dB stretch) | 17.71 dB at −40 °C, 17.19 dB at 105 °C (schematic stage: 16.41, 16.01 dB) | ss_105C_1v71 | `signoff sim signoff/rx.toml ctle_ac --corner ss_105C_1v71` |
 | First CTLE stage alone, boost at the top code (extracted) | ≥ 7 dB | 9.16 dB at −40 °C, 9.33 dB at 105 °C (schematic: 7.84, 8.16 dB) | ss_105C_1v71 | `signoff run signoff/ctle1.toml` |
 | CTLE group-delay step at 1 GHz (extracted) | ≤ 15 ps | 13.89 ps worst of tt, ss and ff (at ff); 8.94 ps at tt, 7.61 ps at ss, 8.57 ps at ss and −40 °C (schematic stage: 9.11 ps worst) | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
@@ -99,17 +99,19 @@ and both configurations side by side. Runs on clean clones with an empty HOME:
 
 | Run | Tree | Cores | Wall minutes | CPU minutes | Verdicts |
 |---|---|---|---|---|---|
+| `bash .ci/run`, the machine to itself | c7e8c71 | 8 | 24.9 | 96.4 | ctest 103 of 103; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
 | `bash .ci/run`, the machine to itself | d046645 | 8 | 43.1 | 140.0 | ctest 102 of 102; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
 | `taskset -c 0-2,5-7 bash .ci/run`, beside the run below | f0ae4a5 | 6 | 56.4 | 155.3 | ctle1 SIGNOFF PASS; rx SIGNOFF FAIL, 17 of 18 rows, 2 of 3 faults (the clock deck stopped on the planted bug; mended in d046645) |
 | `taskset -c 3,4 bash .ci/run`, beside the run above | fd7e40a | 2 | stopped at 92 | | ctle1 SIGNOFF PASS; rx stopped in the flow bench to free the machine for the 8-core run |
 | `taskset -c 0,1 bash .ci/run` | 1bca030 | 2 | 95.1 | 147.7 | ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
 
 The landing CI of tree ef57f23 passed in 59.9 minutes (its core count is not on record). The
-8-core run stays under 150 CPU minutes and misses the 30-minute aim. The flow bench is the longest
-single job (28.4 CPU minutes on one thread by its step logs in the 8-core run), and sign-off starts
-it 4.9 minutes after the lanes, the slicer samples and the model benches, because it runs the
-benches in the order of the specification's rows; the faults then take 7.5 minutes. No run of
-d046645 pinned to two cores was made; `signoff/pending` lists what is over its share.
+run of tree c7e8c71 met the 30-minute aim, but the machine itself ran faster that day: the flow
+bench, whose logic did not change, took 16.5 CPU minutes on one thread by its step logs against
+28.4 in the run of d046645, and the tt lane bench 688.7 CPU s in all. The flow bench is the
+longest single job, and sign-off starts it after the lanes, the slicer samples and the model
+benches, because it runs the benches in the order of the specification's rows. No run of
+c7e8c71 or d046645 pinned to two cores was made; `signoff/pending` lists what is over its share.
 
 Other targets:
 
