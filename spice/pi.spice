@@ -107,8 +107,9 @@ xn_q gq w vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * current: with 50 uA in, 1.27 V at tt, 1.21 V at ss and 105 C, 1.31 V at ff and
 * -40 C and 1.43 V at ss and -40 C, which leaves the sink 0.28 V or more for its
 * 0.2 V of overdrive. vlow takes charge when the clocks start and when a code
-* step pulls an enable gate down into it; the rail's 0.7 kohm returns it within
-* a few nanoseconds, and the capacitor holds the depth through a supply step.
+* step pulls an enable gate down into it: the rail's 0.7 kohm holds a sweep of a
+* code every 2 ns to about 3 mV, and the clocks' start from rest dips it by about
+* 18 mV for some 35 ns at ss. The capacitor holds the depth through a supply step.
 .subckt pi_enable_rail nbias vlow vdd vss
 xdiode mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ wide, so its drop stays near threshold
 xdepth mid vlow vss sky130_fd_pr__res_high_po w=5.73 l=9.5                                             $ sets the rest of the depth
