@@ -452,13 +452,13 @@ Supply push at data PI codes other than 0
    16th, 72 and 105) on the lane's own clock loads, with the PI and buffer bias through the bias
    block, the bench showed the clock path of tree 43d6e96 pushing 9.64 to 17.15 ps at
    ss_105C_1v71 (the worst of ck_d, ck_d_b and ck_m at each code), worst at code 72 and 13.87 ps
-   at code 0, and 17.91 to 26.25 ps at ss, −40 °C, worst at code 72 (runs of this tree's ``pi_supply`` on a copy of tree 43d6e96). An enabled
-   mixer unit took its pfet gate to 0 V, so that pfet's resistance followed the supply, and how
-   much of the mix node's rise it sets depends on the code: with the gate's low level from an
-   ideal source at vdd − 1.4 V on a copy of the tree, codes 16, 72 and 105 pushed 6.5, 11.6 and
-   12.6 ps. The attempts below ran on copies of the tree with an earlier form of the bench,
-   whose windows were two periods long and whose slicer inputs sat 10 mV apart, at ss_105C_1v71
-   (transistors, schematic).
+   at code 0, and 17.91 to 26.25 ps at ss, −40 °C, worst at code 72 (runs of the new
+   ``pi_supply`` on a copy of tree 43d6e96). An enabled mixer unit took its pfet gate to 0 V, so
+   that pfet's resistance followed the supply, and how much of the mix node's rise it sets
+   depends on the code: with the gate's low level from an ideal source at vdd − 1.4 V on a copy
+   of the tree, codes 16, 72 and 105 pushed 6.5, 11.6 and 12.6 ps. The attempts below ran on
+   copies of the tree with an earlier form of the bench, whose windows were two periods long and
+   whose slicer inputs sat 10 mV apart, at ss_105C_1v71 (transistors, schematic).
 
    .. list-table::
       :header-rows: 1
@@ -493,7 +493,7 @@ Supply push at data PI codes other than 0
         - no: a code change kicked vlow by 40 mV, which relaxed over about 25 ns
       * - 4: the same with 9 pF to vdd
         - 13.6 ps worst, at code 64
-        - yes, with the two notes below
+        - yes, changed as the notes below say
 
    Fix: an enabled unit's pfet takes its gate to vlow, which a pfet diode and a resistor hold a
    fixed depth below vdd (1.21 V at ss and 105 °C), and the nfet enables keep full-swing gates.

@@ -99,6 +99,7 @@ and both configurations side by side. Runs on clean clones with an empty HOME:
 
 | Run | Tree | Cores | Wall minutes | CPU minutes | Verdicts |
 |---|---|---|---|---|---|
+| `bash .ci/run`, the machine to itself | 5e03ee7 | 8 | 24.4 | 99.1 | ctest 103 of 103; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults; every row's figure as in the run of c7e8c71 |
 | `bash .ci/run`, the machine to itself | c7e8c71 | 8 | 24.9 | 96.4 | ctest 103 of 103; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
 | `bash .ci/run`, the machine to itself | d046645 | 8 | 43.1 | 140.0 | ctest 102 of 102; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
 | `taskset -c 0-2,5-7 bash .ci/run`, beside the run below | f0ae4a5 | 6 | 56.4 | 155.3 | ctle1 SIGNOFF PASS; rx SIGNOFF FAIL, 17 of 18 rows, 2 of 3 faults (the clock deck stopped on the planted bug; mended in d046645) |
@@ -120,7 +121,7 @@ Other targets:
 | `make channels` | regenerates the channel ladders and S21 tables from `channel/board_trace.txt` |
 | `make arrays` | reruns the equaliser tool and rewrites the four CTLE arrays and `eq/design_summary.txt` (about 4 CPU minutes) |
 | `make review` | the design-review runs at their corners |
-| `make crossed` | every block bench once at the crossed corners of supply, temperature, transistors and passives (`review/crossed.toml`), by hand and never in CI (about 4 CPU hours) |
+| `make crossed` | every block bench once at the crossed corners of supply, temperature, transistors and passives (`review/crossed.toml`), by hand and never in CI (about 5 CPU hours, of which pi_supply's nine runs take about 1.3) |
 | `make layout` | draws the first CTLE stage and its arrays in Magic into `build/layout` (seconds); `.ci/run` runs it before sign-off |
 | `make plots` | the channel-loss, lane-eye, training, margin-scan, model-eye and layout plots; the model-eye plot reads the lane runs of a sign-off run in `LANE_RUNS` (default `build/signoff/rx/spec/lane`) and scans each on the model (about 13 CPU seconds) |
 | `make supply-params` | the model bench at tt and 1.71 and 1.89 V into `build/supply` (block decks, training and jitter tolerance, about 18 CPU minutes) |
