@@ -8,11 +8,11 @@ must stop the run with no figure printed.
 
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from deck_check import judge, run  # noqa: E402
 from pi_step_lines import code_sequence  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "pi_step.sp")
@@ -120,20 +120,6 @@ def build_deck(first, word, stop, control, faults):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, workdir, name):
-    path = os.path.join(workdir, f"{name}.sp")
-    with open(path, "w", encoding="ascii") as handle:
-        handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True,
-                            timeout=600, check=False)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
-
-
 def cases(first, word):
     # ck_d is high for 500 ps from each rise and ck_d_b is its complement.
     early = rise_after(first, word, 50)
@@ -193,17 +179,7 @@ def main():
     with tempfile.TemporaryDirectory(prefix="pi_step_check.") as workdir:
         for index, (name, faults, expected) in enumerate(cases(first, word)):
             code, figures = run(build_deck(first, word, stop, control, faults), workdir, f"case{index}")
-            problems = []
-            if expected is None:
-                if code == 0 or figures:
-                    problems.append(f"exit {code} with {len(figures)} figures, expected a failure")
-            else:
-                if code != 0:
-                    problems.append(f"exit {code}")
-                for figure, (low, high) in expected.items():
-                    value = figures.get(figure)
-                    if value is None or not low <= value <= high:
-                        problems.append(f"{figure} = {value}, expected {low} .. {high}")
+            problems = judge(code, figures, expected)
             if problems:
                 failed += 1
                 print(f"FAIL {name}: " + "; ".join(problems))

@@ -16,6 +16,7 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import pi_supply_lines as lines  # noqa: E402
+from deck_check import judge, run  # noqa: E402
 
 DECK = os.path.join(HERE, "pi_supply.sp")
 SCHEDULE = os.path.join(HERE, "pi_supply_lines.spice")
@@ -70,20 +71,6 @@ def build_deck(control, phases, dead=()):
     out.append(control)
     out.append(".end")
     return "\n".join(out) + "\n"
-
-
-def run(deck_text, workdir, name):
-    path = os.path.join(workdir, f"{name}.sp")
-    with open(path, "w", encoding="ascii") as handle:
-        handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True,
-                            timeout=600, check=False)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
 
 
 def planted(down, up, base=300.0):
@@ -173,17 +160,7 @@ def main():
             print("FAIL benches/pi_supply_lines.spice differs from what pi_supply_lines.py writes")
         for index, (name, phases, dead, expected) in enumerate(cases()):
             code, figures = run(build_deck(control, phases, dead), workdir, f"case{index}")
-            problems = []
-            if expected is None:
-                if code == 0 or figures:
-                    problems.append(f"exit {code} with {len(figures)} figures, expected a failure")
-            else:
-                if code != 0:
-                    problems.append(f"exit {code}")
-                for figure, (low, high) in expected.items():
-                    value = figures.get(figure)
-                    if value is None or not low <= value <= high:
-                        problems.append(f"{figure} = {value}, expected {low} .. {high}")
+            problems = judge(code, figures, expected)
             if problems:
                 failed += 1
                 print(f"FAIL {name}: " + "; ".join(problems))

@@ -113,7 +113,7 @@ xn_q gq w vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 .subckt pi_enable_rail nbias vlow vdd vss
 xdiode mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ wide, so its drop stays near threshold
 xdepth mid vlow vss sky130_fd_pr__res_high_po w=5.73 l=9.5                                             $ sets the rest of the depth
-xsink vlow nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 800 uA, sixteen copies of the bias diode
+xsink vlow nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ about 800 uA, sixteen copies of the bias diode
 xhold vlow vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5                                                  $ 9 pF to vdd
 .ends pi_enable_rail
 
