@@ -4,7 +4,7 @@ BIN    := $(BUILD)/tools
 CORNER ?= tt_27C_1v80
 JOBS   ?= 4
 
-.PHONY: all build layout test channels arrays eq-cases lane signoff plots review crossed pi-codes clean \
+.PHONY: all build layout test channels arrays eq-cases lane signoff plots review crossed pi-codes pi-supply-settled clean \
         supply-params supply prbs31 prbs31-crossed \
         logic-tests logic-reset logic-lint logic-unit logic-standin logic-bench logic-corners flow
 
@@ -90,6 +90,12 @@ crossed: layout
 
 pi-codes: layout
 	$(SIM) pi_codes --corner tt_27C_1v80
+
+# the settled supply push at all ten of the screen's codes, not only its worst three (about 100
+# CPU minutes, four decks at a time)
+pi-supply-settled: layout
+	PI_SUPPLY_CODES=screen PI_SUPPLY_JOBS=4 $(SIM) pi_supply --corner ss_105C_1v71 -j 1 \
+	  --out build/pi_supply_settled
 
 signoff: build layout
 	for config in signoff/*.toml; do \

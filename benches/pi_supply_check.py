@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Known-answer cases for the measurement section of benches/pi_supply.sp.
+"""Known-answer cases for the measurement sections of the pi_supply decks and its report.
 
-Each case runs that section, unchanged, on ideal clocks that swing with the bench's own rail and
-whose phase in every slot and window is planted, so the push of each clock, code and direction is
-known. A dead clock must stop the run with no figure printed. The committed schedule must be what
+Each deck case runs a deck's control section, unchanged, on ideal clocks that swing with the
+bench's own rail and whose phase in every window is planted, so the push of each clock, code and
+direction is known. A dead clock must stop the run with no figure printed. The report cases feed
+benches/pi_supply_report.py made-up logs. The committed screen schedule must be what
 benches/pi_supply_lines.py writes today.
 """
 
@@ -16,20 +17,22 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import pi_supply_lines as lines  # noqa: E402
+import pi_supply_report as report  # noqa: E402
 from deck_check import judge, run  # noqa: E402
 
-DECK = os.path.join(HERE, "pi_supply.sp")
+DECK = os.path.join(HERE, "pi_supply_screen.sp")
+SETTLED_DECK = os.path.join(HERE, "pi_supply_settled.sp")
 SCHEDULE = os.path.join(HERE, "pi_supply_lines.spice")
 VDD = 1.8
 NODES = ("ck_d", "ck_d_b", "ck_m")
 
 
-def control_section():
-    with open(DECK, encoding="ascii") as handle:
+def control_section(deck=DECK):
+    with open(deck, encoding="ascii") as handle:
         text = handle.read()
     control = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
     if not control:
-        raise ValueError("pi_supply.sp has no control section")
+        raise ValueError(f"{os.path.basename(deck)} has no control section")
     return control.group(0)
 
 
@@ -62,8 +65,9 @@ def build_deck(control, phases, dead=()):
     ]
     for node in NODES:
         out.append(phase_source(node, phases[node]))
-        # A square wave at the rail, rising through half the rail at n ns plus the phase.
-        wave = "0" if node in dead else f"v(vdd)*(0.5 + 0.5*tanh(6*sin(2*pi*(time - v(phase_{node}))/1e-9)))"
+        # A wave at the rail, rising through half the rail at n ns plus the phase, with edges of
+        # about 80 ps like the clock path's, which a 10 ps step interpolates to 0.01 ps.
+        wave = "0" if node in dead else f"v(vdd)*(0.5 + 0.5*tanh(3*sin(2*pi*(time - v(phase_{node}))/1e-9)))"
         out.append(f"b{node} {node} 0 v = {wave}")
     out.append(".csparam supply = {vdd}")
     out.append(".save v(vdd) v(code) v(ck_d) v(ck_d_b) v(ck_m) i(vrail)")
@@ -148,6 +152,132 @@ def cases():
     ]
 
 
+SETTLED_ORDER = ("base_a", "base_b", "early_down", "settled_down", "early_up", "settled_up")
+
+
+def settled_phase_source(node, phases):
+    """phases: the phase in ps at each window of SETTLED_ORDER. It moves over 20 ps after each
+    window's rise and inside each rail ramp."""
+    windows = lines.SETTLED_WINDOWS_NS
+    points = [(0.0, phases[0])]
+    for k in range(1, len(SETTLED_ORDER)):
+        if SETTLED_ORDER[k] == "early_down":
+            at = lines.SETTLED_FALL_NS + 0.04
+        elif SETTLED_ORDER[k] == "early_up":
+            at = lines.SETTLED_RISE_NS + 0.04
+        else:
+            at = windows[SETTLED_ORDER[k - 1]] + 1.5
+        points += [(at, phases[k - 1]), (at + 0.02, phases[k])]
+    text = " ".join(f"{time:.3f}n {value * 1e-12:.6e}" for time, value in points)
+    return f"vphase_{node} phase_{node} 0 pwl({text})"
+
+
+def build_settled_deck(control, schedule, phases, dead=()):
+    out = [
+        "pi_supply_check: ideal clocks for the settled deck's measurement section",
+        f".param vdd={VDD}",
+        f".include {schedule}",
+    ]
+    for node in NODES:
+        out.append(settled_phase_source(node, phases[node]))
+        wave = "0" if node in dead else f"v(vdd)*(0.5 + 0.5*tanh(3*sin(2*pi*(time - v(phase_{node}))/1e-9)))"
+        out.append(f"b{node} {node} 0 v = {wave}")
+    out.append(".csparam supply = {vdd}")
+    out.append(".save v(vdd) v(ck_d) v(ck_d_b) v(ck_m) i(vrail)")
+    out.append(".tran 10p {settled_stop}")
+    out.append(control)
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+def settled_cases():
+    # base_a, base_b, early_down, settled_down, early_up, settled_up, in ps
+    worst_b = {
+        "ck_d": (300.0, 300.1, 303.0, 305.0, 301.0, 300.2),
+        "ck_d_b": (700.0, 700.2, 713.5, 714.7, 702.0, 702.6),
+        "ck_m": (100.0, 100.0, 104.0, 105.0, 96.0, 93.0),
+    }
+    # ck_d's settled fall carries it across a whole period, and the monitor moves the other way
+    wrap = {
+        "ck_d": (990.0, 990.0, 998.0, 1003.5, 992.0, 990.5),
+        "ck_d_b": (400.0, 400.0, 401.0, 401.0, 400.0, 400.0),
+        "ck_m": (600.0, 600.0, 590.0, 583.0, 599.0, 596.0),
+    }
+    return [
+        ("settled fall on ck_d_b", worst_b, (), {
+            "settled_code": (96, 96), "settled_shift_ps": (14.45, 14.55),
+            "settled_down_ps": (14.45, 14.55), "settled_up_ps": (12.05, 12.15),
+            "settled_data_ps": (14.45, 14.55), "settled_monitor_ps": (11.95, 12.05),
+            "early_shift_ps": (13.25, 13.35), "start_drift_ps": (0.15, 0.25),
+            "closure_ps": (6.95, 7.05),
+        }),
+        ("settled fall across a period", wrap, (), {
+            "settled_shift_ps": (16.95, 17.05), "settled_down_ps": (16.95, 17.05),
+            "settled_up_ps": (12.95, 13.05), "settled_data_ps": (13.45, 13.55),
+            "settled_monitor_ps": (16.95, 17.05), "early_shift_ps": (15.95, 16.05),
+            "start_drift_ps": (-0.05, 0.05), "closure_ps": (3.95, 4.05),
+        }),
+        ("dead data clock, settled", worst_b, ("ck_d_b",), None),
+    ]
+
+
+SCREEN_LOG = """code 0 down_ps 3.0 2.5 1.0 up_ps 2.0 2.0 1.0
+code 16 down_ps 9.0 8.0 1.0 up_ps 8.5 8.5 1.0
+code 32 down_ps 4.0 4.0 11.0 up_ps 4.0 4.0 4.0
+code 48 down_ps 5.0 6.0 1.0 up_ps 6.0 10.0 1.0
+edge_shift_ps = 11
+edge_shift_code = 32
+edge_shift_down_ps = 11
+edge_shift_up_ps = 10
+code0_phase_ps = 470
+supply_current_ma = 12.5
+"""
+
+
+def settled_log(code, down, up, drop_node=None):
+    rows = []
+    for node in NODES:
+        if node != drop_node:
+            rows.append(f"settled code {code} node {node} drift_ps 0.1 early_down_ps {down - 1} "
+                        f"down_ps {down} early_up_ps {up - 1} up_ps {up} closure_ps 0.2")
+    figures = {"settled_code": code, "settled_shift_ps": max(down, up), "settled_down_ps": down,
+               "settled_up_ps": up, "settled_data_ps": max(down, up), "settled_monitor_ps": 1.0,
+               "early_shift_ps": max(down, up) - 1, "start_drift_ps": 0.1, "closure_ps": 0.2}
+    rows += [f"{name} = {value}" for name, value in figures.items()]
+    return "\n".join(rows) + "\n"
+
+
+def report_cases(workdir):
+    """(name, problems) of each case of the report tool."""
+    def write(name, text):
+        path = os.path.join(workdir, name)
+        with open(path, "w", encoding="ascii") as handle:
+            handle.write(text)
+        return path
+
+    screen = write("screen.log", SCREEN_LOG)
+    results = []
+    picked = report.pick(screen, 3)
+    results.append(("pick the three worst screened codes",
+                    [] if picked == [32, 48, 16] else [f"picked {picked}, expected [32, 48, 16]"]))
+    logs = [write("s32.log", settled_log(32, 12.0, 11.0)), write("s48.log", settled_log(48, 13.0, 15.5)),
+            write("s16.log", settled_log(16, 9.0, 9.5))]
+    figures = report.figures_of(report.report(screen, logs))
+    expected = {"edge_shift_ps": 15.5, "edge_shift_code": 48, "edge_shift_down_ps": 13.0,
+                "edge_shift_up_ps": 15.5, "screen_shift_ps": 11.0, "screen_shift_code": 32,
+                "settled_codes": 3, "code0_phase_ps": 470.0}
+    problems = [f"{name} = {figures.get(name)}, expected {value}" for name, value in expected.items()
+                if figures.get(name) is None or abs(figures[name] - value) > 1e-6]
+    results.append(("report the worst settled code", problems))
+    broken = write("s64.log", settled_log(64, 20.0, 1.0, drop_node="ck_m"))
+    try:
+        report.report(screen, logs + [broken])
+        results.append(("a settled log missing a clock", ["reported, expected a failure"]))
+    except report.ReportError:
+        results.append(("a settled log missing a clock", []))
+    return results
+
+
 def main():
     control = control_section()
     passed = failed = 0
@@ -161,6 +291,29 @@ def main():
         for index, (name, phases, dead, expected) in enumerate(cases()):
             code, figures = run(build_deck(control, phases, dead), workdir, f"case{index}")
             problems = judge(code, figures, expected)
+            if problems:
+                failed += 1
+                print(f"FAIL {name}: " + "; ".join(problems))
+            else:
+                passed += 1
+                print(f"pass {name}")
+
+        settled_control = control_section(SETTLED_DECK)
+        schedule = os.path.join(workdir, "settled_lines.spice")
+        with open(schedule, "w", encoding="ascii") as handle:
+            handle.write("\n".join(lines.settled_lines(96)))
+        for index, (name, phases, dead, expected) in enumerate(settled_cases()):
+            code, figures = run(build_settled_deck(settled_control, schedule, phases, dead), workdir,
+                                f"settled{index}")
+            problems = judge(code, figures, expected)
+            if problems:
+                failed += 1
+                print(f"FAIL {name}: " + "; ".join(problems))
+            else:
+                passed += 1
+                print(f"pass {name}")
+
+        for name, problems in report_cases(workdir):
             if problems:
                 failed += 1
                 print(f"FAIL {name}: " + "; ".join(problems))
