@@ -438,10 +438,11 @@ Blocks
      - ``signoff sim signoff/rx.toml thr_dac --corner C``
    * - clkin, pi, clkbuf
      - clkin to slicer clock ≤ 600 ps at ss, push ≤ 15 ps, DNL ≤ 1 LSB, duty error ≤ 10 ps
-     - at ss on the lane's clock loads: ck_d at code 0 468.6 ps after ck_i's source crosses half
-       the rail, push 14.48 ps, worst of ten data PI codes (code 96); duty error 8.6 ps; DNL
-       1.24 / 0.74 / 2.10 LSB at tt / ss / ff (missed at tt and ff), every step positive;
-       9.31 mA at ss from the die rail for clkin, both PIs and buffers, the divider, slicers,
+     - at ss on the lane's clock loads: ck_d at code 0 495.4 ps after ck_i's source crosses half
+       the rail, push 14.30 ps 50 ns after the step at code 96, the worst of the screen's three
+       worst data PI codes (14.36 ps 2 ns after it, worst of ten); duty error 8.6 ps; DNL
+       1.25 / 0.73 / 2.16 LSB at tt / ss / ff (missed at tt and ff), every step positive;
+       9.30 mA at ss from the die rail for clkin, both PIs and buffers, the divider, slicers,
        demuxes, threshold DAC and bias block (8.05 mA with tree 43d6e96's PI)
      - ``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71``, ``pi_step`` and
        ``pi_codes --corner C``
@@ -772,19 +773,21 @@ are from the schematic stage.
      - transistors, schematic
    * - ss_n40C_1v71
      - pi_supply
-     - 20.45 ps push, worst of ten data PI codes (code 96)
+     - 21.14 ps push 50 ns after the step at code 96, worst of the screen's three worst data PI
+       codes
      - ≤ 15 ps push
      - missed
      - transistors, schematic
    * - ss_105C_1v71_rclow
      - pi_supply
-     - 14.94 ps push, worst of ten data PI codes (code 96)
+     - 13.93 ps push 50 ns after the step at code 96, worst of the screen's three worst data PI
+       codes (14.67 ps 2 ns after it)
      - ≤ 15 ps push
-     - met, 0.06 ps margin
+     - met, 1.07 ps margin
      - transistors, schematic
    * - ss_n40C_1v71
      - pi_step
-     - no edge lost or added, no divider slip, shortest ck_d pulse 387.4 ps (low)
+     - no edge lost or added, no divider slip, shortest ck_d pulse 388.2 ps (low)
      - every code both ways
      - met
      - transistors, schematic

@@ -556,6 +556,51 @@ Last code's edge after the end of pi_codes
    Cause: with the enable rail the PI is about 40 ps slower, and code 127's ckb rise fell after
    the deck's end. Fix: the deck runs 2 ns longer.
 
+Supply push read before the enable rail settled
+   Cause: ``pi_supply`` read each edge 2 ns after its supply step, while vlow's depth, held by
+   the 9 pF for the first nanoseconds only, went on falling for some 50 ns. The rail's sink has
+   its drain at vlow, 0.40 to 0.44 V at ss and 105 °C, and loses current as vdd falls, and the
+   bias block's nbias falls 0.57 mV with a 50 mV step as well: at DC the fall took 8.1 mV off the
+   depth, 5.9 mV of it through the sink's drain. On an experiment deck with the bench's clock
+   path and loads (data PI code 96, a 1 ns fall 40 ns after the start, each edge timed against
+   the same run with no fall) ck_d_b moved 14.29 ps 2 ns after the fall and 15.25 ps 50 ns after
+   it. Fix of the bench: ``pi_supply`` keeps its ten-code screen and reads its three worst codes
+   again, each in a run of its own from the operating point, 50 ns after a fall and 50 ns after
+   the rise that follows, once the clocks' start from rest has died out (``benches/pi_supply.sh``).
+   On the clock path of tree e4e5589 it reads 15.28 ps at code 96, where the screen reads
+   14.48 ps. The circuit changes below ran on the experiment deck, transistors, schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - ck_d_b at code 96, 2 ns and 50 ns after the fall
+        - Kept
+      * - 1: a self-cascode sink, 4.2 / 0.5 µm under 64 / 1 µm, both gates on nbias
+        - 15.43 and 14.87 ps, still falling
+        - no: at DC the depth moved 2.8 mV, but the upper device's gate-drain capacitance carried
+          the rail's step into nbias (3.4 mV against 1.6 mV), which moved the ramps and the sink
+          for some 50 ns, and at ss and −40 °C the sink had 0.19 V less headroom
+      * - 2: the same with a 4.5 µm lower device and a 9 µm resistor
+        - 15.52 and 14.91 ps, still falling
+        - no, as above
+      * - 3: a 4 / 1 µm pfet with its gate at vss feeding vlow about 70 µA that follow vdd, with a
+          10.5 µm resistor
+        - 14.16 and 14.25 ps
+        - yes
+      * - 3: the same pfet 4.5 µm wide
+        - 14.14 and 14.10 ps
+        - no: the depth then rises 2.1 and 3.9 mV for the fall at tt and ff, against 1.3 and
+          3.1 mV
+
+   Fix: the pfet (``xtrack`` in ``pi_enable_rail``) loses about as much current as the sink when
+   vdd falls, so the diode and resistor keep theirs. At DC a 50 mV fall now moves the depth by
+   2.4 mV at ss and 105 °C and 10.2 mV at ss and −40 °C (8.1 and 14.9 mV before), and by 1.3 and
+   3.1 mV the other way at tt and ff. ``signoff sim signoff/rx.toml pi_supply --corner
+   ss_105C_1v71`` reads 14.30 ps settled at code 96 on a fall (14.25 ps on the rise), with
+   13.93 and 13.34 ps at codes 64 and 32, and the screen 14.36 ps. The nbias part is the bias
+   block's own and is left as it is.
+
 Divider and demux
 -----------------
 
@@ -1304,7 +1349,10 @@ Supply push at ss and −40 °C
    pushes 26.25 ps at this crossing, worst at code 72, and the enable rail of the clock path
    (Clock path, supply push at data PI codes other than 0) brings it to 20.45 ps, worst at code
    96 (``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71 --at temp=-40``,
-   transistors, schematic). The row stays in signoff/pending with that figure.
+   transistors, schematic). Read 50 ns after the step
+   (Clock path, supply push read before the enable rail settled), the same clock path pushes
+   22.06 ps at code 96, and with the rail's supply-tracking pfet 21.14 ps, 20.26 ps in the
+   ten-code screen. The row stays in signoff/pending with that figure.
 
 CTLE boost with low passives
    Cause: the cascade's top-code boost follows the passives, which set the degeneration zeros and

@@ -49,7 +49,7 @@ model at the same corner. Brackets give the schematic first stage, from `--schem
 | CTLE group-delay step at 1 GHz (extracted) | ≤ 15 ps | 13.89 ps worst of tt, ss and ff (at ff); 8.94 ps at tt, 7.61 ps at ss, 8.57 ps at ss and −40 °C (schematic stage: 9.11 ps worst) | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
 | First CTLE stage drawn: DRC errors (KLayout deck, Magic full rules), LVS | 0, match | 0 and 0 in ctle1 and both arrays; LVS match, 171 devices; 47,839 µm², 3,130 fF of extracted wiring | | `signoff run signoff/ctle1.toml` |
 | Slicer offset after trim, 30 samples a corner (transistors) | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
-| Sampling-edge push for 50 mV of supply, worst of ten data PI codes on the lane's clock loads (transistors) | ≤ 15 ps | 14.48 ps at code 96, rising step (13.94 ps falling); ck_d at code 0 468.6 ps after ck_i's source crosses half the rail | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
+| Sampling-edge push for 50 mV of supply, 50 ns after the step, at the three of ten data PI codes that push most 2 ns after it, on the lane's clock loads (transistors) | ≤ 15 ps | 14.30 ps at code 96, falling step (14.25 ps rising); the ten-code screen 14.36 ps 2 ns after the step; ck_d at code 0 495.4 ps after ck_i's source crosses half the rail | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
 | PRBS31 on the model at the trained codes, 10^8 bits a corner (parameters from the extracted stage; estimate with 2 ps rms random jitter and 1.54 to 1.62 mV rms of noise) | | 0 decision errors at tt, ss and ff; estimate 0 (every decision beyond 38 σ) | all three | `make prbs31` on the lane runs of the CI run of tree 7835f4f |
 | Logic through the stock OpenROAD flow, sky130hd: detailed-route violations, worst setup and hold slack over the slow and fast Liberty corners with 5 % derates | 0, ≥ 0, ≥ 0 | 0; 0.140 ns (slow); 0.054 ns (fast); 8,548 cells after synthesis | ss_100C_1v60, ff_n40C_1v95 Liberty | `signoff sim signoff/rx.toml flow` |
 | Muted front end, residual at the slicer inputs (extracted) | < half a trim LSB (1.52 mV tt, 1.54 mV ss) | 0.480 mV (tt), 0.492 mV (ss), 0.394 mV (ff); schematic stage 0.029, 0.096, 0.007 mV | all three | `signoff sim signoff/rx.toml mute_residual --corner C` (tree 8aaf07b, the comb's own runs; not in CI) |
@@ -121,7 +121,8 @@ Other targets:
 | `make channels` | regenerates the channel ladders and S21 tables from `channel/board_trace.txt` |
 | `make arrays` | reruns the equaliser tool and rewrites the four CTLE arrays and `eq/design_summary.txt` (about 4 CPU minutes) |
 | `make review` | the design-review runs at their corners |
-| `make crossed` | every block bench once at the crossed corners of supply, temperature, transistors and passives (`review/crossed.toml`), by hand and never in CI (about 5 CPU hours, of which pi_supply's nine runs take about 1.3) |
+| `make crossed` | every block bench once at the crossed corners of supply, temperature, transistors and passives (`review/crossed.toml`), by hand and never in CI (about 9 CPU hours, of which pi_supply's nine runs take about 5.5) |
+| `make pi-supply-settled` | the settled supply push at all ten of pi_supply's screened data PI codes at ss_105C_1v71 into `build/pi_supply_settled`, not only the screen's worst three (about 100 CPU minutes) |
 | `make layout` | draws the first CTLE stage and its arrays in Magic into `build/layout` (seconds); `.ci/run` runs it before sign-off |
 | `make plots` | the channel-loss, lane-eye, training, margin-scan, model-eye and layout plots; the model-eye plot reads the lane runs of a sign-off run in `LANE_RUNS` (default `build/signoff/rx/spec/lane`) and scans each on the model (about 13 CPU seconds) |
 | `make supply-params` | the model bench at tt and 1.71 and 1.89 V into `build/supply` (block decks, training and jitter tolerance, about 18 CPU minutes) |
@@ -180,7 +181,7 @@ What is open, each with its figure and reason in `signoff/pending` and its attem
 |---|---|
 | Step search (logic bench case `step_search`) | the pick misses the widest model eye by more than one code in 4 of 9 trainings at tt, after six recorded attempts; the lock case passes at tt, ss and ff |
 | Phase detector | the CDR votes from the monitor at the crossing (bang-bang), because on the limiting front end the sign-sign Mueller-Muller vote carries no phase over the eye's flat top (design review item 12); Mueller-Muller stays selectable through CDR_MM |
-| Crossed corners | the cascade boost with low passives at ss, 105 °C (13.02 dB extracted against 14 dB) and the supply push at ss, −40 °C (20.45 ps at data PI code 96 against 15 ps), at least three recorded attempts each |
+| Crossed corners | the cascade boost with low passives at ss, 105 °C (13.02 dB extracted against 14 dB) and the supply push at ss, −40 °C (21.14 ps at data PI code 96, 50 ns after the step, against 15 ps), at least three recorded attempts each |
 | Plan budgets | termination spread, PI DNL and duty, demux launch centring, stage 1's pole, and the CPU time of the lane at ff, of the model's block decks and of the flow |
 
 Known misses among our own tests, kept in and not failing the build:
