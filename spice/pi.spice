@@ -103,22 +103,17 @@ xp_q gq w vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 xn_q gq w vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ pulls to vlow only
 .ends pi_weight_driver
 
-* vlow sits a pfet diode and a resistor below vdd at about fourteen times the
-* bias current. With 50 uA in, the depth is 1.25 V at tt, 1.26 V at ss and 105 C,
-* 1.21 V at ff and -40 C and 1.46 V at ss and -40 C, which leaves the sink 0.25 V
-* or more. The sink loses current as its drain falls with vdd, and xtrack, whose
-* gate sits at vss, loses about as much, so the diode and resistor keep their
-* current: a 50 mV fall of vdd takes 2.4 mV off the depth at ss and 105 C, where
-* the sink alone took 8.1 mV, and adds 1 to 3 mV at tt and ff.
-* vlow takes charge when the clocks start and when a code step pulls an enable
-* gate down into it. The clocks' start from rest dips it by about 18 mV, and the
-* PI's edges settle to 0.1 ps in about 45 ns at ss. The capacitor holds the
-* depth through the first nanoseconds of a supply step.
+* vlow sits a pfet diode and a resistor below vdd at sixteen times the bias
+* current: with 50 uA in, 1.27 V at tt, 1.21 V at ss and 105 C, 1.31 V at ff and
+* -40 C and 1.43 V at ss and -40 C, which leaves the sink 0.28 V or more for its
+* 0.2 V of overdrive. vlow takes charge when the clocks start and when a code
+* step pulls an enable gate down into it: the rail's 0.7 kohm holds a sweep of a
+* code every 2 ns to about 3 mV, and the clocks' start from rest dips it by about
+* 18 mV for some 35 ns at ss. The capacitor holds the depth through a supply step.
 .subckt pi_enable_rail nbias vlow vdd vss
 xdiode mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ wide, so its drop stays near threshold
-xdepth mid vlow vss sky130_fd_pr__res_high_po w=5.73 l=10.5                                            $ sets the rest of the depth
-xsink vlow nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ about 750 uA, sixteen copies of the bias diode
-xtrack vlow vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ about 70 uA that follow vdd, sized against the sink's loss at ss and 105 C
+xdepth mid vlow vss sky130_fd_pr__res_high_po w=5.73 l=9.5                                             $ sets the rest of the depth
+xsink vlow nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ about 800 uA, sixteen copies of the bias diode
 xhold vlow vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5                                                  $ 9 pF to vdd
 .ends pi_enable_rail
 
