@@ -438,11 +438,11 @@ Blocks
      - ``signoff sim signoff/rx.toml thr_dac --corner C``
    * - clkin, pi, clkbuf
      - clkin to slicer clock ≤ 600 ps at ss, push ≤ 15 ps, DNL ≤ 1 LSB, duty error ≤ 10 ps
-     - at ss on the lane's clock loads: ck_d at code 0 495.4 ps after ck_i's source crosses half
-       the rail, push 14.30 ps 50 ns after the step at code 96, the worst of the screen's three
-       worst data PI codes (14.36 ps 2 ns after it, worst of ten); duty error 8.6 ps; DNL
-       1.25 / 0.73 / 2.16 LSB at tt / ss / ff (missed at tt and ff), every step positive;
-       9.30 mA at ss from the die rail for clkin, both PIs and buffers, the divider, slicers,
+     - at ss on the lane's clock loads: ck_d at code 0 493.6 ps after ck_i's source crosses half
+       the rail, push 15.28 ps 50 ns after the step at code 96, the worst of the screen's three
+       worst data PI codes (14.48 ps 2 ns after it, worst of ten), missed; duty error 8.6 ps; DNL
+       1.24 / 0.74 / 2.10 LSB at tt / ss / ff (missed at tt and ff), every step positive;
+       9.31 mA at ss from the die rail for clkin, both PIs and buffers, the divider, slicers,
        demuxes, threshold DAC and bias block (8.05 mA with tree 43d6e96's PI)
      - ``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71``, ``pi_step`` and
        ``pi_codes --corner C``
@@ -678,7 +678,9 @@ The table gives each bench's worst crossing, and every crossing that misses. A r
 ``signoff sim CONFIG BENCH`` with the crossing's configuration and options. The slicer ran three
 mismatch samples (``--samples 3``) at each crossing, and ``pi_step`` ran only at ss_n40C_1v71,
 where the clock path pushes most. The ``pi_supply`` and ``pi_step`` rows are of the clock path
-with its enable rail; ``pi_supply`` reads 9.85 to 13.72 ps at the seven crossings not listed.
+with its enable rail. The ss_n40C_1v71 row is read 50 ns after the step; the other crossings
+were read 2 ns after it by the bench as it was before, 9.85 to 13.72 ps at the seven not listed,
+and have not been rerun settled on this clock path.
 ``ctle_ac`` and ``mute_residual`` ran on the binary-weighted arrays, and no other bench holds a
 CTLE stage. ``review/crossed.toml`` now extracts the first stage as ``signoff/rx.toml`` does,
 and the ctle_ac crossing below was run that way. The other figures of both benches at its corners
@@ -773,21 +775,21 @@ are from the schematic stage.
      - transistors, schematic
    * - ss_n40C_1v71
      - pi_supply
-     - 21.14 ps push 50 ns after the step at code 96, worst of the screen's three worst data PI
+     - 22.06 ps push 50 ns after the step at code 96, worst of the screen's three worst data PI
        codes
      - ≤ 15 ps push
      - missed
      - transistors, schematic
    * - ss_105C_1v71_rclow
      - pi_supply
-     - 13.93 ps push 50 ns after the step at code 96, worst of the screen's three worst data PI
-       codes (14.67 ps 2 ns after it)
+     - 14.94 ps push 2 ns after the step, worst of ten data PI codes (code 96), by the bench
+       before it read the settled push
      - ≤ 15 ps push
-     - met, 1.07 ps margin
+     - met, 0.06 ps margin
      - transistors, schematic
    * - ss_n40C_1v71
      - pi_step
-     - no edge lost or added, no divider slip, shortest ck_d pulse 388.2 ps (low)
+     - no edge lost or added, no divider slip, shortest ck_d pulse 387.4 ps (low)
      - every code both ways
      - met
      - transistors, schematic
@@ -1281,10 +1283,9 @@ the same machine while other work ran beside them.
      - ``signoff sim signoff/rx.toml slicer --corner C -j 1`` (tree 1bca030)
    * - ctle_ac (five runs) and pi_supply
      - 10 in all
-     - 2.6 and 9.0
-     - ``signoff sim`` of ctle_ac (tree 1bca030); pi_supply's 9.0 minutes on one thread in the
-       ``.ci/run`` of tree c7e8c71, ten data PI codes on the lane's clock loads (1.4 at code 0
-       on estimates before)
+     - 2.6 and 44.2
+     - ``signoff sim`` of ctle_ac (tree 1bca030); pi_supply's ``cpu_s`` in the ``.ci/run`` of
+       tree ed34e19, a screen of ten data PI codes (7.7) and three settled decks, two at a time
    * - logic bench
      - 2
      - 0.9

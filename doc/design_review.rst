@@ -84,9 +84,9 @@ yet and the case stands in ``signoff/pending``.
      - Starved edge shaping from a supply-independent bias, path held to 600 ps, a local regulated
        rail as fall-back.
      - ``pi_supply`` at ss on the first PI schematic, insertion delay printed.
-     - covered: 14.30 ps read 50 ns after the step at code 96, worst of the screen's three worst
-       data PI codes on the lane's clock loads, with the enable pfets' gates on a rail whose depth
-       barely follows vdd (``pi_supply`` at ss, transistors)
+     - open: 15.28 ps read 50 ns after the step at code 96 (14.48 ps 2 ns after it), the rail's
+       depth following the supply; three attempts failed, pending (``pi_supply`` at ss,
+       transistors)
    * - 8
      - A 7-bit binary PI code changes every bit from 63 to 64, and skewed bits pass codes half a
        period away, so a runt slips the divider.
@@ -95,7 +95,7 @@ yet and the case stands in ``signoff/pending``.
      - ``benches/pi_step.sp``: all 128 codes both ways with up to 200 ps of line skew at ss and ff,
        minimum pulse width and divider count.
      - covered: no edge lost or added and no divider slip at ss, tt and ff, and at ss with
-       −40 °C (crossed corners); shortest ck_d pulse 398.9 ps (low phase at ss), set by the duty
+       −40 °C (crossed corners); shortest ck_d pulse 395.4 ps (low phase at ss), set by the duty
        cycle, not by the steps
    * - 9
      - The whole eye map in registers is about 133,000 flops.

@@ -567,8 +567,9 @@ Supply push read before the enable rail settled
    it. Fix of the bench: ``pi_supply`` keeps its ten-code screen and reads its three worst codes
    again, each in a run of its own from the operating point, 50 ns after a fall and 50 ns after
    the rise that follows, once the clocks' start from rest has died out (``benches/pi_supply.sh``).
-   On the clock path of tree e4e5589 it reads 15.28 ps at code 96, where the screen reads
-   14.48 ps. The circuit changes below ran on the experiment deck, transistors, schematic.
+   It reads 15.28 ps at code 96, where the screen reads 14.48 ps (``signoff sim signoff/rx.toml
+   pi_supply --corner ss_105C_1v71``). The circuit changes below ran on the experiment deck
+   first, transistors, schematic.
 
    .. list-table::
       :header-rows: 1
@@ -585,21 +586,22 @@ Supply push read before the enable rail settled
         - 15.52 and 14.91 ps, still falling
         - no, as above
       * - 3: a 4 / 1 µm pfet with its gate at vss feeding vlow about 70 µA that follow vdd, with a
-          10.5 µm resistor
+          10.5 µm resistor (4.5 µm wide: 14.14 and 14.10 ps)
         - 14.16 and 14.25 ps
-        - yes
-      * - 3: the same pfet 4.5 µm wide
-        - 14.14 and 14.10 ps
-        - no: the depth then rises 2.1 and 3.9 mV for the fall at tt and ff, against 1.3 and
-          3.1 mV
+        - no, see below
 
-   Fix: the pfet (``xtrack`` in ``pi_enable_rail``) loses about as much current as the sink when
-   vdd falls, so the diode and resistor keep theirs. At DC a 50 mV fall now moves the depth by
-   2.4 mV at ss and 105 °C and 10.2 mV at ss and −40 °C (8.1 and 14.9 mV before), and by 1.3 and
-   3.1 mV the other way at tt and ff. ``signoff sim signoff/rx.toml pi_supply --corner
-   ss_105C_1v71`` reads 14.30 ps settled at code 96 on a fall (14.25 ps on the rise), with
-   13.93 and 13.34 ps at codes 64 and 32, and the screen 14.36 ps. The nbias part is the bias
-   block's own and is left as it is.
+   The third change takes off the rail about as much current as the sink loses when vdd falls,
+   so at DC a 50 mV fall moved the depth by 2.4 mV at ss and 105 °C and 10.2 mV at ss and −40 °C
+   (8.1 and 14.9 mV before). Through the bench it read 14.30 ps settled at code 96, 8.28 to
+   14.30 ps at all ten screened codes (``make pi-supply-settled``) and 21.14 ps at ss and −40 °C
+   (22.06 ps before), with PI DNL 1.25 / 0.73 / 2.16 LSB at tt / ss / ff and every ``pi_step``
+   run clean. But it lowered the depth at ff and −40 °C by 30 mV, and in the ``.ci/run`` of tree
+   8112e7a the model's clock deck at ff read code 127 at 1000.07 ps after code 0, past a full
+   period (999.07 and 998.26 ps at tt and ss), so ``tristeq_model`` refused the parameter file
+   and the lane's training and the model's jitter tolerance gave no value at ff. A change that
+   breaks a met row is not kept. Fix: none; ``pi_supply_push`` stays in signoff/pending at
+   15.28 ps. The deck's code sweep starts 9 ns after the clocks, well inside vlow's start-up
+   recovery of about 45 ns, which is where a next attempt would look first.
 
 Divider and demux
 -----------------
@@ -1351,8 +1353,8 @@ Supply push at ss and −40 °C
    96 (``signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71 --at temp=-40``,
    transistors, schematic). Read 50 ns after the step
    (Clock path, supply push read before the enable rail settled), the same clock path pushes
-   22.06 ps at code 96, and with the rail's supply-tracking pfet 21.14 ps, 20.26 ps in the
-   ten-code screen. The row stays in signoff/pending with that figure.
+   22.06 ps at code 96 (20.44 ps in the ten-code screen). The row stays in signoff/pending with
+   that figure.
 
 CTLE boost with low passives
    Cause: the cascade's top-code boost follows the passives, which set the degeneration zeros and

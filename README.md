@@ -49,7 +49,7 @@ model at the same corner. Brackets give the schematic first stage, from `--schem
 | CTLE group-delay step at 1 GHz (extracted) | ≤ 15 ps | 13.89 ps worst of tt, ss and ff (at ff); 8.94 ps at tt, 7.61 ps at ss, 8.57 ps at ss and −40 °C (schematic stage: 9.11 ps worst) | all three | `signoff sim signoff/rx.toml ctle_ac --corner C` |
 | First CTLE stage drawn: DRC errors (KLayout deck, Magic full rules), LVS | 0, match | 0 and 0 in ctle1 and both arrays; LVS match, 171 devices; 47,839 µm², 3,130 fF of extracted wiring | | `signoff run signoff/ctle1.toml` |
 | Slicer offset after trim, 30 samples a corner (transistors) | ≤ 12 mV | worst 2.93 mV (ss, sample 23) | all three | `signoff sim signoff/rx.toml slicer --corner C` |
-| Sampling-edge push for 50 mV of supply, 50 ns after the step, at the three of ten data PI codes that push most 2 ns after it, on the lane's clock loads (transistors) | ≤ 15 ps | 14.30 ps at code 96, falling step (14.25 ps rising); the ten-code screen 14.36 ps 2 ns after the step; ck_d at code 0 495.4 ps after ck_i's source crosses half the rail | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
+| Sampling-edge push for 50 mV of supply, 50 ns after the step, at the three of ten data PI codes that push most 2 ns after it, on the lane's clock loads (transistors) | ≤ 15 ps | missed: 15.28 ps at code 96, on both steps (the ten-code screen 14.48 ps 2 ns after the step); ck_d at code 0 493.6 ps after ck_i's source crosses half the rail | ss_105C_1v71 | `signoff sim signoff/rx.toml pi_supply --corner ss_105C_1v71` |
 | PRBS31 on the model at the trained codes, 10^8 bits a corner (parameters from the extracted stage; estimate with 2 ps rms random jitter and 1.54 to 1.62 mV rms of noise) | | 0 decision errors at tt, ss and ff; estimate 0 (every decision beyond 38 σ) | all three | `make prbs31` on the lane runs of the CI run of tree 7835f4f |
 | Logic through the stock OpenROAD flow, sky130hd: detailed-route violations, worst setup and hold slack over the slow and fast Liberty corners with 5 % derates | 0, ≥ 0, ≥ 0 | 0; 0.140 ns (slow); 0.054 ns (fast); 8,548 cells after synthesis | ss_100C_1v60, ff_n40C_1v95 Liberty | `signoff sim signoff/rx.toml flow` |
 | Muted front end, residual at the slicer inputs (extracted) | < half a trim LSB (1.52 mV tt, 1.54 mV ss) | 0.480 mV (tt), 0.492 mV (ss), 0.394 mV (ff); schematic stage 0.029, 0.096, 0.007 mV | all three | `signoff sim signoff/rx.toml mute_residual --corner C` (tree 8aaf07b, the comb's own runs; not in CI) |
@@ -99,6 +99,8 @@ and both configurations side by side. Runs on clean clones with an empty HOME:
 
 | Run | Tree | Cores | Wall minutes | CPU minutes | Verdicts |
 |---|---|---|---|---|---|
+| `bash .ci/run`, the machine to itself | ed34e19 | 8 | 36.5 | 116.3 | ctest 103 of 103; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 16 of 18 rows (pi_supply_push pending at 15.28 ps), 3 of 3 faults; pi_supply ended last |
+| `bash .ci/run`, the machine to itself | 8112e7a | 8 | 32.0 | 99.2 | ctest 103 of 103; ctle1 SIGNOFF PASS; rx SIGNOFF FAIL: the model refused the ff parameter file (PI table past a full period), so the ff lane and jitter-tolerance rows and the jitter fault gave nothing; the rail change was taken out in ed34e19 |
 | `bash .ci/run`, the machine to itself | 5e03ee7 | 8 | 24.4 | 99.1 | ctest 103 of 103; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults; every row's figure as in the run of c7e8c71 |
 | `bash .ci/run`, the machine to itself | c7e8c71 | 8 | 24.9 | 96.4 | ctest 103 of 103; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
 | `bash .ci/run`, the machine to itself | d046645 | 8 | 43.1 | 140.0 | ctest 102 of 102; ctle1 SIGNOFF PASS; rx SIGNOFF OPEN, 17 of 18 rows, 3 of 3 faults |
@@ -179,9 +181,10 @@ What is open, each with its figure and reason in `signoff/pending` and its attem
 
 | Item | Where it stands |
 |---|---|
+| Supply push at ss (`pi_supply_push`) | 15.28 ps at data PI code 96 read 50 ns after the step against 15 ps, because the enable rail's depth follows the supply; three recorded attempts, the last of which met the row but broke training at ff |
 | Step search (logic bench case `step_search`) | the pick misses the widest model eye by more than one code in 4 of 9 trainings at tt, after six recorded attempts; the lock case passes at tt, ss and ff |
 | Phase detector | the CDR votes from the monitor at the crossing (bang-bang), because on the limiting front end the sign-sign Mueller-Muller vote carries no phase over the eye's flat top (design review item 12); Mueller-Muller stays selectable through CDR_MM |
-| Crossed corners | the cascade boost with low passives at ss, 105 °C (13.02 dB extracted against 14 dB) and the supply push at ss, −40 °C (21.14 ps at data PI code 96, 50 ns after the step, against 15 ps), at least three recorded attempts each |
+| Crossed corners | the cascade boost with low passives at ss, 105 °C (13.02 dB extracted against 14 dB) and the supply push at ss, −40 °C (22.06 ps at data PI code 96, 50 ns after the step, against 15 ps), at least three recorded attempts each |
 | Plan budgets | termination spread, PI DNL and duty, demux launch centring, stage 1's pole, and the CPU time of the lane at ff, of the model's block decks and of the flow |
 
 Known misses among our own tests, kept in and not failing the build:
