@@ -57,24 +57,23 @@ def phase_source(node, phases):
     return f"vphase_{node} phase_{node} 0 pwl({text})"
 
 
-def build_deck(control, phases, dead=()):
-    out = [
-        "pi_supply_check: ideal clocks for the measurement section",
-        f".param vdd={VDD}",
-        f".include {SCHEDULE}",
-    ]
+def ideal_deck(title, schedule, sources, saves, stop, control, dead=()):
+    """A deck of ideal clocks, one phase source for each of NODES, around a control section."""
+    out = [f"pi_supply_check: {title}", f".param vdd={VDD}", f".include {schedule}"]
     for node in NODES:
-        out.append(phase_source(node, phases[node]))
+        out.append(sources[node])
         # A wave at the rail, rising through half the rail at n ns plus the phase, with edges of
         # about 80 ps like the clock path's, which a 10 ps step interpolates to 0.01 ps.
         wave = "0" if node in dead else f"v(vdd)*(0.5 + 0.5*tanh(3*sin(2*pi*(time - v(phase_{node}))/1e-9)))"
         out.append(f"b{node} {node} 0 v = {wave}")
-    out.append(".csparam supply = {vdd}")
-    out.append(".save v(vdd) v(code) v(ck_d) v(ck_d_b) v(ck_m) i(vrail)")
-    out.append(".tran 10p {slot_stop}")
-    out.append(control)
-    out.append(".end")
+    out += [".csparam supply = {vdd}", f".save {saves}", f".tran 10p {{{stop}}}", control, ".end"]
     return "\n".join(out) + "\n"
+
+
+def build_deck(control, phases, dead=()):
+    sources = {node: phase_source(node, phases[node]) for node in NODES}
+    return ideal_deck("ideal clocks for the measurement section", SCHEDULE, sources,
+                      "v(vdd) v(code) v(ck_d) v(ck_d_b) v(ck_m) i(vrail)", "slot_stop", control, dead)
 
 
 def planted(down, up, base=300.0):
@@ -173,21 +172,9 @@ def settled_phase_source(node, phases):
 
 
 def build_settled_deck(control, schedule, phases, dead=()):
-    out = [
-        "pi_supply_check: ideal clocks for the settled deck's measurement section",
-        f".param vdd={VDD}",
-        f".include {schedule}",
-    ]
-    for node in NODES:
-        out.append(settled_phase_source(node, phases[node]))
-        wave = "0" if node in dead else f"v(vdd)*(0.5 + 0.5*tanh(3*sin(2*pi*(time - v(phase_{node}))/1e-9)))"
-        out.append(f"b{node} {node} 0 v = {wave}")
-    out.append(".csparam supply = {vdd}")
-    out.append(".save v(vdd) v(ck_d) v(ck_d_b) v(ck_m) i(vrail)")
-    out.append(".tran 10p {settled_stop}")
-    out.append(control)
-    out.append(".end")
-    return "\n".join(out) + "\n"
+    sources = {node: settled_phase_source(node, phases[node]) for node in NODES}
+    return ideal_deck("ideal clocks for the settled deck's measurement section", schedule, sources,
+                      "v(vdd) v(ck_d) v(ck_d_b) v(ck_m) i(vrail)", "settled_stop", control, dead)
 
 
 def settled_cases():
@@ -280,23 +267,13 @@ def report_cases(workdir):
 
 def main():
     control = control_section()
-    passed = failed = 0
+    results = []
     with tempfile.TemporaryDirectory(prefix="pi_supply_check.") as workdir:
-        if schedule_is_current(workdir):
-            passed += 1
-            print("pass schedule is current")
-        else:
-            failed += 1
-            print("FAIL benches/pi_supply_lines.spice differs from what pi_supply_lines.py writes")
+        results.append(("schedule is current", [] if schedule_is_current(workdir) else
+                        ["benches/pi_supply_lines.spice differs from what pi_supply_lines.py writes"]))
         for index, (name, phases, dead, expected) in enumerate(cases()):
             code, figures = run(build_deck(control, phases, dead), workdir, f"case{index}")
-            problems = judge(code, figures, expected)
-            if problems:
-                failed += 1
-                print(f"FAIL {name}: " + "; ".join(problems))
-            else:
-                passed += 1
-                print(f"pass {name}")
+            results.append((name, judge(code, figures, expected)))
 
         settled_control = control_section(SETTLED_DECK)
         schedule = os.path.join(workdir, "settled_lines.spice")
@@ -305,22 +282,18 @@ def main():
         for index, (name, phases, dead, expected) in enumerate(settled_cases()):
             code, figures = run(build_settled_deck(settled_control, schedule, phases, dead), workdir,
                                 f"settled{index}")
-            problems = judge(code, figures, expected)
-            if problems:
-                failed += 1
-                print(f"FAIL {name}: " + "; ".join(problems))
-            else:
-                passed += 1
-                print(f"pass {name}")
+            results.append((name, judge(code, figures, expected)))
 
-        for name, problems in report_cases(workdir):
-            if problems:
-                failed += 1
-                print(f"FAIL {name}: " + "; ".join(problems))
-            else:
-                passed += 1
-                print(f"pass {name}")
-    print(f"{passed} passed, {failed} failed")
+        results += report_cases(workdir)
+
+    failed = 0
+    for name, problems in results:
+        if problems:
+            failed += 1
+            print(f"FAIL {name}: " + "; ".join(problems))
+        else:
+            print(f"pass {name}")
+    print(f"{len(results) - failed} passed, {failed} failed")
     return 1 if failed else 0
 
 
