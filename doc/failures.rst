@@ -603,6 +603,21 @@ Supply push read before the enable rail settled
    15.28 ps. The deck's code sweep starts 9 ns after the clocks, well inside vlow's start-up
    recovery of about 45 ns, which is where a next attempt would look first.
 
+Edge times rounded by meas past 100 ns
+   Cause: a first run of the settled deck read every shift in steps of 0.1 ps, because meas
+   keeps a time to seven digits and ``$&`` writes a vector to six, so the second search for a
+   rise started up to 0.5 ps from where the deck took it to start (known-answer cases off by
+   0.3 ps). Fix: both pi_supply decks time the second search as a trig/targ delay from a whole
+   picosecond, and the check's ideal clocks have 80 ps edges, which a 10 ps step interpolates to
+   0.01 ps (``python3 benches/pi_supply_check.py``, 12 of 12).
+
+Settled decks out of memory
+   Cause: each settled deck holds about 2 GB in ngspice, and four pi_supply runs at once with
+   three settled decks each, beside three pi_codes runs, filled the machine's 23 GB; the kernel
+   killed three decks. Fix: ``benches/pi_supply.sh`` runs two settled decks at a time
+   (``PI_SUPPLY_JOBS``), and the bench may take 60 minutes, because a crossing run with one
+   deck at a time on a loaded machine passed 40 (ff_n40C_1v89_rchigh, not rerun).
+
 Divider and demux
 -----------------
 
