@@ -614,7 +614,7 @@ Edge times rounded by meas past 100 ns
 Settled decks out of memory
    Cause: each settled deck holds about 2 GB in ngspice, and four pi_supply runs at once with
    three settled decks each, beside three pi_codes runs, filled the machine's 23 GB; the kernel
-   killed three decks. Fix: ``benches/pi_supply.sh`` runs two settled decks at a time
+   killed four ngspice runs. Fix: ``benches/pi_supply.sh`` runs two settled decks at a time
    (``PI_SUPPLY_JOBS``), and the bench may take 60 minutes, because a crossing run with one
    deck at a time on a loaded machine passed 40 (ff_n40C_1v89_rchigh, not rerun).
 
